@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had no part in it and were given only the specification and the plan. Each reviewer hunted one kind of failure through the whole design (ordinary operation, limits and errors, and the budgets) and worked concrete cases step by step. After duplicates were merged, eleven faults remained. We accepted every one of them and changed the plan.
+
+The table keeps the result. The last column names the test file or the signoff row that covers each fix in the current build. A row whose part is not built yet says "later issue" and stands in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A Y tree with every R and C equal to 1 and the output on leaf 2. With the max over leaves planted as a min, (1.1) gives 4 and (1.2) gives 5. The plan stopped the product when the two forms disagreed, so the fault crashed the bench, and signoff does not count a crash as a catch.
+     - high
+     - The product computes (1.1) only. Tests hold (1.2) and a brute-force sum to it. The fault nets put the output on a stub near the root, with a heavy branch far from it and at least three leaves.
+     - tests/rctree.test ((1.2) and brute force on the hand and generated trees), spec row enclosure_escape with its [[fault]] on tests/cases/faults
+   * - 2
+     - An unseen net misses the typ limit at one pin at ss and is dropped from the SDF, while the typ and stage rows were taken over SDF nets only. With the PMOS fault every net misses, the rows see an empty set, and signoff ignores ``nets:`` rows, so the gate could never fail.
+     - high
+     - typ_excess_ps and stage_excess_ps are taken over every unseen net that is not on the committed list. The SDF leaves out exactly the listed nets, and listed_passing (max 0) takes a mended net off the list.
+     - later issue (accuracy rows, with a test that plants an unlisted miss)
+   * - 3
+     - OpenSTA's SDF reader keeps only min and max, and ``write_sdf -include_typ`` writes typ as their mean at 3 digits in ns. A correct SDF read back 0.25 ps off in typ against a bar of 0.001 ps.
+     - high
+     - The read-back compares min and max, written back with ``-digits 7``. The typ field is checked by our own SDF reader and on the one-segment net worked by hand.
+     - later issue (outputs bench sdf_error_ps, test on the one-segment net)
+   * - 4
+     - The rise and fall pin capacitances are swapped in lib/loads.tcl, and the planned second measurement ran the same code on the same extraction, so cap_error_pct stayed near 0. The swap moves wire delay by only 0.1 to 0.4 ps, inside the typ limit.
+     - high
+     - The loads bench measures its reference with its own deck and edge labels on $SIGNOFF_NETLIST and compares it with the capacitance file that the trees read.
+     - spec row cap_error with its [[fault]] (rise and fall swapped)
+   * - 5
+     - Real load cells ran in three benches and again in every fault copy, about 200 net transients per corner, or some 200 core-minutes per CI run against 40 planned.
+     - high
+     - Real load cells run in the accuracy bench only, once per corner. The drive stage puts the driver on the linear tree. The accuracy sample is sized from one timed batch, and every bench prints its run time.
+     - run times printed by the enclosure and loads benches, later issue (drive and real stages, accuracy sample)
+   * - 6
+     - looser_ps had no room for rounding. The middle piece of the lower bound does not depend on the time constant, so both bands coincide there, and a line loaded only at its far end has T_Pi equal to T_P. Bisection turned this into noise of either sign against a bar of 0. Also, escape_ps is negative by design, and signoff refuses such a figure unless the bench lists it in as_printed.
+     - high
+     - Both bands come from one routine at the same times. Values are compared first, and a time is computed only where the tightened value lies outside. Sums run in one node order, and the figure is printed at 1e-6 ps. escape_ps is listed in as_printed.
+     - tests/rctree.test (tests/cases/hand/line_end_load.net), tests/enclosure.test (band where the pieces coincide), spec rows enclosure_escape and tightened_looser
+   * - 7
+     - The falling edge started from a DC point with CLK high. The clock gate's latch is then closed, GCLK sits at 0 (4.7 nV for dlclkp_2 at tt), and no fall edge ever comes, so every bench would stop.
+     - medium
+     - Every deck with a clock gate or a load cell holds CLK low, ramps it up, lets it settle and ramps it down in one transient. Rise figures come from the first edge and fall figures from the second.
+     - later issue (drive and real stages at every corner)
+   * - 8
+     - A 16-net batch of real cells holds 3,400 to 5,900 transistors and needs 1.8 to 3 GB, and GNU parallel inside each of signoff's per-core benches ran as many batches as cores squared. 40 extracted dfrtp_2 took 1.1 GB.
+     - high
+     - Batches are limited to 1,000 transistors, GNU parallel runs one job under signoff, only measured nodes are saved, and each plot is destroyed after wrdata.
+     - signoff run (one job a bench under $SIGNOFF_DIR), later issue (transistor limit and peak memory, with the real stage)
+   * - 9
+     - Judging every 0.2 ps sample by bisection cost 11 to 18 minutes of Tcl per corner, at 82 us an inversion over two to three million samples.
+     - high
+     - Each sample costs one evaluation of each bound against the band widened by 0.5 ps. The margin is the vertical gap over the slope, and only the worst few samples are bisected.
+     - enclosure bench run time at every corner, tests/enclosure.test (bisection of the worst sample)
+   * - 10
+     - Benches at one corner ran at the same time and all wrote build/<corner>/, so one bench could read files that another had half written or made differently.
+     - high
+     - Every bench uses $SIGNOFF_DIR as its build folder (irteb.tcl -build).
+     - signoff run with all benches at once
+   * - 11
+     - The flat-end rule let samples above 99.9% pass within 1e-4 of the swing. On a 1 mm met1 tree at ss with a slowest pole of 45 ps, a sample 4.3 ps late passed at 99.9%, against a requirement of 0.5 ps.
+     - medium
+     - The widened-band test applies to every sample. Only a floor of 1e-5 of the swing (ten times reltol) is counted inside, and the bench prints how many samples the floor decided.
+     - tests/enclosure.test (0.9e-5 and 1.1e-5 of the swing), floor count printed by the enclosure bench
+
+Second review
+-------------
+
+A later review of the plan found two more faults. Nothing was simulated for them, and both concern parts that are not built yet. They stand in signoff/pending until the part that fixes them lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A net that misses the typ limit is written to the SDF unless CI has already listed it. A net of a user's study, or of the seen set, that misses would go out as a good net.
+     - high
+     - Built with the outputs stage. In a study, the outputs stage reads the real-stage errors of its corner, leaves out every net over the limit and reports it by name with its error.
+     - later issue (not built yet, listed in signoff/pending)
+   * - 13
+     - A single kit median pooled over driver delay, output slew and pin capacitance can pass with every driver slew 30% off, because 40 of the 72 errors sit at 5% and set the median.
+     - high
+     - Built with the kit comparison. Delay, output slew and pin capacitance get their own median in each corner, and kit_median_error_pct is the largest of them.
+     - later issue (not built yet, listed in signoff/pending)

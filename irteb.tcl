@@ -1,0 +1,61 @@
+set root [file dirname [file normalize [info script]]]
+foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
+    source $library
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-build DIR?
+       tclsh irteb.tcl netlists CELL ...
+       tclsh irteb.tcl cases"
+    exit 2
+}
+
+# COMMANDS
+
+proc study {arguments} {
+    set options [dict create -corner tt -cases [file join $::root tests cases seen] -build ""]
+    if {[llength $arguments] % 2} {
+        usage
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            usage
+        }
+        dict set options $name $value
+    }
+    set corner [dict get $options -corner]
+    set build [dict get $options -build]
+    if {$build eq ""} {
+        set build [file join $::root build $corner]
+    }
+    set files [::irteb::study::case_files [list [dict get $options -cases]]]
+    set study [::irteb::study::enclosure $build $corner $files [file join $::root build netlists]]
+    set command [join [concat {tclsh irteb.tcl study} $arguments]]
+    set report [::irteb::report::write [file join $build report.md] $study $command]
+    dict for {name value} [dict get $study figures] {
+        puts "$name = $value"
+    }
+    puts "report: $report"
+}
+
+proc netlists {cells} {
+    if {![llength $cells]} {
+        usage
+    }
+    foreach cell $cells {
+        puts [::irteb::netlist::prepare $cell [file join $::root build extracted] [file join $::root build netlists]]
+    }
+}
+
+set arguments [lassign $argv command]
+switch -- $command {
+    study {study $arguments}
+    netlists {netlists $arguments}
+    cases {
+        if {[llength $arguments]} {
+            usage
+        }
+        ::irteb::cases::regenerate $root
+    }
+    default {usage}
+}

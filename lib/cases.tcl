@@ -1,0 +1,349 @@
+namespace eval ::irteb::cases {
+    variable layers {li1 met1 met2 met3 met4}
+    variable cuts {mcon via via2 via3}          ;# cut above each layer of layers
+    variable driver_cell sky130_fd_sc_hd__dlclkp_2
+    variable load_cell sky130_fd_sc_hd__dfrtp_2
+    variable max_loads 12
+    variable max_nodes 200                      ;# after cutting into sections
+    variable max_wire 90000                     ;# hundredths of um
+    variable section 500                        ;# hundredths of um
+    variable shapes {line fanout deep stubs chain}
+    variable sets {seen 1 16 unseen 2 16}       ;# prefix seed count
+    variable command {tclsh irteb.tcl cases}
+    variable state 0
+}
+
+# RANDOM NUMBERS
+# A 64-bit linear congruential generator with Knuth's MMIX constants, in Tcl integer
+# arithmetic, so every machine and Tcl build draws the same numbers. Only the top 32
+# bits are used, because the low bits of a power-of-two modulus have short periods.
+
+proc ::irteb::cases::seed {value} {
+    variable state
+    set state [expr {$value & 0xFFFFFFFFFFFFFFFF}]
+}
+
+proc ::irteb::cases::draw {} {
+    variable state
+    set state [expr {($state * 6364136223846793005 + 1442695040888963407) & 0xFFFFFFFFFFFFFFFF}]
+    return [expr {$state >> 32}]
+}
+
+proc ::irteb::cases::pick {low high} {
+    return [expr {$low + (([draw] * ($high - $low + 1)) >> 32)}]
+}
+
+proc ::irteb::cases::chance {percent} {
+    return [expr {[pick 0 99] < $percent}]
+}
+
+proc ::irteb::cases::choose {items} {
+    return [lindex $items [pick 0 [expr {[llength $items] - 1}]]]
+}
+
+# Long wires scale with the tree's reach; stubs do not.
+proc ::irteb::cases::span {low high} {
+    variable reach
+    return [expr {max(20, [pick $low $high] * $reach / 100)}]
+}
+
+# TREE UNDER CONSTRUCTION
+
+proc ::irteb::cases::start {} {
+    variable node_layer [dict create drv 0]
+    variable wires {}
+    variable pins {}
+    variable node_count 0
+    variable load_count 0
+    variable wire_length 0
+    variable inner_nodes 0
+}
+
+proc ::irteb::cases::new_node {layer} {
+    variable node_layer
+    variable node_count
+    set name n[incr node_count]
+    dict set node_layer $name $layer
+    return $name
+}
+
+proc ::irteb::cases::segment {from length} {
+    variable node_layer
+    variable layers
+    variable wires
+    variable wire_length
+    variable inner_nodes
+    variable section
+    set layer [dict get $node_layer $from]
+    set to [new_node $layer]
+    lappend wires [format "segment %s %s %s %d.%02d" $from $to [lindex $layers $layer] \
+        [expr {$length / 100}] [expr {$length % 100}]]
+    incr wire_length $length
+    incr inner_nodes [expr {($length + $section - 1) / $section - 1}]
+    return $to
+}
+
+# One via line per cut, through a new node on every layer passed.
+proc ::irteb::cases::climb {from layer} {
+    variable node_layer
+    variable cuts
+    variable wires
+    set node $from
+    set level [dict get $node_layer $from]
+    while {$level < $layer} {
+        set next [new_node [expr {$level + 1}]]
+        lappend wires "via $node $next [lindex $cuts $level]"
+        set node $next
+        incr level
+    }
+    while {$level > $layer} {
+        incr level -1
+        set next [new_node $level]
+        lappend wires "via $node $next [lindex $cuts $level]"
+        set node $next
+    }
+    return $node
+}
+
+proc ::irteb::cases::wire {from layer length} {
+    return [segment [climb $from $layer] $length]
+}
+
+# Legs alternate between the two layers of a pair, starting on either.
+proc ::irteb::cases::run {from pair legs low high} {
+    set node $from
+    set first [pick 0 1]
+    for {set leg 0} {$leg < $legs} {incr leg} {
+        set node [wire $node [lindex $pair [expr {($leg + $first) % 2}]] [span $low $high]]
+    }
+    return $node
+}
+
+proc ::irteb::cases::load_at {node} {
+    variable pins
+    variable load_count
+    variable load_cell
+    incr load_count
+    lappend pins "load $node ff$load_count $load_cell CLK"
+}
+
+# Down to li1 and, mostly, a short li1 stub into the pin. A node already on li1
+# always gets the stub, so that the pin never lands on a branching node by accident.
+proc ::irteb::cases::pin {from} {
+    set node [climb $from 0]
+    if {$node eq $from || [chance 70]} {
+        set node [segment $node [pick 20 150]]
+    }
+    load_at $node
+    return 1
+}
+
+# SHAPES
+# Each shape grows from a node, places between one and BUDGET loads and returns how many.
+
+proc ::irteb::cases::shape_line {from budget} {
+    set pair [choose {{1 2} {2 3} {3 4}}]
+    set total [span 25000 88000]
+    set weights {}
+    for {set leg [pick 2 6]} {$leg > 0} {incr leg -1} {
+        lappend weights [pick 1 4]
+    }
+    set sum [tcl::mathop::+ {*}$weights]
+    set first [pick 0 1]
+    set node $from
+    foreach weight $weights {
+        set node [wire $node [lindex $pair $first] [expr {max(20, $total * $weight / $sum)}]]
+        set first [expr {1 - $first}]
+    }
+    return [pin $node]
+}
+
+proc ::irteb::cases::shape_fanout {from budget} {
+    set count [pick [expr {min(2, $budget)}] [expr {min(8, $budget)}]]
+    set hub [climb [run $from [choose {{2 3} {3 4}}] [pick 1 3] 3000 20000] 2]
+    for {set branch 0} {$branch < $count} {incr branch} {
+        pin [run $hub {1 2} [pick 1 2] 300 4000]
+    }
+    return $count
+}
+
+proc ::irteb::cases::shape_deep {from budget} {
+    return [split_tree $from [pick [expr {min(4, $budget)}] $budget] 0]
+}
+
+# Upper layers and longer wires near the root; a split is unequal more often than not.
+proc ::irteb::cases::split_tree {from count level} {
+    set depth [expr {min($level, 4)}]
+    set layer [lindex {4 3 2 1 1} $depth]
+    set longest [lindex {20000 9000 4000 1500 800} $depth]
+    set node [wire $from $layer [span [expr {$longest / 3}] $longest]]
+    if {$count == 1} {
+        return [pin $node]
+    }
+    if {$count >= 6 && [chance 30]} {
+        set first [pick 1 [expr {$count - 2}]]
+        set second [pick 1 [expr {$count - $first - 1}]]
+        set parts [list $first $second [expr {$count - $first - $second}]]
+    } else {
+        set first [pick 1 [expr {$count - 1}]]
+        set parts [list $first [expr {$count - $first}]]
+    }
+    foreach part $parts {
+        split_tree $node $part [expr {$level + 1}]
+    }
+    return $count
+}
+
+# Taps along the trunk, each a short met1 stub to one pin; the trunk end is the last tap.
+proc ::irteb::cases::shape_stubs {from budget} {
+    set count [pick [expr {min(3, $budget)}] [expr {min(10, $budget)}]]
+    set pair [choose {{2 3} {3 4}}]
+    set side 0
+    set node [climb $from [lindex $pair $side]]
+    set trunk [span 20000 85000]
+    for {set tap 0} {$tap < $count} {incr tap} {
+        if {$tap > 0 && [chance 35]} {
+            set side [expr {1 - $side}]
+            set node [climb $node [lindex $pair $side]]
+        }
+        set piece [expr {$trunk / $count}]
+        set node [segment $node [expr {max(20, [pick [expr {$piece / 2}] [expr {$piece * 3 / 2}]])}]]
+        pin [segment [climb $node 1] [pick 50 800]]
+    }
+    return $count
+}
+
+# The route passes through every pin but the last on li1, so those loads sit on inner nodes.
+proc ::irteb::cases::shape_chain {from budget} {
+    set count [pick [expr {min(2, $budget)}] [expr {min(6, $budget)}]]
+    set node $from
+    for {set stop 1} {$stop <= $count} {incr stop} {
+        set node [segment [climb [run $node {1 2} [pick 1 2] 500 6000] 0] [pick 20 120]]
+        load_at $node
+        if {$stop < $count} {
+            set node [segment $node [pick 20 120]]
+        }
+    }
+    return $count
+}
+
+# NETS
+
+proc ::irteb::cases::describe {shape} {
+    return [dict get {
+        line {single load at the end of a long line}
+        fanout {fan-out from a trunk}
+        deep {deep branching}
+        stubs {short stubs off a long trunk}
+        chain {loads at inner nodes of a chain}
+    } $shape]
+}
+
+# Shapes and separability follow the net's index, so that every mix holds each shape
+# and about a third of the nets are separable at the root. A draw that breaks the node
+# or wire limits is thrown away and drawn again from where the generator stands.
+proc ::irteb::cases::build_net {path index} {
+    variable shapes
+    variable max_loads
+    variable max_nodes
+    variable max_wire
+    variable reach
+    variable node_count
+    variable inner_nodes
+    variable wire_length
+    set shape [lindex $shapes [expr {$index % [llength $shapes]}]]
+    set roots [expr {$index % 3 == 1 ? [pick 2 3] : 1}]
+    for {set attempt 1} {$attempt <= 1000} {incr attempt} {
+        start
+        set reach [expr {[pick {*}[lindex {{10 40} {35 65} {60 90} {85 100}} [expr {$index % 4}]]] / $roots}]
+        set placed 0
+        set kinds {}
+        for {set root 0} {$root < $roots} {incr root} {
+            set kind [expr {$root == 0 ? $shape : [choose $shapes]}]
+            lappend kinds $kind
+            set budget [expr {$max_loads - $placed - ($roots - $root - 1)}]
+            incr placed [shape_$kind [segment drv [pick 30 120]] $budget]
+        }
+        if {$node_count + 1 + $inner_nodes <= $max_nodes && $wire_length <= $max_wire} {
+            return $kinds
+        }
+    }
+    error "$path: no net within $max_nodes nodes and [expr {$max_wire / 100}] um in 1000 draws" {} {IRTEB CASES}
+}
+
+proc ::irteb::cases::generate {seed count folder prefix args} {
+    variable driver_cell
+    variable wires
+    variable pins
+    set command "::irteb::cases::generate $seed $count $folder $prefix"
+
+    # arguments
+    if {![string is entier -strict $seed] || $seed < 0 || $seed > 0xFFFFFFFFFFFFFFFF} {
+        error "$folder: seed '$seed' is not an integer from 0 to 2^64-1" {} {IRTEB CASES}
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$folder: count '$count' is not a positive integer" {} {IRTEB CASES}
+    }
+    if {![regexp {^[A-Za-z0-9_]+$} $prefix]} {
+        error "$folder: prefix '$prefix' is not a word of letters, digits and _" {} {IRTEB CASES}
+    }
+    if {[llength $args] % 2} {
+        error "$folder: option '[lindex $args end]' has no value" {} {IRTEB CASES}
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -command {
+                if {[string match *\n* $value] || [string trim $value] eq ""} {
+                    error "$folder: -command must be one line of text" {} {IRTEB CASES}
+                }
+                set command $value
+            }
+            default {
+                error "$folder: unknown option '$option'" {} {IRTEB CASES}
+            }
+        }
+    }
+
+    # nets
+    file mkdir $folder
+    seed $seed
+    set written {}
+    for {set index 0} {$index < $count} {incr index} {
+        set name [format %s_%02d $prefix [expr {$index + 1}]]
+        set path [file join $folder $name.net]
+        set kinds [build_net $path $index]
+        set shape [describe [lindex $kinds 0]]
+        if {[llength $kinds] > 1} {
+            set shape "separable at the root into [join [lmap kind $kinds {describe $kind}] {, }]"
+        }
+        set text "# written by lib/cases.tcl from seed $seed (net [expr {$index + 1}] of $count),\
+            regenerate with $command\n# $shape\nnet $name\ndriver drv $driver_cell GCLK\n"
+        append text [join $wires \n] \n [join $pins \n] \n
+        set handle [open $path w]
+        fconfigure $handle -translation lf -encoding ascii
+        puts -nonewline $handle $text
+        close $handle
+        lappend written $path
+    }
+    return $written
+}
+
+# Rewrites the seen and unseen sets under ROOT (the project folder or a copy of its
+# layout). Old nets of a set are removed first, so a shorter set leaves no strays.
+proc ::irteb::cases::regenerate {root} {
+    variable sets
+    variable command
+    if {![file isdirectory $root]} {
+        error "$root: no such folder" {} {IRTEB CASES}
+    }
+    set written {}
+    foreach {prefix seed count} $sets {
+        set folder [file join $root tests cases $prefix]
+        set old [glob -nocomplain -directory $folder ${prefix}_*.net]
+        if {[llength $old]} {
+            file delete {*}$old
+        }
+        lappend written {*}[generate $seed $count $folder $prefix -command $command]
+    }
+    return $written
+}

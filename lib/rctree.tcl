@@ -1,0 +1,506 @@
+namespace eval ::irteb::rctree {
+    variable section_um 5.0     ;# longest pi section of a cut segment
+}
+
+# NET FILES
+
+proc ::irteb::rctree::fail {path line message} {
+    if {$line eq ""} {
+        return -code error -errorcode {IRTEB NETFILE} "$path: $message"
+    }
+    return -code error -errorcode {IRTEB NETFILE} "$path:$line: $message"
+}
+
+proc ::irteb::rctree::number {path line word what} {
+    if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+        fail $path $line "$what '$word' is not a number"
+    }
+    return [expr {double($word)}]
+}
+
+proc ::irteb::rctree::node_name {path line word} {
+    if {![regexp {^[A-Za-z0-9_]+$} $word]} {
+        fail $path $line "'$word' is not a node name"
+    }
+    return $word
+}
+
+# Parse a net file into its statements, each with its line number. Values are not
+# resolved against the technology here, so a file can be read without a kit.
+proc ::irteb::rctree::parse {path} {
+    if {![file isfile $path]} {
+        fail $path "" "no such net file"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set net ""
+    set driver {}
+    set branches {}
+    set lumps {}
+    set loads {}
+    set outputs {}
+    set line 0
+    foreach raw [split $text \n] {
+        incr line
+        set words [regexp -all -inline {\S+} [lindex [split $raw #] 0]]
+        if {![llength $words]} {
+            continue
+        }
+        set words [lassign $words keyword]
+        set count [llength $words]
+        switch -- $keyword {
+            net {
+                if {$count != 1 || $net ne ""} {
+                    fail $path $line "expected one 'net NAME' line"
+                }
+                set net [node_name $path $line [lindex $words 0]]
+            }
+            driver {
+                if {$count != 3 || [llength $driver]} {
+                    fail $path $line "expected one 'driver NODE CELL PIN' line"
+                }
+                lassign $words node cell pin
+                set driver [dict create node [node_name $path $line $node] cell $cell pin $pin line $line]
+            }
+            segment {
+                if {$count < 4 || $count > 5} {
+                    fail $path $line "expected 'segment FROM TO LAYER LENGTH_UM ?WIDTH_UM?'"
+                }
+                lassign $words from to layer length width
+                set length [number $path $line $length length]
+                if {$length <= 0} {
+                    fail $path $line "segment length $length is not positive"
+                }
+                set item [dict create kind segment from [node_name $path $line $from] to [node_name $path $line $to] \
+                    layer $layer length $length line $line]
+                if {$width ne ""} {
+                    set width [number $path $line $width width]
+                    if {$width <= 0} {
+                        fail $path $line "segment width $width is not positive"
+                    }
+                    dict set item width $width
+                }
+                lappend branches $item
+            }
+            via {
+                if {$count < 3 || $count > 4} {
+                    fail $path $line "expected 'via FROM TO CUT ?COUNT?'"
+                }
+                lassign $words from to cut cuts
+                if {$cuts eq ""} {
+                    set cuts 1
+                }
+                if {![string is integer -strict $cuts] || $cuts < 1} {
+                    fail $path $line "via count '$cuts' is not a positive integer"
+                }
+                lappend branches [dict create kind via from [node_name $path $line $from] to [node_name $path $line $to] \
+                    cut $cut count $cuts line $line]
+            }
+            resistor {
+                if {$count != 3} {
+                    fail $path $line "expected 'resistor FROM TO OHMS'"
+                }
+                lassign $words from to ohms
+                set ohms [number $path $line $ohms resistance]
+                if {$ohms <= 0} {
+                    fail $path $line "resistance $ohms is not positive"
+                }
+                lappend branches [dict create kind resistor from [node_name $path $line $from] to [node_name $path $line $to] \
+                    ohms $ohms line $line]
+            }
+            capacitor {
+                if {$count != 2} {
+                    fail $path $line "expected 'capacitor NODE FARADS'"
+                }
+                lassign $words node farads
+                set farads [number $path $line $farads capacitance]
+                if {$farads < 0} {
+                    fail $path $line "capacitance $farads is negative"
+                }
+                lappend lumps [dict create node [node_name $path $line $node] farads $farads line $line]
+            }
+            load {
+                if {$count != 4} {
+                    fail $path $line "expected 'load NODE INSTANCE CELL PIN'"
+                }
+                lassign $words node instance cell pin
+                lappend loads [dict create node [node_name $path $line $node] instance $instance cell $cell pin $pin line $line]
+            }
+            output {
+                if {$count != 1} {
+                    fail $path $line "expected 'output NODE'"
+                }
+                lappend outputs [dict create node [node_name $path $line [lindex $words 0]] line $line]
+            }
+            default {
+                fail $path $line "unknown statement '$keyword'"
+            }
+        }
+    }
+    if {$net eq ""} {
+        fail $path "" "no 'net' line"
+    }
+    if {![llength $driver]} {
+        fail $path "" "no 'driver' line"
+    }
+    if {![llength $branches]} {
+        fail $path "" "no segment, via or resistor"
+    }
+    if {![llength $loads] && ![llength $outputs]} {
+        fail $path "" "no load or output"
+    }
+    return [dict create path $path net $net driver $driver branches $branches lumps $lumps loads $loads outputs $outputs]
+}
+
+# TREE
+
+# Build the discretized tree. TECH is the dict of ::irteb::tech::load (only needed for
+# segment and via lines), PINCAPS the dict of ::irteb::loads::read. Node 0 is the driver
+# pin. Each node has a parent, a branch resistance and a wire capacitance; pin
+# capacitances are kept per edge and added by caps.
+proc ::irteb::rctree::build {parsed tech pincaps} {
+    variable section_um
+    set path [dict get $parsed path]
+
+    # adjacency of the file's nodes
+    set adjacent [dict create]
+    set first_line [dict create]
+    set index 0
+    foreach branch [dict get $parsed branches] {
+        set from [dict get $branch from]
+        set to [dict get $branch to]
+        if {$from eq $to} {
+            fail $path [dict get $branch line] "branch from $from to itself"
+        }
+        dict lappend adjacent $from $index
+        dict lappend adjacent $to $index
+        foreach node [list $from $to] {
+            if {![dict exists $first_line $node]} {
+                dict set first_line $node [dict get $branch line]
+            }
+        }
+        incr index
+    }
+    set root_name [dict get $parsed driver node]
+    if {![dict exists $adjacent $root_name]} {
+        fail $path [dict get $parsed driver line] "driver node $root_name has no branch"
+    }
+
+    # walk from the driver; a branch that meets a node already reached closes a loop
+    set names [list $root_name]
+    set parent [list -1]
+    set resistance [list 0.0]
+    set wirecap [list 0.0]
+    set origin [list [dict get $parsed driver line]]
+    set id [dict create $root_name 0]
+    set used [dict create]
+    set queue [list $root_name]
+    set branches [dict get $parsed branches]
+    while {[llength $queue]} {
+        set queue [lassign $queue here]
+        foreach index [dict get $adjacent $here] {
+            if {[dict exists $used $index]} {
+                continue
+            }
+            dict set used $index 1
+            set branch [lindex $branches $index]
+            set line [dict get $branch line]
+            set there [dict get $branch to]
+            if {$there eq $here} {
+                set there [dict get $branch from]
+            }
+            if {[dict exists $id $there]} {
+                fail $path $line "branch $here-$there closes a loop"
+            }
+            lassign [branch_rc $path $branch $tech] ohms farads sections
+            set ohms [expr {$ohms / $sections}]
+            set farads [expr {$farads / $sections}]
+            set previous [dict get $id $here]
+            for {set section 1} {$section <= $sections} {incr section} {
+                if {$section == $sections} {
+                    set name $there
+                } else {
+                    set name "${here}_${there}_$section"
+                }
+                set node [llength $names]
+                lappend names $name
+                lappend parent $previous
+                lappend resistance $ohms
+                lappend wirecap 0.0
+                lappend origin $line
+                lset wirecap $previous [expr {[lindex $wirecap $previous] + 0.5 * $farads}]
+                lset wirecap $node [expr {0.5 * $farads}]
+                set previous $node
+            }
+            dict set id $there $previous
+            lappend queue $there
+        }
+    }
+    dict for {node line} $first_line {
+        if {![dict exists $id $node]} {
+            fail $path $line "node $node does not reach the driver node $root_name"
+        }
+    }
+
+    # lumped capacitors
+    foreach lump [dict get $parsed lumps] {
+        set node [dict get $lump node]
+        if {![dict exists $id $node]} {
+            fail $path [dict get $lump line] "capacitor on missing node $node"
+        }
+        set k [dict get $id $node]
+        lset wirecap $k [expr {[lindex $wirecap $k] + [dict get $lump farads]}]
+    }
+
+    # outputs: load pins first, in file order, then bare output nodes
+    set outputs {}
+    set pins {}
+    foreach load [dict get $parsed loads] {
+        set node [dict get $load node]
+        set line [dict get $load line]
+        if {![dict exists $id $node]} {
+            fail $path $line "load on missing node $node"
+        }
+        set key "[dict get $load cell]/[dict get $load pin]"
+        if {![dict exists $pincaps $key]} {
+            fail $path $line "no measured capacitance for pin $key"
+        }
+        set k [dict get $id $node]
+        if {$k == 0} {
+            fail $path $line "load on the driver node"
+        }
+        lappend pins [list $k [dict get $pincaps $key rise] [dict get $pincaps $key fall]]
+        lappend outputs [dict create node $k name $node instance [dict get $load instance] \
+            cell [dict get $load cell] pin [dict get $load pin]]
+    }
+    foreach output [dict get $parsed outputs] {
+        set node [dict get $output node]
+        if {![dict exists $id $node] || [dict get $id $node] == 0} {
+            fail $path [dict get $output line] "output on missing node $node"
+        }
+        lappend outputs [dict create node [dict get $id $node] name $node instance "" cell "" pin ""]
+    }
+
+    set tree [dict create path $path net [dict get $parsed net] driver [dict get $parsed driver] \
+        names $names parent $parent resistance $resistance wirecap $wirecap pins $pins outputs $outputs]
+    return [finish $tree]
+}
+
+proc ::irteb::rctree::branch_rc {path branch tech} {
+    variable section_um
+    set line [dict get $branch line]
+    switch -- [dict get $branch kind] {
+        resistor {
+            return [list [dict get $branch ohms] 0.0 1]
+        }
+        via {
+            if {[catch {::irteb::tech::via $tech [dict get $branch cut] [dict get $branch count]} ohms]} {
+                fail $path $line $ohms
+            }
+            return [list $ohms 0.0 1]
+        }
+        segment {
+            set length [dict get $branch length]
+            set arguments [list $tech [dict get $branch layer] $length]
+            if {[dict exists $branch width]} {
+                lappend arguments [dict get $branch width]
+            }
+            if {[catch {::irteb::tech::wire {*}$arguments} rc]} {
+                fail $path $line $rc
+            }
+            lassign $rc ohms farads
+            set sections [expr {max(1, int(ceil($length / $section_um - 1e-9)))}]
+            return [list $ohms $farads $sections]
+        }
+    }
+}
+
+# Children, a pre-order and each node's resistance to the root. Nodes are created in
+# breadth-first order, so a parent always precedes its children and that order serves.
+proc ::irteb::rctree::finish {tree} {
+    set parent [dict get $tree parent]
+    set resistance [dict get $tree resistance]
+    set count [llength $parent]
+    set children [lrepeat $count {}]
+    set rroot [lrepeat $count 0.0]
+    for {set k 1} {$k < $count} {incr k} {
+        set p [lindex $parent $k]
+        if {$p < 0 || $p >= $k} {
+            error "node $k is not ordered after its parent"
+        }
+        if {[lindex $resistance $k] <= 0} {
+            return -code error -errorcode {IRTEB NETFILE} "[dict get $tree path]: branch to node [lindex [dict get $tree names] $k] has resistance [lindex $resistance $k]"
+        }
+        lset children $p [concat [lindex $children $p] $k]
+        lset rroot $k [expr {[lindex $rroot $p] + [lindex $resistance $k]}]
+    }
+    set order {}
+    set stack {0}
+    while {[llength $stack]} {
+        set k [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        lappend order $k
+        foreach child [lreverse [lindex $children $k]] {
+            lappend stack $child
+        }
+    }
+    set leaves {}
+    set top [lrepeat $count 0]
+    foreach k $order {
+        if {$k != 0 && ![llength [lindex $children $k]]} {
+            lappend leaves $k
+        }
+        set p [lindex $parent $k]
+        if {$p == 0} {
+            lset top $k $k
+        } elseif {$p > 0} {
+            lset top $k [lindex $top $p]
+        }
+    }
+    dict set tree top $top
+    dict set tree children $children
+    dict set tree rroot $rroot
+    dict set tree order $order
+    dict set tree leaves $leaves
+    return $tree
+}
+
+proc ::irteb::rctree::read {path tech pincaps} {
+    build [parse $path] $tech $pincaps
+}
+
+# Grounded capacitance of every node for one edge, wire plus pin.
+proc ::irteb::rctree::caps {tree edge} {
+    set caps [dict get $tree wirecap]
+    set slot [dict get {rise 1 fall 2} $edge]
+    foreach pin [dict get $tree pins] {
+        set k [lindex $pin 0]
+        lset caps $k [expr {[lindex $caps $k] + [lindex $pin $slot]}]
+    }
+    return $caps
+}
+
+# Index of the root's child whose subtree holds node i.
+proc ::irteb::rctree::component {tree i} {
+    lindex [dict get $tree top] $i
+}
+
+# Components at the root (Definition 2): a tree with more than one resistor on the root
+# is separable into one nonseparable tree per resistor.
+proc ::irteb::rctree::separable {tree} {
+    expr {[llength [lindex [dict get $tree children] 0]] > 1}
+}
+
+# TIME CONSTANTS
+
+# T_P of the whole tree and of each root component.
+proc ::irteb::rctree::tp {tree caps} {
+    set rroot [dict get $tree rroot]
+    set total 0.0
+    foreach k [dict get $tree order] {
+        set total [expr {$total + [lindex $rroot $k] * [lindex $caps $k]}]
+    }
+    return $total
+}
+
+proc ::irteb::rctree::component_tp {tree caps top} {
+    set rroot [dict get $tree rroot]
+    set tops [dict get $tree top]
+    set total 0.0
+    foreach k [dict get $tree order] {
+        if {$k != 0 && [lindex $tops $k] == $top} {
+            set total [expr {$total + [lindex $rroot $k] * [lindex $caps $k]}]
+        }
+    }
+    return $total
+}
+
+# T_Di, T_Ri and T_Pi for output node i. R_ki is the root resistance of the deepest
+# common ancestor of k and i. T_Pi follows equation (1.1) of the Standley and Wyatt memo
+# (Theorem 1) inside the root component that holds i: with w_k = R_ki C_k and
+# F(u) = sum_k w_k R(lca(k,u)), F(child) = F(parent) + r_child * (w summed over the
+# child's subtree), and each leaf l gives F(l) / R_il.
+proc ::irteb::rctree::constants {tree caps i} {
+    set parent [dict get $tree parent]
+    set rroot [dict get $tree rroot]
+    set resistance [dict get $tree resistance]
+    set order [dict get $tree order]
+    set count [llength $parent]
+
+    # path from i to the root
+    set onpath [lrepeat $count 0]
+    for {set k $i} {$k >= 0} {set k [lindex $parent $k]} {
+        lset onpath $k 1
+    }
+
+    # R_ki for every k
+    set rki [lrepeat $count 0.0]
+    foreach k [lrange $order 1 end] {
+        if {[lindex $onpath $k]} {
+            lset rki $k [lindex $rroot $k]
+        } else {
+            lset rki $k [lindex $rki [lindex $parent $k]]
+        }
+    }
+
+    set rii [lindex $rroot $i]
+    set td 0.0
+    set tr 0.0
+    set weights [lrepeat $count 0.0]
+    foreach k $order {
+        set weight [expr {[lindex $rki $k] * [lindex $caps $k]}]
+        lset weights $k $weight
+        set td [expr {$td + $weight}]
+        set tr [expr {$tr + [lindex $rki $k] * $weight}]
+    }
+    set tr [expr {$tr / $rii}]
+
+    # subtree sums of w, children before parents
+    set below $weights
+    foreach k [lreverse [lrange $order 1 end]] {
+        set p [lindex $parent $k]
+        lset below $p [expr {[lindex $below $p] + [lindex $below $k]}]
+    }
+
+    # F at every node, parents before children
+    set reach [lrepeat $count 0.0]
+    foreach k [lrange $order 1 end] {
+        lset reach $k [expr {[lindex $reach [lindex $parent $k]] + [lindex $resistance $k] * [lindex $below $k]}]
+    }
+
+    # max over the leaves of i's component
+    set tops [dict get $tree top]
+    set top [lindex $tops $i]
+    set worst 0.0
+    foreach leaf [dict get $tree leaves] {
+        if {[lindex $tops $leaf] != $top} {
+            continue
+        }
+        set sum [expr {[lindex $reach $leaf] / [lindex $rki $leaf]}]
+        if {$sum > $worst} {
+            set worst $sum
+        }
+    }
+    set tpi [expr {max($td, $worst)}]
+
+    return [dict create td $td tr $tr tpi $tpi leafmax $worst rii $rii]
+}
+
+# Every output's constants for one edge, with T_P of the whole tree and of the output's
+# component.
+proc ::irteb::rctree::analyse {tree edge} {
+    set caps [caps $tree $edge]
+    set whole [tp $tree $caps]
+    set results {}
+    foreach output [dict get $tree outputs] {
+        set i [dict get $output node]
+        set values [constants $tree $caps $i]
+        dict set values tp $whole
+        dict set values tp_component [component_tp $tree $caps [component $tree $i]]
+        dict set values output $output
+        lappend results $values
+    }
+    return $results
+}

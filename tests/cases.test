@@ -1,0 +1,531 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# HELPERS
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] irteb_cases_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set cut_layers {mcon {li1 met1} via {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
+
+proc slurp {path} {
+    set handle [open $path rb]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc net_files {folder} {
+    lsort [glob -nocomplain -directory $folder *.net]
+}
+
+# Folders hold the same file names with byte-equal contents; returns the differences.
+proc compare_folders {expected actual} {
+    set differences {}
+    set names [lsort -unique [concat \
+        [lmap path [net_files $expected] {file tail $path}] \
+        [lmap path [net_files $actual] {file tail $path}]]]
+    foreach name $names {
+        set left [file join $expected $name]
+        set right [file join $actual $name]
+        if {![file exists $left] || ![file exists $right] || [slurp $left] ne [slurp $right]} {
+            lappend differences $name
+        }
+    }
+    return $differences
+}
+
+# Line check of a net file, independent of lib/rctree.tcl. Raises an error naming the
+# file and line on anything out of place, and returns the figures the tests need.
+# GENERATED also asks for the generator's header and its 0.01 um lengths.
+proc check_net {path {generated 1}} {
+    set lines [split [slurp $path] \n]
+    if {$generated && ![string match "# written by lib/cases.tcl from seed *" [lindex $lines 0]]} {
+        error "$path:1: no generator header"
+    }
+    set net ""
+    set driver ""
+    set segments {}
+    set vias {}
+    set resistors {}
+    set capacitors {}
+    set loads {}
+    set outputs {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {![llength $words]} {
+            continue
+        }
+        set keyword [lindex $words 0]
+        set counts {net 2 driver 4 segment 5 via 4 resistor 4 capacitor 3 load 5 output 2}
+        if {![dict exists $counts $keyword]} {
+            error "$path:$number: unknown keyword $keyword"
+        }
+        if {[llength $words] != [dict get $counts $keyword]} {
+            error "$path:$number: $keyword takes [expr {[dict get $counts $keyword] - 1}] words"
+        }
+        if {$generated && $keyword in {resistor capacitor output}} {
+            error "$path:$number: $keyword in a generated net"
+        }
+        set nodes [switch -- $keyword {
+            driver - capacitor - load - output {lindex $words 1}
+            segment - via - resistor {lrange $words 1 2}
+            default {list}
+        }]
+        foreach node $nodes {
+            if {![regexp {^[A-Za-z0-9_]+$} $node]} {
+                error "$path:$number: bad node name $node"
+            }
+        }
+        switch -- $keyword {
+            net {
+                if {$net ne ""} {
+                    error "$path:$number: second net line"
+                }
+                set net [lindex $words 1]
+            }
+            driver {
+                if {$driver ne ""} {
+                    error "$path:$number: second driver line"
+                }
+                lassign $words - driver cell pin
+                if {$cell ne "sky130_fd_sc_hd__dlclkp_2" || $pin ne "GCLK"} {
+                    error "$path:$number: driver is not dlclkp_2 GCLK"
+                }
+            }
+            segment {
+                lassign $words - from to layer length
+                if {$layer ni {li1 met1 met2 met3 met4}} {
+                    error "$path:$number: layer $layer"
+                }
+                set pattern [expr {$generated ? {^[0-9]+\.[0-9][0-9]$} : {^[0-9]+(\.[0-9]+)?$}}]
+                if {![regexp $pattern $length] || $length <= 0} {
+                    error "$path:$number: length $length"
+                }
+                lappend segments [list $from $to $layer $length]
+            }
+            via {
+                lassign $words - from to cut
+                if {![dict exists $::cut_layers $cut]} {
+                    error "$path:$number: cut $cut"
+                }
+                lappend vias [list $from $to $cut $number]
+            }
+            resistor {
+                lassign $words - from to ohms
+                if {![string is double -strict $ohms] || $ohms <= 0} {
+                    error "$path:$number: resistance $ohms"
+                }
+                lappend resistors [list $from $to $ohms]
+            }
+            capacitor {
+                lassign $words - node farads
+                if {![string is double -strict $farads] || $farads < 0} {
+                    error "$path:$number: capacitance $farads"
+                }
+                lappend capacitors [list $node $farads]
+            }
+            load {
+                lassign $words - node instance cell pin
+                if {$cell ne "sky130_fd_sc_hd__dfrtp_2" || $pin ne "CLK"} {
+                    error "$path:$number: load is not dfrtp_2 CLK"
+                }
+                if {$instance in [lmap load $loads {lindex $load 1}]} {
+                    error "$path:$number: instance $instance twice"
+                }
+                lappend loads [list $node $instance]
+            }
+            output {
+                lappend outputs [lindex $words 1]
+            }
+        }
+    }
+    if {$net eq "" || $driver eq ""} {
+        error "$path: no net or no driver line"
+    }
+    if {$generated && $net ne [file rootname [file tail $path]]} {
+        error "$path: net $net in a file of another name"
+    }
+
+    # tree from the driver
+    set adjacent [dict create $driver {}]
+    set edges [concat $segments $vias $resistors]
+    foreach edge $edges {
+        lassign $edge from to
+        if {$from eq $to} {
+            error "$path: branch from $from to itself"
+        }
+        dict lappend adjacent $from $to
+        dict lappend adjacent $to $from
+    }
+    set reached [dict create $driver 0]
+    set queue [list $driver]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        foreach next [dict get $adjacent $node] {
+            if {![dict exists $reached $next]} {
+                dict set reached $next [expr {[dict get $reached $node] + 1}]
+                lappend queue $next
+            }
+        }
+    }
+    if {[dict size $reached] != [dict size $adjacent]} {
+        error "$path: a node does not reach the driver"
+    }
+    if {[llength $edges] != [dict size $adjacent] - 1} {
+        error "$path: the branches close a loop"
+    }
+    foreach node [concat [lmap load $loads {lindex $load 0}] $outputs [lmap lump $capacitors {lindex $lump 0}]] {
+        if {![dict exists $adjacent $node]} {
+            error "$path: load, output or capacitor on missing node $node"
+        }
+    }
+
+    # layers of the nodes: set by segments, then carried across each via's cut
+    set layer_of [dict create]
+    foreach segment $segments {
+        lassign $segment from to layer
+        foreach node [list $from $to] {
+            if {[dict exists $layer_of $node] && [dict get $layer_of $node] ne $layer} {
+                error "$path: node $node on [dict get $layer_of $node] and $layer"
+            }
+            dict set layer_of $node $layer
+        }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach via $vias {
+            lassign $via from to cut number
+            lassign [dict get $::cut_layers $cut] below above
+            foreach {one other} [list $from $to $to $from] {
+                if {![dict exists $layer_of $one]} {
+                    continue
+                }
+                set here [dict get $layer_of $one]
+                if {$here ni [list $below $above]} {
+                    error "$path:$number: $cut at node $one on $here"
+                }
+                set there [expr {$here eq $below ? $above : $below}]
+                if {![dict exists $layer_of $other]} {
+                    dict set layer_of $other $there
+                    set changed 1
+                } elseif {[dict get $layer_of $other] ne $there} {
+                    error "$path:$number: $cut from $here to [dict get $layer_of $other]"
+                }
+            }
+        }
+    }
+    if {[llength $vias] && [dict size $layer_of] != [dict size $adjacent]} {
+        error "$path: a node has no layer"
+    }
+
+    # figures
+    set inner 0
+    set wire 0.0
+    set layers {}
+    set longest_li1 0.0
+    foreach segment $segments {
+        lassign $segment from to layer length
+        incr inner [expr {int(ceil($length / 5.0 - 1e-9)) - 1}]
+        set wire [expr {$wire + $length}]
+        if {$layer ni $layers} {
+            lappend layers $layer
+        }
+        if {$layer eq "li1"} {
+            set longest_li1 [expr {max($longest_li1, $length)}]
+        }
+    }
+    set root_branches [llength [dict get $adjacent $driver]]
+    set inner_loads 0
+    foreach load $loads {
+        if {[llength [dict get $adjacent [lindex $load 0]]] > 1} {
+            incr inner_loads
+        }
+    }
+    set leaves [lmap node [dict keys $adjacent] {
+        expr {$node ne $driver && [llength [dict get $adjacent $node]] == 1 ? $node : [continue]}
+    }]
+    return [dict create net $net driver $driver nodes [expr {[dict size $adjacent] + $inner}] \
+        loads [llength $loads] load_nodes [lmap load $loads {lindex $load 0}] outputs $outputs \
+        segments [llength $segments] resistors $resistors capacitors $capacitors \
+        wire $wire layers [lsort $layers] longest_li1 $longest_li1 root_branches $root_branches \
+        inner_loads $inner_loads leaves $leaves depth [dict get $reached]]
+}
+
+# Every check_net figure of the generated nets of one set, keyed by file name.
+proc set_figures {name} {
+    set figures [dict create]
+    foreach path [net_files [case_path $name]] {
+        dict set figures [file tail $path] [check_net $path]
+    }
+    return $figures
+}
+
+proc limit_misses {figures} {
+    set misses {}
+    dict for {name figure} $figures {
+        dict with figure {
+            if {$loads < 1 || $loads > 12 || $nodes > 200 || $segments < 1 || $wire > 900.0 || $longest_li1 > 2.0} {
+                lappend misses $name
+            }
+        }
+    }
+    return $misses
+}
+
+proc separable_count {figures} {
+    set count 0
+    dict for {name figure} $figures {
+        incr count [expr {[dict get $figure root_branches] >= 2}]
+    }
+    return $count
+}
+
+proc set_layers {figures} {
+    set layers {}
+    dict for {name figure} $figures {
+        lappend layers {*}[dict get $figure layers]
+    }
+    return [lsort -unique $layers]
+}
+
+# RANDOM NUMBERS
+
+test cases-random-1 {first two draws from seed 1 match the LCG worked outside Tcl} -body {
+    ::irteb::cases::seed 1
+    list [::irteb::cases::draw] [::irteb::cases::draw]
+} -result {1817669548 2187888307}
+
+# GENERATOR
+
+test cases-generate-1 {same seed twice gives byte-equal files} -body {
+    ::irteb::cases::generate 7 6 [file join $scratch a] net -command {tclsh irteb.tcl cases}
+    ::irteb::cases::generate 7 6 [file join $scratch b] net -command {tclsh irteb.tcl cases}
+    list [llength [net_files [file join $scratch a]]] [compare_folders [file join $scratch a] [file join $scratch b]]
+} -result {6 {}}
+
+test cases-generate-2 {another seed gives other nets, header lines aside} -body {
+    ::irteb::cases::generate 8 6 [file join $scratch c] net -command {tclsh irteb.tcl cases}
+    set same 0
+    foreach path [net_files [file join $scratch a]] {
+        set other [file join $scratch c [file tail $path]]
+        if {[lrange [split [slurp $path] \n] 2 end] eq [lrange [split [slurp $other] \n] 2 end]} {
+            incr same
+        }
+    }
+    set same
+} -result 0
+
+test cases-generate-3 {returns the paths written, numbered from 01} -body {
+    lmap path [::irteb::cases::generate 3 2 [file join $scratch d] demo] {file tail $path}
+} -result {demo_01.net demo_02.net}
+
+test cases-generate-4 {header names the seed and the command} -body {
+    ::irteb::cases::generate 3 1 [file join $scratch e] demo -command {tclsh irteb.tcl cases}
+    lindex [split [slurp [file join $scratch e demo_01.net]] \n] 0
+} -result {# written by lib/cases.tcl from seed 3 (net 1 of 1), regenerate with tclsh irteb.tcl cases}
+
+test cases-generate-5 {a longer set starts with the nets of a shorter one} -body {
+    ::irteb::cases::generate 5 3 [file join $scratch f] net -command x
+    ::irteb::cases::generate 5 5 [file join $scratch g] net -command x
+    set same {}
+    foreach path [net_files [file join $scratch f]] {
+        set other [file join $scratch g [file tail $path]]
+        lappend same [expr {[lrange [split [slurp $path] \n] 1 end] eq [lrange [split [slurp $other] \n] 1 end]}]
+    }
+    set same
+} -result {1 1 1}
+
+test cases-regenerate-1 {committed seen and unseen sets equal the generator's output} -body {
+    set copy [file join $scratch root]
+    file mkdir $copy
+    ::irteb::cases::regenerate $copy
+    list [compare_folders [case_path seen] [file join $copy tests cases seen]] \
+        [compare_folders [case_path unseen] [file join $copy tests cases unseen]] \
+        [llength [net_files [case_path seen]]] [llength [net_files [case_path unseen]]]
+} -result {{} {} 16 16}
+
+test cases-regenerate-2 {regenerate removes a stray net of a set} -body {
+    set copy [file join $scratch root2]
+    file mkdir [file join $copy tests cases seen]
+    write_text [file join $copy tests cases seen seen_17.net] "net seen_17\n"
+    ::irteb::cases::regenerate $copy
+    file exists [file join $copy tests cases seen seen_17.net]
+} -result 0
+
+# GARBLED ARGUMENTS
+
+test cases-arguments-1 {negative count fails} -body {
+    ::irteb::cases::generate 1 -3 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*count '-3' is not a positive integer}
+
+test cases-arguments-2 {zero count fails} -body {
+    ::irteb::cases::generate 1 0 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*count '0'*}
+
+test cases-arguments-3 {non-integer seed fails} -body {
+    ::irteb::cases::generate 1.5 4 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*seed '1.5' is not an integer*}
+
+test cases-arguments-4 {word as seed fails} -body {
+    ::irteb::cases::generate one 4 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*seed 'one'*}
+
+test cases-arguments-5 {negative seed fails} -body {
+    ::irteb::cases::generate -1 4 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*seed '-1'*}
+
+test cases-arguments-6 {seed just past 64 bits fails} -body {
+    ::irteb::cases::generate 18446744073709551616 1 [file join $scratch bad] bad
+} -returnCodes error -match glob -result {*seed '18446744073709551616'*}
+
+test cases-arguments-7 {largest 64-bit seed is taken} -body {
+    llength [::irteb::cases::generate 18446744073709551615 1 [file join $scratch big] big]
+} -result 1
+
+test cases-arguments-8 {prefix that is not a word fails} -body {
+    ::irteb::cases::generate 1 1 [file join $scratch bad] {my net}
+} -returnCodes error -match glob -result {*prefix 'my net'*}
+
+test cases-arguments-9 {unknown option fails} -body {
+    ::irteb::cases::generate 1 1 [file join $scratch bad] bad -seed 4
+} -returnCodes error -match glob -result {*unknown option '-seed'}
+
+test cases-arguments-10 {option without a value fails} -body {
+    ::irteb::cases::generate 1 1 [file join $scratch bad] bad -command
+} -returnCodes error -match glob -result {*option '-command' has no value}
+
+test cases-arguments-11 {regenerate into a missing folder fails} -body {
+    ::irteb::cases::regenerate [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*nowhere: no such folder}
+
+test cases-arguments-12 {nothing is written for a garbled call} -body {
+    file exists [file join $scratch bad]
+} -result 0
+
+# LINE CHECK
+# The check must refuse broken files, or the tests below would pass on anything.
+
+test cases-check-1 {unknown keyword is refused} -body {
+    check_net [write_text [file join $scratch check1.net] "# written by lib/cases.tcl from seed 1\nnet check1\ndriver drv sky130_fd_sc_hd__dlclkp_2 GCLK\nwire drv a met1 1.00\n"]
+} -returnCodes error -match glob -result {*check1.net:4: unknown keyword wire}
+
+test cases-check-2 {loop is refused} -body {
+    check_net [write_text [file join $scratch check2.net] [join {
+        {# written by lib/cases.tcl from seed 1} {net check2} {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK}
+        {segment drv a met1 1.00} {segment a b met1 1.00} {segment b drv met1 1.00}
+        {load b ff1 sky130_fd_sc_hd__dfrtp_2 CLK}
+    } \n]]
+} -returnCodes error -match glob -result {*check2.net: the branches close a loop}
+
+test cases-check-3 {via across the wrong layers is refused} -body {
+    check_net [write_text [file join $scratch check3.net] [join {
+        {# written by lib/cases.tcl from seed 1} {net check3} {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK}
+        {segment drv a li1 1.00} {via a b via2} {segment b c met2 1.00}
+        {load c ff1 sky130_fd_sc_hd__dfrtp_2 CLK}
+    } \n]]
+} -returnCodes error -match glob -result {*check3.net:5: via2 at node a on li1}
+
+test cases-check-4 {995.00 um in one segment is 200 nodes, 995.01 um is 201} -body {
+    set figures {}
+    foreach length {995.00 995.01} {
+        set figure [check_net [write_text [file join $scratch check4.net] [join [list \
+            {# written by lib/cases.tcl from seed 1} {net check4} {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK} \
+            "segment drv a met1 $length" {load a ff1 sky130_fd_sc_hd__dfrtp_2 CLK}] \n]]]
+        lappend figures [dict get $figure nodes]
+    }
+    set figures
+} -result {200 201}
+
+test cases-check-5 {limits flag 13 loads and 0 loads, pass 12 and 1} -body {
+    set figures [dict create \
+        a {loads 13 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
+        b {loads 0 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
+        c {loads 12 nodes 200 segments 1 wire 900.0 longest_li1 2.0} \
+        d {loads 1 nodes 10 segments 1 wire 10.0 longest_li1 0.5}]
+    limit_misses $figures
+} -result {a b}
+
+test cases-check-6 {limits flag 201 nodes, 900.01 um and a 2.01 um li1 stub} -body {
+    set figures [dict create \
+        a {loads 1 nodes 201 segments 1 wire 10.0 longest_li1 0.5} \
+        b {loads 1 nodes 10 segments 1 wire 900.01 longest_li1 0.5} \
+        c {loads 1 nodes 10 segments 1 wire 10.0 longest_li1 2.01} \
+        d {loads 1 nodes 10 segments 0 wire 10.0 longest_li1 0.5}]
+    limit_misses $figures
+} -result {a b c d}
+
+# GENERATED SETS
+
+foreach set_name {seen unseen} {
+    test cases-$set_name-1 "every $set_name net passes the line check" -body {
+        llength [dict keys [set_figures $set_name]]
+    } -result 16
+
+    test cases-$set_name-2 "every $set_name net is within the load, node, wire and li1 limits" -body {
+        limit_misses [set_figures $set_name]
+    } -result {}
+
+    test cases-$set_name-3 "at least four $set_name nets are separable at the root" -body {
+        expr {[separable_count [set_figures $set_name]] >= 4}
+    } -result 1
+
+    test cases-$set_name-4 "$set_name nets use li1 to met4" -body {
+        set_layers [set_figures $set_name]
+    } -result {li1 met1 met2 met3 met4}
+
+    test cases-$set_name-5 "$set_name set holds a single load, a load on an inner node and a net over 500 um" -body {
+        set single 0
+        set inner 0
+        set long 0
+        dict for {name figure} [set_figures $set_name] {
+            incr single [expr {[dict get $figure loads] == 1}]
+            incr inner [expr {[dict get $figure inner_loads] > 0}]
+            incr long [expr {[dict get $figure wire] > 500.0}]
+        }
+        list [expr {$single > 0}] [expr {$inner > 0}] [expr {$long > 0}]
+    } -result {1 1 1}
+}
+
+# HAND CASES
+
+test cases-hand-1 {Example 2.1 is a line of six 1 ohm resistors with 1/6 F at n1 to n6} -body {
+    set figure [check_net [case_path hand example21.net] 0]
+    set resistances [lsort -unique [lmap resistor [dict get $figure resistors] {lindex $resistor 2}]]
+    set capacitances [lsort -unique [lmap lump [dict get $figure capacitors] {expr {[lindex $lump 1] == 1.0 / 6}}]]
+    set nodes [lsort [lmap lump [dict get $figure capacitors] {lindex $lump 0}]]
+    list [dict get $figure driver] [llength [dict get $figure resistors]] $resistances $capacitances $nodes \
+        [dict get $figure outputs] [dict get $figure leaves] [dict get [dict get $figure depth] n6]
+} -result {n0 6 1 1 {n1 n2 n3 n4 n5 n6} n3 n6 6}
+
+test cases-hand-2 {single RC is 1 kohm into 10 fF at the output} -body {
+    set figure [check_net [case_path hand single_rc.net] 0]
+    list [dict get $figure resistors] [expr {[lindex [dict get $figure capacitors] 0 1] == 10e-15}] [dict get $figure outputs]
+} -result {{{drv out 1000}} 1 out}
+
+test cases-hand-3 {separable star has three unequal RC branches at the driver, each an output} -body {
+    set figure [check_net [case_path hand separable_star.net] 0]
+    set products [lmap resistor [dict get $figure resistors] lump [dict get $figure capacitors] {
+        expr {[lindex $resistor 2] * [lindex $lump 1]}
+    }]
+    list [dict get $figure root_branches] [lsort [dict get $figure outputs]] [llength [lsort -unique -real $products]]
+} -result {3 {a b c} 3}
+
+test cases-hand-4 {met1 line has one load, at its only leaf} -body {
+    set figure [check_net [case_path hand line_end_load.net] 0]
+    list [dict get $figure layers] [dict get $figure segments] [dict get $figure load_nodes] [dict get $figure leaves] \
+        [dict get $figure inner_loads] [dict get $figure root_branches]
+} -result {met1 4 n4 n4 0 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,135 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# A single RC of 10 ps, whose two bands both close on the exponential
+set tau 10e-12
+set rc [dict create td $tau tr $tau tp $tau tpi $tau]
+
+proc exact {t} {
+    expr {$t <= 0 ? 0.0 : 1.0 - exp(-$t / $::tau)}
+}
+
+# One sample late by the given time, judged after the mirror of a falling edge where asked.
+proc judge_late {late edge} {
+    set t 12e-12
+    set level [exact [expr {$t - $late}]]
+    set volts [expr {$edge eq "rise" ? $level : 1.0 - $level}]
+    set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
+    lassign [::irteb::enclosure::normalize [list [expr {$t + $origin}]] [list $volts] $edge] times levels
+    ::irteb::enclosure::judge $::rc $times $levels
+}
+
+# A sample near the rail, above the band shifted by 0.5 ps by the given share of the swing.
+proc judge_above {excess edge} {
+    set t 100e-12
+    set levels [list [exact 5e-12] [expr {[exact [expr {$t + 0.5e-12}]] + $excess}]]
+    set volts [lmap level $levels {expr {$edge eq "rise" ? $level : 1.0 - $level}}]
+    set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
+    lassign [::irteb::enclosure::normalize [list [expr {5e-12 + $origin}] [expr {$t + $origin}]] $volts $edge] times levels
+    ::irteb::enclosure::judge $::rc $times $levels
+}
+
+# First time a bound exceeds level (lower) or reaches it (upper), in [0, 1 ns].
+proc bisect {kind td tr tc level} {
+    set low 0.0
+    set high 1e-9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [::irteb::bounds::$kind $td $tr $tc $middle]
+        if {$kind eq "upper" ? $value >= $level : $value > $level} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# HALF A PICOSECOND
+
+foreach edge {rise fall} {
+    test enclosure-shift-$edge-1 "$edge: a sample 0.49 ps late is inside the widened band, 0.49 ps out" -body {
+        set verdict [judge_late 0.49e-12 $edge]
+        list [dict get $verdict outside] [dict get $verdict floored] [format %.3f [expr {[dict get $verdict tightened] * 1e12}]]
+    } -result {0 0 0.490}
+
+    test enclosure-shift-$edge-2 "$edge: a sample 0.51 ps late is outside and escapes by 0.51 ps" -body {
+        set verdict [judge_late 0.51e-12 $edge]
+        list [expr {[dict get $verdict outside] > 0}] [format %.3f [expr {[dict get $verdict tightened] * 1e12}]]
+    } -result {1 0.510}
+
+    test enclosure-shift-$edge-3 "$edge: a sample 0.3 ps early is outside a band that has closed" -body {
+        set verdict [judge_late -0.3e-12 $edge]
+        format %.3f [expr {[dict get $verdict original] * 1e12}]
+    } -result 0.300
+
+    test enclosure-margin-$edge-1 "$edge: a sample on the single-pole estimate is inside, its margin by bisection" -body {
+        set values [dict create td 2.5e-12 tr [expr {41.0 / 18 * 1e-12}] tp 3.5e-12 tpi [expr {59.0 / 18 * 1e-12}]]
+        set t 2e-12
+        set level [::irteb::bounds::single 2.5e-12 0 0 $t]
+        set volts [expr {$edge eq "rise" ? $level : 1.0 - $level}]
+        set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
+        lassign [::irteb::enclosure::normalize [list [expr {$t + $origin}]] [list $volts] $edge] times levels
+        set verdict [::irteb::enclosure::judge $values $times $levels]
+        # the nearer edge of the tightened band, by bisection on the bounds themselves
+        set floor $::irteb::enclosure::floor
+        set earliest [bisect upper 2.5e-12 [dict get $values tr] [dict get $values tpi] [expr {$level - $floor}]]
+        set latest [bisect lower 2.5e-12 [dict get $values tr] [dict get $values tpi] [expr {$level + $floor}]]
+        list [expr {[dict get $verdict tightened] < 0}] [expr {abs([dict get $verdict tightened] + min($t - $earliest, $latest - $t)) < 1e-18}]
+    } -result {1 1}
+
+# FLOOR
+
+    test enclosure-floor-$edge-1 "$edge: 0.9e-5 of the swing above the shifted band is decided by the floor" -body {
+        set verdict [judge_above 0.9e-5 $edge]
+        list [dict get $verdict floored] [dict get $verdict outside]
+    } -result {2 0}
+
+    test enclosure-floor-$edge-2 "$edge: 1.1e-5 of the swing above the shifted band is outside" -body {
+        set verdict [judge_above 1.1e-5 $edge]
+        list [dict get $verdict floored] [dict get $verdict outside] [expr {[dict get $verdict tightened] > 0.5e-12}]
+    } -result {0 2 1}
+}
+
+# LOOSER
+
+test enclosure-looser-1 {equal time constants give no looser time} -body {
+    set values [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 5e-12]
+    set times [lmap step [lrepeat 200 0] {expr {0.0}}]
+    set times {}
+    for {set n 0} {$n < 200} {incr n} {lappend times [expr {$n * 0.1e-12}]}
+    set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 5e-12 $t}]
+    dict get [::irteb::enclosure::judge $values $times $levels] looser
+} -result 0.0
+
+test enclosure-looser-2 {a tightened T above T_P shows as a positive looser time, in both orders} -body {
+    set times {}
+    for {set n 0} {$n < 200} {incr n} {lappend times [expr {$n * 0.1e-12}]}
+    set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 5e-12 $t}]
+    set above [dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 6e-12] $times $levels] looser]
+    set below [dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 6e-12 tpi 5e-12] $times $levels] looser]
+    list [expr {$above > 0.1e-12}] $below
+} -result {1 0.0}
+
+test enclosure-looser-3 {where the lower pieces coincide nothing is looser} -body {
+    # between T_D - T_R and T_Pi - T_R the lower bound does not depend on T
+    set times {}
+    for {set n 11} {$n < 40} {incr n} {lappend times [expr {$n * 0.1e-12}]}
+    set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 4.5e-12 $t}]
+    dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 4.5e-12] $times $levels] looser
+} -result 0.0
+
+# FIGURES
+
+test enclosure-figures-1 {the worst escape and least tightening are taken in both orders} -body {
+    set first [dict create original -1e-12 tightened 0.2e-12 looser 0.0 values {tp 2.0 tpi 1.0} floored 1 outside 0 samples 10]
+    set second [dict create original -2e-12 tightened -0.1e-12 looser 0.0 values {tp 2.0 tpi 1.5} floored 0 outside 0 samples 10]
+    set one [::irteb::enclosure::figures [list $first $second]]
+    set two [::irteb::enclosure::figures [list $second $first]]
+    list [expr {$one eq $two}] [format %.3f [dict get $one escape_ps]] [dict get $one tightening_min] [dict get $one floor_samples]
+} -result {1 0.200 0.5 1}
+
+test enclosure-figures-2 {no waveform is an error, not a pass} -body {
+    ::irteb::enclosure::figures {}
+} -returnCodes error -result {no waveform was judged}
+
+cleanupTests

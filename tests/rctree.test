@@ -1,0 +1,201 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+# HELPERS
+
+set pincaps [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 1.7e-15 fall 1.9e-15}]
+
+proc near {value expected {relative 1e-12}} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+proc hand_tree {name} {
+    ::irteb::rctree::read [case_path hand $name.net] {} $::pincaps
+}
+
+proc output_constants {tree name edge} {
+    foreach values [::irteb::rctree::analyse $tree $edge] {
+        if {[dict get $values output name] eq $name} {
+            return $values
+        }
+    }
+    error "no output $name"
+}
+
+# Resistance shared by the root paths of k and i, from explicit ancestor sets.
+proc shared_resistance {tree k i} {
+    set parent [dict get $tree parent]
+    set rroot [dict get $tree rroot]
+    set ancestors {}
+    for {set u $i} {$u >= 0} {set u [lindex $parent $u]} {
+        dict set ancestors $u 1
+    }
+    for {set u $k} {$u >= 0} {set u [lindex $parent $u]} {
+        if {[dict exists $ancestors $u]} {
+            return [lindex $rroot $u]
+        }
+    }
+    return 0.0
+}
+
+# Equation (1.1), or (1.2) with omit set, summed over every k and leaf without the
+# recurrence.
+proc brute_tpi {tree caps i omit} {
+    set count [llength $caps]
+    set td 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set td [expr {$td + [shared_resistance $tree $k $i] * [lindex $caps $k]}]
+    }
+    set worst $td
+    foreach leaf [dict get $tree leaves] {
+        if {$omit && $leaf == $i} {
+            continue
+        }
+        set ril [shared_resistance $tree $leaf $i]
+        if {$ril <= 0} {
+            continue
+        }
+        set sum 0.0
+        for {set k 0} {$k < $count} {incr k} {
+            set sum [expr {$sum + [shared_resistance $tree $k $i] * [shared_resistance $tree $k $leaf] * [lindex $caps $k]}]
+        }
+        set worst [expr {max($worst, $sum / $ril)}]
+    }
+    return $worst
+}
+
+# EXAMPLE 2.1
+
+test rctree-example-1 {Example 2.1 of the Standley and Wyatt memo with exact fractions} -body {
+    set values [output_constants [hand_tree example21] n3 rise]
+    list [near [dict get $values td] [expr {5.0 / 2}]] [near [dict get $values tr] [expr {41.0 / 18}]] \
+        [near [dict get $values tp] [expr {7.0 / 2}]] [near [dict get $values tpi] [expr {59.0 / 18}]]
+} -result {1 1 1 1}
+
+# SINGLE RC
+
+test rctree-single-1 {a single RC gives T_D = T_R = T_P = T_Pi = RC} -body {
+    set values [output_constants [hand_tree single_rc] [lindex [dict get [::irteb::rctree::parse [case_path hand single_rc.net]] outputs] 0 1] rise]
+    set rc [expr {1000 * 10e-15}]
+    list [near [dict get $values td] $rc] [near [dict get $values tr] $rc] [near [dict get $values tp] $rc] [near [dict get $values tpi] $rc]
+} -result {1 1 1 1}
+
+# LEAF MAXIMUM
+
+test rctree-order-1 {unequal leaf sums in both orders give the same T_Pi, the larger sum} -body {
+    set first [output_constants [::irteb::rctree::read [case_path order heavy_first.net] {} $pincaps] n1 rise]
+    set last [output_constants [::irteb::rctree::read [case_path order heavy_last.net] {} $pincaps] n1 rise]
+    # leaf sums by hand: R_n1 = 100, caps 2f at n1, 40f at heavy, 1f at light
+    set heavy [expr {(100 * 100 * 2e-15 + 100 * 1000 * 40e-15 + 100 * 100 * 1e-15) / 100}]
+    set light [expr {(100 * 100 * 2e-15 + 100 * 100 * 40e-15 + 100 * 150 * 1e-15) / 100}]
+    list [expr {$heavy > $light}] [near [dict get $first tpi] $heavy] [near [dict get $last tpi] $heavy] \
+        [expr {[dict get $first tpi] == [dict get $last tpi]}]
+} -result {1 1 1 1}
+
+# SEPARABLE TREES
+
+test rctree-separable-1 {a separable star splits into its components at the root} -body {
+    set tree [hand_tree separable_star]
+    set caps [::irteb::rctree::caps $tree rise]
+    set tops [lsort -unique [lmap output [dict get $tree outputs] {::irteb::rctree::component $tree [dict get $output node]}]]
+    set parts 0.0
+    foreach top $tops {
+        set parts [expr {$parts + [::irteb::rctree::component_tp $tree $caps $top]}]
+    }
+    list [::irteb::rctree::separable $tree] [llength $tops] [near $parts [::irteb::rctree::tp $tree $caps]]
+} -result {1 3 1}
+
+test rctree-separable-2 {each star output's T_Pi stays inside its component and under the whole T_P} -body {
+    set tree [hand_tree separable_star]
+    set result {}
+    foreach values [::irteb::rctree::analyse $tree rise] {
+        # a lumped branch has T_R = T_D exactly, so its own leaf sum may round one unit above
+        lappend result [expr {[dict get $values tpi] <= [dict get $values tp_component] * (1 + 1e-15) && [dict get $values tp_component] < [dict get $values tp]}]
+    }
+    lsort -unique $result
+} -result 1
+
+test rctree-brute-hand-1 {the recurrence agrees with (1.2) and the brute-force sum on the hand cases} -body {
+    set result {}
+    foreach name {example21 single_rc separable_star} {
+        set tree [hand_tree $name]
+        foreach edge {rise fall} {
+            set caps [::irteb::rctree::caps $tree $edge]
+            foreach values [::irteb::rctree::analyse $tree $edge] {
+                set i [dict get $values output node]
+                lappend result [near [dict get $values tpi] [brute_tpi $tree $caps $i 0] 1e-12] [near [dict get $values tpi] [brute_tpi $tree $caps $i 1] 1e-12]
+            }
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+# GENERATED TREES
+
+set tech [::irteb::tech::load tt]
+
+test rctree-line-1 {a line loaded only at its far end gives T_Pi bit-equal to T_P} -body {
+    set tree [::irteb::rctree::read [case_path hand line_end_load.net] $tech $pincaps]
+    set result {}
+    foreach edge {rise fall} {
+        foreach values [::irteb::rctree::analyse $tree $edge] {
+            lappend result [expr {[dict get $values tpi] == [dict get $values tp]}]
+        }
+    }
+    set result
+} -result {1 1}
+
+test rctree-brute-generated-1 {the recurrence agrees with (1.2) and the brute-force sum on every generated tree} -body {
+    set result {}
+    foreach file [lsort [glob [case_path seen *.net] [case_path unseen *.net]]] {
+        set tree [::irteb::rctree::read $file $tech $pincaps]
+        foreach edge {rise fall} {
+            set caps [::irteb::rctree::caps $tree $edge]
+            foreach values [::irteb::rctree::analyse $tree $edge] {
+                set i [dict get $values output node]
+                foreach omit {0 1} {
+                    if {![near [dict get $values tpi] [brute_tpi $tree $caps $i $omit] 1e-12]} {
+                        lappend result "[file tail $file] $edge [dict get $values output name] omit $omit"
+                    }
+                }
+            }
+        }
+    }
+    set result
+} -result {}
+
+test rctree-cut-1 {a segment is cut into pi sections of at most 5 um with half the capacitance at each end} -body {
+    set file [makeFile "net cut\ndriver a sky130_fd_sc_hd__dlclkp_2 GCLK\nsegment a b met1 12\nload b ff0 sky130_fd_sc_hd__dfrtp_2 CLK\n" cut.net]
+    set tree [::irteb::rctree::read $file $tech $pincaps]
+    lassign [::irteb::tech::wire $tech met1 12] ohms farads
+    set caps [dict get $tree wirecap]
+    list [llength [dict get $tree names]] [near [lindex [dict get $tree resistance] 1] [expr {$ohms / 3}]] \
+        [near [lindex $caps 0] [expr {$farads / 6}]] [near [lindex $caps 1] [expr {$farads / 3}]] [near [lindex $caps 3] [expr {$farads / 6}]]
+} -cleanup {
+    removeFile cut.net
+} -result {4 1 1 1 1}
+
+test rctree-bad-layer {an unknown layer fails naming file and line} -body {
+    ::irteb::rctree::read [case_path bad unknown_layer.net] $tech $pincaps
+} -returnCodes error -match glob -result {*unknown_layer.net:3: *met9*}
+
+# BAD NET FILES
+
+foreach {name pattern} {
+    loop {*loop.net:4: branch b-c closes a loop}
+    unreachable {*unreachable.net:4: node c does not reach*}
+    zero_resistance {*zero_resistance.net:3: resistance 0.0 is not positive}
+    load_missing_node {*load_missing_node.net:5: load on missing node c}
+    garbled_length {*garbled_length.net:3: length '1O.5' is not a number}
+    unknown_statement {*unknown_statement.net:3: unknown statement 'wire'}
+    unknown_pin {*unknown_pin.net:4: no measured capacitance for pin sky130_fd_sc_hd__dfrtp_2/D}
+} {
+    test rctree-bad-$name "net file $name fails naming file and line" -body {
+        ::irteb::rctree::read [case_path bad $name.net] {} $pincaps
+    } -returnCodes error -match glob -result $pattern
+}
+
+test rctree-bad-missing {a missing net file fails} -body {
+    ::irteb::rctree::read [case_path bad no_such.net] {} $pincaps
+} -returnCodes error -match glob -result {*no_such.net: no such net file}
+
+cleanupTests

@@ -1,0 +1,32 @@
+# IRTEB
+
+IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
+
+The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
+
+## Set-up
+
+The project needs Tcl 8.6 with tcllib, ngspice 45, GNU parallel, gnuplot, the sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/irteb.toml` is signed off.
+
+```
+make study     # the default study: tests/cases/seen at tt, report in build/tt/report.md
+make test      # unit tests, ending with the line "N passed, N failed"
+```
+
+`make study` extracts the cells first (`make netlists`). Other corners and case folders are given as `tclsh irteb.tcl study -corner ss -cases DIR -build DIR`.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| irteb.tcl | command line |
+| lib/ | technology, netlists, load pins, RC trees, bounds, ngspice runs, enclosure, report, test cases |
+| decks/ | SPICE deck templates |
+| bench/ | sign-off bench commands |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| tests/ | unit tests, cases (net files we write), fixtures (files taken from elsewhere), faults (planted test bugs) |
+| doc/ | method and design review |
+
+## Open items
+
+signoff/pending lists every figure not yet met and every part of the specification not built yet. No release is cut while it holds a row.

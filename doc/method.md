@@ -1,0 +1,54 @@
+# Method
+
+A clock-gate net is an RC tree driven at its root by the clock gate's GCLK pin. We bound the voltage at each load pin between two waveforms that no linear RC tree with the same time constants can leave, and we check the bounds against ngspice on every tree that the tests hold.
+
+## Trees
+
+A net file gives the driver node, the wire segments with their layer and length, the vias and the load pins. Wire resistance per um is RPERSQ / WIDTH and capacitance per um is CPERSQDIST * WIDTH + 2 * EDGECAPACITANCE, read from the corner's technology LEF (nom, max, min for tt, ss, ff). Via resistance is the cut layer's RESISTANCE. Each segment is cut into pi sections of at most 5 um, with half of each section's capacitance at each end. A load pin adds its measured capacitance for the edge being bounded, so a tree has different time constants on the rising and falling edges.
+
+| Statement | Meaning |
+|---|---|
+| `net NAME` | net name |
+| `driver NODE CELL PIN` | root of the tree |
+| `segment FROM TO LAYER LENGTH_UM ?WIDTH_UM?` | wire, cut into pi sections |
+| `via FROM TO CUT ?COUNT?` | via resistance, no capacitance |
+| `resistor FROM TO OHMS`, `capacitor NODE FARADS` | abstract elements for hand cases |
+| `load NODE INSTANCE CELL PIN` | load pin |
+| `output NODE` | output without a load pin |
+
+A loop, a node that does not reach the driver, a resistance that is not positive, an unknown layer and a load on a missing node are errors that name the file and line.
+
+## Time constants
+
+R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(u) = sum w_k R(lca(k, u)) obeys F(child) = F(parent) + r_child * (sum of w over the child's subtree), so one pass down and one pass up give every leaf's sum and T_Pi costs O(n) an output. The tests compare it with form (1.2) and with a brute-force sum on every generated tree.
+
+A tree with more than one resistor on its root is separable (Definition 2). It is split at the root and T_Pi is taken inside the component that holds the output, while the original bound keeps the T_P of the whole tree. The study report gives the tightening of such a tree as two factors, the split and Theorem 1.
+
+## Step bounds
+
+The normalized distance to go g of a rising step response obeys f' = -g, f(0) = T_Di, g(0) = 1 and T_Ri g <= f <= T g, with g never increasing ("Signal Delay in Leaky RC Mesh Models for Bipolar Interconnect", O'Brien and Wyatt, Section VI). The maximum-time trajectory gives the lower voltage bound and the minimum-time trajectory the upper one:
+
+| Bound | Piece | Value |
+|---|---|---|
+| lower | t <= T_D - T_R | 0 |
+| lower | T_D - T_R <= t <= T - T_R | 1 - T_D / (t + T_R) |
+| lower | t >= T - T_R | 1 - (T_D / T) exp(-(t - T + T_R) / T) |
+| upper | 0 <= t <= T_D - T_R | 1 - (T_D - t) / T |
+| upper | t >= T_D - T_R | 1 - (T_R / T) exp(-(t - T_D + T_R) / T_R) |
+
+T is T_P for the original bound and T_Pi for the tightened one, in the same code. The single-pole estimate is 1 - exp(-t / T_D) (Section V), and the Elmore delay is T_D itself. Each bound keeps its antiderivative W, so that a saturating ramp of duration T_sat moves it to (W(t) - W(t - T_sat)) / T_sat, the convolution of Section VII. A falling edge is the mirror image. Delays are read at the Liberty threshold by bisection with a fixed count; the lower delay bound comes from the upper voltage bound.
+
+## Enclosure
+
+Each tree is simulated as a linear circuit, the load pins as their measured capacitances, from a step with a 1 fs edge, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most 0.2 ps. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck. The transient runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+
+Every sample is judged against both bands:
+
+- A sample is inside when lower(t - 0.5 ps) <= v(t) <= upper(t + 0.5 ps), mirrored on a falling edge.
+- A sample outside that by less than 1e-5 of the swing is counted inside, because this is ten times the solver's reltol. The bench prints how many samples the floor decided.
+- The horizontal distance of a sample from the unshifted band is estimated from the vertical gap and the local slope, and the three worst samples of each waveform and band are bisected on the bound. `escape_ps` is the largest distance outside either band, negative when every sample is inside.
+- `looser_ps` compares the two bands at the same sample times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
+
+## Load pins
+
+A load pin's capacitance is the linear capacitance that gives the same 50% delay at the pin as the real pin, both driven through the same probe resistor from the same saturating ramp. The linear case is solved in closed form. The cell's other inputs are held and its state is set by a settled clock cycle first; then one transient takes CLK low, up, lets it settle and takes it down, so the rising and falling capacitances come from one run. The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
