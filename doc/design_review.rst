@@ -57,8 +57,8 @@ The table keeps the result. The last column names the test file or the signoff r
    * - 9
      - Judging every 0.2 ps sample by bisection cost 11 to 18 minutes of Tcl per corner, at 82 us an inversion over two to three million samples.
      - high
-     - Each sample costs one evaluation of each bound against the band widened by 0.5 ps. The margin is the vertical gap over the slope, and only the worst few samples are bisected.
-     - enclosure bench run time at every corner, tests/enclosure.test (bisection of the worst sample)
+     - Each sample costs one evaluation of each bound against the band widened by 0.5 ps. We went further than the plan: the step bounds have closed-form inverses, (50) to (54) of the leaky-mesh memo, so every sample's distance from the band costs one more evaluation and no sample is bisected. The estimate from the gap and slope was dropped because it ranked samples badly next to the upper bound's jump at the step.
+     - enclosure bench run time at every corner, tests/bounds.test (inverses against the bounds on every piece), tests/enclosure.test (a margin against bisection)
    * - 10
      - Benches at one corner ran at the same time and all wrote build/<corner>/, so one bench could read files that another had half written or made differently.
      - high

@@ -1,0 +1,198 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irteb-spice-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc scratch_file {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Runs BODY with the environment variable NAME set to VALUE, or unset for {}.
+proc with_env {name value body} {
+    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+    if {[llength $value]} {
+        set ::env($name) [lindex $value 0]
+    } else {
+        unset -nocomplain ::env($name)
+    }
+    set code [catch {uplevel 1 $body} result options]
+    if {[llength $saved]} {
+        set ::env($name) [lindex $saved 0]
+    } else {
+        unset -nocomplain ::env($name)
+    }
+    return -options $options $result
+}
+
+set tt [::irteb::tech::corner tt]
+
+# HEADER
+test spice-1.1 {outside signoff the header loads the kit models of the corner} -body {
+    with_env SIGNOFF_HEADER {} {::irteb::spice::header $tt}
+} -result [join [list \
+    ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+    ".temp [dict get $tt temp]" ".param vdd=[dict get $tt vdd]"] \n]
+
+test spice-1.2 {under signoff the header includes SIGNOFF_HEADER only} -body {
+    with_env SIGNOFF_HEADER [list [file join $scratch header.spice]] {::irteb::spice::header $tt}
+} -result ".include \"[file join $scratch header.spice]\""
+
+test spice-1.3 {the ss header names the ss section} -body {
+    with_env SIGNOFF_HEADER {} {lindex [split [::irteb::spice::header [::irteb::tech::corner ss]] \n] 0}
+} -match glob -result {.lib "*sky130.lib.spice" ss}
+
+# TEMPLATES
+set template_folder [file join $scratch decks]
+scratch_file decks/pair.sp "* pair\nR1 a b @OHMS@\nC1 b 0 @FARADS@\nV1 a 0 @OHMS@\n.end\n"
+
+proc fill {name map} {
+    set saved $::irteb::spice::decks
+    set ::irteb::spice::decks $::template_folder
+    set code [catch {::irteb::spice::template $name $map} result options]
+    set ::irteb::spice::decks $saved
+    return -options $options $result
+}
+
+test spice-2.1 {every placeholder is replaced, each time it occurs} -body {
+    fill pair {OHMS 1k FARADS 2f}
+} -result "* pair\nR1 a b 1k\nC1 b 0 2f\nV1 a 0 1k\n.end\n"
+
+test spice-2.2 {a key that the template does not hold fails} -body {
+    fill pair {OHMS 1k FARADS 2f VOLTS 1}
+} -returnCodes error -match glob -result {*pair.sp: no placeholder @VOLTS@ in the template}
+
+test spice-2.3 {a placeholder left without a value fails with its line} -body {
+    fill pair {OHMS 1k}
+} -returnCodes error -match glob -result {*pair.sp:3: placeholder @FARADS@ is given no value}
+
+test spice-2.4 {a value holding @WORD@ is not filled again} -body {
+    fill pair {OHMS @FARADS@ FARADS 2f}
+} -result "* pair\nR1 a b @FARADS@\nC1 b 0 2f\nV1 a 0 @FARADS@\n.end\n"
+
+test spice-2.5 {a missing template fails} -body {
+    fill absent {}
+} -returnCodes error -match glob -result {*absent.sp: no such deck template}
+
+test spice-2.6 {the product's load deck fills completely} -body {
+    set text [::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0 RESET_B 1} {Q} \
+        [scratch_file cells/sky130_fd_sc_hd__dfrtp_2.spice ".subckt sky130_fd_sc_hd__dfrtp_2 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n"]]
+    regexp {@[A-Za-z0-9_]+@} $text
+} -result 0
+
+# LOG SCAN
+set clean_log {
+Circuit: * rc
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 214
+tout                =  4.468912e-11 targ=  6.4e-11 trig=  1.0e-11
+Warning: singular matrix, trying gmin stepping
+Total analysis time (seconds) = 0.00159028
+Stack = 0 bytes.
+}
+
+test spice-3.1 {a clean log has no error lines} -body {
+    ::irteb::spice::log_errors [scratch_file logs/clean.log $clean_log]
+} -result {}
+
+set error_lines {
+    error_line {Error on line 4 or its substitute:}
+    upper_error {ERROR: fatal error in ngspice, exit(1)}
+    fatal {Fatal error: out of memory}
+    timestep {doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "x1.a"}
+    aborted {tran simulation(s) aborted}
+    measure { meas tran tbad when v(out)=5 rise=1 failed!}
+    vector {no such vector v(nothere)}
+    open_input {Unable to open input file deck.sp}
+    no_file {/work/deck.sp: No such file or directory}
+    model {could not find a valid modelname}
+    missing_model {warning, can't find model 'nomodel' from line}
+    include {Could not find include file /nonexistent/x.spice}
+    subckt {unknown subckt: x1 out 0 nosub}
+    interrupted {    Simulation interrupted due to error!}
+    command {Command 'source' failed:}
+}
+set index 0
+foreach {kind line} $error_lines {
+    incr index
+    test spice-3.2.$index "a log with one $kind line fails on that line" -body {
+        ::irteb::spice::log_errors [scratch_file logs/$kind.log "$clean_log$line\n"]
+    } -result [list "$kind.log:10: [string trim $line]"]
+}
+
+test spice-3.3 {a missing log is an error of its own} -body {
+    ::irteb::spice::log_errors [file join $scratch logs absent.log]
+} -match glob -result {{no log *absent.log}}
+
+# MEASURES
+test spice-4.1 {measures reads name = value lines and nothing else} -body {
+    ::irteb::spice::measures [scratch_file logs/measures.log "$clean_log\ndelay_rise =  4.825767e-12 targ=  2.3e-09 trig=  2.3e-09\nrun_count = 3\nlabel = text\n"]
+} -result {tout 4.468912e-11 Stack 0.0 delay_rise 4.825767e-12 run_count 3.0}
+
+test spice-4.2 {a failed measure gives no value} -body {
+    dict exists [::irteb::spice::measures [scratch_file logs/failed.log \
+        "Error: measure  tbad  when(WHEN) : out of interval\n meas tran tbad when v(out)=5 rise=1 failed!\n"]] tbad
+} -result 0
+
+test spice-4.3 {a measure printed twice fails} -body {
+    ::irteb::spice::measures [scratch_file logs/twice.log "d = 1e-12\nd = 2e-12\n"]
+} -returnCodes error -match glob -result {*twice.log:2: measure d is printed twice}
+
+test spice-4.4 {measures of a missing log fail} -body {
+    ::irteb::spice::measures [file join $scratch logs absent.log]
+} -returnCodes error -match glob -result {*absent.log: no such log}
+
+# RUNS
+set rc_deck {* rc through spice::run
+V1 in 0 PWL(0 0 10p 0 60p 1)
+R1 in out 1k
+C1 out 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 200p
+meas tran delay when v(out)=0.5 rise=1
+wrdata out.txt v(in) v(out)
+.endc
+.end
+}
+
+test spice-5.1 {ngspice: an RC deck runs in its own folder and its output reads back} -body {
+    set build [file join $scratch good]
+    set folders [::irteb::spice::run $build [list [dict create name rc deck $rc_deck outputs {out.txt}]]]
+    set folder [dict get $folders rc]
+    set waves [::irteb::waves::read [file join $folder out.txt]]
+    set delay [dict get [::irteb::spice::measures [file join $folder run.log]] delay]
+    # 50% of the ramp is at 35 ps; the RC of 10 ps lags it by about 10 ps
+    list [expr {$folder eq [file join $build runs rc]}] [dict keys $waves] \
+        [file exists [file join $build runs .spiceinit]] [expr {abs($delay - 45e-12) < 1e-12}]
+} -result {1 {time v(in) v(out)} 1 1}
+
+test spice-5.2 {ngspice: a deck with a syntax error and one without its output both fail by folder} -body {
+    set build [file join $scratch bad]
+    set broken [string map {"C1 out 0 10f" "C1 out 0 10f nonsense"} $rc_deck]
+    set silent [string map {"wrdata out.txt v(in) v(out)" ""} $rc_deck]
+    set code [catch {::irteb::spice::run $build [list \
+        [dict create name broken deck $broken outputs {out.txt}] \
+        [dict create name silent deck $silent outputs {out.txt}]]} message]
+    list $code [regexp "[file join $build runs broken]: ngspice exit 1, signal 0; run.log:\[0-9\]+: Error on line 4" $message] \
+        [regexp "[file join $build runs silent]: no output out.txt" $message]
+} -result {1 1 1}
+
+test spice-5.3 {a job without outputs fails before anything runs} -body {
+    ::irteb::spice::run [file join $scratch nooutputs] [list [dict create name rc deck $rc_deck]]
+} -returnCodes error -match glob -result {*runs: a job has no outputs}
+
+test spice-5.4 {a run name given twice fails} -body {
+    ::irteb::spice::run [file join $scratch twice] [list \
+        [dict create name rc deck $rc_deck outputs {}] [dict create name rc deck $rc_deck outputs {}]]
+} -returnCodes error -match glob -result {*runs: run name rc is given twice}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,78 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irteb-waves-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc scratch_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# GOOD FILE
+test waves-1.1 {an ngspice wrdata file gives time and both vectors} -body {
+    dict keys [::irteb::waves::read [case_path waves ramp_rc.txt]]
+} -result {time v(in) v(out)}
+
+test waves-1.2 {every column holds every row} -body {
+    set waves [::irteb::waves::read [case_path waves ramp_rc.txt]]
+    lmap name {time v(in) v(out)} {llength [dict get $waves $name]}
+} -result {23 23 23}
+
+test waves-1.3 {values are read as numbers, first and last rows} -body {
+    set waves [::irteb::waves::read [case_path waves ramp_rc.txt]]
+    list [lindex [dict get $waves time] 1] [lindex [dict get $waves v(in)] 1] \
+        [lindex [dict get $waves time] end] [lindex [dict get $waves v(out)] end]
+} -result {4e-15 0.0002 4e-11 0.942851121}
+
+test waves-1.4 {a leading zero is decimal, not octal} -body {
+    set path [scratch_file octal.txt " time v(a)\n 010 012\n"]
+    dict get [::irteb::waves::read $path] v(a)
+} -result 12.0
+
+# GARBLED FILES
+test waves-2.1 {a short row fails with its line} -body {
+    ::irteb::waves::read [case_path waves short_row.txt]
+} -returnCodes error -match glob -result {*short_row.txt:6: 2 values where the header names 3}
+
+test waves-2.2 {a letter in a number fails with its line} -body {
+    ::irteb::waves::read [case_path waves not_number.txt]
+} -returnCodes error -match glob -result {*not_number.txt:7: *}
+
+test waves-2.3 {a malformed number of number characters fails} -body {
+    ::irteb::waves::read [scratch_file points.txt " time v(a)\n 0 1.2.3\n"]
+} -returnCodes error -match glob -result {*points.txt:2: "1.2.3" in column v(a) is not a number}
+
+test waves-2.4 {nan is refused} -body {
+    ::irteb::waves::read [scratch_file nan.txt " time v(a)\n 0 nan\n"]
+} -returnCodes error -match glob -result {*nan.txt:2: *}
+
+test waves-2.5 {a file without the vector names fails} -body {
+    ::irteb::waves::read [scratch_file nonames.txt " 0 1\n 1 2\n"]
+} -returnCodes error -match glob -result {*nonames.txt:1: first column is "0", not time*}
+
+test waves-2.6 {a header without rows fails} -body {
+    ::irteb::waves::read [scratch_file norows.txt " time v(a)\n"]
+} -returnCodes error -match glob -result {*norows.txt: no samples}
+
+test waves-2.7 {an empty file fails} -body {
+    ::irteb::waves::read [scratch_file empty.txt ""]
+} -returnCodes error -match glob -result {*empty.txt: empty waveform file}
+
+test waves-2.8 {a missing file fails} -body {
+    ::irteb::waves::read [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*absent.txt: no such waveform file}
+
+test waves-2.9 {time alone is no waveform} -body {
+    ::irteb::waves::read [scratch_file timeonly.txt " time\n 0\n"]
+} -returnCodes error -match glob -result {*timeonly.txt:1: no vector after time}
+
+test waves-2.10 {a column named twice fails} -body {
+    ::irteb::waves::read [scratch_file twice.txt " time v(a) v(a)\n 0 1 2\n"]
+} -returnCodes error -match glob -result {*twice.txt:1: column v(a) is named twice}
+
+file delete -force $scratch
+cleanupTests
