@@ -20,6 +20,7 @@ set study [::irteb::study::enclosure $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER) $fil
 set figures [dict get $study figures]
 puts [format "escape_ps = %.6f" [dict get $figures escape_ps]]
 puts [format "escape_original_ps = %.6f" [dict get $figures escape_original_ps]]
+puts [format "escape_tightened_ps = %.6f" [dict get $figures escape_tightened_ps]]
 puts [format "looser_ps = %.6f" [dict get $figures looser_ps]]
 puts [format "tightening_min = %.6f" [dict get $figures tightening_min]]
 foreach name {floor_samples outside_samples samples waveforms} {

@@ -261,6 +261,7 @@ proc ::irteb::enclosure::figures {records} {
     }
     set escape -Inf
     set escape_original -Inf
+    set escape_tightened -Inf
     set looser 0.0
     set tightening Inf
     set floored 0
@@ -268,6 +269,7 @@ proc ::irteb::enclosure::figures {records} {
     set samples 0
     foreach record $records {
         set escape_original [expr {max($escape_original, [dict get $record original])}]
+        set escape_tightened [expr {max($escape_tightened, [dict get $record tightened])}]
         set escape [expr {max($escape, [dict get $record original], [dict get $record tightened])}]
         set looser [expr {max($looser, [dict get $record looser])}]
         set tightening [expr {min($tightening, [dict get $record values tpi] / [dict get $record values tp])}]
@@ -276,6 +278,7 @@ proc ::irteb::enclosure::figures {records} {
         incr samples [dict get $record samples]
     }
     dict create escape_ps [expr {$escape * 1e12}] escape_original_ps [expr {$escape_original * 1e12}] \
+        escape_tightened_ps [expr {$escape_tightened * 1e12}] \
         looser_ps [expr {$looser * 1e12}] tightening_min $tightening \
         floor_samples $floored outside_samples $outside samples $samples waveforms [llength $records]
 }

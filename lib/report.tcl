@@ -25,7 +25,7 @@ proc ::irteb::report::write {path study command} {
     lappend lines "## Figures" ""
     lappend lines "| Figure | Value |" "|---|---|"
     lappend lines "| worst distance outside the original band (ps) | [format %.3f [dict get $figures escape_original_ps]] |"
-    lappend lines "| worst distance outside either band (ps) | [format %.3f [dict get $figures escape_ps]] |"
+    lappend lines "| worst distance outside the tightened band (ps) | [format %.3f [dict get $figures escape_tightened_ps]] |"
     lappend lines "| time by which the tightened band lies outside the original (ps) | [format %.6f [dict get $figures looser_ps]] |"
     lappend lines "| least T_Pi/T_P | [format %.4f [dict get $figures tightening_min]] |"
     lappend lines "| samples judged | [dict get $figures samples] |"
@@ -40,7 +40,21 @@ proc ::irteb::report::write {path study command} {
     }
     lappend lines ""
 
-    lappend lines "## Nets" ""
+    lappend lines "## Trees" ""
+    lappend lines "One row a net file, over its outputs and both edges. The worst distances are those of the figures above, taken over this tree alone." ""
+    lappend lines "| Net | Separable | Outputs | Least T_Pi/T_P | Largest T_Pi/T_P | Original (ps) | Tightened (ps) |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    dict for {net group} [nets $records] {
+        set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
+        set original [tcl::mathfunc::max {*}[lmap record $group {dict get $record original}]]
+        set tightened [tcl::mathfunc::max {*}[lmap record $group {dict get $record tightened}]]
+        set outputs [expr {[llength $group] / 2}]
+        set separable [expr {[dict get [lindex $group 0] separable] ? "yes" : "no"}]
+        lappend lines "| $net | $separable | $outputs | [format %.4f [tcl::mathfunc::min {*}$ratios]] | [format %.4f [tcl::mathfunc::max {*}$ratios]] | [ps $original] | [ps $tightened] |"
+    }
+    lappend lines ""
+
+    lappend lines "## Outputs" ""
     lappend lines "Separable trees are split at the root. Their tightening is given as T_P of the output's component over T_P of the whole tree, times T_Pi over the component's T_P (Theorem 1)." ""
     lappend lines "| Net | Output | Edge | T_D (ps) | T_P (ps) | T_Pi/T_P | Split | Theorem 1 | Original (ps) | Tightened (ps) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"

@@ -10,7 +10,8 @@ Every file here belongs to the project. A net file holds one clock-gate net in t
 | faults | nets that expose the max over leaves taken as a min |
 | bad | broken net files that the reader must refuse |
 | order | one tree with its branches listed in both orders |
-| tech | small tech LEF files for the LEF reader |
+| tech | small tech LEF and Liberty files for the technology reader |
+| waves | wrdata files for the waveform reader, one written by ngspice and two broken ones |
 
 Only seen and unseen are generated. The other folders hold fixed files.
 
