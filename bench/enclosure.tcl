@@ -32,4 +32,6 @@ dict for {pin caps} [dict get $study pincaps] {
     puts [format "pin_%s_fall_ff = %.5f" $label [expr {[dict get $caps fall] * 1e15}]]
 }
 puts [format "nets = %d" [llength $files]]
+puts [format "decks = %d" [dict get $figures decks]]
+puts [format "ngspice_peak_mb = %.1f" [dict get $figures ngspice_peak_mb]]
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

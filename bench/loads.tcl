@@ -83,16 +83,6 @@ proc label {cell pin} {
     return [regsub {^sky130_fd_sc_hd__} $cell {}]_$pin
 }
 
-proc peak_mb {log} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {Maximum ngspice program size =\s*([0-9.]+) MB} $text -> size]} {
-        error "$log: no peak memory line"
-    }
-    return $size
-}
-
 if {[catch {
     # PRODUCT
     set corner [::irteb::tech::corner $env(SIGNOFF_CORNER)]
@@ -135,9 +125,9 @@ if {[catch {
         set name reference_[label $cell $pin]
         set folder [dict get $folders $name]
         set values [::irteb::spice::measures [file join $folder run.log]]
-        set peak [expr {max($peak, [peak_mb [file join $folder run.log]])}]
+        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
         set product_folder [file join $env(SIGNOFF_DIR) runs load_${cell}_$pin]
-        set peak [expr {max($peak, [peak_mb [file join $product_folder run.log]])}]
+        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $product_folder run.log]])}]
         foreach {tag edge} {lh rise hl fall} {
             if {![dict exists $values ${tag}_delay]} {
                 error "$folder: no ${tag}_delay in run.log"

@@ -11,5 +11,6 @@ set wr_vecnames
 option numdgt=12
 tran @TMAX@ @STOP@ 0 @TMAX@
 wrdata @OUTPUT@ @VECTORS@
+rusage
 .endc
 .end

@@ -227,8 +227,10 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
     set folders [::irteb::spice::run $build [lmap job $jobs {dict filter $job key name deck outputs}]]
 
     set records {}
+    set peak 0.0
     foreach job $jobs {
         set folder [dict get $folders [dict get $job name]]
+        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
         set columns {}
         foreach file [dict get $job outputs] {
             set waves [::irteb::waves::read [file join $folder $file]]
@@ -252,7 +254,10 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
                 net [dict get $entry tree net] separable [::irteb::rctree::separable [dict get $entry tree]]]]
         }
     }
-    return [dict create records $records figures [figures $records]]
+    set figures [figures $records]
+    dict set figures ngspice_peak_mb $peak
+    dict set figures decks [llength $jobs]
+    return [dict create records $records figures $figures]
 }
 
 proc ::irteb::enclosure::figures {records} {

@@ -244,3 +244,17 @@ proc ::irteb::spice::run {build jobs} {
     }
     return $result
 }
+
+# Peak memory of one run, from the line that ngspice's rusage command prints.
+proc ::irteb::spice::peak_mb {log} {
+    if {![file isfile $log]} {
+        fail $log "no such log" MEMORY
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {Maximum ngspice program size =\s*([0-9.]+) MB} $text -> size]} {
+        fail $log "no peak memory line" MEMORY
+    }
+    return $size
+}

@@ -38,6 +38,11 @@ proc ::irteb::study::enclosure {build corner files netlists} {
         set pincaps {}
     }
     set result [::irteb::enclosure::run $build $tech $pincaps $files]
+    set peak [dict get $result figures ngspice_peak_mb]
+    foreach log [glob -nocomplain [file join $build runs load_* run.log]] {
+        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+    }
+    dict set result figures ngspice_peak_mb $peak
     dict set result pincaps $pincaps
     dict set result tech $tech
     return $result

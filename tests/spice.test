@@ -195,4 +195,24 @@ test spice-5.4 {a run name given twice fails} -body {
 } -returnCodes error -match glob -result {*runs: run name rc is given twice}
 
 file delete -force $scratch
+# PEAK MEMORY
+
+test spice-peak-1 {the peak memory line of a run log is read} -body {
+    set log [makeFile "Total elapsed time (seconds) = 0.1\nMaximum ngspice program size =   83.594 MB.\nCurrent ngspice program size =   77.684 MB.\n" peak.log]
+    ::irteb::spice::peak_mb $log
+} -cleanup {
+    removeFile peak.log
+} -result 83.594
+
+test spice-peak-2 {a log without the peak memory line fails} -body {
+    set log [makeFile "Current ngspice program size =   77.684 MB.\n" nopeak.log]
+    ::irteb::spice::peak_mb $log
+} -cleanup {
+    removeFile nopeak.log
+} -returnCodes error -match glob -result {*nopeak.log: no peak memory line}
+
+test spice-peak-3 {a missing log fails} -body {
+    ::irteb::spice::peak_mb [file join [temporaryDirectory] no_such_run.log]
+} -returnCodes error -match glob -result {*no_such_run.log: no such log}
+
 cleanupTests
