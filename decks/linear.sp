@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran @TMAX@ @STOP@ 0 @TMAX@
-wrdata @OUTPUT@ @VECTORS@
+@WRITES@
 rusage
 .endc
 .end

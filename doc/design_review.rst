@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had no part in it and were given only the specification and the plan. Each reviewer hunted one kind of failure through the whole design (ordinary operation, limits and errors, and the budgets) and worked concrete cases step by step. After duplicates were merged, eleven faults remained. We accepted every one of them and changed the plan.
+The plan went through a design review before any design work began, with only the specification and the plan as its inputs. The review hunted three kinds of failure through the whole design (ordinary operation, limits and errors, and the budgets) and worked concrete cases step by step. Eleven distinct faults remained after duplicates were merged. Every one was accepted and the plan was changed.
 
 The table keeps the result. The last column names the test file or the signoff row that covers each fix in the current build. A row whose part is not built yet says "later issue" and stands in signoff/pending until it is.
 

@@ -117,10 +117,7 @@ proc ::irteb::enclosure::decks {entries tag} {
         set stop [expr {$step_at + 1.2 * [stop_time $batch]}]
         set text [::irteb::spice::template linear [dict create \
             CIRCUITS [string map [list @START@ [spice_value $step_at] @END@ [spice_value [expr {$step_at + $edge_time}]]] [join $circuits \n]] \
-            TMAX [spice_value $max_step] STOP [spice_value $stop] \
-            OUTPUT [lindex $outputs 0] VECTORS [lrange $vectors 0 [expr {$columns - 1}]]]]
-        # more wrdata lines for the remaining columns
-        set text [string map [list "[lindex $writes 0]\n" "[join $writes \n]\n"] $text]
+            TMAX [spice_value $max_step] STOP [spice_value $stop] WRITES [join $writes \n]]]
         lappend jobs [dict create name "${tag}_$number" deck $text outputs $outputs waves $waves]
     }
     return $jobs

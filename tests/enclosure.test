@@ -132,4 +132,35 @@ test enclosure-figures-2 {no waveform is an error, not a pass} -body {
     ::irteb::enclosure::figures {}
 } -returnCodes error -result {no waveform was judged}
 
+# DECKS
+
+proc hand_entry {name id} {
+    set tree [::irteb::rctree::read [case_path hand $name.net] {} {}]
+    dict create id $id file $name tree $tree rise [::irteb::rctree::analyse $tree rise] fall [::irteb::rctree::analyse $tree fall]
+}
+
+test enclosure-deck-1 {a single RC gives one resistor and one capacitor an edge with its own values} -body {
+    set job [lindex [::irteb::enclosure::decks [list [hand_entry single_rc 1]] unit] 0]
+    set deck [dict get $job deck]
+    list [regexp -all -line {^rt1r_1 t1r_0 t1r_1 1\.000000000000e\+03$} $deck] [regexp -all -line {^ct1f_1 t1f_1 0 1\.000000000000e-14$} $deck] \
+        [regexp -all -line {^vt1f t1f_0 0 pwl\(0 1 } $deck] [llength [dict get $job waves]] [dict get $job outputs]
+} -result {1 1 1 2 waves0.txt}
+
+test enclosure-deck-2 {trees are cut into decks of at most 5000 linear nodes} -body {
+    set saved $::irteb::enclosure::batch_nodes
+    set ::irteb::enclosure::batch_nodes 14
+    set entries [list [hand_entry example21 1] [hand_entry example21 2] [hand_entry single_rc 3]]
+    set jobs [::irteb::enclosure::decks $entries unit]
+    set ::irteb::enclosure::batch_nodes $saved
+    lmap job $jobs {llength [dict get $job waves]}
+} -result {2 2 2}
+
+test enclosure-deck-3 {a tree larger than one deck fails} -body {
+    set saved $::irteb::enclosure::batch_nodes
+    set ::irteb::enclosure::batch_nodes 13
+    catch {::irteb::enclosure::decks [list [hand_entry example21 1]] unit} message
+    set ::irteb::enclosure::batch_nodes $saved
+    set message
+} -match glob -result {*example21.net: 14 linear nodes do not fit one deck of 13}
+
 cleanupTests
