@@ -445,6 +445,8 @@ proc ::irteb::rctree::constants {tree caps i} {
         }
     }
 
+    # T_R takes R_ki / R_ii first: that ratio rounds to at most 1, so each of its terms, and
+    # the sum, stays at or under T_D's, and a lumped RC does not come out with T_R > T_D.
     set rii [lindex $rroot $i]
     set td 0.0
     set tr 0.0
@@ -453,9 +455,8 @@ proc ::irteb::rctree::constants {tree caps i} {
         set weight [expr {[lindex $rki $k] * [lindex $caps $k]}]
         lset weights $k $weight
         set td [expr {$td + $weight}]
-        set tr [expr {$tr + [lindex $rki $k] * $weight}]
+        set tr [expr {$tr + [lindex $rki $k] * ([lindex $rki $k] / $rii) * [lindex $caps $k]}]
     }
-    set tr [expr {$tr / $rii}]
 
     # subtree sums of w, children before parents
     set below $weights

@@ -78,14 +78,22 @@ proc ::irteb::spice::template {name map} {
 }
 
 # LOGS
+proc ::irteb::spice::log_text {log code} {
+    if {![file isfile $log]} {
+        fail $log "no such log" $code
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::irteb::spice::log_errors {log} {
     variable error_patterns
     if {![file isfile $log]} {
         return [list "no log $log"]
     }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [log_text $log RUN] \n]
     set found {}
     set number 0
     foreach line $lines {
@@ -101,12 +109,7 @@ proc ::irteb::spice::log_errors {log} {
 }
 
 proc ::irteb::spice::measures {log} {
-    if {![file isfile $log]} {
-        fail $log "no such log" MEASURE
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [log_text $log MEASURE] \n]
     set values {}
     set number 0
     foreach line $lines {
@@ -247,12 +250,7 @@ proc ::irteb::spice::run {build jobs} {
 
 # Peak memory of one run, from the line that ngspice's rusage command prints.
 proc ::irteb::spice::peak_mb {log} {
-    if {![file isfile $log]} {
-        fail $log "no such log" MEMORY
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [log_text $log MEMORY]
     if {![regexp {Maximum ngspice program size =\s*([0-9.]+) MB} $text -> size]} {
         fail $log "no peak memory line" MEMORY
     }

@@ -39,7 +39,8 @@ proc ::irteb::study::enclosure {build corner files netlists} {
     }
     set result [::irteb::enclosure::run $build $tech $pincaps $files]
     set peak [dict get $result figures ngspice_peak_mb]
-    foreach log [glob -nocomplain [file join $build runs load_* run.log]] {
+    foreach pin $pins {
+        set log [file join $build runs "load_[join $pin _]" run.log]
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
     dict set result figures ngspice_peak_mb $peak

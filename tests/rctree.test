@@ -178,6 +178,28 @@ test rctree-bad-layer {an unknown layer fails naming file and line} -body {
     ::irteb::rctree::read [case_path bad unknown_layer.net] $tech $pincaps
 } -returnCodes error -match glob -result {*unknown_layer.net:3: *met9*}
 
+test rctree-order-2 {T_R never rounds above T_D, so a lumped RC reaches the bounds} -body {
+    set result {}
+    foreach file [lsort [concat [glob [case_path hand *.net]] [glob [case_path seen *.net]] [glob [case_path unseen *.net]] [glob [case_path faults *.net]]]] {
+        set tree [::irteb::rctree::read $file $tech $pincaps]
+        foreach edge {rise fall} {
+            foreach values [::irteb::rctree::analyse $tree $edge] {
+                if {!([dict get $values tr] <= [dict get $values td] && [dict get $values td] <= [dict get $values tp])} {
+                    lappend result "[file tail $file] $edge [dict get $values output name]"
+                }
+            }
+        }
+    }
+    set result
+} -result {}
+
+test rctree-single-2 {a single RC is judged without an ordering error} -body {
+    set values [output_constants [hand_tree single_rc] out rise]
+    set times {1e-12 5e-12 20e-12}
+    set levels [lmap t $times {::irteb::bounds::single 1e-11 0 0 $t}]
+    expr {[dict get [::irteb::enclosure::judge $values $times $levels] tightened] <= 0.5e-12}
+} -result 1
+
 # BAD NET FILES
 
 foreach {name pattern} {
