@@ -1,16 +1,40 @@
 CELLS = sky130_fd_sc_hd__dfrtp_2
 
-.PHONY: study test netlists signoff
+# Debian packages that the product runs, as COMMAND:PACKAGE
+PACKAGES = parallel:parallel gnuplot:gnuplot-nox
+# Tools of the machine that no Debian package here provides
+TOOLS = tclsh ngspice signoff
 
-study: netlists
+.PHONY: study test netlists signoff deps
+
+study: deps netlists
 	tclsh irteb.tcl study
 
-test:
+test: deps
 	tclsh tests/all.tcl
 
-netlists:
+netlists: deps
 	signoff extract signoff/irteb.toml $(CELLS)
 	tclsh irteb.tcl netlists $(CELLS)
 
 signoff: netlists
 	signoff run signoff/irteb.toml
+
+# Missing packages are installed as root with apt-get; anyone else is told what to install.
+deps:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "make deps: $$tool is not on PATH; it comes with the machine, not from a package"; exit 1; }; \
+	done; \
+	missing=""; \
+	for pair in $(PACKAGES); do \
+	    command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    if [ "$$(id -u)" -ne 0 ] || ! command -v apt-get >/dev/null; then \
+	        echo "make deps: install the Debian packages$$missing (apt-get install$$missing)"; exit 1; \
+	    fi; \
+	    echo "make deps: installing$$missing"; \
+	    export DEBIAN_FRONTEND=noninteractive; \
+	    { apt-get update -qq && apt-get install -y -qq $$missing; } >/dev/null 2>&1 \
+	        || { echo "make deps: apt-get could not install$$missing"; exit 1; }; \
+	fi

@@ -47,15 +47,27 @@ proc netlists {cells} {
     }
 }
 
-set arguments [lassign $argv command]
-switch -- $command {
-    study {study $arguments}
-    netlists {netlists $arguments}
-    cases {
-        if {[llength $arguments]} {
-            usage
+# A user's mistake is one line naming the file and line or the tool; anything else keeps its trace.
+proc main {argv} {
+    set arguments [lassign $argv command]
+    switch -- $command {
+        study {study $arguments}
+        netlists {netlists $arguments}
+        cases {
+            if {[llength $arguments]} {
+                usage
+            }
+            ::irteb::cases::regenerate $::root
         }
-        ::irteb::cases::regenerate $root
+        default {usage}
     }
-    default {usage}
+}
+
+if {[catch {main $argv} message options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
+        puts stderr "irteb: $message"
+    } else {
+        puts stderr [dict get $options -errorinfo]
+    }
+    exit 1
 }

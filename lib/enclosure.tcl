@@ -72,7 +72,7 @@ proc ::irteb::enclosure::decks {entries tag} {
     foreach entry $entries {
         set size [expr {2 * [llength [dict get $entry tree parent]]}]
         if {$size > $batch_nodes} {
-            error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes"
+            error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes" {} {IRTEB NETFILE}
         }
         if {$nodes + $size > $batch_nodes && [llength $current]} {
             lappend batches $current
@@ -135,10 +135,33 @@ proc ::irteb::enclosure::distance {td tr tc time level} {
     expr {max($earliest - $time, $time - $latest)}
 }
 
+# Time at which the original lower bound of an output is within the floor of the rail.
+# Every later sample is inside by the floor whatever its value, so a waveform that stops
+# before it leaves part of the tail unjudged and is refused. The deck's own stop level
+# (settle) is not used here, so that a wrong stop level cannot also move this check.
+proc ::irteb::enclosure::settled_time {values} {
+    variable floor
+    ::irteb::bounds::lower_time [dict get $values td] [dict get $values tr] [dict get $values tp] [expr {1.0 - $floor}]
+}
+
+proc ::irteb::enclosure::judge {values times levels} {
+    if {![llength $times] || [llength $times] != [llength $levels]} {
+        return -code error -errorcode {IRTEB JUDGE} "[llength $times] sample times against [llength $levels] levels"
+    }
+    set needed [settled_time $values]
+    set last [lindex $times end]
+    if {$last < $needed} {
+        return -code error -errorcode {IRTEB JUDGE} [format \
+            "the waveform stops %.4f ps after the edge, before the original lower bound settles within %g of the rail at %.4f ps" \
+            [expr {$last * 1e12}] $::irteb::enclosure::floor [expr {$needed * 1e12}]]
+    }
+    judge_samples $values $times $levels
+}
+
 # Judge one waveform, given as normalized samples (time after the step, share of the
 # swing travelled), against the original band (T_P) and the tightened band (T_Pi). Every
 # sample's distance comes from the closed-form inverses, so no sample is bisected.
-proc ::irteb::enclosure::judge {values times levels} {
+proc ::irteb::enclosure::judge_samples {values times levels} {
     variable shift
     variable floor
     set td [dict get $values td]
@@ -241,11 +264,13 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
         foreach wave [dict get $job waves] {
             set vector [dict get $wave vector]
             if {![dict exists $columns $vector]} {
-                error "$folder: no column $vector in [join [dict get $job outputs] {, }]"
+                error "$folder: no column $vector in [join [dict get $job outputs] {, }]" {} {IRTEB SPICE RUN}
             }
             lassign [dict get $columns $vector] times column
             lassign [normalize $times $column [dict get $wave edge]] shifted levels
-            set verdict [judge [dict get $wave values] $shifted $levels]
+            if {[catch {judge [dict get $wave values] $shifted $levels} verdict options]} {
+                return -code error -errorcode [dict get $options -errorcode] "$folder: [dict get $wave vector]: $verdict"
+            }
             set entry [lindex $entries [expr {[dict get $wave entry] - 1}]]
             lappend records [dict merge $wave $verdict [dict create file [dict get $entry file] \
                 net [dict get $entry tree net] separable [::irteb::rctree::separable [dict get $entry tree]]]]

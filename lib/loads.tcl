@@ -13,7 +13,7 @@ namespace eval ::irteb::loads {
 
     # Held levels (1 is the supply) and open outputs of every cell whose pins can be measured
     variable cells {
-        sky130_fd_sc_hd__dfrtp_2 {held {D 0 RESET_B 1} open {Q}}
+        sky130_fd_sc_hd__dfrtp_2 {pin CLK held {D 0 RESET_B 1} open {Q}}
     }
     variable supply_ports {VPWR VPB}
     variable ground_ports {VGND VNB}
@@ -21,6 +21,16 @@ namespace eval ::irteb::loads {
 
 proc ::irteb::loads::fail {where message} {
     return -code error -errorcode {IRTEB LOADS} "$where: $message"
+}
+
+# Load pins that can be measured, as CELL/PIN
+proc ::irteb::loads::pins {} {
+    variable cells
+    set keys {}
+    dict for {cell entry} $cells {
+        lappend keys $cell/[dict get $entry pin]
+    }
+    return $keys
 }
 
 # LINEAR CASE
@@ -189,6 +199,9 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
         lassign $entry cell pin
         if {![dict exists $cells $cell]} {
             fail $cell "no held levels for this cell, so its pins cannot be measured"
+        }
+        if {$pin ne [dict get $cells $cell pin]} {
+            fail $cell "$pin is not the load pin [dict get $cells $cell pin] that is measured on this cell"
         }
         set key $cell/$pin
         if {$key in $keys} {

@@ -19,6 +19,13 @@ namespace eval ::irteb::spice {
         {^Command '[^']*' failed}
     }
 
+    # Programs run by the product, with the Debian package or source of each
+    variable tools {
+        ngspice {ngspice 45, on PATH}
+        parallel {the Debian package parallel (make deps)}
+        gnuplot {the Debian package gnuplot-nox (make deps)}
+    }
+
     variable spiceinit {
         set num_threads=1
         set ngbehavior=hsa
@@ -28,6 +35,18 @@ namespace eval ::irteb::spice {
 
 proc ::irteb::spice::fail {where message {code RUN}} {
     return -code error -errorcode [list IRTEB SPICE $code] "$where: $message"
+}
+
+# A missing program stops the study with one line that names it, before any deck is written.
+proc ::irteb::spice::need {args} {
+    variable tools
+    foreach tool $args {
+        # auto_execok keeps its first answer, so a PATH changed since must be searched again.
+        unset -nocomplain ::auto_execs($tool)
+        if {[auto_execok $tool] eq ""} {
+            return -code error -errorcode [list IRTEB TOOL $tool] "$tool is not installed: install [dict get $tools $tool]"
+        }
+    }
 }
 
 proc ::irteb::spice::header {corner} {
@@ -134,6 +153,7 @@ proc ::irteb::spice::run {build jobs} {
     if {![llength $jobs]} {
         fail $build "no decks to run"
     }
+    need ngspice parallel
     set runs [file normalize [file join $build runs]]
     file mkdir $runs
 

@@ -19,18 +19,42 @@ proc ::irteb::study::case_files {folders} {
     foreach folder $folders {
         set found [lsort [glob -nocomplain -directory $folder *.net]]
         if {![llength $found]} {
-            error "$folder: no net files"
+            error "$folder: no net files" {} {IRTEB NETFILE}
         }
         lappend files {*}$found
     }
     return $files
 }
 
+# Every net file is read and built before the first deck, so that a broken file costs no
+# simulation. Pin capacitances are not known yet, so each load pin that the loads stage
+# can measure stands in with 0 F for this check alone.
+proc ::irteb::study::check_files {files tech} {
+    set known [::irteb::loads::pins]
+    set stand_in [dict create]
+    foreach key $known {
+        dict set stand_in $key {rise 0.0 fall 0.0}
+    }
+    foreach file $files {
+        set parsed [::irteb::rctree::parse $file]
+        foreach load [dict get $parsed loads] {
+            set key [dict get $load cell]/[dict get $load pin]
+            if {$key ni $known} {
+                return -code error -errorcode {IRTEB NETFILE} \
+                    "$file:[dict get $load line]: $key is not a load pin that IRTEB measures ([join $known {, }])"
+            }
+        }
+        ::irteb::rctree::build $parsed $tech $stand_in
+    }
+}
+
 # One corner: technology, load-pin capacitances on the product's netlists, then the
 # linear trees against both bands.
 proc ::irteb::study::enclosure {build corner files netlists} {
-    file mkdir $build
     set tech [::irteb::tech::load $corner]
+    check_files $files $tech
+    ::irteb::spice::need ngspice parallel
+    file mkdir $build
     set pins [load_pins $files]
     if {[llength $pins]} {
         set pincaps [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]

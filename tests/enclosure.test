@@ -15,7 +15,7 @@ proc judge_late {late edge} {
     set volts [expr {$edge eq "rise" ? $level : 1.0 - $level}]
     set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
     lassign [::irteb::enclosure::normalize [list [expr {$t + $origin}]] [list $volts] $edge] times levels
-    ::irteb::enclosure::judge $::rc $times $levels
+    ::irteb::enclosure::judge_samples $::rc $times $levels
 }
 
 # A sample near the rail, above the band shifted by 0.5 ps by the given share of the swing.
@@ -25,7 +25,7 @@ proc judge_above {excess edge} {
     set volts [lmap level $levels {expr {$edge eq "rise" ? $level : 1.0 - $level}}]
     set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
     lassign [::irteb::enclosure::normalize [list [expr {5e-12 + $origin}] [expr {$t + $origin}]] $volts $edge] times levels
-    ::irteb::enclosure::judge $::rc $times $levels
+    ::irteb::enclosure::judge_samples $::rc $times $levels
 }
 
 # First time a bound exceeds level (lower) or reaches it (upper), in [0, 1 ns].
@@ -69,7 +69,7 @@ foreach edge {rise fall} {
         set volts [expr {$edge eq "rise" ? $level : 1.0 - $level}]
         set origin [expr {$::irteb::enclosure::step_at + 0.5 * $::irteb::enclosure::edge_time}]
         lassign [::irteb::enclosure::normalize [list [expr {$t + $origin}]] [list $volts] $edge] times levels
-        set verdict [::irteb::enclosure::judge $values $times $levels]
+        set verdict [::irteb::enclosure::judge_samples $values $times $levels]
         # the nearer edge of the tightened band, by bisection on the bounds themselves
         set floor $::irteb::enclosure::floor
         set earliest [bisect upper 2.5e-12 [dict get $values tr] [dict get $values tpi] [expr {$level - $floor}]]
@@ -98,15 +98,15 @@ test enclosure-looser-1 {equal time constants give no looser time} -body {
     set times {}
     for {set n 0} {$n < 200} {incr n} {lappend times [expr {$n * 0.1e-12}]}
     set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 5e-12 $t}]
-    dict get [::irteb::enclosure::judge $values $times $levels] looser
+    dict get [::irteb::enclosure::judge_samples $values $times $levels] looser
 } -result 0.0
 
 test enclosure-looser-2 {a tightened T above T_P shows as a positive looser time, in both orders} -body {
     set times {}
     for {set n 0} {$n < 200} {incr n} {lappend times [expr {$n * 0.1e-12}]}
     set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 5e-12 $t}]
-    set above [dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 6e-12] $times $levels] looser]
-    set below [dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 6e-12 tpi 5e-12] $times $levels] looser]
+    set above [dict get [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 6e-12] $times $levels] looser]
+    set below [dict get [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 6e-12 tpi 5e-12] $times $levels] looser]
     list [expr {$above > 0.1e-12}] $below
 } -result {1 0.0}
 
@@ -115,7 +115,7 @@ test enclosure-looser-3 {where the lower pieces coincide nothing is looser} -bod
     set times {}
     for {set n 11} {$n < 40} {incr n} {lappend times [expr {$n * 0.1e-12}]}
     set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 4.5e-12 $t}]
-    dict get [::irteb::enclosure::judge [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 4.5e-12] $times $levels] looser
+    dict get [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 4.5e-12] $times $levels] looser
 } -result 0.0
 
 # FIGURES
@@ -162,5 +162,47 @@ test enclosure-deck-3 {a tree larger than one deck fails} -body {
     set ::irteb::enclosure::batch_nodes $saved
     set message
 } -match glob -result {*example21.net: 14 linear nodes do not fit one deck of 13}
+
+# SETTLING
+# A single RC of 10 ps reaches 1 - 1e-5 on its original lower bound at 10 ps * ln(1e5).
+
+proc rc_wave {end count} {
+    set times {}
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        lappend times [expr {$end - $k * 0.2e-12}]
+    }
+    list $times [lmap t $times {exact $t}]
+}
+
+test enclosure-settle-1 {the settled time of a single RC is 10 ps * ln(1e5)} -body {
+    format %.4f [expr {[::irteb::enclosure::settled_time $rc] * 1e12}]
+} -result 115.1293
+
+test enclosure-settle-2 {a waveform whose last sample is at the settled time is judged} -body {
+    lassign [rc_wave [::irteb::enclosure::settled_time $rc] 600] times levels
+    dict get [::irteb::enclosure::judge $rc $times $levels] outside
+} -result 0
+
+test enclosure-settle-3 {the same waveform one sample short is refused} -body {
+    lassign [rc_wave [::irteb::enclosure::settled_time $rc] 600] times levels
+    ::irteb::enclosure::judge $rc [lrange $times 0 end-1] [lrange $levels 0 end-1]
+} -returnCodes error -match glob -result {the waveform stops 114.9293 ps after the edge, before the original lower bound settles within 1e-05 of the rail at 115.1293 ps}
+
+test enclosure-settle-4 {times and levels of unequal length are refused} -body {
+    ::irteb::enclosure::judge $rc {1e-12 2e-12} {0.1}
+} -returnCodes error -result {2 sample times against 1 levels}
+
+test enclosure-settle-5 {a waveform with no samples is refused} -body {
+    ::irteb::enclosure::judge $rc {} {}
+} -returnCodes error -result {0 sample times against 0 levels}
+
+test enclosure-settle-6 {ngspice: the linear deck of a single RC runs long enough to be judged whole} -body {
+    set build [file join [temporaryDirectory] settle_build]
+    file delete -force $build
+    set result [::irteb::enclosure::run $build {} {} [list [case_path hand single_rc.net]]]
+    list [dict get $result figures waveforms] [expr {[dict get $result figures escape_ps] < 0.5}]
+} -cleanup {
+    file delete -force $build
+} -result {2 1}
 
 cleanupTests

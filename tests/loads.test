@@ -171,7 +171,7 @@ test loads-3.8 {a pin given twice fails} -body {
 # SIMULATION
 test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value, rise and fall} -setup {
     set saved $::irteb::loads::cells
-    dict set ::irteb::loads::cells linear_pin {held {} open {}}
+    dict set ::irteb::loads::cells linear_pin {pin PIN held {} open {}}
     scratch_file linear/linear_pin.spice ".subckt linear_pin PIN\nC1 PIN 0 1.9f\n.ends\n"
 } -body {
     set caps [::irteb::loads::measure [file join $scratch linear_build] $tt {{linear_pin PIN}} [file join $scratch linear]]

@@ -197,8 +197,38 @@ test rctree-single-2 {a single RC is judged without an ordering error} -body {
     set values [output_constants [hand_tree single_rc] out rise]
     set times {1e-12 5e-12 20e-12}
     set levels [lmap t $times {::irteb::bounds::single 1e-11 0 0 $t}]
-    expr {[dict get [::irteb::enclosure::judge $values $times $levels] tightened] <= 0.5e-12}
+    expr {[dict get [::irteb::enclosure::judge_samples $values $times $levels] tightened] <= 0.5e-12}
 } -result 1
+
+# PIN CAPACITANCE BY EDGE AND NODE
+# T_D worked by hand: 1 kohm into 1 fF of wire and the pin on node a.
+
+foreach {order rise fall expected} {
+    rise_above 3e-15 2e-15 {4.000 3.000}
+    fall_above 2e-15 3e-15 {3.000 4.000}
+} {
+    test rctree-edges-$order "each edge takes its own pin capacitance ($order)" -body {
+        set caps [dict create sky130_fd_sc_hd__dfrtp_2/CLK [dict create rise $rise fall $fall]]
+        set tree [::irteb::rctree::read [case_path hand pin_edges.net] {} $caps]
+        lmap edge {rise fall} {
+            format %.3f [expr {[dict get [lindex [::irteb::rctree::analyse $tree $edge] 0] td] * 1e12}]
+        }
+    } -result $expected
+}
+
+# Node a carries 1 fF behind 1 kohm; b is 2 kohm and c 0.5 kohm further. With pin
+# capacitance P on b and c, T_D(b) = 1 + 3P + 1P and T_D(c) = 1 + 1P + 1.5P (kohm times fF).
+test rctree-parent-1 {a load pin's capacitance sits on its own node, not on the branch's parent} -body {
+    set caps [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 3e-15 fall 2e-15}]
+    set tree [::irteb::rctree::read [case_path hand branch_loads.net] {} $caps]
+    set result {}
+    foreach edge {rise fall} {
+        foreach values [::irteb::rctree::analyse $tree $edge] {
+            lappend result [dict get $values output name] $edge [format %.3f [expr {[dict get $values td] * 1e12}]]
+        }
+    }
+    set result
+} -result {b rise 13.000 c rise 8.500 b fall 9.000 c fall 6.000}
 
 # BAD NET FILES
 

@@ -1,0 +1,67 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [temporaryDirectory] cli]
+file delete -force $scratch
+file mkdir $scratch
+
+# Runs irteb.tcl in its own process; returns the exit status and the lines of stderr.
+proc irteb {path args} {
+    set stderr [file join $::scratch stderr.txt]
+    set status [catch {
+        exec env PATH=$path [info nameofexecutable] [file join $::root irteb.tcl] {*}$args 2>$stderr
+    }]
+    set channel [open $stderr r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list $status $lines
+}
+
+# A folder for PATH holding ngspice and not parallel
+set bare [file join $scratch bare_path]
+file mkdir $bare
+file link -symbolic [file join $bare ngspice] [lindex [auto_execok ngspice] 0]
+
+# USER MISTAKES
+
+test cli-1 {an unknown corner is one line and a non-zero exit} -body {
+    irteb $env(PATH) study -corner xx -build [file join $scratch xx]
+} -result {1 {{irteb: xx: unknown corner, expected one of tt, ss, ff}}}
+
+test cli-2 {a folder with one broken net stops on that file before any run folder is made} -body {
+    set cases [file join $scratch broken_cases]
+    file mkdir $cases
+    file copy -force [case_path seen seen_01.net] [case_path bad loop.net] $cases
+    set build [file join $scratch broken_build]
+    lassign [irteb $env(PATH) study -cases $cases -build $build] status lines
+    list $status [llength $lines] [string match "irteb: *loop.net:4: branch b-c closes a loop" [lindex $lines 0]] \
+        [file exists [file join $build runs]]
+} -result {1 1 1 0}
+
+test cli-3 {a pin that no stage measures stops on its file and line} -body {
+    set cases [file join $scratch pin_cases]
+    file mkdir $cases
+    file copy -force [case_path bad unknown_pin.net] $cases
+    irteb $env(PATH) study -cases $cases -build [file join $scratch pin_build]
+} -match glob -result {1 {{irteb: *unknown_pin.net:4: sky130_fd_sc_hd__dfrtp_2/D is not a load pin that IRTEB measures*}}}
+
+test cli-4 {a PATH without GNU parallel is one line naming the package, before any run} -body {
+    set build [file join $scratch bare_build]
+    lassign [irteb $bare study -build $build] status lines
+    list $status $lines [file exists [file join $build runs]]
+} -result {1 {{irteb: parallel is not installed: install the Debian package parallel (make deps)}} 0}
+
+test cli-5 {the runner alone refuses to start without GNU parallel} -body {
+    set saved $env(PATH)
+    set env(PATH) $bare
+    catch {::irteb::spice::run [file join $scratch runner] [list [dict create name x deck "* x\n.end\n" outputs {}]]} message options
+    set env(PATH) $saved
+    list [dict get $options -errorcode] $message [file exists [file join $scratch runner]]
+} -result {{IRTEB TOOL parallel} {parallel is not installed: install the Debian package parallel (make deps)} 0}
+
+test cli-6 {an option without its value prints the usage} -body {
+    lassign [irteb $env(PATH) study -cases] status lines
+    list $status [lindex $lines 0]
+} -result {1 {usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-build DIR?}}
+
+file delete -force $scratch
+cleanupTests

@@ -47,6 +47,7 @@ Every sample is judged against both bands:
 - A sample is inside when lower(t - 0.5 ps) <= v(t) <= upper(t + 0.5 ps), mirrored on a falling edge.
 - A sample outside that by less than 1e-5 of the swing is counted inside, because this is ten times the solver's reltol. The bench prints how many samples the floor decided.
 - The horizontal distance of a sample from the unshifted band comes from the closed-form inverses of the bounds, the t_min and t_max of (50) to (54), at the sample's level widened by the floor. It costs one evaluation a bound, so no sample is bisected. `escape_ps` is the largest distance outside either band, negative when every sample is inside.
+- A waveform whose last sample comes before its output's original lower bound is within 1e-5 of the rail is refused, because the floor would otherwise pass a tail that was never simulated. This check reads the floor, not the deck's own stop level.
 - `looser_ps` compares the two bands at the same sample times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
 
 ## Load pins
