@@ -1,4 +1,9 @@
-CELLS = sky130_fd_sc_hd__dfrtp_2
+CELLS = sky130_fd_sc_hd__dlclkp_2 \
+        sky130_fd_sc_hd__sdlclkp_4 \
+        sky130_fd_sc_hd__dfrtp_2 \
+        sky130_fd_sc_hd__sdfxtp_1 \
+        sky130_fd_sc_hd__edfxtp_1 \
+        sky130_fd_sc_hd__dlxtp_1
 
 # Debian packages that the product runs, as COMMAND:PACKAGE
 PACKAGES = parallel:parallel gnuplot:gnuplot-nox
