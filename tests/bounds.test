@@ -129,6 +129,145 @@ test bounds-ramp-1 {a ramp response is the convolution of the step bound with th
     lsort -unique $result
 } -result 1
 
+# RAMP AGAINST THE MEMO
+# Equations (75) to (83) of Signal Delay in Leaky RC Mesh Models for Bipolar Interconnect,
+# Section VII, worked by hand at T_R = 2 ps, T_D = 3 ps and T = 5 ps. T_sat = 0.4 ps meets
+# condition (73), T_sat < min(T_D - T_R, T - T_D) = 1 ps, and the doubled 0.8 ps of the guard
+# test meets it too. The memo's K_i = V_sat x_i / T_sat is 1 / T_sat for a unit swing. The
+# scanned equations are garbled in several places, so each form below was derived again from
+# the convolution (68) of the step bound with the ramp slope, and the corrections are noted
+# where they fall.
+
+proc relative {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc memo_ramp_points {} {
+    set tr 2e-12
+    set td 3e-12
+    set tc 5e-12
+    set tsat 0.4e-12
+    set k [expr {1.0 / $tsat}]
+    set start [expr {$td - $tr}]
+    set knee [expr {$tc - $tr}]
+    set points {}
+
+    # UPPER BOUND
+    # (75), 0 < t <= T_sat. The scan prints (1 - t/T_p) t where the integral gives (1 - T_D/T) t.
+    set t 0.25e-12
+    lappend points upper 75 $t 0.0 $tsat [expr {$k * ((1.0 - $td / $tc) * $t + $t * $t / (2.0 * $tc))}]
+
+    # (76), T_sat < t <= T_D - T_R. At 0.7 ps the bound is exactly 0.5, where a mirrored edge would pass.
+    set t 0.9e-12
+    lappend points upper 76 $t $tsat $start [expr {$k * ((1.0 - $td / $tc - $tsat / (2.0 * $tc)) * $tsat + $tsat / $tc * $t)}]
+
+    # (77), T_D - T_R < t <= T_D - T_R + T_sat. The scan prints T_R^2/(2T) [1 - exp(-(T_D - T_R)/T_R)].
+    # Splitting (68) at t' = t - (T_D - T_R) gives T_R^2/T [1 - exp(-(t - (T_D - T_R))/T_R)], which
+    # joins (76) at the start of the piece and (78) at its end.
+    set t 1.15e-12
+    lappend points upper 77 $t $start [expr {$start + $tsat}] [expr {$k * (
+        ($td - $t) * ($t - $start) / $tc + ($t - $start) ** 2 / (2.0 * $tc)
+        - $tr * $tr / $tc * (1.0 - exp(-($t - $start) / $tr))
+        + (1.0 - $td / $tc - $tsat / (2.0 * $tc)) * $tsat + $tsat / $tc * $t)}]
+
+    # (78), t >= T_D - T_R + T_sat. The scan drops t from the exponent, which must read
+    # -(t - (T_D - T_R) - T_sat)/T_R for the bound to rise to 1.
+    foreach t {1.9e-12 6e-12} {
+        lappend points upper 78 $t [expr {$start + $tsat}] Inf [expr {$k * (
+            $tsat - $tr * $tr / $tc * exp(-($t - $start - $tsat) / $tr) * (1.0 - exp(-$tsat / $tr)))}]
+    }
+
+    # LOWER BOUND
+    # (79), 0 < t <= T_D - T_R. The scan divides the piece ends of (79) and (80) by T_D.
+    set t 0.6e-12
+    lappend points lower 79 $t 0.0 $start 0.0
+
+    # (80), T_D - T_R < t <= T_D - T_R + T_sat. The scan shows the integrand as 1 - ((t - t') + T_R)/T_R
+    # over 0 to t. It is 1 - T_D/((t - t') + T_R) over 0 to t - (T_D - T_R), and the printed result holds.
+    set t 1.25e-12
+    lappend points lower 80 $t $start [expr {$start + $tsat}] [expr {$k * (($t - $start) - $td * log(($t + $tr) / $td))}]
+
+    # (81), T_D - T_R + T_sat < t <= T - T_R. The scan prints T_D/T_R ln((t' + T_R)/(t + T_R - T_sat))
+    # where the integral gives T_D ln((t + T_R)/(t + T_R - T_sat)).
+    set t 2.2e-12
+    lappend points lower 81 $t [expr {$start + $tsat}] $knee [expr {$k * ($tsat - $td * log(($t + $tr) / ($t + $tr - $tsat)))}]
+
+    # (82), T - T_R < t <= T - T_R + T_sat. The scan repeats the logarithm of (81). Splitting (68) at
+    # t' = t - (T - T_R) gives ln(T/(t + T_R - T_sat)), the only form that joins (81) and (83).
+    set t 3.1e-12
+    lappend points lower 82 $t $knee [expr {$knee + $tsat}] [expr {$k * (
+        $tsat - $td * log($tc / ($t + $tr - $tsat)) - $td * (1.0 - exp(-($t - $knee) / $tc)))}]
+
+    # (83), t >= T - T_R + T_sat. The scan prints T_sat - T_D [1 - exp(-(T - T_R + T_sat)/T)], which
+    # does not depend on t. The integral gives T_sat - T_D exp(-(t - (T - T_R) - T_sat)/T) [1 - exp(-T_sat/T)].
+    foreach t {4.5e-12 12e-12} {
+        lappend points lower 83 $t [expr {$knee + $tsat}] Inf [expr {$k * (
+            $tsat - $td * exp(-($t - $knee - $tsat) / $tc) * (1.0 - exp(-$tsat / $tc)))}]
+    }
+    return $points
+}
+
+# Each point against the antiderivative form at the given T_sat, equation by equation.
+proc memo_ramp_compare {tsat} {
+    set result {}
+    foreach {kind equation t from to expected} [memo_ramp_points] {
+        set value [::irteb::bounds::response $kind 3e-12 2e-12 5e-12 $tsat $t]
+        lappend result $equation [relative $value $expected 1e-9]
+    }
+    return $result
+}
+
+test bounds-memo-1 {T_sat meets (73) and every point lies on its own piece} -body {
+    set result [lmap tsat {0.4e-12 0.8e-12} {expr {$tsat < min(3e-12 - 2e-12, 5e-12 - 3e-12)}}]
+    foreach {kind equation t from to expected} [memo_ramp_points] {
+        lappend result $equation [expr {$t > $from && $t <= $to}]
+    }
+    set result
+} -result {1 1 75 1 76 1 77 1 78 1 78 1 79 1 80 1 81 1 82 1 83 1 83 1}
+
+test bounds-memo-2 {the ramp bounds match (75) to (83) at a point on every piece} -body {
+    memo_ramp_compare 0.4e-12
+} -result {75 1 76 1 77 1 78 1 78 1 79 1 80 1 81 1 82 1 83 1 83 1}
+
+test bounds-memo-3 {the comparison fails when only the bounds see a doubled T_sat} -body {
+    memo_ramp_compare 0.8e-12
+} -result {75 0 76 0 77 0 78 0 78 0 79 1 80 0 81 0 82 0 83 0 83 0}
+
+# A ramp response is the mean of the step bound over the last T_sat, and no piece of any bound
+# rises faster than 1/T_R, so it lies within T_sat/T_R of the step bound.
+test bounds-ramp-2 {a ramp far shorter than every time constant gives the step bound} -body {
+    set tsat 2e-18
+    set result {}
+    foreach kind {lower upper single} {
+        foreach t {0.5e-12 1.2e-12 2.2e-12 3.5e-12 9e-12} {
+            set step [::irteb::bounds::$kind 3e-12 2e-12 5e-12 $t]
+            set ramp [::irteb::bounds::response $kind 3e-12 2e-12 5e-12 $tsat $t]
+            lappend result [expr {abs($ramp - $step) <= $tsat / 2e-12}]
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test bounds-ramp-3 {both ramp bounds are nondecreasing in t, inside and beyond (73)} -body {
+    set result {}
+    foreach kind {lower upper} {
+        foreach tsat {0.4e-12 7e-12} {
+            set last [::irteb::bounds::response $kind 3e-12 2e-12 5e-12 $tsat 0.0]
+            set falls 0
+            # 0.01 ps steps to 30 ps
+            for {set step 1} {$step <= 3000} {incr step} {
+                set value [::irteb::bounds::response $kind 3e-12 2e-12 5e-12 $tsat [expr {$step * 0.01e-12}]]
+                if {$value < $last} {
+                    incr falls
+                }
+                set last $value
+            }
+            lappend result $falls
+        }
+    }
+    set result
+} -result {0 0 0 0}
+
 # CROSSINGS
 
 test bounds-cross-1 {the single-pole estimate crosses 50% at T_D ln 2} -body {
