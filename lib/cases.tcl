@@ -1,13 +1,22 @@
 namespace eval ::irteb::cases {
     variable layers {li1 met1 met2 met3 met4}
     variable cuts {mcon via via2 via3}          ;# cut above each layer of layers
-    variable driver_cell sky130_fd_sc_hd__dlclkp_2
-    variable load_cell sky130_fd_sc_hd__dfrtp_2
+    variable drivers {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdlclkp_4}
+    variable load_pins {
+        sky130_fd_sc_hd__dfrtp_2 CLK ff
+        sky130_fd_sc_hd__sdfxtp_1 CLK ff
+        sky130_fd_sc_hd__edfxtp_1 CLK ff
+        sky130_fd_sc_hd__dlxtp_1 GATE lat
+    }                                           ;# cell pin instance-prefix
     variable max_loads 12
-    variable max_nodes 200                      ;# after cutting into sections
-    variable max_wire 90000                     ;# hundredths of um
+    variable limits {
+        short {nodes 200 wire 90000}
+        long {nodes 500 wire 215000}
+    }                                           ;# nodes after cutting, wire in hundredths of um
     variable section 500                        ;# hundredths of um
     variable shapes {line fanout deep stubs chain}
+    variable long_period 8                      ;# index modulo and remainder of the long nets
+    variable long_phase 6
     variable sets {seen 1 16 unseen 2 16}       ;# prefix seed count
     variable command {tclsh irteb.tcl cases}
     variable state 0
@@ -122,9 +131,11 @@ proc ::irteb::cases::run {from pair legs low high} {
 proc ::irteb::cases::load_at {node} {
     variable pins
     variable load_count
-    variable load_cell
+    variable load_pins
+    set first [expr {3 * [pick 0 [expr {[llength $load_pins] / 3 - 1}]]}]
+    lassign [lrange $load_pins $first [expr {$first + 2}]] cell pin prefix
     incr load_count
-    lappend pins "load $node ff$load_count $load_cell CLK"
+    lappend pins "load $node $prefix$load_count $cell $pin"
 }
 
 # Down to li1 and, mostly, a short li1 stub into the pin. A node already on li1
@@ -227,6 +238,38 @@ proc ::irteb::cases::shape_chain {from budget} {
     return $count
 }
 
+# A single-layer trunk on met2 or met3 with unevenly spaced taps, the last at its far end.
+# Each tap drops to a met1 stub of at most 10 um, and the pin sits on the stub's end or
+# on li1 below it. The trunk ranges differ by layer, because met3 has about a sixth of
+# met2's resistance per um, and each keeps the far pin's T_D at tt above 10 ps from the
+# trunk's own wire alone.
+proc ::irteb::cases::shape_long {from budget} {
+    set count [pick [expr {min(2, $budget)}] [expr {min(12, $budget)}]]
+    set layer [choose {2 3}]
+    set trunk [expr {$layer == 2 ? [pick 60000 140000] : [pick 140000 200000]}]
+    set weights {}
+    for {set tap 0} {$tap < $count} {incr tap} {
+        lappend weights [pick 1 4]
+    }
+    set sum [tcl::mathop::+ {*}$weights]
+    set node [climb $from $layer]
+    set laid 0
+    set share 0
+    foreach weight $weights {
+        incr share $weight
+        set piece [expr {$trunk * $share / $sum - $laid}]
+        incr laid $piece
+        set node [segment $node $piece]
+        set stub [segment [climb $node 1] [pick 50 1000]]
+        if {[chance 50]} {
+            load_at $stub
+        } else {
+            pin $stub
+        }
+    }
+    return $count
+}
+
 # NETS
 
 proc ::irteb::cases::describe {shape} {
@@ -236,23 +279,37 @@ proc ::irteb::cases::describe {shape} {
         deep {deep branching}
         stubs {short stubs off a long trunk}
         chain {loads at inner nodes of a chain}
+        long {taps off a trunk of 0.6 to 2 mm}
     } $shape]
 }
 
+proc ::irteb::cases::fits {class nodes wire} {
+    variable limits
+    expr {$nodes <= [dict get $limits $class nodes] && $wire <= [dict get $limits $class wire]}
+}
+
 # Shapes and separability follow the net's index, so that every mix holds each shape
-# and about a third of the nets are separable at the root. A draw that breaks the node
-# or wire limits is thrown away and drawn again from where the generator stands.
+# and about a third of the nets are separable at the root. The long trunk takes the turn
+# of every eighth net from the seventh on, and those nets are never separable. A draw
+# that breaks the node or wire limits is thrown away and drawn again from where the
+# generator stands.
 proc ::irteb::cases::build_net {path index} {
     variable shapes
+    variable long_period
+    variable long_phase
     variable max_loads
-    variable max_nodes
-    variable max_wire
+    variable limits
     variable reach
     variable node_count
     variable inner_nodes
     variable wire_length
+    set class short
     set shape [lindex $shapes [expr {$index % [llength $shapes]}]]
-    set roots [expr {$index % 3 == 1 ? [pick 2 3] : 1}]
+    if {$index % $long_period == $long_phase} {
+        set class long
+        set shape long
+    }
+    set roots [expr {$class eq "short" && $index % 3 == 1 ? [pick 2 3] : 1}]
     for {set attempt 1} {$attempt <= 1000} {incr attempt} {
         start
         set reach [expr {[pick {*}[lindex {{10 40} {35 65} {60 90} {85 100}} [expr {$index % 4}]]] / $roots}]
@@ -264,15 +321,16 @@ proc ::irteb::cases::build_net {path index} {
             set budget [expr {$max_loads - $placed - ($roots - $root - 1)}]
             incr placed [shape_$kind [segment drv [pick 30 120]] $budget]
         }
-        if {$node_count + 1 + $inner_nodes <= $max_nodes && $wire_length <= $max_wire} {
+        if {[fits $class [expr {$node_count + 1 + $inner_nodes}] $wire_length]} {
             return $kinds
         }
     }
-    error "$path: no net within $max_nodes nodes and [expr {$max_wire / 100}] um in 1000 draws" {} {IRTEB CASES}
+    error "$path: no net within [dict get $limits $class nodes] nodes and\
+        [expr {[dict get $limits $class wire] / 100}] um in 1000 draws" {} {IRTEB CASES}
 }
 
 proc ::irteb::cases::generate {seed count folder prefix args} {
-    variable driver_cell
+    variable drivers
     variable wires
     variable pins
     set command "::irteb::cases::generate $seed $count $folder $prefix"
@@ -311,13 +369,14 @@ proc ::irteb::cases::generate {seed count folder prefix args} {
     for {set index 0} {$index < $count} {incr index} {
         set name [format %s_%02d $prefix [expr {$index + 1}]]
         set path [file join $folder $name.net]
+        set driver [choose $drivers]
         set kinds [build_net $path $index]
         set shape [describe [lindex $kinds 0]]
         if {[llength $kinds] > 1} {
             set shape "separable at the root into [join [lmap kind $kinds {describe $kind}] {, }]"
         }
         set text "# written by lib/cases.tcl from seed $seed (net [expr {$index + 1}] of $count),\
-            regenerate with $command\n# $shape\nnet $name\ndriver drv $driver_cell GCLK\n"
+            regenerate with $command\n# $shape\nnet $name\ndriver drv $driver GCLK\n"
         append text [join $wires \n] \n [join $pins \n] \n
         set handle [open $path w]
         fconfigure $handle -translation lf -encoding ascii

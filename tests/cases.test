@@ -7,6 +7,12 @@ file delete -force $scratch
 file mkdir $scratch
 
 set cut_layers {mcon {li1 met1} via {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
+set driver_cells {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdlclkp_4}
+set load_pins {
+    sky130_fd_sc_hd__dfrtp_2/CLK sky130_fd_sc_hd__dlxtp_1/GATE
+    sky130_fd_sc_hd__edfxtp_1/CLK sky130_fd_sc_hd__sdfxtp_1/CLK
+}
+set long_title "# taps off a trunk of 0.6 to 2 mm"
 
 proc slurp {path} {
     set handle [open $path rb]
@@ -44,7 +50,8 @@ proc compare_folders {expected actual} {
 
 # Line check of a net file, independent of lib/rctree.tcl. Raises an error naming the
 # file and line on anything out of place, and returns the figures the tests need.
-# GENERATED also asks for the generator's header and its 0.01 um lengths.
+# GENERATED also asks for the generator's header and its 0.01 um lengths. A generated
+# net whose second line is the long shape's title counts as long.
 proc check_net {path {generated 1}} {
     set lines [split [slurp $path] \n]
     if {$generated && ![string match "# written by lib/cases.tcl from seed *" [lindex $lines 0]]} {
@@ -52,6 +59,7 @@ proc check_net {path {generated 1}} {
     }
     set net ""
     set driver ""
+    set driver_cell ""
     set segments {}
     set vias {}
     set resistors {}
@@ -97,9 +105,9 @@ proc check_net {path {generated 1}} {
                 if {$driver ne ""} {
                     error "$path:$number: second driver line"
                 }
-                lassign $words - driver cell pin
-                if {$cell ne "sky130_fd_sc_hd__dlclkp_2" || $pin ne "GCLK"} {
-                    error "$path:$number: driver is not dlclkp_2 GCLK"
+                lassign $words - driver driver_cell pin
+                if {$driver_cell ni $::driver_cells || $pin ne "GCLK"} {
+                    error "$path:$number: driver $driver_cell $pin is not GCLK of a clock gate"
                 }
             }
             segment {
@@ -136,13 +144,13 @@ proc check_net {path {generated 1}} {
             }
             load {
                 lassign $words - node instance cell pin
-                if {$cell ne "sky130_fd_sc_hd__dfrtp_2" || $pin ne "CLK"} {
-                    error "$path:$number: load is not dfrtp_2 CLK"
+                if {"$cell/$pin" ni $::load_pins} {
+                    error "$path:$number: load $cell/$pin is not a clock pin of a load cell"
                 }
                 if {$instance in [lmap load $loads {lindex $load 1}]} {
                     error "$path:$number: instance $instance twice"
                 }
-                lappend loads [list $node $instance]
+                lappend loads [list $node $instance $cell/$pin]
             }
             output {
                 lappend outputs [lindex $words 1]
@@ -232,12 +240,16 @@ proc check_net {path {generated 1}} {
     # figures
     set inner 0
     set wire 0.0
+    set trunk 0.0
     set layers {}
     set longest_li1 0.0
     foreach segment $segments {
         lassign $segment from to layer length
         incr inner [expr {int(ceil($length / 5.0 - 1e-9)) - 1}]
         set wire [expr {$wire + $length}]
+        if {$layer in {met2 met3 met4}} {
+            set trunk [expr {$trunk + $length}]
+        }
         if {$layer ni $layers} {
             lappend layers $layer
         }
@@ -255,8 +267,10 @@ proc check_net {path {generated 1}} {
     set leaves [lmap node [dict keys $adjacent] {
         expr {$node ne $driver && [llength [dict get $adjacent $node]] == 1 ? $node : [continue]}
     }]
-    return [dict create net $net driver $driver nodes [expr {[dict size $adjacent] + $inner}] \
-        loads [llength $loads] load_nodes [lmap load $loads {lindex $load 0}] outputs $outputs \
+    set long [expr {$generated && [lindex $lines 1] eq $::long_title}]
+    return [dict create net $net driver $driver driver_cell $driver_cell nodes [expr {[dict size $adjacent] + $inner}] \
+        loads [llength $loads] load_nodes [lmap load $loads {lindex $load 0}] \
+        load_pins [lmap load $loads {lindex $load 2}] outputs $outputs long $long trunk $trunk \
         segments [llength $segments] resistors $resistors capacitors $capacitors \
         wire $wire layers [lsort $layers] longest_li1 $longest_li1 root_branches $root_branches \
         inner_loads $inner_loads leaves $leaves depth [dict get $reached]]
@@ -271,16 +285,37 @@ proc set_figures {name} {
     return $figures
 }
 
+# A long net has its own node and wire limits, and its trunk is 500 to 2000 um on
+# exactly one of met2 and met3.
 proc limit_misses {figures} {
     set misses {}
     dict for {name figure} $figures {
         dict with figure {
-            if {$loads < 1 || $loads > 12 || $nodes > 200 || $segments < 1 || $wire > 900.0 || $longest_li1 > 2.0} {
+            if {$long} {
+                set upper [lmap layer $layers {expr {$layer in {met2 met3 met4} ? $layer : [continue]}}]
+                set over [expr {$nodes > 500 || $wire > 2150.0 || $trunk < 500.0 || $trunk > 2000.0
+                    || $upper ni {met2 met3}}]
+            } else {
+                set over [expr {$nodes > 200 || $wire > 900.0}]
+            }
+            if {$over || $loads < 1 || $loads > 12 || $segments < 1 || $longest_li1 > 2.0} {
                 lappend misses $name
             }
         }
     }
     return $misses
+}
+
+# T_D of the slowest pin per edge at tt, with every load pin at 2 fF.
+proc slowest_td {path tech} {
+    set stand_in [dict create]
+    foreach key $::load_pins {
+        dict set stand_in $key {rise 2e-15 fall 2e-15}
+    }
+    set tree [::irteb::rctree::read $path $tech $stand_in]
+    lmap edge {rise fall} {
+        tcl::mathfunc::max {*}[lmap values [::irteb::rctree::analyse $tree $edge] {dict get $values td}]
+    }
 }
 
 proc separable_count {figures} {
@@ -449,23 +484,137 @@ test cases-check-4 {995.00 um in one segment is 200 nodes, 995.01 um is 201} -bo
 
 test cases-check-5 {limits flag 13 loads and 0 loads, pass 12 and 1} -body {
     set figures [dict create \
-        a {loads 13 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
-        b {loads 0 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
-        c {loads 12 nodes 200 segments 1 wire 900.0 longest_li1 2.0} \
-        d {loads 1 nodes 10 segments 1 wire 10.0 longest_li1 0.5}]
+        a {long 0 loads 13 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
+        b {long 0 loads 0 nodes 10 segments 1 wire 10.0 longest_li1 0.5} \
+        c {long 0 loads 12 nodes 200 segments 1 wire 900.0 longest_li1 2.0} \
+        d {long 0 loads 1 nodes 10 segments 1 wire 10.0 longest_li1 0.5}]
     limit_misses $figures
 } -result {a b}
 
 test cases-check-6 {limits flag 201 nodes, 900.01 um and a 2.01 um li1 stub} -body {
     set figures [dict create \
-        a {loads 1 nodes 201 segments 1 wire 10.0 longest_li1 0.5} \
-        b {loads 1 nodes 10 segments 1 wire 900.01 longest_li1 0.5} \
-        c {loads 1 nodes 10 segments 1 wire 10.0 longest_li1 2.01} \
-        d {loads 1 nodes 10 segments 0 wire 10.0 longest_li1 0.5}]
+        a {long 0 loads 1 nodes 201 segments 1 wire 10.0 longest_li1 0.5} \
+        b {long 0 loads 1 nodes 10 segments 1 wire 900.01 longest_li1 0.5} \
+        c {long 0 loads 1 nodes 10 segments 1 wire 10.0 longest_li1 2.01} \
+        d {long 0 loads 1 nodes 10 segments 0 wire 10.0 longest_li1 0.5}]
     limit_misses $figures
 } -result {a b c d}
 
+test cases-check-7 {long limits pass 500 nodes, 2150 um and a 500 or 2000 um trunk, and flag one step past} -body {
+    set base {long 1 loads 12 nodes 500 segments 1 wire 2150.0 trunk 500.0 layers {li1 met1 met2} longest_li1 2.0}
+    set figures [dict create \
+        a $base \
+        b [dict replace $base trunk 2000.0 layers {li1 met1 met3}] \
+        c [dict replace $base nodes 501] \
+        d [dict replace $base wire 2150.01] \
+        e [dict replace $base trunk 499.99] \
+        f [dict replace $base trunk 2000.01] \
+        g [dict replace $base layers {li1 met1 met2 met3}] \
+        h [dict replace $base layers {li1 met1 met4}] \
+        i [dict replace $base loads 13] \
+        j [dict replace $base longest_li1 2.01]]
+    limit_misses $figures
+} -result {c d e f g h i j}
+
+test cases-check-8 {2495.00 um in one segment is 500 nodes, 2495.01 um is 501} -body {
+    set figures {}
+    foreach length {2495.00 2495.01} {
+        set figure [check_net [write_text [file join $scratch check8.net] [join [list \
+            {# written by lib/cases.tcl from seed 1} $long_title {net check8} \
+            {driver drv sky130_fd_sc_hd__sdlclkp_4 GCLK} "segment drv a met2 $length" \
+            {load a lat1 sky130_fd_sc_hd__dlxtp_1 GATE}] \n]]]
+        lappend figures [dict get $figure nodes] [dict get $figure long]
+    }
+    set figures
+} -result {500 1 501 1}
+
+foreach {name driver load message} {
+    driver_cell {sky130_fd_sc_hd__dlclkp_1 GCLK} {sky130_fd_sc_hd__dfrtp_2 CLK} {*check9.net:3: driver sky130_fd_sc_hd__dlclkp_1 GCLK*}
+    driver_pin {sky130_fd_sc_hd__sdlclkp_4 CLK} {sky130_fd_sc_hd__dfrtp_2 CLK} {*check9.net:3: driver sky130_fd_sc_hd__sdlclkp_4 CLK*}
+    latch_clk {sky130_fd_sc_hd__dlclkp_2 GCLK} {sky130_fd_sc_hd__dlxtp_1 CLK} {*check9.net:5: load sky130_fd_sc_hd__dlxtp_1/CLK*}
+    flop_gate {sky130_fd_sc_hd__dlclkp_2 GCLK} {sky130_fd_sc_hd__edfxtp_1 GATE} {*check9.net:5: load sky130_fd_sc_hd__edfxtp_1/GATE*}
+    flop_data {sky130_fd_sc_hd__dlclkp_2 GCLK} {sky130_fd_sc_hd__sdfxtp_1 D} {*check9.net:5: load sky130_fd_sc_hd__sdfxtp_1/D*}
+} {
+    test cases-check-9-$name "a wrong driver or load pin is refused ($name)" -body {
+        check_net [write_text [file join $scratch check9.net] [join [list \
+            {# written by lib/cases.tcl from seed 1} {net check9} "driver drv $driver" \
+            {segment drv a met1 1.00} "load a u1 $load"] \n]]
+    } -returnCodes error -match glob -result $message
+}
+
+# Node a carries 1 fF behind 1 kohm, b and c are 2 kohm and 0.5 kohm further, with a pin
+# of 2 fF on each: T_D(b) = 1 + 3 * 2 + 1 * 2 = 9 ps and T_D(c) = 1 + 1 * 2 + 1.5 * 2 = 6 ps.
+test cases-check-10 {slowest T_D is the larger of two unequal pins, in either order} -body {
+    set first [write_text [file join $scratch slow_first.net] [join {
+        {net slow_first} {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK}
+        {resistor drv a 1000} {resistor a b 2000} {resistor a c 500} {capacitor a 1e-15}
+        {load b ff1 sky130_fd_sc_hd__edfxtp_1 CLK} {load c lat2 sky130_fd_sc_hd__dlxtp_1 GATE}
+    } \n]]
+    set last [write_text [file join $scratch slow_last.net] [join {
+        {net slow_last} {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK}
+        {resistor drv a 1000} {resistor a c 500} {resistor a b 2000} {capacitor a 1e-15}
+        {load c lat2 sky130_fd_sc_hd__dlxtp_1 GATE} {load b ff1 sky130_fd_sc_hd__edfxtp_1 CLK}
+    } \n]]
+    lmap path [list $first $last] {
+        lmap td [slowest_td $path {}] {format %.3f [expr {$td * 1e12}]}
+    }
+} -result {{9.000 9.000} {9.000 9.000}}
+
+# GENERATOR LIMITS
+
+test cases-limit-1 {the generator takes a net at each limit and refuses one step past} -body {
+    list [::irteb::cases::fits short 200 90000] [::irteb::cases::fits short 201 90000] \
+        [::irteb::cases::fits short 200 90001] [::irteb::cases::fits long 500 215000] \
+        [::irteb::cases::fits long 501 215000] [::irteb::cases::fits long 500 215001]
+} -result {1 0 0 1 0 0}
+
+# Net 1 of seed 1 is a short net and net 7 a long one. With a limit at a net's own nodes
+# or wire the same net comes out; one node or 0.01 um less and its draw is refused, so
+# another net within the limit comes out in its place.
+foreach {name class index figure} {
+    short_nodes short 1 nodes
+    short_wire short 1 wire
+    long_nodes long 7 nodes
+    long_wire long 7 wire
+} {
+    test cases-limit-2-$name "a $class net one step past the $figure limit is drawn again" -setup {
+        set saved $::irteb::cases::limits
+    } -body {
+        set file [format net_%02d.net $index]
+        ::irteb::cases::generate 1 $index [file join $scratch limit_$name free] net
+        set before [check_net [file join $scratch limit_$name free $file]]
+        set value [dict get $before $figure]
+        if {$figure eq "wire"} {
+            set value [expr {round($value * 100)}]
+        }
+        set result [dict get $before long]
+        foreach {folder limit} [list at $value under [expr {$value - 1}]] {
+            dict set ::irteb::cases::limits $class $figure $limit
+            ::irteb::cases::generate 1 $index [file join $scratch limit_$name $folder] net
+            set after [check_net [file join $scratch limit_$name $folder $file]]
+            set within [expr {($figure eq "wire" ? round([dict get $after wire] * 100) : [dict get $after nodes]) <= $limit}]
+            set same [expr {[lrange [split [slurp [file join $scratch limit_$name free $file]] \n] 1 end]
+                eq [lrange [split [slurp [file join $scratch limit_$name $folder $file]] \n] 1 end]}]
+            lappend result $same $within
+        }
+        set result
+    } -cleanup {
+        set ::irteb::cases::limits $saved
+    } -result [list [expr {$class eq "long"}] 1 1 0 1]
+}
+
+test cases-limit-3 {no long net within 100 nodes stops the generator on that net} -setup {
+    set saved $::irteb::cases::limits
+} -body {
+    dict set ::irteb::cases::limits long nodes 100
+    ::irteb::cases::generate 1 7 [file join $scratch limit_none] net
+} -cleanup {
+    set ::irteb::cases::limits $saved
+} -returnCodes error -match glob -result {*net_07.net: no net within 100 nodes and 2150 um in 1000 draws}
+
 # GENERATED SETS
+
+set tech [::irteb::tech::load tt]
 
 foreach set_name {seen unseen} {
     test cases-$set_name-1 "every $set_name net passes the line check" -body {
@@ -495,6 +644,72 @@ foreach set_name {seen unseen} {
         }
         list [expr {$single > 0}] [expr {$inner > 0}] [expr {$long > 0}]
     } -result {1 1 1}
+
+    test cases-$set_name-6 "every $set_name net is read and built at tt with the node count of the line check" -body {
+        set misses {}
+        set stand_in [dict create]
+        foreach key $load_pins {
+            dict set stand_in $key {rise 2e-15 fall 2e-15}
+        }
+        dict for {name figure} [set_figures $set_name] {
+            set tree [::irteb::rctree::read [case_path $set_name $name] $tech $stand_in]
+            if {[llength [dict get $tree names]] != [dict get $figure nodes]
+                    || [llength [dict get $tree outputs]] != [dict get $figure loads]} {
+                lappend misses $name
+            }
+        }
+        set misses
+    } -result {}
+
+    test cases-$set_name-7 "$set_name set holds both clock gates and all four load pins" -body {
+        set drivers {}
+        set pins {}
+        dict for {name figure} [set_figures $set_name] {
+            lappend drivers [dict get $figure driver_cell]
+            lappend pins {*}[dict get $figure load_pins]
+        }
+        list [lsort -unique $drivers] [lsort -unique $pins]
+    } -result [list $driver_cells [lsort $load_pins]]
+
+    test cases-$set_name-8 "most $set_name nets with two or more loads mix load pins" -body {
+        set several 0
+        set mixed 0
+        dict for {name figure} [set_figures $set_name] {
+            if {[dict get $figure loads] >= 2} {
+                incr several
+                incr mixed [expr {[llength [lsort -unique [dict get $figure load_pins]]] > 1}]
+            }
+        }
+        expr {$several > 0 && 2 * $mixed > $several}
+    } -result 1
+
+    test cases-$set_name-9 "at least two $set_name nets are long, and exactly those are over 900 um" -body {
+        set long {}
+        set over {}
+        dict for {name figure} [set_figures $set_name] {
+            if {[dict get $figure long]} {
+                lappend long $name
+            }
+            if {[dict get $figure wire] > 900.0} {
+                lappend over $name
+            }
+        }
+        list [expr {[llength $long] >= 2}] [expr {$long eq $over}]
+    } -result {1 1}
+
+    test cases-$set_name-10 "every long $set_name net reaches 10 ps at its slowest pin at tt" -body {
+        set misses {}
+        dict for {name figure} [set_figures $set_name] {
+            if {[dict get $figure long]} {
+                foreach td [slowest_td [case_path $set_name $name] $tech] edge {rise fall} {
+                    if {!($td >= 10e-12)} {
+                        lappend misses "$name $edge [format %.2f [expr {$td * 1e12}]] ps"
+                    }
+                }
+            }
+        }
+        set misses
+    } -result {}
 }
 
 # HAND CASES

@@ -17,7 +17,27 @@ Only seen and unseen are generated. The other folders hold fixed files.
 
 ## Generated sets
 
-lib/cases.tcl draws from its own 64-bit linear congruential generator, so the files come out the same on every machine. A generated net is driven by sky130_fd_sc_hd__dlclkp_2 (GCLK) and loads 1 to 12 CLK pins of sky130_fd_sc_hd__dfrtp_2. It is routed on li1 to met4 with a via line for every cut where the layer changes, and li1 is used only for short stubs at the pins. The shapes take turns by net index: a single load at the end of a long line, a fan-out from a trunk, deep branching, short stubs off a long trunk, and a chain that passes through its pins, so that loads sit on inner nodes. Every third net from the second one on is separable at the root. Total wire is at most 900 um, and no net has more than 200 nodes once each segment is cut into pi sections of at most 5 um. The first line of each file gives the seed and the command that writes it again.
+lib/cases.tcl draws from its own 64-bit linear congruential generator, so the files come out the same on every machine. Each net is driven from GCLK of a clock gate drawn for the net, sky130_fd_sc_hd__dlclkp_2 or sky130_fd_sc_hd__sdlclkp_4. It has 1 to 12 loads, and the load pin is drawn for every load from the four below, so that most nets with two or more loads mix them.
+
+| Cell | Pin |
+|---|---|
+| sky130_fd_sc_hd__dfrtp_2 | CLK |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK |
+| sky130_fd_sc_hd__edfxtp_1 | CLK |
+| sky130_fd_sc_hd__dlxtp_1 | GATE |
+
+Nets are routed on li1 to met4 with a via line for every cut where the layer changes, and li1 is used only for stubs of at most 2 um at the driver and the pins. The shapes take turns by net index: a single load at the end of a long line, a fan-out from a trunk, deep branching, short stubs off a long trunk, and a chain that passes through its pins, so that loads sit on inner nodes. Every third net from the second one on is separable at the root.
+
+Every eighth net from the seventh one on (nets 7 and 15 of a set of 16) takes the long shape in place of its turn. It is a trunk on one layer, 0.6 to 1.4 mm on met2 or 1.4 to 2 mm on met3, with 2 to 12 taps at uneven spacing and the last one at the far end. Each tap is a via line down to a met1 stub of at most 10 um, and the pin is placed on the stub's end or on li1 below it. With every load pin at 2 fF, the slowest pin of a long net reaches a T_D of at least 10 ps at tt, and on the seen set it lies between 30.3 and 48.2 ps. A long net is never separable at the root.
+
+The limits below count nodes once each segment is cut into pi sections of at most 5 um. A draw that breaks them is thrown away and drawn again. The long shape reaches at most 488 nodes and 2139.2 um by construction.
+
+| Nets | Nodes | Total wire |
+|---|---|---|
+| long shape | 500 | 2150 um |
+| every other shape | 200 | 900 um |
+
+The first line of each file gives the seed and the command that writes it again, and the second line names the shape.
 
 Both sets are rewritten by `tclsh irteb.tcl cases`. tests/cases.test checks that the committed files equal the generator's output, so a change in the generator must be committed together with the new files.
 
