@@ -15,7 +15,7 @@ TOOLS = tclsh ngspice signoff
 study: deps netlists
 	tclsh irteb.tcl study
 
-test: deps
+test: deps netlists
 	tclsh tests/all.tcl
 
 netlists: deps

@@ -4,7 +4,7 @@ foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-build DIR?
+    puts stderr "usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-slews {PS ...}? ?-build DIR?
        tclsh irteb.tcl netlists CELL ...
        tclsh irteb.tcl cases"
     exit 2
@@ -13,7 +13,7 @@ proc usage {} {
 # COMMANDS
 
 proc study {arguments} {
-    set options [dict create -corner tt -cases [file join $::root tests cases seen] -build ""]
+    set options [dict create -corner tt -cases [file join $::root tests cases seen] -slews "" -build ""]
     if {[llength $arguments] % 2} {
         usage
     }
@@ -28,8 +28,15 @@ proc study {arguments} {
     if {$build eq ""} {
         set build [file join $::root build $corner]
     }
+    set slews {}
+    foreach word [dict get $options -slews] {
+        if {![string is double -strict $word] || !($word > 0)} {
+            return -code error -errorcode {IRTEB USAGE} "-slews: \"$word\" is not a slew in ps"
+        }
+        lappend slews [expr {$word * 1e-12}]
+    }
     set files [::irteb::study::case_files [list [dict get $options -cases]]]
-    set study [::irteb::study::enclosure $build $corner $files [file join $::root build netlists]]
+    set study [::irteb::study::enclosure $build $corner $files [file join $::root build netlists] $slews]
     set command [join [concat {tclsh irteb.tcl study} $arguments]]
     set report [::irteb::report::write [file join $build report.md] $study $command]
     dict for {name value} [dict get $study figures] {

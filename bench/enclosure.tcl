@@ -11,27 +11,41 @@ foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
     }
 }
 
-# Seen and unseen trees and the hand-made fault cases, all at this corner.
+# Seen and unseen trees and the hand-made fault cases, all at this corner, each behind a
+# step and behind the ramps that its clock gate puts out at the default input slews.
 set folders [lmap folder {seen unseen faults} {file join $root tests cases $folder}]
-set files [::irteb::study::case_files $folders]
-set study [::irteb::study::enclosure $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER) $files [file join $root build netlists]]
-::irteb::report::write [file join $env(SIGNOFF_DIR) report.md] $study "tclsh bench/enclosure.tcl"
+if {[catch {
+    set files [::irteb::study::case_files $folders]
+    set study [::irteb::study::enclosure $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER) $files [file join $root build netlists]]
+    ::irteb::report::write [file join $env(SIGNOFF_DIR) report.md] $study "tclsh bench/enclosure.tcl"
+} message options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
+        puts stderr "bench/enclosure.tcl: $message"
+    } else {
+        puts stderr [dict get $options -errorinfo]
+    }
+    exit 1
+}
 
 set figures [dict get $study figures]
-puts [format "escape_ps = %.6f" [dict get $figures escape_ps]]
-puts [format "escape_original_ps = %.6f" [dict get $figures escape_original_ps]]
-puts [format "escape_tightened_ps = %.6f" [dict get $figures escape_tightened_ps]]
-puts [format "looser_ps = %.6f" [dict get $figures looser_ps]]
+foreach name {escape_ps escape_original_ps escape_tightened_ps escape_step_ps escape_ramp_ps looser_ps looser_step_ps looser_ramp_ps} {
+    puts [format "%s = %.6f" $name [dict get $figures $name]]
+}
 puts [format "tightening_min = %.6f" [dict get $figures tightening_min]]
-foreach name {floor_samples outside_samples samples waveforms} {
+foreach name {floor_samples outside_samples samples waveforms step_waveforms ramp_waveforms} {
     puts "$name = [dict get $figures $name]"
 }
-dict for {pin caps} [dict get $study pincaps] {
-    set label [string map {/ _} [regsub {^sky130_fd_sc_hd__} $pin {}]]
-    puts [format "pin_%s_rise_ff = %.5f" $label [expr {[dict get $caps rise] * 1e15}]]
-    puts [format "pin_%s_fall_ff = %.5f" $label [expr {[dict get $caps fall] * 1e15}]]
+dict for {cell edges} [::irteb::study::slew_ranges [dict get $study drive]] {
+    set label [regsub {^sky130_fd_sc_hd__} $cell {}]
+    dict for {edge range} $edges {
+        puts [format "slew_%s_%s_least_ps = %.3f" $label $edge [expr {[lindex $range 0] * 1e12}]]
+        puts [format "slew_%s_%s_greatest_ps = %.3f" $label $edge [expr {[lindex $range 1] * 1e12}]]
+    }
 }
+puts [format "pincap_residual_pct = %.4f" [dict get $figures pincap_residual_pct]]
 puts [format "nets = %d" [llength $files]]
+puts [format "drive_decks = %d" [dict get $figures drive_decks]]
 puts [format "decks = %d" [dict get $figures decks]]
+puts [format "judge_s = %.1f" [dict get $figures judge_s]]
 puts [format "ngspice_peak_mb = %.1f" [dict get $figures ngspice_peak_mb]]
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

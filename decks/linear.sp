@@ -1,7 +1,8 @@
-* IRTEB linear RC trees, step response
+* IRTEB linear RC trees, step and saturating-ramp responses
 * Each tree is placed twice, a rising copy with the rise pin capacitances and a falling copy
-* with the fall ones. The ideal step is a 1 fs edge at 1 ps, so every response is the step
-* response delayed by 0.5 fs. No device models are needed.
+* with the fall ones. Every input starts at 1 ps: a step is a 1 fs edge, so its response is
+* the step response delayed by 0.5 fs, and a ramp lasts its own T_sat. No device models
+* are needed.
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 @CIRCUITS@
 .control

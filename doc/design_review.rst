@@ -38,7 +38,7 @@ The table keeps the result. The last column names the test file or the signoff r
      - Real load cells ran in three benches and again in every fault copy, about 200 net transients per corner, or some 200 core-minutes per CI run against 40 planned.
      - high
      - Real load cells run in the accuracy bench only, once per corner. The drive stage puts the driver on the linear tree. The accuracy sample is sized from one timed batch, and every bench prints its run time.
-     - run times printed by the enclosure and loads benches, later issue (drive and real stages, accuracy sample)
+     - run times printed by the enclosure and loads benches, the drive stage on the linear trees in the enclosure bench, later issue (real stage, accuracy sample)
    * - 6
      - looser_ps had no room for rounding. The middle piece of the lower bound does not depend on the time constant, so both bands coincide there, and a line loaded only at its far end has T_Pi equal to T_P. Bisection turned this into noise of either sign against a bar of 0. Also, escape_ps is negative by design, and signoff refuses such a figure unless the bench lists it in as_printed.
      - high
@@ -48,17 +48,17 @@ The table keeps the result. The last column names the test file or the signoff r
      - The falling edge started from a DC point with CLK high. The clock gate's latch is then closed, GCLK sits at 0 (4.7 nV for dlclkp_2 at tt), and no fall edge ever comes, so every bench would stop.
      - medium
      - Every deck with a clock gate or a load cell holds CLK low, ramps it up, lets it settle and ramps it down in one transient. Rise figures come from the first edge and fall figures from the second.
-     - later issue (drive and real stages at every corner)
+     - the drive stage in the enclosure bench at every corner, tests/drive.test (settling of the driver pin just past its limit, a second simulation with its own deck), later issue (real stage)
    * - 8
      - A 16-net batch of real cells holds 3,400 to 5,900 transistors and needs 1.8 to 3 GB, and GNU parallel inside each of signoff's per-core benches ran as many batches as cores squared. 40 extracted dfrtp_2 took 1.1 GB.
      - high
      - Batches are limited to 1,000 transistors, GNU parallel runs one job under signoff, only measured nodes are saved, and each plot is destroyed after wrdata.
-     - signoff run (one job a bench under $SIGNOFF_DIR), later issue (transistor limit and peak memory, with the real stage)
+     - signoff run (one job a bench under $SIGNOFF_DIR), tests/drive.test (drive batches of at most 1,000 transistors), peak memory printed by the enclosure and loads benches, later issue (the real stage)
    * - 9
      - Judging every 0.2 ps sample by bisection cost 11 to 18 minutes of Tcl per corner, at 82 us an inversion over two to three million samples.
      - high
-     - Each sample costs one evaluation of each bound against the band widened by 0.5 ps. We went further than the plan: the step bounds have closed-form inverses, (50) to (54) of the leaky-mesh memo, so every sample's distance from the band costs one more evaluation and no sample is bisected. The estimate from the gap and slope was dropped because it ranked samples badly next to the upper bound's jump at the step.
-     - enclosure bench run time at every corner, tests/bounds.test (inverses against the bounds on every piece), tests/enclosure.test (a margin against bisection)
+     - The test against the band widened by 0.5 ps is exact for every sample. With ramps the plan's cost came back, because a ramp bound has no closed-form inverse, so we went further than the plan. Samples are judged in blocks: both bounds are nondecreasing, so a block whose levels lie inside the bounds taken at its ends is inside at every sample, and within a block a ramp bound cannot rise faster than its step bound's rise over T_sat. The worst distance is found by branch and bound with the same tests, and only a sample that could be worse than the worst so far is inverted (closed forms for a step, bracketed Newton steps for a ramp). The gap-over-slope estimate was dropped because it ranked samples badly next to the upper bound's jump at the step.
+     - enclosure bench judge_s and run time at every corner, tests/bounds.test (inverses against the bounds on every piece), tests/enclosure.test (the block judge against a sample-by-sample loop on steps and ramps, a margin against bisection)
    * - 10
      - Benches at one corner ran at the same time and all wrote build/<corner>/, so one bench could read files that another had half written or made differently.
      - high

@@ -1,5 +1,7 @@
 namespace eval ::irteb::bounds {
     variable iterations 100     ;# bisection steps for a crossing
+    variable newton_steps 60    ;# most steps of an inversion through a ramp
+    variable resolution 1e-21   ;# an inversion stops when a step moves it less than this
 }
 
 # STEP RESPONSE
@@ -79,6 +81,16 @@ proc ::irteb::bounds::lower_time {td tr tc level} {
     expr {$tc - $tr + $tc * log($td / ($tc * $g))}
 }
 
+proc ::irteb::bounds::single_time {td tr tc level} {
+    if {$level <= 0} {
+        return -Inf
+    }
+    if {$level >= 1} {
+        return Inf
+    }
+    expr {-$td * log(1.0 - $level)}
+}
+
 # ANTIDERIVATIVES
 # W(t), the integral of each step bound from 0 to t, piece by piece.
 
@@ -114,17 +126,112 @@ proc ::irteb::bounds::single_integral {td tr tc t} {
     expr {$t - $td * (1.0 - exp(-$t / $td))}
 }
 
+# REMAINING AREA
+# H(t), the integral of the distance to go (1 - bound) from t to infinity, piece by piece.
+# It is small in the tail, so a difference of two values keeps its relative precision
+# where a difference of two antiderivatives W would cancel.
+
+proc ::irteb::bounds::lower_area {td tr tc t} {
+    set start [expr {$td - $tr}]
+    set knee [expr {$tc - $tr}]
+    if {$t > $knee} {
+        return [expr {$td * exp(-($t - $knee) / $tc)}]
+    }
+    if {$t > $start} {
+        return [expr {$td * log($tc / ($t + $tr)) + $td}]
+    }
+    expr {($start - $t) + $td * log($tc / $td) + $td}
+}
+
+proc ::irteb::bounds::upper_area {td tr tc t} {
+    set knee [expr {$td - $tr}]
+    if {$t > $knee} {
+        return [expr {$tr * $tr / $tc * exp(-($t - $knee) / $tr)}]
+    }
+    set tail [expr {$tr * $tr / $tc}]
+    if {$t >= 0} {
+        return [expr {($td * ($knee - $t) - 0.5 * ($knee * $knee - $t * $t)) / $tc + $tail}]
+    }
+    expr {-$t + ($td * $knee - 0.5 * $knee * $knee) / $tc + $tail}
+}
+
+proc ::irteb::bounds::single_area {td tr tc t} {
+    if {$t > 0} {
+        return [expr {$td * exp(-$t / $td)}]
+    }
+    expr {$td - $t}
+}
+
 # RAMP
 # A saturating ramp of duration tsat moves each bound by the convolution of Section VII,
-# y(t) = (W(t) - W(t - tsat)) / tsat. A step is tsat 0.
+# y(t) = (W(t) - W(t - tsat)) / tsat. Above half the swing the same value is taken as
+# 1 - (H(t - tsat) - H(t)) / tsat, because there the two W are large and nearly equal and
+# their difference loses the digits that tell the two bands apart near the rail. A step
+# is tsat 0.
 
 proc ::irteb::bounds::response {kind td tr tc tsat t} {
     if {$tsat == 0} {
         return [$kind $td $tr $tc $t]
     }
-    set later [${kind}_integral $td $tr $tc $t]
-    set earlier [${kind}_integral $td $tr $tc [expr {$t - $tsat}]]
-    expr {($later - $earlier) / $tsat}
+    if {$t <= 0} {
+        return 0.0
+    }
+    set earlier [expr {$t - $tsat}]
+    if {$earlier > 0} {
+        set value [expr {1.0 - ([${kind}_area $td $tr $tc $earlier] - [${kind}_area $td $tr $tc $t]) / $tsat}]
+        if {$value >= 0.5} {
+            return $value
+        }
+    }
+    expr {([${kind}_integral $td $tr $tc $t] - [${kind}_integral $td $tr $tc $earlier]) / $tsat}
+}
+
+# Time at which a bound through a ramp of tsat first reaches level, -Inf below 0 and Inf
+# at 1 and above. A step takes the closed forms. A ramp response lies between the step
+# response and the step response delayed by tsat, which brackets the root; Newton steps
+# on it use the exact slope (step(t) - step(t - tsat)) / tsat and fall back to halving
+# the bracket whenever a step would leave it.
+proc ::irteb::bounds::invert {kind td tr tc tsat level} {
+    variable newton_steps
+    variable resolution
+    if {$level <= 0} {
+        return -Inf
+    }
+    if {$level >= 1} {
+        return Inf
+    }
+    set early [${kind}_time $td $tr $tc $level]
+    if {$tsat == 0} {
+        return $early
+    }
+    set low $early
+    set high [expr {$early + $tsat}]
+    set t [expr {$early + 0.5 * $tsat}]
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        set value [response $kind $td $tr $tc $tsat $t]
+        if {$value == $level} {
+            return $t
+        } elseif {$value < $level} {
+            set low $t
+        } else {
+            set high $t
+        }
+        set slope [expr {([$kind $td $tr $tc $t] - [$kind $td $tr $tc [expr {$t - $tsat}]]) / $tsat}]
+        if {$slope > 0} {
+            set next [expr {$t + ($level - $value) / $slope}]
+            if {abs($next - $t) < $resolution} {
+                return $next
+            }
+        }
+        if {!($slope > 0) || $next <= $low || $next >= $high} {
+            set next [expr {0.5 * ($low + $high)}]
+        }
+        if {$high - $low < $resolution} {
+            return $next
+        }
+        set t $next
+    }
+    return $t
 }
 
 # CROSSINGS

@@ -7,21 +7,25 @@ namespace eval ::irteb::enclosure {
     variable batch_nodes 5000       ;# linear nodes per deck
     variable columns 40             ;# vectors per wrdata file
     variable settle 1e-5            ;# simulate until the slowest bound is this close to the rail
+    variable block 32               ;# samples judged together against one pair of bound values
+    variable seeds 8                ;# samples whose distance starts the search for the worst
 }
 
 # DECKS
 
-# Time after the step at which the original lower bound of every output is within
-# settle of the rail. Later samples are inside by the floor whatever they are.
-proc ::irteb::enclosure::stop_time {entries} {
+# Time after the input's start at which the original lower bound of every output of an
+# entry is within settle of the rail. Later samples are inside by the floor whatever
+# they are.
+proc ::irteb::enclosure::stop_time {entry} {
     variable settle
     set stop 0.0
-    foreach entry $entries {
-        foreach values [concat [dict get $entry rise] [dict get $entry fall]] {
+    foreach edge {rise fall} {
+        set tsat [dict get $entry tsat $edge]
+        foreach values [dict get $entry $edge] {
             set td [dict get $values td]
             set tr [dict get $values tr]
             set tp [dict get $values tp]
-            set stop [expr {max($stop, $tp - $tr + $tp * log($td / ($tp * $settle)))}]
+            set stop [expr {max($stop, $tsat + $tp - $tr + $tp * log($td / ($tp * $settle)))}]
         }
     }
     return $stop
@@ -31,45 +35,45 @@ proc ::irteb::enclosure::spice_value {value} {
     format %.12e $value
 }
 
-# One circuit a tree and edge: a step source at node 0, one resistor a branch and one
-# capacitor a node. Returns the circuit lines and the output vectors in output order.
-proc ::irteb::enclosure::circuit {tree tag edge} {
-    set caps [::irteb::rctree::caps $tree $edge]
-    set parent [dict get $tree parent]
-    set resistance [dict get $tree resistance]
+# Start of the ideal input, and the time origin of its samples: the middle of the 1 fs
+# step edge, or the start of a saturating ramp.
+proc ::irteb::enclosure::origin {tsat} {
+    variable step_at
+    variable edge_time
+    expr {$tsat == 0 ? $step_at + 0.5 * $edge_time : $step_at}
+}
+
+# One circuit a tree and edge: an ideal source at node 0, then the tree. Returns the
+# circuit lines and the output vectors in output order.
+proc ::irteb::enclosure::circuit {tree tag edge tsat} {
+    variable step_at
+    variable edge_time
     set prefix "${tag}[string index $edge 0]"
-    set lines [list "* [dict get $tree net] $edge"]
-    if {$edge eq "rise"} {
-        lappend lines "v$prefix ${prefix}_0 0 pwl(0 0 @START@ 0 @END@ 1)"
-    } else {
-        lappend lines "v$prefix ${prefix}_0 0 pwl(0 1 @START@ 1 @END@ 0)"
-    }
-    for {set k 1} {$k < [llength $parent]} {incr k} {
-        lappend lines "r${prefix}_$k ${prefix}_[lindex $parent $k] ${prefix}_$k [spice_value [lindex $resistance $k]]"
-    }
-    for {set k 1} {$k < [llength $caps]} {incr k} {
-        if {[lindex $caps $k] > 0} {
-            lappend lines "c${prefix}_$k ${prefix}_$k 0 [spice_value [lindex $caps $k]]"
-        }
-    }
+    set end [expr {$step_at + ($tsat == 0 ? $edge_time : $tsat)}]
+    set lines [list "* [dict get $tree net] $edge, input [expr {$tsat == 0 ? "step" : "ramp [spice_value $tsat]"}]"]
+    set from [expr {$edge eq "rise" ? 0 : 1}]
+    set to [expr {1 - $from}]
+    lappend lines "v$prefix ${prefix}_0 0 pwl(0 $from [spice_value $step_at] $from [spice_value $end] $to)"
+    lappend lines {*}[::irteb::rctree::spice_lines $tree $edge $prefix]
     set vectors [lmap output [dict get $tree outputs] {string cat "v(${prefix}_" [dict get $output node] ")"}]
     return [list $lines $vectors]
 }
 
-# Cut the entries into batches of at most batch_nodes linear nodes and write one deck
-# each. Returns a list of jobs for ::irteb::spice::run, each with the waveforms it
-# holds in file and column order.
+# Cut the entries into batches of at most batch_nodes linear nodes, in order of their
+# stop time so that a slow tree does not lengthen many fast ones, and write one deck
+# each. Returns a list of jobs for ::irteb::spice::run, each with the waveforms it holds.
 proc ::irteb::enclosure::decks {entries tag} {
     variable batch_nodes
     variable columns
     variable step_at
-    variable edge_time
     variable max_step
 
+    set timed [lsort -real -index 0 [lmap entry $entries {list [stop_time $entry] $entry}]]
     set batches {}
     set current {}
     set nodes 0
-    foreach entry $entries {
+    foreach pair $timed {
+        set entry [lindex $pair 1]
         set size [expr {2 * [llength [dict get $entry tree parent]]}]
         if {$size > $batch_nodes} {
             error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes" {} {IRTEB NETFILE}
@@ -93,17 +97,25 @@ proc ::irteb::enclosure::decks {entries tag} {
         set circuits {}
         set vectors {}
         set waves {}
+        set step $max_step
+        set stop 0.0
         set index 0
         foreach entry $batch {
             incr index
+            set stop [expr {max($stop, [stop_time $entry])}]
             foreach edge_name {rise fall} {
-                lassign [circuit [dict get $entry tree] "t$index" $edge_name] lines names
+                set tsat [dict get $entry tsat $edge_name]
+                if {$tsat > 0} {
+                    set step [expr {min($step, $tsat / 50.0)}]
+                }
+                lassign [circuit [dict get $entry tree] "t$index" $edge_name $tsat] lines names
                 lappend circuits {*}$lines
                 foreach name $names output [dict get $entry tree outputs] values [dict get $entry $edge_name] {
                     if {$name ni $vectors} {
                         lappend vectors $name
                     }
-                    lappend waves [dict create entry [dict get $entry id] edge $edge_name output $output values $values vector $name]
+                    lappend waves [dict create entry [dict get $entry id] edge $edge_name output $output \
+                        values $values vector $name tsat $tsat]
                 }
             }
         }
@@ -114,10 +126,9 @@ proc ::irteb::enclosure::decks {entries tag} {
             lappend outputs $file
             lappend writes "wrdata $file [join [lrange $vectors $first [expr {$first + $columns - 1}]]]"
         }
-        set stop [expr {$step_at + 1.2 * [stop_time $batch]}]
         set text [::irteb::spice::template linear [dict create \
-            CIRCUITS [string map [list @START@ [spice_value $step_at] @END@ [spice_value [expr {$step_at + $edge_time}]]] [join $circuits \n]] \
-            TMAX [spice_value $max_step] STOP [spice_value $stop] WRITES [join $writes \n]]]
+            CIRCUITS [join $circuits \n] \
+            TMAX [spice_value $step] STOP [spice_value [expr {$step_at + 1.2 * $stop}]] WRITES [join $writes \n]]]
         lappend jobs [dict create name "${tag}_$number" deck $text outputs $outputs waves $waves]
     }
     return $jobs
@@ -127,102 +138,249 @@ proc ::irteb::enclosure::decks {entries tag} {
 
 # Signed horizontal distance of a sample from a band widened by the floor in level:
 # positive outside, negative inside. Without the floor, solver noise of 1e-20 before the
-# step would count as a sample outside the band by up to the whole time shift.
-proc ::irteb::enclosure::distance {td tr tc time level} {
+# step would count as a sample outside the band by up to the whole time shift. A step
+# takes the closed-form inverses; a ramp inverts each bound numerically.
+proc ::irteb::enclosure::distance {td tr tc time level {tsat 0}} {
     variable floor
-    set earliest [::irteb::bounds::upper_time $td $tr $tc [expr {$level - $floor}]]
-    set latest [::irteb::bounds::lower_time $td $tr $tc [expr {$level + $floor}]]
+    set earliest [::irteb::bounds::invert upper $td $tr $tc $tsat [expr {$level - $floor}]]
+    set latest [::irteb::bounds::invert lower $td $tr $tc $tsat [expr {$level + $floor}]]
     expr {max($earliest - $time, $time - $latest)}
 }
 
-# Time at which the original lower bound of an output is within the floor of the rail.
-# Every later sample is inside by the floor whatever its value, so a waveform that stops
-# before it leaves part of the tail unjudged and is refused. The deck's own stop level
-# (settle) is not used here, so that a wrong stop level cannot also move this check.
-proc ::irteb::enclosure::settled_time {values} {
+# Time at which the original lower bound of an output is within the floor of the rail,
+# after the start of an input ramp of tsat (0 for a step). Every later sample is inside
+# by the floor whatever its value, so a waveform that stops before it leaves part of the
+# tail unjudged and is refused. The deck's own stop level (settle) is not used here, so
+# that a wrong stop level cannot also move this check.
+proc ::irteb::enclosure::settled_time {values {tsat 0}} {
     variable floor
-    ::irteb::bounds::lower_time [dict get $values td] [dict get $values tr] [dict get $values tp] [expr {1.0 - $floor}]
+    expr {$tsat + [::irteb::bounds::lower_time [dict get $values td] [dict get $values tr] [dict get $values tp] [expr {1.0 - $floor}]]}
 }
 
-proc ::irteb::enclosure::judge {values times levels} {
+proc ::irteb::enclosure::judge {values times levels {tsat 0}} {
     if {![llength $times] || [llength $times] != [llength $levels]} {
         return -code error -errorcode {IRTEB JUDGE} "[llength $times] sample times against [llength $levels] levels"
     }
-    set needed [settled_time $values]
+    set needed [settled_time $values $tsat]
     set last [lindex $times end]
     if {$last < $needed} {
         return -code error -errorcode {IRTEB JUDGE} [format \
             "the waveform stops %.4f ps after the edge, before the original lower bound settles within %g of the rail at %.4f ps" \
             [expr {$last * 1e12}] $::irteb::enclosure::floor [expr {$needed * 1e12}]]
     }
-    judge_samples $values $times $levels
+    judge_samples $values $times $levels $tsat
 }
 
-# Judge one waveform, given as normalized samples (time after the step, share of the
-# swing travelled), against the original band (T_P) and the tightened band (T_Pi). Every
-# sample's distance comes from the closed-form inverses, so no sample is bisected.
-proc ::irteb::enclosure::judge_samples {values times levels} {
+# Judge one waveform, given as normalized samples (time after the input's origin, share
+# of the swing travelled), against the original band (T_P) and the tightened band (T_Pi),
+# for a step (tsat 0) or a saturating ramp of tsat.
+#
+# Samples are taken in blocks. Both bounds are nondecreasing in time, so a block whose
+# lowest level is at or above the lower bound at its last time less the shift, and whose
+# highest level is at or below the upper bound at its first time plus the shift, lies
+# inside the widened band at every sample. Any other block is tested sample by sample.
+# The worst distance is found by branch and bound on the same order: with D the worst
+# distance found so far, a block cannot hold a worse sample when the lower bound at its
+# last time less D is below its lowest level plus the floor and the upper bound at its
+# first time plus D is at or above its highest level less the floor. Only samples that
+# fail this test are inverted. Every figure is therefore the one that testing and
+# inverting every sample would give. Tightened and original values are compared at the
+# block's shifted end times.
+proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
     variable shift
     variable floor
+    variable block
+    variable seeds
     set td [dict get $values td]
     set tr [dict get $values tr]
-    set original [dict get $values tp]
-    set tightened [dict get $values tpi]
-    ::irteb::bounds::check $td $tr $original
-    ::irteb::bounds::check $td $tr $tightened
+    set bands [dict create original [dict get $values tp] tightened [dict get $values tpi]]
+    dict for {band tc} $bands {
+        ::irteb::bounds::check $td $tr $tc
+    }
+    set count [llength $times]
 
+    # BLOCKS
+    set spans {}
+    for {set first 0} {$first < $count} {incr first $block} {
+        set last [expr {min($first + $block, $count) - 1}]
+        set low Inf
+        set high -Inf
+        foreach level [lrange $levels $first $last] {
+            if {$level < $low} {
+                set low $level
+            }
+            if {$level > $high} {
+                set high $level
+            }
+        }
+        lappend spans [list $first $last $low $high]
+    }
+
+    # WIDENED BAND
     set floored 0
     set outside 0
     set looser 0.0
-    set worst [dict create original -Inf tightened -Inf]
-    foreach time $times level $levels {
-        foreach band {original tightened} tc [list $original $tightened] {
-            # widened band, then the floor
-            set low_early [::irteb::bounds::lower $td $tr $tc [expr {$time - $shift}]]
-            set high_late [::irteb::bounds::upper $td $tr $tc [expr {$time + $shift}]]
-            if {$level < $low_early || $level > $high_late} {
-                if {$level >= $low_early - $floor && $level <= $high_late + $floor} {
-                    incr floored
-                    continue
-                }
-                incr outside
+    foreach span $spans {
+        lassign $span first last low high
+        set early [expr {[lindex $times $last] - $shift}]
+        set late [expr {[lindex $times $first] + $shift}]
+        set edges {}
+        dict for {band tc} $bands {
+            set lower [::irteb::bounds::response lower $td $tr $tc $tsat $early]
+            set upper [::irteb::bounds::response upper $td $tr $tc $tsat $late]
+            lappend edges $lower $upper
+            if {$low >= $lower && $high <= $upper} {
+                continue
             }
-            set gap [distance $td $tr $tc $time $level]
-            if {$gap > [dict get $worst $band]} {
-                dict set worst $band $gap
-            }
+            lassign [classify $td $tr $tc $tsat $times $levels $first $last $low $high] more_floored more_outside
+            incr floored $more_floored
+            incr outside $more_outside
         }
 
-        # tightened values outside the original ones, converted to a time
-        set low_tight [::irteb::bounds::lower $td $tr $tightened $time]
-        set low_original [::irteb::bounds::lower $td $tr $original $time]
-        if {$low_tight < $low_original} {
-            set looser [expr {max($looser, [::irteb::bounds::lower_time $td $tr $tightened $low_original] - $time)}]
+        # Tightened values outside the original ones, converted to a time. A bound is at
+        # most 1, so a value that rounds to 1 or above has no crossing time and is left.
+        lassign $edges low_original high_original low_tightened high_tightened
+        if {$low_tightened < $low_original && $low_original < 1.0} {
+            set reach [::irteb::bounds::invert lower $td $tr [dict get $bands tightened] $tsat $low_original]
+            set looser [expr {max($looser, $reach - $early)}]
         }
-        set high_tight [::irteb::bounds::upper $td $tr $tightened $time]
-        set high_original [::irteb::bounds::upper $td $tr $original $time]
-        if {$high_tight > $high_original} {
-            set looser [expr {max($looser, [::irteb::bounds::upper_time $td $tr $original $high_tight] - $time)}]
+        if {$high_tightened > $high_original && $high_tightened < 1.0} {
+            set reach [::irteb::bounds::invert upper $td $tr [dict get $bands original] $tsat $high_tightened]
+            set looser [expr {max($looser, $reach - $late)}]
         }
     }
 
-    set result [dict create floored $floored outside $outside looser $looser samples [llength $times]]
-    foreach band {original tightened} {
-        if {[dict get $worst $band] == -Inf} {
-            error "no sample of the waveform was judged against the $band band"
+    # WORST DISTANCE
+    set result [dict create floored $floored outside $outside looser $looser samples $count]
+    dict for {band tc} $bands {
+        set worst -Inf
+        set stride [expr {max(1, $count / $seeds)}]
+        for {set k 0} {$k < $count} {incr k $stride} {
+            set worst [expr {max($worst, [distance $td $tr $tc [lindex $times $k] [lindex $levels $k] $tsat])}]
         }
-        dict set result $band [dict get $worst $band]
+        foreach span $spans {
+            lassign $span first last low high
+            set worst [search $td $tr $tc $tsat $times $levels $first $last $low $high $worst]
+        }
+        if {$worst == -Inf} {
+            error "no sample of the waveform was judged against the $band band" {} {IRTEB JUDGE}
+        }
+        dict set result $band $worst
     }
     return $result
 }
 
-# Normalize one column: time after the mid-point of the step edge and the share of the
-# swing travelled, rising or falling.
-proc ::irteb::enclosure::normalize {times volts edge} {
-    variable step_at
-    variable edge_time
-    set origin [expr {$step_at + 0.5 * $edge_time}]
-    set shifted [lmap time $times {expr {$time - $origin}}]
+# Floored and outside samples among samples first to last against one band. A run whose
+# every sample lies below the lower bound by less than the floor and inside the upper one
+# (or the mirror of that) is decided from the bounds at its two ends, because both bounds
+# are nondecreasing. Otherwise a ramp bound is held to a straight line from one end of
+# the run: the ramp bound's slope is (step(t) - step(t - tsat)) / tsat, so over the run it
+# is at most the step bound's rise across the run's ends, over tsat. A sample on the
+# right side of that line is inside on that side; only the others are tested against the
+# bound itself.
+proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low high} {
+    variable shift
+    variable floor
+    set count [expr {$last - $first + 1}]
+    set start [lindex $times $first]
+    set end [lindex $times $last]
+    set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $shift}]]
+    set lower_end [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $shift}]]
+    set upper_start [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $shift}]]
+    set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $shift}]]
+    set lower_inside [expr {$low >= $lower_end}]
+    set upper_inside [expr {$high <= $upper_start}]
+    set below_floored [expr {$high < $lower_start && $low >= $lower_end - $floor}]
+    set above_floored [expr {$low > $upper_end && $high <= $upper_start + $floor}]
+    if {($below_floored && $upper_inside) || ($above_floored && $lower_inside)} {
+        return [list $count 0]
+    }
+
+    # steepest slope of each ramp bound over the run; none for a step
+    if {$tsat > 0} {
+        set lower_slope [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $shift}]]
+            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $shift - $tsat}]]) / $tsat}]
+        set upper_slope [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $shift}]]
+            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $shift - $tsat}]]) / $tsat}]
+    }
+
+    set floored 0
+    set outside 0
+    for {set k $first} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        set level [lindex $levels $k]
+        if {$tsat > 0 && ($lower_inside || $level >= $lower_start + $lower_slope * ($time - $start))
+                && ($upper_inside || $level <= $upper_end - $upper_slope * ($end - $time))} {
+            continue
+        }
+        set lower [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$time - $shift}]]
+        set upper [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $shift}]]
+        if {$level < $lower || $level > $upper} {
+            if {$level >= $lower - $floor && $level <= $upper + $floor} {
+                incr floored
+            } else {
+                incr outside
+            }
+        }
+    }
+    list $floored $outside
+}
+
+# Worst distance after the samples first to last are searched, given the worst found so
+# far. The run is passed over when no sample in it can lie farther from the band: with
+# the worst distance D, a sample cannot lie farther when the lower bound at its time less
+# D is below its level plus the floor and the upper bound at its time plus D is at or
+# above its level less the floor. That is tested for the whole run from its ends, then
+# for each sample against straight lines that a ramp bound cannot cross within the run
+# (as in classify), and only then against the bounds themselves. A sample that passes
+# none of these is inverted.
+proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high worst} {
+    variable floor
+    if {$worst == Inf} {
+        return $worst
+    }
+    set start [lindex $times $first]
+    set end [lindex $times $last]
+    set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $worst}]]
+    set lower_end [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $worst}]]
+    set upper_start [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $worst}]]
+    set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $worst}]]
+    if {($low + $floor >= 1.0 || $lower_end < $low + $floor) && ($high - $floor <= 0.0 || $upper_start >= $high - $floor)} {
+        return $worst
+    }
+    if {$tsat > 0} {
+        set lower_slope [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $worst}]]
+            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $worst - $tsat}]]) / $tsat}]
+        set upper_slope [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $worst}]]
+            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $worst - $tsat}]]) / $tsat}]
+    }
+    for {set k $first} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        set level [lindex $levels $k]
+        set low_side [expr {$level + $floor >= 1.0}]
+        set high_side [expr {$level - $floor <= 0.0}]
+        if {$tsat > 0} {
+            set low_side [expr {$low_side || $lower_start + $lower_slope * ($time - $start) < $level + $floor}]
+            set high_side [expr {$high_side || $upper_end - $upper_slope * ($end - $time) >= $level - $floor}]
+        }
+        if {!$low_side} {
+            set low_side [expr {[::irteb::bounds::response lower $td $tr $tc $tsat [expr {$time - $worst}]] < $level + $floor}]
+        }
+        if {$low_side && !$high_side} {
+            set high_side [expr {[::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $worst}]] >= $level - $floor}]
+        }
+        if {!($low_side && $high_side)} {
+            set worst [expr {max($worst, [distance $td $tr $tc $time $level $tsat])}]
+        }
+    }
+    return $worst
+}
+
+# Normalize one column: time after the input's origin and the share of the swing
+# travelled, rising or falling.
+proc ::irteb::enclosure::normalize {times volts edge {tsat 0}} {
+    set start [origin $tsat]
+    set shifted [lmap time $times {expr {$time - $start}}]
     if {$edge eq "rise"} {
         set levels $volts
     } else {
@@ -233,21 +391,32 @@ proc ::irteb::enclosure::normalize {times volts edge} {
 
 # STUDY
 
-# Bound and simulate every net file at one corner. Returns a dict with one record a
-# waveform and the corner's figures.
+# One entry a tree and input: the step (tsat 0 on both edges) or a ramp with its own
+# T_sat on each edge.
+proc ::irteb::enclosure::entry {id file tree input tsat_rise tsat_fall} {
+    dict create id $id file $file tree $tree input $input tsat [dict create rise $tsat_rise fall $tsat_fall] \
+        rise [::irteb::rctree::analyse $tree rise] fall [::irteb::rctree::analyse $tree fall]
+}
+
+# Step responses of net files with the given pin capacitances.
 proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
     set entries {}
     set id 0
     foreach file $files {
-        set tree [::irteb::rctree::read $file $tech $pincaps]
-        lappend entries [dict create id [incr id] file $file tree $tree \
-            rise [::irteb::rctree::analyse $tree rise] fall [::irteb::rctree::analyse $tree fall]]
+        lappend entries [entry [incr id] $file [::irteb::rctree::read $file $tech $pincaps] step 0 0]
     }
+    run_entries $build $entries $tag
+}
+
+# Simulate every entry and judge every waveform. Returns a dict with one record a
+# waveform and the figures.
+proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
     set jobs [decks $entries $tag]
     set folders [::irteb::spice::run $build [lmap job $jobs {dict filter $job key name deck outputs}]]
 
     set records {}
     set peak 0.0
+    set started [clock milliseconds]
     foreach job $jobs {
         set folder [dict get $folders [dict get $job name]]
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
@@ -267,45 +436,63 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
                 error "$folder: no column $vector in [join [dict get $job outputs] {, }]" {} {IRTEB SPICE RUN}
             }
             lassign [dict get $columns $vector] times column
-            lassign [normalize $times $column [dict get $wave edge]] shifted levels
-            if {[catch {judge [dict get $wave values] $shifted $levels} verdict options]} {
-                return -code error -errorcode [dict get $options -errorcode] "$folder: [dict get $wave vector]: $verdict"
+            set tsat [dict get $wave tsat]
+            lassign [normalize $times $column [dict get $wave edge] $tsat] shifted levels
+            if {[catch {judge [dict get $wave values] $shifted $levels $tsat} verdict options]} {
+                return -code error -errorcode [dict get $options -errorcode] "$folder: $vector: $verdict"
             }
             set entry [lindex $entries [expr {[dict get $wave entry] - 1}]]
             lappend records [dict merge $wave $verdict [dict create file [dict get $entry file] \
-                net [dict get $entry tree net] separable [::irteb::rctree::separable [dict get $entry tree]]]]
+                net [dict get $entry tree net] input [dict get $entry input] \
+                separable [::irteb::rctree::separable [dict get $entry tree]]]]
         }
     }
     set figures [figures $records]
+    dict set figures judge_s [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set figures ngspice_peak_mb $peak
     dict set figures decks [llength $jobs]
     return [dict create records $records figures $figures]
 }
 
+# Figures over all records, and the escape and looser figures of steps and of ramps apart.
 proc ::irteb::enclosure::figures {records} {
     if {![llength $records]} {
-        error "no waveform was judged"
+        error "no waveform was judged" {} {IRTEB JUDGE}
     }
     set escape -Inf
     set escape_original -Inf
     set escape_tightened -Inf
+    set parts [dict create step [dict create escape -Inf looser 0.0 count 0] ramp [dict create escape -Inf looser 0.0 count 0]]
     set looser 0.0
     set tightening Inf
     set floored 0
     set outside 0
     set samples 0
     foreach record $records {
+        set worst [expr {max([dict get $record original], [dict get $record tightened])}]
         set escape_original [expr {max($escape_original, [dict get $record original])}]
         set escape_tightened [expr {max($escape_tightened, [dict get $record tightened])}]
-        set escape [expr {max($escape, [dict get $record original], [dict get $record tightened])}]
+        set escape [expr {max($escape, $worst)}]
         set looser [expr {max($looser, [dict get $record looser])}]
+        set part [expr {[dict get $record tsat] == 0 ? "step" : "ramp"}]
+        dict set parts $part escape [expr {max([dict get $parts $part escape], $worst)}]
+        dict set parts $part looser [expr {max([dict get $parts $part looser], [dict get $record looser])}]
+        dict set parts $part count [expr {[dict get $parts $part count] + 1}]
         set tightening [expr {min($tightening, [dict get $record values tpi] / [dict get $record values tp])}]
         incr floored [dict get $record floored]
         incr outside [dict get $record outside]
         incr samples [dict get $record samples]
     }
-    dict create escape_ps [expr {$escape * 1e12}] escape_original_ps [expr {$escape_original * 1e12}] \
+    set result [dict create escape_ps [expr {$escape * 1e12}] escape_original_ps [expr {$escape_original * 1e12}] \
         escape_tightened_ps [expr {$escape_tightened * 1e12}] \
         looser_ps [expr {$looser * 1e12}] tightening_min $tightening \
-        floor_samples $floored outside_samples $outside samples $samples waveforms [llength $records]
+        floor_samples $floored outside_samples $outside samples $samples waveforms [llength $records]]
+    foreach part {step ramp} {
+        dict set result ${part}_waveforms [dict get $parts $part count]
+        if {[dict get $parts $part count]} {
+            dict set result escape_${part}_ps [expr {[dict get $parts $part escape] * 1e12}]
+            dict set result looser_${part}_ps [expr {[dict get $parts $part looser] * 1e12}]
+        }
+    }
+    return $result
 }

@@ -382,6 +382,66 @@ proc ::irteb::rctree::caps {tree edge} {
     return $caps
 }
 
+# SPICE
+
+proc ::irteb::rctree::spice_value {value} {
+    format %.12e $value
+}
+
+# Resistor and capacitor cards of one tree for one edge, node k named PREFIX_k; node 0
+# is the driver pin and carries no capacitor, because the source drives it. With
+# pin_params set, a load pin's capacitance is a capacitor of its own whose value is the
+# parameter pPREFIX_k, so that a deck can alter it; pin_values gives those values.
+proc ::irteb::rctree::spice_lines {tree edge prefix {pin_params 0}} {
+    if {$pin_params} {
+        set caps [dict get $tree wirecap]
+    } else {
+        set caps [caps $tree $edge]
+    }
+    set parent [dict get $tree parent]
+    set resistance [dict get $tree resistance]
+    set lines {}
+    for {set k 1} {$k < [llength $parent]} {incr k} {
+        lappend lines "r${prefix}_$k ${prefix}_[lindex $parent $k] ${prefix}_$k [spice_value [lindex $resistance $k]]"
+    }
+    for {set k 1} {$k < [llength $caps]} {incr k} {
+        if {[lindex $caps $k] > 0} {
+            lappend lines "c${prefix}_$k ${prefix}_$k 0 [spice_value [lindex $caps $k]]"
+        }
+    }
+    if {$pin_params} {
+        foreach {name value} [pin_values $tree $edge $prefix] {
+            set k [lindex [split $name _] end]
+            lappend lines ".param $name=[spice_value $value]" "cpin${prefix}_$k ${prefix}_$k 0 {$name}"
+        }
+    }
+    return $lines
+}
+
+# Parameter names and values of the pin capacitances of one edge, summed by node.
+proc ::irteb::rctree::pin_values {tree edge prefix} {
+    set slot [dict get {rise 1 fall 2} $edge]
+    set values [dict create]
+    foreach pin [dict get $tree pins] {
+        set name p${prefix}_[lindex $pin 0]
+        if {[dict exists $values $name]} {
+            dict set values $name [expr {[dict get $values $name] + [lindex $pin $slot]}]
+        } else {
+            dict set values $name [lindex $pin $slot]
+        }
+    }
+    return $values
+}
+
+# Capacitance of the whole net for one edge, wire and pins, the driver node's included.
+proc ::irteb::rctree::total {tree edge} {
+    set total 0.0
+    foreach cap [caps $tree $edge] {
+        set total [expr {$total + $cap}]
+    }
+    return $total
+}
+
 # Index of the root's child whose subtree holds node i.
 proc ::irteb::rctree::component {tree i} {
     lindex [dict get $tree top] $i

@@ -4,8 +4,6 @@ proc ::irteb::report::ps {seconds} {
     format %.3f [expr {$seconds * 1e12}]
 }
 
-# Per net: T_Pi/T_P at each output and edge, split into the separation factor and the
-# Theorem 1 factor, and the worst signed distance from each band.
 proc ::irteb::report::nets {records} {
     set nets [dict create]
     foreach record $records {
@@ -14,65 +12,129 @@ proc ::irteb::report::nets {records} {
     return $nets
 }
 
+# Worst distance of a group of records from one band, steps or ramps; "-" when the group
+# holds none of that input.
+proc ::irteb::report::worst {group band part} {
+    set worst -Inf
+    foreach record $group {
+        if {($part eq "step") == ([dict get $record tsat] == 0)} {
+            set worst [expr {max($worst, [dict get $record $band])}]
+        }
+    }
+    if {$worst == -Inf} {
+        return -
+    }
+    ps $worst
+}
+
 proc ::irteb::report::write {path study command} {
     set records [dict get $study records]
     set figures [dict get $study figures]
     set corner [dict get $study tech corner]
+    set drive [dict get $study drive]
+    set slews [lmap slew [dict get $study slews] {ps $slew}]
     set lines {}
     lappend lines "# IRTEB enclosure study, corner [dict get $corner name]" ""
-    lappend lines "Made by `$command` on [llength [nets $records]] net files. Waveforms are ngspice step responses of the linear trees, the load pins as their measured capacitances." ""
+    lappend lines "Made by `$command` on [llength [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their measured capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
 
     lappend lines "## Figures" ""
+    lappend lines "| Figure | Step | Ramps |" "|---|---|---|"
+    lappend lines "| worst distance outside the original band (ps) | [worst $records original step] | [worst $records original ramp] |"
+    lappend lines "| worst distance outside the tightened band (ps) | [worst $records tightened step] | [worst $records tightened ramp] |"
+    foreach part {step ramp} {
+        set looser($part) [expr {[dict exists $figures looser_${part}_ps] ? [format %.6f [dict get $figures looser_${part}_ps]] : "-"}]
+        set count($part) [dict get $figures ${part}_waveforms]
+    }
+    lappend lines "| time by which the tightened band lies outside the original (ps) | $looser(step) | $looser(ramp) |"
+    lappend lines "| waveforms | $count(step) | $count(ramp) |"
+    lappend lines ""
     lappend lines "| Figure | Value |" "|---|---|"
-    lappend lines "| worst distance outside the original band (ps) | [format %.3f [dict get $figures escape_original_ps]] |"
-    lappend lines "| worst distance outside the tightened band (ps) | [format %.3f [dict get $figures escape_tightened_ps]] |"
-    lappend lines "| time by which the tightened band lies outside the original (ps) | [format %.6f [dict get $figures looser_ps]] |"
     lappend lines "| least T_Pi/T_P | [format %.4f [dict get $figures tightening_min]] |"
     lappend lines "| samples judged | [dict get $figures samples] |"
     lappend lines "| samples decided by the 1e-5 floor | [dict get $figures floor_samples] |"
     lappend lines "| samples outside the band widened by 0.5 ps | [dict get $figures outside_samples] |"
+    lappend lines "| largest move of a pin capacitance between the last drive pass and its measured slew (%) | [format %.4f [dict get $figures pincap_residual_pct]] |"
     lappend lines ""
     lappend lines "A distance is negative when every sample lies inside the band, and is then the worst enclosure margin with its sign changed." ""
 
-    lappend lines "## Load pins" "" "| Pin | Rise (fF) | Fall (fF) |" "|---|---|---|"
-    dict for {pin caps} [dict get $study pincaps] {
-        lappend lines "| $pin | [format %.4f [expr {[dict get $caps rise] * 1e15}]] | [format %.4f [expr {[dict get $caps fall] * 1e15}]] |"
+    # LOAD PINS
+    lappend lines "## Load pins" ""
+    lappend lines "Capacitance (fF) at each probe ramp, given as the full-swing T_sat of the source ramp (ps)." ""
+    set header "| Pin | Edge |"
+    set rule "|---|---|"
+    set ramps [lmap pair [lindex [dict values [dict get $study pincaps]] 0 1] {lindex $pair 0}]
+    foreach ramp $ramps {
+        append header " [format %.0f [expr {$ramp * 1e12}]] |"
+        append rule "---|"
     }
-    lappend lines ""
-
-    lappend lines "## Trees" ""
-    lappend lines "One row a net file, over its outputs and both edges. The worst distances are those of the figures above, taken over this tree alone." ""
-    lappend lines "| Net | Separable | Outputs | Least T_Pi/T_P | Largest T_Pi/T_P | Original (ps) | Tightened (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|"
-    dict for {net group} [nets $records] {
-        set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
-        set original [tcl::mathfunc::max {*}[lmap record $group {dict get $record original}]]
-        set tightened [tcl::mathfunc::max {*}[lmap record $group {dict get $record tightened}]]
-        set outputs [expr {[llength $group] / 2}]
-        set separable [expr {[dict get [lindex $group 0] separable] ? "yes" : "no"}]
-        lappend lines "| $net | $separable | $outputs | [format %.4f [tcl::mathfunc::min {*}$ratios]] | [format %.4f [tcl::mathfunc::max {*}$ratios]] | [ps $original] | [ps $tightened] |"
-    }
-    lappend lines ""
-
-    lappend lines "## Outputs" ""
-    lappend lines "Separable trees are split at the root. Their tightening is given as T_P of the output's component over T_P of the whole tree, times T_Pi over the component's T_P (Theorem 1)." ""
-    lappend lines "| Net | Output | Edge | T_D (ps) | T_P (ps) | T_Pi/T_P | Split | Theorem 1 | Original (ps) | Tightened (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
-    dict for {net group} [nets $records] {
-        foreach record $group {
-            set values [dict get $record values]
-            set output [dict get $record output]
-            set label [dict get $output name]
-            if {[dict get $output instance] ne ""} {
-                set label "[dict get $output instance]/[dict get $output pin]"
+    lappend lines $header $rule
+    dict for {pin edges} [dict get $study pincaps] {
+        foreach edge {rise fall} {
+            set row "| $pin | $edge |"
+            foreach pair [dict get $edges $edge] {
+                append row " [format %.4f [expr {[lindex $pair 1] * 1e15}]] |"
             }
-            set split [expr {[dict get $values tp_component] / [dict get $values tp]}]
-            set theorem [expr {[dict get $values tpi] / [dict get $values tp_component]}]
-            lappend lines "| $net | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | [format %.4f [expr {[dict get $values tpi] / [dict get $values tp]}]] | [format %.4f $split] | [format %.4f $theorem] | [ps [dict get $record original]] | [ps [dict get $record tightened]] |"
+            lappend lines $row
         }
     }
     lappend lines ""
-    lappend lines "Not run in this study: ramp inputs, the drive and real stages with the clock gates, accuracy against the real stage, SPEF, SDF and OpenSTA."
+
+    # CLOCK GATES
+    lappend lines "## Clock gates" ""
+    lappend lines "Each clock gate on its own linear tree. Delay is CLK to the driver pin at 50%, slew is the Liberty slew at the driver pin (20% to 80%, derated), and T_sat is the saturating ramp with the same crossings." ""
+    lappend lines "| Net | Driver | Input slew (ps) | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | T_sat rise (ps) | T_sat fall (ps) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set thresholds [dict get $study tech thresholds]
+    dict for {net record} [dict get $drive nets] {
+        set driver [regsub {^sky130_fd_sc_hd__} [dict get $record driver] {}]
+        dict for {input values} [dict get $record inputs] {
+            set slew [expr {$input * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+            lappend lines "| $net | $driver | [ps $slew] | [ps [dict get $values rise delay]] | [ps [dict get $values fall delay]] | [ps [dict get $values rise slew]] | [ps [dict get $values fall slew]] | [ps [dict get $values rise tsat]] | [ps [dict get $values fall tsat]] |"
+        }
+    }
+    lappend lines ""
+    lappend lines "| Driver | Edge | Least slew (ps) | Greatest slew (ps) |" "|---|---|---|---|"
+    dict for {cell edges} [::irteb::study::slew_ranges $drive] {
+        dict for {edge range} $edges {
+            lappend lines "| [regsub {^sky130_fd_sc_hd__} $cell {}] | $edge | [ps [lindex $range 0]] | [ps [lindex $range 1]] |"
+        }
+    }
+    lappend lines ""
+
+    # TREES
+    lappend lines "## Trees" ""
+    lappend lines "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps." ""
+    lappend lines "| Net | Separable | Outputs | Least T_Pi/T_P | Largest T_Pi/T_P | Original, step | Tightened, step | Original, ramps | Tightened, ramps |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    dict for {net group} [nets $records] {
+        set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
+        set outputs [llength [lsort -unique [lmap record $group {dict get $record output node}]]]
+        set separable [expr {[dict get [lindex $group 0] separable] ? "yes" : "no"}]
+        lappend lines "| $net | $separable | $outputs | [format %.4f [tcl::mathfunc::min {*}$ratios]] | [format %.4f [tcl::mathfunc::max {*}$ratios]] | [worst $group original step] | [worst $group tightened step] | [worst $group original ramp] | [worst $group tightened ramp] |"
+    }
+    lappend lines ""
+
+    # OUTPUTS
+    lappend lines "## Outputs" ""
+    lappend lines "Time constants with the pin capacitances of the first input slew. Separable trees are split at the root; their tightening is given as T_P of the output's component over T_P of the whole tree, times T_Pi over the component's T_P (Theorem 1)." ""
+    lappend lines "| Net | Output | Edge | T_D (ps) | T_P (ps) | T_Pi/T_P | Split | Theorem 1 | Original, step (ps) | Tightened, step (ps) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    foreach record $records {
+        if {[dict get $record tsat] != 0} {
+            continue
+        }
+        set values [dict get $record values]
+        set output [dict get $record output]
+        set label [dict get $output name]
+        if {[dict get $output instance] ne ""} {
+            set label "[dict get $output instance]/[dict get $output pin]"
+        }
+        set split [expr {[dict get $values tp_component] / [dict get $values tp]}]
+        set theorem [expr {[dict get $values tpi] / [dict get $values tp_component]}]
+        lappend lines "| [dict get $record net] | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | [format %.4f [expr {[dict get $values tpi] / [dict get $values tp]}]] | [format %.4f $split] | [format %.4f $theorem] | [ps [dict get $record original]] | [ps [dict get $record tightened]] |"
+    }
+    lappend lines ""
+    lappend lines "Not run in this study: the real load cells on the trees (real stage), accuracy against the real stage, SPEF, SDF and OpenSTA."
 
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -31,12 +31,18 @@ proc ::irteb::study::case_files {folders} {
 # can measure stands in with 0 F for this check alone.
 proc ::irteb::study::check_files {files tech} {
     set known [::irteb::loads::pins]
+    set drivers [dict keys $::irteb::drive::drivers]
     set stand_in [dict create]
     foreach key $known {
         dict set stand_in $key {rise 0.0 fall 0.0}
     }
     foreach file $files {
         set parsed [::irteb::rctree::parse $file]
+        set driver [dict get $parsed driver]
+        if {[dict get $driver cell] ni $drivers} {
+            return -code error -errorcode {IRTEB NETFILE} \
+                "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
+        }
         foreach load [dict get $parsed loads] {
             set key [dict get $load cell]/[dict get $load pin]
             if {$key ni $known} {
@@ -48,27 +54,78 @@ proc ::irteb::study::check_files {files tech} {
     }
 }
 
-# One corner: technology, load-pin capacitances on the product's netlists, then the
-# linear trees against both bands.
-proc ::irteb::study::enclosure {build corner files netlists} {
+# One corner: technology, load-pin capacitances and the clock gates on their linear trees
+# from the product's netlists, then every linear tree against both bands, driven by an
+# ideal step and by a saturating ramp of each T_sat that its clock gate measured.
+proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
+    if {![llength $slews]} {
+        set slews $::irteb::drive::default_slews
+    }
     set tech [::irteb::tech::load $corner]
     check_files $files $tech
     ::irteb::spice::need ngspice parallel
     file mkdir $build
     set pins [load_pins $files]
-    if {[llength $pins]} {
-        set pincaps [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]
-    } else {
-        set pincaps {}
+    set loadcaps [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]
+    set drive [::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists]
+
+    # ENTRIES
+    # The step takes the pin capacitances of the net's first input slew.
+    set entries {}
+    set id 0
+    foreach file $files {
+        set parsed [::irteb::rctree::parse $file]
+        set net [dict get $parsed net]
+        set inputs [dict get $drive nets $net inputs]
+        set first 1
+        dict for {input figures} $inputs {
+            set rise [dict get $figures rise tsat]
+            set fall [dict get $figures fall tsat]
+            set tree [::irteb::rctree::build $parsed $tech [::irteb::loads::pincaps $loadcaps $rise $fall $net]]
+            if {$first} {
+                lappend entries [::irteb::enclosure::entry [incr id] $file $tree step 0 0]
+                set first 0
+            }
+            lappend entries [::irteb::enclosure::entry [incr id] $file $tree $input $rise $fall]
+        }
     }
-    set result [::irteb::enclosure::run $build $tech $pincaps $files]
-    set peak [dict get $result figures ngspice_peak_mb]
+    set result [::irteb::enclosure::run_entries $build $entries]
+
+    # FIGURES
+    set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb])}]
     foreach pin $pins {
         set log [file join $build runs "load_[join $pin _]" run.log]
-        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+        if {[file isfile $log]} {
+            set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+        }
     }
     dict set result figures ngspice_peak_mb $peak
-    dict set result pincaps $pincaps
+    dict set result figures drive_decks [dict get $drive figures decks]
+    dict set result figures pincap_residual_pct [dict get $drive figures pincap_residual_pct]
+    dict set result pincaps $loadcaps
+    dict set result drive $drive
+    dict set result slews $slews
     dict set result tech $tech
     return $result
+}
+
+# Least and greatest driver slew (Liberty definition) of each clock gate and edge, over
+# the nets and input slews of a study.
+proc ::irteb::study::slew_ranges {drive} {
+    set ranges {}
+    dict for {net record} [dict get $drive nets] {
+        set cell [dict get $record driver]
+        dict for {input figures} [dict get $record inputs] {
+            foreach edge {rise fall} {
+                set slew [dict get $figures $edge slew]
+                if {[dict exists $ranges $cell $edge]} {
+                    lassign [dict get $ranges $cell $edge] least greatest
+                    dict set ranges $cell $edge [list [expr {min($least, $slew)}] [expr {max($greatest, $slew)}]]
+                } else {
+                    dict set ranges $cell $edge [list $slew $slew]
+                }
+            }
+        }
+    }
+    return $ranges
 }

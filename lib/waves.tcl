@@ -39,7 +39,10 @@ proc ::irteb::waves::read {path} {
     }
 
     # ROWS
-    # Only digits, signs, points and exponents may pass, so that no hex, nan or inf is read as a number.
+    # Only digits, signs, points and exponents may pass, so that no hex, nan or inf is read
+    # as a number. A row is converted as it stands unless a value in it has a leading zero,
+    # which expr would take as octal, or a value does not convert; such a row is read again
+    # value by value.
     set width [llength $names]
     set samples 0
     foreach line [lrange $lines $row end] {
@@ -54,12 +57,21 @@ proc ::irteb::waves::read {path} {
         if {[llength $values] != $width} {
             fail $path:$row "[llength $values] values where the header names $width"
         }
-        set index 0
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                fail $path:$row "\"$value\" in column [lindex $names $index] is not a number"
+        if {[regexp {(^|\s)[-+]?0[0-9]} $values]
+                || [catch {lmap value $values {expr {double($value)}}} numbers]} {
+            set numbers {}
+            set index 0
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    fail $path:$row "\"$value\" in column [lindex $names $index] is not a number"
+                }
+                lappend numbers [scan $value %g]
+                incr index
             }
-            lappend column($index) [scan $value %g]
+        }
+        set index 0
+        foreach number $numbers {
+            lappend column($index) $number
             incr index
         }
         incr samples

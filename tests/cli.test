@@ -61,7 +61,18 @@ test cli-5 {the runner alone refuses to start without GNU parallel} -body {
 test cli-6 {an option without its value prints the usage} -body {
     lassign [irteb $env(PATH) study -cases] status lines
     list $status [lindex $lines 0]
-} -result {1 {usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-build DIR?}}
+} -result {1 {usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-slews {PS ...}? ?-build DIR?}}
+
+test cli-7 {a driver that is not a clock gate stops on its file and line} -body {
+    set cases [file join $scratch driver_cases]
+    file mkdir $cases
+    file copy -force [case_path bad unknown_driver.net] $cases
+    irteb $env(PATH) study -cases $cases -build [file join $scratch driver_build]
+} -match glob -result {1 {{irteb: *unknown_driver.net:2: sky130_fd_sc_hd__inv_1 is not a clock gate that IRTEB drives*}}}
+
+test cli-8 {a slew that is not a number is one line} -body {
+    irteb $env(PATH) study -slews {50 fast} -build [file join $scratch slews_build]
+} -result {1 {{irteb: -slews: "fast" is not a slew in ps}}}
 
 file delete -force $scratch
 cleanupTests

@@ -121,8 +121,8 @@ test enclosure-looser-3 {where the lower pieces coincide nothing is looser} -bod
 # FIGURES
 
 test enclosure-figures-1 {the worst escape and least tightening are taken in both orders} -body {
-    set first [dict create original -1e-12 tightened 0.2e-12 looser 0.0 values {tp 2.0 tpi 1.0} floored 1 outside 0 samples 10]
-    set second [dict create original -2e-12 tightened -0.1e-12 looser 0.0 values {tp 2.0 tpi 1.5} floored 0 outside 0 samples 10]
+    set first [dict create original -1e-12 tightened 0.2e-12 looser 0.0 values {tp 2.0 tpi 1.0} floored 1 outside 0 samples 10 tsat 0]
+    set second [dict create original -2e-12 tightened -0.1e-12 looser 0.0 values {tp 2.0 tpi 1.5} floored 0 outside 0 samples 10 tsat 0]
     set one [::irteb::enclosure::figures [list $first $second]]
     set two [::irteb::enclosure::figures [list $second $first]]
     list [expr {$one eq $two}] [format %.3f [dict get $one escape_ps]] [dict get $one tightening_min] [dict get $one floor_samples]
@@ -134,9 +134,9 @@ test enclosure-figures-2 {no waveform is an error, not a pass} -body {
 
 # DECKS
 
-proc hand_entry {name id} {
+proc hand_entry {name id {tsat_rise 0} {tsat_fall 0}} {
     set tree [::irteb::rctree::read [case_path hand $name.net] {} {}]
-    dict create id $id file $name tree $tree rise [::irteb::rctree::analyse $tree rise] fall [::irteb::rctree::analyse $tree fall]
+    ::irteb::enclosure::entry $id $name $tree step $tsat_rise $tsat_fall
 }
 
 test enclosure-deck-1 {a single RC gives one resistor and one capacitor an edge with its own values} -body {
@@ -204,5 +204,165 @@ test enclosure-settle-6 {ngspice: the linear deck of a single RC runs long enoug
 } -cleanup {
     file delete -force $build
 } -result {2 1}
+
+# RAMPS
+# The single RC of 10 ps behind a 30 ps saturating ramp: both bands close on its exact
+# ramp response, which lib/loads.tcl also gives in closed form.
+
+set ramp 30e-12
+
+proc ramp_exact {t} {
+    ::irteb::loads::response $t $::tau $::ramp
+}
+
+# A sample at 20 ps late by the given time, after one sample before the ramp.
+proc ramp_late {late edge} {
+    set times [list -1e-12 20e-12]
+    set levels [list 0.0 [ramp_exact [expr {20e-12 - $late}]]]
+    set volts [lmap level $levels {expr {$edge eq "rise" ? $level : 1.0 - $level}}]
+    set origin [::irteb::enclosure::origin $::ramp]
+    lassign [::irteb::enclosure::normalize [lmap t $times {expr {$t + $origin}}] $volts $edge $::ramp] times levels
+    ::irteb::enclosure::judge_samples $::rc $times $levels $::ramp
+}
+
+foreach edge {rise fall} {
+    test enclosure-ramp-$edge-1 "$edge: a ramp sample 0.49 ps late is inside the widened band, 0.49 ps out" -body {
+        set verdict [ramp_late 0.49e-12 $edge]
+        list [dict get $verdict outside] [format %.3f [expr {[dict get $verdict tightened] * 1e12}]] \
+            [format %.3f [expr {[dict get $verdict original] * 1e12}]]
+    } -result {0 0.490 0.490}
+
+    test enclosure-ramp-$edge-2 "$edge: a ramp sample 0.51 ps late is outside and escapes by 0.51 ps" -body {
+        set verdict [ramp_late 0.51e-12 $edge]
+        list [expr {[dict get $verdict outside] > 0}] [format %.3f [expr {[dict get $verdict tightened] * 1e12}]]
+    } -result {1 0.510}
+
+    test enclosure-ramp-$edge-3 "$edge: a ramp sample 0.3 ps early escapes by 0.3 ps" -body {
+        set verdict [ramp_late -0.3e-12 $edge]
+        format %.3f [expr {[dict get $verdict original] * 1e12}]
+    } -result 0.300
+}
+
+# First time a ramp bound reaches level, by bisection in [0, 1 ns].
+proc ramp_cross {kind values band tsat level} {
+    set low 0.0
+    set high 1e-9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[::irteb::bounds::response $kind [dict get $values td] [dict get $values tr] [dict get $values $band] $tsat $middle] >= $level} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+test enclosure-ramp-4 {a whole ramp waveform on the single-pole estimate of Example 2.1 gets the bisected margin of its worst sample} -body {
+    set values [dict create td 2.5e-12 tr [expr {41.0 / 18 * 1e-12}] tp 3.5e-12 tpi [expr {59.0 / 18 * 1e-12}]]
+    set tsat 4e-12
+    set times {}
+    set levels {}
+    for {set k -5} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.2e-12}]
+        lappend times $t
+        lappend levels [::irteb::bounds::response single 2.5e-12 0 0 $tsat $t]
+    }
+    set verdict [::irteb::enclosure::judge $values $times $levels $tsat]
+    # every sample's exact distance from the tightened band, by the test's own bisection
+    set floor $::irteb::enclosure::floor
+    set worst -Inf
+    foreach t $times level $levels {
+        set above [expr {$level - $floor}]
+        set below [expr {$level + $floor}]
+        set earliest [expr {$above <= 0 ? -Inf : [ramp_cross upper $values tpi $tsat $above]}]
+        set latest [expr {$below >= 1 ? Inf : [ramp_cross lower $values tpi $tsat $below]}]
+        set worst [expr {max($worst, $earliest - $t, $t - $latest)}]
+    }
+    list [dict get $verdict outside] [expr {$worst < 0}] [expr {abs([dict get $verdict tightened] - $worst) < 1e-16}]
+} -result {0 1 1}
+
+test enclosure-ramp-5 {a tightened constant above the original shows as a looser ramp band, in one order only} -body {
+    set times {}
+    set levels {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 0.5e-12}]
+        lappend times $t
+        lappend levels [::irteb::bounds::response single 2e-12 0 0 3e-12 $t]
+    }
+    set above [dict get [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 6e-12] $times $levels 3e-12] looser]
+    set below [dict get [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 6e-12 tpi 5e-12] $times $levels 3e-12] looser]
+    list [expr {$above > 1e-14}] [expr {$below == 0.0}]
+} -result {1 1}
+
+test enclosure-ramp-6 {a ramp waveform one sample short of the settled time is refused} -body {
+    set end [::irteb::enclosure::settled_time $rc $ramp]
+    set times {}
+    for {set k 1000} {$k >= 1} {incr k -1} {
+        lappend times [expr {$end - $k * 0.2e-12}]
+    }
+    ::irteb::enclosure::judge $rc $times [lmap t $times {ramp_exact $t}] $ramp
+} -returnCodes error -match glob -result {the waveform stops 144.9293 ps after the edge, before the original lower bound settles within 1e-05 of the rail at 145.1293 ps}
+
+test enclosure-ramp-7 {ngspice: the separable star behind a step and unequal rise and fall ramps is judged inside both bands} -body {
+    set build [file join [temporaryDirectory] ramp_build]
+    file delete -force $build
+    set tree [::irteb::rctree::read [case_path hand separable_star.net] {} {}]
+    set entries [list [::irteb::enclosure::entry 1 star $tree step 0 0] [::irteb::enclosure::entry 2 star $tree ramp 30e-12 60e-12]]
+    set figures [dict get [::irteb::enclosure::run_entries $build $entries] figures]
+    list [dict get $figures step_waveforms] [dict get $figures ramp_waveforms] [dict get $figures outside_samples] \
+        [expr {[dict get $figures escape_ramp_ps] < 0.5}] [format %.6f [dict get $figures looser_ramp_ps]]
+} -cleanup {
+    file delete -force $build
+} -result {6 6 0 1 0.000000}
+
+# BLOCKS
+# The block judge against a plain loop that tests and inverts every sample, on waveforms
+# that cross both bands: the single-pole response of Example 2.1 scaled to ps, shifted
+# and with a fixed wobble added.
+
+proc every_sample {values times levels tsat} {
+    set shift $::irteb::enclosure::shift
+    set floor $::irteb::enclosure::floor
+    set result [dict create floored 0 outside 0]
+    foreach band {original tightened} key {tp tpi} {
+        set tc [dict get $values $key]
+        set worst -Inf
+        foreach time $times level $levels {
+            set low [::irteb::bounds::response lower [dict get $values td] [dict get $values tr] $tc $tsat [expr {$time - $shift}]]
+            set high [::irteb::bounds::response upper [dict get $values td] [dict get $values tr] $tc $tsat [expr {$time + $shift}]]
+            if {$level < $low || $level > $high} {
+                if {$level >= $low - $floor && $level <= $high + $floor} {
+                    dict incr result floored
+                } else {
+                    dict incr result outside
+                }
+            }
+            set worst [expr {max($worst, [::irteb::enclosure::distance [dict get $values td] [dict get $values tr] $tc $time $level $tsat])}]
+        }
+        dict set result $band $worst
+    }
+    return $result
+}
+
+foreach {name tsat late} {step 0 0.8e-12 ramp 7e-12 0.8e-12 step_early 0 -1.5e-12 ramp_early 7e-12 -1.5e-12} {
+    test enclosure-block-$name "the block judge gives every figure of a sample-by-sample loop ($name)" -body {
+        set values [dict create td 2.5e-12 tr [expr {41.0 / 18 * 1e-12}] tp 3.5e-12 tpi [expr {59.0 / 18 * 1e-12}]]
+        set times {}
+        set levels {}
+        for {set k -20} {$k <= 600} {incr k} {
+            set t [expr {$k * 0.1e-12}]
+            lappend times $t
+            set level [::irteb::bounds::response single 2.5e-12 0 0 $tsat [expr {$t - $late}]]
+            lappend levels [expr {$level + 0.002 * sin($k * 0.7) * $level * (1.0 - $level)}]
+        }
+        set blocks [::irteb::enclosure::judge_samples $values $times $levels $tsat]
+        set plain [every_sample $values $times $levels $tsat]
+        list [dict get $blocks outside] [expr {[dict get $blocks outside] == [dict get $plain outside]}] \
+            [expr {[dict get $blocks floored] == [dict get $plain floored]}] \
+            [expr {[dict get $blocks original] == [dict get $plain original]}] \
+            [expr {[dict get $blocks tightened] == [dict get $plain tightened]}]
+    } -match glob -result {[1-9]* 1 1 1 1}
+}
 
 cleanupTests

@@ -2,7 +2,9 @@ source [file join [file dirname [info script]] setup.tcl]
 
 # HELPERS
 
-set pincaps [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 1.7e-15 fall 1.9e-15}]
+set pincaps [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 1.7e-15 fall 1.9e-15} \
+    sky130_fd_sc_hd__sdfxtp_1/CLK {rise 1.8e-15 fall 1.6e-15} sky130_fd_sc_hd__edfxtp_1/CLK {rise 2.1e-15 fall 2.0e-15} \
+    sky130_fd_sc_hd__dlxtp_1/GATE {rise 1.5e-15 fall 1.65e-15}]
 
 proc near {value expected {relative 1e-12}} {
     expr {abs($value - $expected) <= $relative * abs($expected)}
@@ -37,26 +39,44 @@ proc shared_resistance {tree k i} {
     return 0.0
 }
 
+# Shared resistance of every node with node i, from i's explicit ancestor set.
+proc shared_with {tree i} {
+    set parent [dict get $tree parent]
+    set rroot [dict get $tree rroot]
+    set ancestors {}
+    for {set u $i} {$u >= 0} {set u [lindex $parent $u]} {
+        dict set ancestors $u 1
+    }
+    set shared {}
+    for {set k 0} {$k < [llength $parent]} {incr k} {
+        for {set u $k} {![dict exists $ancestors $u]} {set u [lindex $parent $u]} {}
+        lappend shared [lindex $rroot $u]
+    }
+    return $shared
+}
+
 # Equation (1.1), or (1.2) with omit set, summed over every k and leaf without the
 # recurrence.
 proc brute_tpi {tree caps i omit} {
     set count [llength $caps]
+    set rki [shared_with $tree $i]
     set td 0.0
     for {set k 0} {$k < $count} {incr k} {
-        set td [expr {$td + [shared_resistance $tree $k $i] * [lindex $caps $k]}]
+        set td [expr {$td + [lindex $rki $k] * [lindex $caps $k]}]
     }
     set worst $td
     foreach leaf [dict get $tree leaves] {
         if {$omit && $leaf == $i} {
             continue
         }
-        set ril [shared_resistance $tree $leaf $i]
+        set ril [lindex $rki $leaf]
         if {$ril <= 0} {
             continue
         }
+        set rkl [shared_with $tree $leaf]
         set sum 0.0
         for {set k 0} {$k < $count} {incr k} {
-            set sum [expr {$sum + [shared_resistance $tree $k $i] * [shared_resistance $tree $k $leaf] * [lindex $caps $k]}]
+            set sum [expr {$sum + [lindex $rki $k] * [lindex $rkl $k] * [lindex $caps $k]}]
         }
         set worst [expr {max($worst, $sum / $ril)}]
     }
@@ -229,6 +249,43 @@ test rctree-parent-1 {a load pin's capacitance sits on its own node, not on the 
     }
     set result
 } -result {b rise 13.000 c rise 8.500 b fall 9.000 c fall 6.000}
+
+# SPICE CARDS
+
+test rctree-spice-1 {pin capacitances as parameters add up to the caps of each edge, node by node} -body {
+    set tree [::irteb::rctree::read [case_path hand branch_loads.net] {} [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 3e-15 fall 2e-15}]]
+    set result {}
+    foreach edge {rise fall} {
+        set totals [lrepeat [llength [dict get $tree parent]] 0.0]
+        set params {}
+        foreach line [::irteb::rctree::spice_lines $tree $edge x 1] {
+            if {[regexp {^\.param (\S+)=(\S+)$} $line -> name value]} {
+                dict set params $name $value
+            }
+        }
+        foreach line [::irteb::rctree::spice_lines $tree $edge x 1] {
+            if {[regexp {^c\S* x_(\d+) 0 (\S+)$} $line -> k value]} {
+                if {[regexp {^\{(\S+)\}$} $value -> name]} {
+                    set value [dict get $params $name]
+                }
+                lset totals $k [expr {[lindex $totals $k] + $value}]
+            }
+        }
+        set caps [::irteb::rctree::caps $tree $edge]
+        lappend result [expr {[lrange $totals 1 end] eq [lrange $caps 1 end]}] [dict size $params]
+    }
+    set result
+} -result {1 2 1 2}
+
+test rctree-spice-2 {without parameters the cards carry each edge's capacitance and no card for the driver node} -body {
+    set tree [::irteb::rctree::read [case_path hand pin_edges.net] {} [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 3e-15 fall 2e-15}]]
+    list [::irteb::rctree::spice_lines $tree rise p] [::irteb::rctree::spice_lines $tree fall p]
+} -result {{{rp_1 p_0 p_1 1.000000000000e+03} {cp_1 p_1 0 4.000000000000e-15}} {{rp_1 p_0 p_1 1.000000000000e+03} {cp_1 p_1 0 3.000000000000e-15}}}
+
+test rctree-total-1 {the total capacitance of an edge is wire plus pins} -body {
+    set tree [::irteb::rctree::read [case_path hand branch_loads.net] {} [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 3e-15 fall 2e-15}]]
+    list [format %.3f [expr {[::irteb::rctree::total $tree rise] * 1e15}]] [format %.3f [expr {[::irteb::rctree::total $tree fall] * 1e15}]]
+} -result {7.000 5.000}
 
 # BAD NET FILES
 

@@ -1,20 +1,31 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-proc record {net edge ratio original tightened} {
+proc record {net edge ratio original tightened {tsat 0}} {
     dict create net $net edge $edge separable 0 original $original tightened $tightened looser 0.0 floored 0 outside 0 samples 10 \
-        values [dict create td 1e-12 tp 4e-12 tp_component 4e-12 tpi [expr {4e-12 * $ratio}]] \
-        output [dict create name n1 instance ff1 pin CLK]
+        tsat $tsat values [dict create td 1e-12 tp 4e-12 tp_component 4e-12 tpi [expr {4e-12 * $ratio}]] \
+        output [dict create node 3 name n1 instance ff1 pin CLK]
 }
 
-proc tree_row {records} {
-    set study [dict create records $records figures [::irteb::enclosure::figures $records] \
-        pincaps {} tech {corner {name tt}}]
-    set path [::irteb::report::write [file join [temporaryDirectory] report.md] $study "tclsh irteb.tcl study"]
+set thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
+    slew_lower_rise 20.0 slew_lower_fall 20.0 slew_upper_rise 80.0 slew_upper_fall 80.0 slew_derate 1.0}
+
+proc study_of {records {drive {nets {}}}} {
+    set figures [dict merge [::irteb::enclosure::figures $records] {pincap_residual_pct 0.0}]
+    dict create records $records figures $figures pincaps {} drive $drive slews {50e-12} \
+        tech [dict create corner {name tt} thresholds $::thresholds]
+}
+
+proc report_text {study command} {
+    set path [::irteb::report::write [file join [temporaryDirectory] report.md] $study $command]
     set handle [open $path]
     set text [read $handle]
     close $handle
     file delete $path
-    foreach line [split $text \n] {
+    return $text
+}
+
+proc tree_row {records} {
+    foreach line [split [report_text [study_of $records] "tclsh irteb.tcl study"] \n] {
         if {[string match "| net_a | no |*" $line]} {
             return $line
         }
@@ -22,21 +33,38 @@ proc tree_row {records} {
     return "no row"
 }
 
-test report-tree-1 {the tree row takes the least and largest ratio and the worst distances in both orders} -body {
-    set first [record net_a rise 0.5 -2e-12 -0.3e-12]
-    set second [record net_a fall 0.8 -1e-12 -0.7e-12]
-    list [tree_row [list $first $second]] [tree_row [list $second $first]]
-} -result [lrepeat 2 {| net_a | no | 1 | 0.5000 | 0.8000 | -1.000 | -0.300 |}]
+test report-tree-1 {the tree row takes the least and largest ratio and the worst distances of steps and ramps in both orders} -body {
+    set records [list [record net_a rise 0.5 -2e-12 -0.3e-12] [record net_a fall 0.8 -1e-12 -0.7e-12] \
+        [record net_a rise 0.6 -0.4e-12 -0.9e-12 1e-10] [record net_a fall 0.7 -0.6e-12 -0.2e-12 2e-10]]
+    list [tree_row $records] [tree_row [lreverse $records]]
+} -result [lrepeat 2 {| net_a | no | 1 | 0.5000 | 0.8000 | -1.000 | -0.300 | -0.400 | -0.200 |}]
 
 test report-command-1 {the report names the command that made it} -body {
-    set records [list [record net_a rise 0.5 -2e-12 -0.3e-12]]
-    set study [dict create records $records figures [::irteb::enclosure::figures $records] pincaps {} tech {corner {name tt}}]
-    set path [::irteb::report::write [file join [temporaryDirectory] report.md] $study "tclsh irteb.tcl study -corner tt"]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    file delete $path
+    set text [report_text [study_of [list [record net_a rise 0.5 -2e-12 -0.3e-12]]] "tclsh irteb.tcl study -corner tt"]
     string match "*Made by `tclsh irteb.tcl study -corner tt`*" $text
+} -result 1
+
+# DRIVER SLEWS
+
+proc drive_of {pairs} {
+    set nets {}
+    foreach {net cell rise fall} $pairs {
+        dict set nets $net driver $cell
+        dict set nets $net inputs 1e-10 [dict create rise [dict create slew $rise delay 1e-10 tsat [expr {$rise / 0.6}]] \
+            fall [dict create slew $fall delay 1e-10 tsat [expr {$fall / 0.6}]]]
+    }
+    dict create nets $nets
+}
+
+test report-slews-1 {the least and greatest driver slew of each clock gate and edge, in both orders} -body {
+    set pairs {a gate 2e-11 5e-11 b gate 7e-11 3e-11 c other 1e-11 1e-11}
+    set reversed {c other 1e-11 1e-11 b gate 7e-11 3e-11 a gate 2e-11 5e-11}
+    list [::irteb::study::slew_ranges [drive_of $pairs]] [expr {[::irteb::study::slew_ranges [drive_of $pairs]] eq [::irteb::study::slew_ranges [drive_of $reversed]] ? "same" : "differs"}]
+} -result {{gate {rise {2e-11 7e-11} fall {3e-11 5e-11}} other {rise {1e-11 1e-11} fall {1e-11 1e-11}}} differs}
+
+test report-slews-2 {the report's clock-gate table gives each net's slews and T_sat} -body {
+    set text [report_text [study_of [list [record net_a rise 0.5 -2e-12 -0.3e-12]] [drive_of {net_a sky130_fd_sc_hd__dlclkp_2 6e-11 3e-11}]] "study"]
+    regexp -line {^\| net_a \| dlclkp_2 \| 60.000 \| 100.000 \| 100.000 \| 60.000 \| 30.000 \| 100.000 \| 50.000 \|$} $text
 } -result 1
 
 cleanupTests

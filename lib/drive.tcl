@@ -1,0 +1,442 @@
+namespace eval ::irteb::drive {
+    # Clock gates, their output pin and the inputs held for the measurement (1 is the supply)
+    variable drivers {
+        sky130_fd_sc_hd__dlclkp_2 {pin GCLK clock CLK held {GATE 1}}
+        sky130_fd_sc_hd__sdlclkp_4 {pin GCLK clock CLK held {GATE 1 SCE 0}}
+    }
+    variable supply_ports {VPWR VPB}
+    variable ground_ports {VGND VNB}
+
+    variable default_slews {50e-12 250e-12}    ;# CLK input slews, 20% to 80%
+
+    # TRANSIENT
+    variable rise_at 0.2e-9
+    # A 2 ps step moved delay and slew by under 0.05% against 1 ps in a trial on four nets
+    # at tt, and 20 ps moved the fastest fall slew by 5%.
+    variable time_step 2e-12        ;# tstep and tmax
+
+    # GAP AFTER EACH CLK EDGE
+    # First pass: the slowest input ramp plus 1 ns plus five time constants of the net's
+    # total capacitance behind this resistance, twice the output resistance of dlclkp_2 at
+    # ss in a trial run. Later passes: the slowest input ramp plus twice the driver delay
+    # plus four output ramps that the pass before measured, plus the margin. The deck
+    # checks that every driver pin has settled, so a gap that is too short stops the stage.
+    variable settle_ohms 10e3
+    variable settle_margin 0.2e-9
+    variable settled 0.01           ;# share of the swing left at the end of a gap
+
+    variable batch_transistors 1000
+    variable batch_nodes 5000
+    variable passes 2               ;# the pin capacitances follow the measured slew
+}
+
+proc ::irteb::drive::fail {where message} {
+    return -code error -errorcode {IRTEB DRIVE} "$where: $message"
+}
+
+proc ::irteb::drive::spice_value {value} {
+    format %.6e $value
+}
+
+# SLEWS
+# A Liberty slew is the time between the slew thresholds divided by slew_derate_from_library.
+# The saturating ramp with the same threshold crossings lasts that time over the share of
+# the swing between the thresholds.
+
+proc ::irteb::drive::threshold_span {thresholds edge} {
+    expr {([dict get $thresholds slew_upper_$edge] - [dict get $thresholds slew_lower_$edge]) / 100.0}
+}
+
+proc ::irteb::drive::slew_to_tsat {thresholds edge slew} {
+    if {!($slew > 0)} {
+        fail slew "slew $slew is not positive"
+    }
+    expr {$slew * [dict get $thresholds slew_derate] / [threshold_span $thresholds $edge]}
+}
+
+proc ::irteb::drive::time_to_slew {thresholds edge time} {
+    expr {$time / [dict get $thresholds slew_derate]}
+}
+
+# NETLISTS
+
+proc ::irteb::drive::transistors {path} {
+    if {![file isfile $path]} {
+        fail $path "no netlist"
+    }
+    set channel [open $path r]
+    set count 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^\s*[xm]\S*\s.*\s(sky130_fd_pr__\S+)} $line]} {
+            incr count
+        }
+    }
+    close $channel
+    if {!$count} {
+        fail $path "no transistor"
+    }
+    return $count
+}
+
+# Driver instance on net prefix; CLK is clk and the output is node 0 of the tree.
+proc ::irteb::drive::instance {cell prefix netlist} {
+    variable drivers
+    variable supply_ports
+    variable ground_ports
+    set held [dict get $drivers $cell held]
+    set nodes {}
+    foreach port [::irteb::loads::subckt_ports $netlist $cell] {
+        if {$port eq [dict get $drivers $cell clock]} {
+            lappend nodes clk
+        } elseif {$port eq [dict get $drivers $cell pin]} {
+            lappend nodes ${prefix}_0
+        } elseif {[dict exists $held $port]} {
+            lappend nodes [expr {[dict get $held $port] ? "supply" : "0"}]
+        } elseif {$port in $supply_ports} {
+            lappend nodes supply
+        } elseif {$port in $ground_ports} {
+            lappend nodes 0
+        } else {
+            fail $netlist "port $port of $cell is neither CLK, the output, held nor a supply"
+        }
+    }
+    return "x$prefix [join $nodes] $cell"
+}
+
+# DECKS
+
+proc ::irteb::drive::gap {batch tsats} {
+    variable settle_ohms
+    variable settle_margin
+    set gap 0.0
+    foreach entry $batch {
+        dict for {tsat last} [dict get $entry previous] {
+            set need [expr {2.0 * max([dict get $last rise delay], [dict get $last fall delay])
+                + 4.0 * max([dict get $last rise tsat], [dict get $last fall tsat]) + $settle_margin}]
+            set gap [expr {max($gap, $need)}]
+        }
+        if {![dict size [dict get $entry previous]]} {
+            set gap [expr {max($gap, 1e-9 + 5.0 * $settle_ohms * [dict get $entry total])}]
+        }
+    }
+    expr {$gap + [tcl::mathfunc::max {*}$tsats]}
+}
+
+# One deck a batch of nets, each placed twice: a rising copy with the rise pin
+# capacitances and a falling copy with the fall ones. A net's trees differ between input
+# ramps in their pin capacitances only, so the deck loads the models once and alters
+# those for each input ramp before its transient.
+proc ::irteb::drive::deck {corner thresholds batch tsats netlists} {
+    variable rise_at
+    variable time_step
+
+    set gap [gap $batch $tsats]
+    set fall_at [expr {$rise_at + $gap}]
+    set stop [expr {$fall_at + $gap}]
+
+    set includes {}
+    set circuits {}
+    set saves {}
+    set measures {}
+    set index 0
+    foreach entry $batch {
+        incr index
+        set cell [dict get $entry driver]
+        set netlist [file join $netlists $cell.spice]
+        set line ".include \"[file normalize $netlist]\""
+        if {$line ni $includes} {
+            lappend includes $line
+        }
+        set first [dict get $entry trees [lindex $tsats 0]]
+        foreach edge {rise fall} {
+            set prefix [string index $edge 0]$index
+            lappend circuits "* [dict get $entry net] $edge"
+            lappend circuits [instance $cell $prefix $netlist]
+            lappend circuits {*}[::irteb::rctree::spice_lines $first $edge $prefix 1]
+            lappend saves "v(${prefix}_0)"
+        }
+        set r "v(r${index}_0)"
+        set f "v(f${index}_0)"
+        lappend measures \
+            "meas tran dr$index trig v(clk) val=\$&vin_rise rise=1 targ $r val=\$&vout_rise rise=1" \
+            "meas tran sr$index trig $r val=\$&vlow_rise rise=1 targ $r val=\$&vhigh_rise rise=1" \
+            "meas tran hr$index find $r at=[spice_value $fall_at]" \
+            "meas tran hf$index find $f at=[spice_value $fall_at]" \
+            "meas tran df$index trig v(clk) val=\$&vin_fall fall=1 targ $f val=\$&vout_fall fall=1" \
+            "meas tran sf$index trig $f val=\$&vhigh_fall fall=1 targ $f val=\$&vlow_fall fall=1" \
+            "meas tran lf$index find $f at=[spice_value [expr {$stop - 2.0 * $time_step}]]" \
+            "echo \"drive \$tsat $index delay_rise \$&dr$index slew_rise \$&sr$index high_rise \$&hr$index high_fall \$&hf$index delay_fall \$&df$index slew_fall \$&sf$index low_fall \$&lf$index\""
+    }
+
+    # RUNS
+    set runs {}
+    foreach tsat $tsats {
+        set value [spice_value $tsat]
+        lappend runs "set tsat = $value" "alterparam tclk=$value"
+        set index 0
+        foreach entry $batch {
+            incr index
+            set tree [dict get $entry trees $tsat]
+            foreach edge {rise fall} {
+                dict for {name farads} [::irteb::rctree::pin_values $tree $edge [string index $edge 0]$index] {
+                    lappend runs "alterparam $name=[spice_value $farads]"
+                }
+            }
+        }
+        lappend runs reset "tran [spice_value $time_step] [spice_value $stop] 0 [spice_value $time_step]" \
+            {*}[thresholds_lines $thresholds] {*}$measures "destroy all"
+    }
+
+    ::irteb::spice::template drive [dict create \
+        HEADER [::irteb::spice::header $corner] \
+        NETLISTS [join $includes \n] \
+        FIRST_TSAT [spice_value [lindex $tsats 0]] \
+        RISE_AT [spice_value $rise_at] FALL_AT [spice_value $fall_at] \
+        CIRCUITS [join $circuits \n] \
+        SAVES [join $saves] \
+        RUNS [join $runs \n]]
+}
+
+proc ::irteb::drive::thresholds_lines {thresholds} {
+    set lines {}
+    foreach edge {rise fall} {
+        foreach {name value} [list \
+            vin_$edge [dict get $thresholds input_$edge] vout_$edge [dict get $thresholds output_$edge] \
+            vlow_$edge [dict get $thresholds slew_lower_$edge] vhigh_$edge [dict get $thresholds slew_upper_$edge]] {
+            lappend lines "let $name = v(supply)\[0\] * [expr {$value / 100.0}]"
+        }
+    }
+    return $lines
+}
+
+# Cut the nets into batches of at most batch_transistors driver transistors and
+# batch_nodes linear nodes, smallest total capacitance first so that one slow net does
+# not set the gap of many fast ones.
+proc ::irteb::drive::batches {entries counts} {
+    variable batch_transistors
+    variable batch_nodes
+    set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [dict get $entry total]}]]
+    set batches {}
+    set current {}
+    set transistors 0
+    set nodes 0
+    foreach pair $sorted {
+        set entry [lindex $pair 0]
+        set size [expr {2 * [dict get $counts [dict get $entry driver]]}]
+        set linear [expr {2 * [llength [dict get $entry trees [dict get $entry first] parent]]}]
+        if {$size > $batch_transistors || $linear > $batch_nodes} {
+            fail [dict get $entry net] "$size transistors and $linear linear nodes do not fit one batch"
+        }
+        if {[llength $current] && ($transistors + $size > $batch_transistors || $nodes + $linear > $batch_nodes)} {
+            lappend batches $current
+            set current {}
+            set transistors 0
+            set nodes 0
+        }
+        lappend current $entry
+        incr transistors $size
+        incr nodes $linear
+    }
+    if {[llength $current]} {
+        lappend batches $current
+    }
+    return $batches
+}
+
+# Lines "drive TSAT INDEX NAME VALUE ..." of one run log; returns INDEX -> TSAT -> NAME -> VALUE.
+proc ::irteb::drive::read_log {log tsats count} {
+    set text [::irteb::spice::log_text $log MEASURE]
+    set expected {delay_rise slew_rise high_rise high_fall delay_fall slew_fall low_fall}
+    set found {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^drive\s} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 + 2 * [llength $expected]} {
+            fail $log:$number "drive line with [llength $words] words: \"$line\""
+        }
+        lassign $words - tsat index
+        set matched ""
+        foreach value $tsats {
+            if {[string is double -strict $tsat] && abs($tsat - $value) <= 1e-6 * $value} {
+                set matched $value
+            }
+        }
+        if {$matched eq ""} {
+            fail $log:$number "input ramp $tsat is not one of the deck's"
+        }
+        if {![string is integer -strict $index] || $index < 1 || $index > $count} {
+            fail $log:$number "net index $index is outside 1 to $count"
+        }
+        foreach {name value} [lrange $words 3 end] expected_name $expected {
+            if {$name ne $expected_name} {
+                fail $log:$number "found $name where $expected_name was expected"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                fail $log:$number "$name of net $index is \"$value\", not a number"
+            }
+            if {[dict exists $found $index $matched $name]} {
+                fail $log:$number "$name of net $index at input ramp $tsat is printed twice"
+            }
+            dict set found $index $matched $name [scan $value %g]
+        }
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        foreach tsat $tsats {
+            if {![dict exists $found $index $tsat]} {
+                fail $log "no measurement of net $index at input ramp [spice_value $tsat]"
+            }
+        }
+    }
+    return $found
+}
+
+# Checks of one net's measurement at one input ramp; returns the rise and fall figures.
+proc ::irteb::drive::judge {where values vdd thresholds} {
+    variable settled
+    foreach name {delay_rise slew_rise delay_fall slew_fall} {
+        if {!([dict get $values $name] > 0)} {
+            fail $where "$name is [dict get $values $name], not positive"
+        }
+    }
+    foreach name {high_rise high_fall} {
+        if {[dict get $values $name] < (1.0 - $settled) * $vdd} {
+            fail $where "the driver pin is at [dict get $values $name] V before the falling CLK edge, not settled within $settled of $vdd V"
+        }
+    }
+    if {[dict get $values low_fall] > $settled * $vdd} {
+        fail $where "the driver pin is at [dict get $values low_fall] V at the end, not settled within $settled of 0 V"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        set time [dict get $values slew_$edge]
+        dict set result $edge [dict create delay [dict get $values delay_$edge] \
+            slew [time_to_slew $thresholds $edge $time] \
+            tsat [expr {$time / [threshold_span $thresholds $edge]}]]
+    }
+    return $result
+}
+
+# STAGE
+
+# Every net's clock gate on its linear tree, at each CLK input slew. The pin capacitances
+# depend on the driver's own slew, so the first pass takes them at the middle probe ramp
+# and every later pass at the slew that the pass before measured. Returns a dict with
+# nets (NET -> driver, file, inputs {TSAT_IN -> {rise {delay slew tsat} fall {...}}},
+# pincaps {TSAT_IN -> {rise ... fall ...}}) and figures.
+proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
+    variable drivers
+    variable passes
+    set corner [dict get $tech corner]
+    set thresholds [dict get $tech thresholds]
+    if {![llength $slews]} {
+        fail $build "no input slews"
+    }
+    set tsats [lmap slew $slews {slew_to_tsat $thresholds rise $slew}]
+    set sorted [lsort -real -unique $tsats]
+    if {[llength $sorted] != [llength $tsats]} {
+        fail $build "input slews [join $slews {, }] are given twice"
+    }
+
+    # NETS
+    set parsed {}
+    set counts {}
+    foreach file $files {
+        set net [::irteb::rctree::parse $file]
+        set cell [dict get $net driver cell]
+        set pin [dict get $net driver pin]
+        if {![dict exists $drivers $cell]} {
+            fail $file:[dict get $net driver line] "$cell is not a clock gate that IRTEB drives ([join [dict keys $drivers] {, }])"
+        }
+        if {$pin ne [dict get $drivers $cell pin]} {
+            fail $file:[dict get $net driver line] "$cell drives from [dict get $drivers $cell pin], not $pin"
+        }
+        if {![dict exists $counts $cell]} {
+            dict set counts $cell [transistors [file join $netlists $cell.spice]]
+        }
+        lappend parsed $net
+    }
+
+    # PASSES
+    # The first pass runs the first input ramp alone, because the clock gate's output slew
+    # hardly depends on its input ramp, and every pass after it runs them all.
+    set ramps [lindex [dict values $loadcaps] 0 1]
+    set middle [lindex $ramps [expr {[llength $ramps] / 2}] 0]
+    set previous {}
+    set peak 0.0
+    set decks 0
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set inputs [expr {$pass == 1 ? [lrange $tsats 0 0] : $tsats}]
+        set entries {}
+        foreach net $parsed {
+            set name [dict get $net net]
+            set entry [dict create net $name file [dict get $net path] driver [dict get $net driver cell] \
+                first [lindex $inputs 0] trees {} pincaps {} previous {}]
+            foreach tsat $inputs {
+                if {$pass == 1} {
+                    set caps [::irteb::loads::pincaps $loadcaps $middle $middle $name]
+                } else {
+                    set known [expr {[dict exists $previous $name inputs $tsat] ? $tsat : [lindex $tsats 0]}]
+                    set last [dict get $previous $name inputs $known]
+                    set caps [::irteb::loads::pincaps $loadcaps [dict get $last rise tsat] [dict get $last fall tsat] $name]
+                    dict set entry previous $tsat $last
+                }
+                dict set entry trees $tsat [::irteb::rctree::build $net $tech $caps]
+                dict set entry pincaps $tsat $caps
+            }
+            dict set entry total [::irteb::rctree::total [dict get $entry trees [lindex $inputs 0]] rise]
+            lappend entries $entry
+        }
+
+        set jobs {}
+        set members {}
+        set number 0
+        foreach batch [batches $entries $counts] {
+            incr number
+            set name "drive_p${pass}_$number"
+            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists] outputs {}]
+            dict set members $name $batch
+        }
+        set folders [::irteb::spice::run $build $jobs]
+        incr decks [llength $jobs]
+
+        set current {}
+        dict for {name batch} $members {
+            set log [file join [dict get $folders $name] run.log]
+            set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+            set found [read_log $log $inputs [llength $batch]]
+            set index 0
+            foreach entry $batch {
+                incr index
+                set net [dict get $entry net]
+                dict set current $net driver [dict get $entry driver]
+                dict set current $net file [dict get $entry file]
+                foreach tsat $inputs {
+                    set figures [judge "[dict get $folders $name]: $net" [dict get $found $index $tsat] [dict get $corner vdd] $thresholds]
+                    dict set current $net inputs $tsat $figures
+                    dict set current $net pincaps $tsat [dict get $entry pincaps $tsat]
+                }
+            }
+        }
+        set previous $current
+    }
+
+    # Largest move of a pin capacitance between what the last pass used and the value at
+    # the slew it measured
+    set residual 0.0
+    dict for {net record} $previous {
+        dict for {tsat figures} [dict get $record inputs] {
+            set now [::irteb::loads::pincaps $loadcaps [dict get $figures rise tsat] [dict get $figures fall tsat] $net]
+            dict for {key edges} $now {
+                foreach edge {rise fall} {
+                    set used [dict get $record pincaps $tsat $key $edge]
+                    set residual [expr {max($residual, abs([dict get $edges $edge] - $used) / $used * 100.0)}]
+                }
+            }
+        }
+    }
+    return [dict create nets $previous inputs $tsats figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
+}

@@ -1,0 +1,204 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [temporaryDirectory] drive]
+file delete -force $scratch
+file mkdir $scratch
+
+set kit_thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
+    slew_lower_rise 20.0 slew_lower_fall 20.0 slew_upper_rise 80.0 slew_upper_fall 80.0 slew_derate 1.0}
+# a made-up header with 10% to 90% thresholds and a derate of 0.8
+set other_thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
+    slew_lower_rise 10.0 slew_lower_fall 30.0 slew_upper_rise 90.0 slew_upper_fall 70.0 slew_derate 0.8}
+
+# SLEWS
+
+test drive-slew-1 {a 60 ps slew between 20% and 80% is a 100 ps saturating ramp} -body {
+    format %.6f [expr {[::irteb::drive::slew_to_tsat $kit_thresholds rise 60e-12] * 1e12}]
+} -result 100.000000
+
+test drive-slew-2 {derate and thresholds: 100 ps at 0.8 is 80 ps between 10% and 90%, a 100 ps ramp; 40% of the swing on the fall} -body {
+    list [format %.6f [expr {[::irteb::drive::slew_to_tsat $other_thresholds rise 100e-12] * 1e12}]] \
+        [format %.6f [expr {[::irteb::drive::slew_to_tsat $other_thresholds fall 100e-12] * 1e12}]] \
+        [format %.6f [expr {[::irteb::drive::time_to_slew $other_thresholds rise 80e-12] * 1e12}]]
+} -result {100.000000 200.000000 100.000000}
+
+test drive-slew-3 {a slew that is not positive fails} -body {
+    ::irteb::drive::slew_to_tsat $kit_thresholds rise 0
+} -returnCodes error -result {slew: slew 0 is not positive}
+
+# LOG
+
+proc log_file {name lines} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set good_line {drive 8.333333e-11 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08}
+
+test drive-log-1 {a drive line is read by net and input ramp} -body {
+    set found [::irteb::drive::read_log [log_file good.log [list "noise" $good_line]] {8.333333e-11} 1]
+    dict get $found 1 8.333333e-11 slew_fall
+} -result 4.75856e-11
+
+foreach {name line pattern} {
+    garbled {drive 8.333333e-11 1 delay_rise 1.7x15E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*garbled.log:1: delay_rise of net 1 is "1.7x15E-10", not a number}
+    short {drive 8.333333e-11 1 delay_rise 1.7315E-10 slew_rise} {*short.log:1: drive line with 6 words*}
+    ramp {drive 9e-11 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*ramp.log:1: input ramp 9e-11 is not one of the deck's}
+    index {drive 8.333333e-11 2 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*index.log:1: net index 2 is outside 1 to 1}
+    order {drive 8.333333e-11 1 slew_rise 1.7315E-10 delay_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*order.log:1: found slew_rise where delay_rise was expected}
+} {
+    test drive-log-$name "a $name drive line fails with its line" -body {
+        ::irteb::drive::read_log [log_file $name.log [list $line]] {8.333333e-11} 1
+    } -returnCodes error -match glob -result $pattern
+}
+
+test drive-log-twice {a net printed twice for one input ramp fails} -body {
+    ::irteb::drive::read_log [log_file twice.log [list $good_line $good_line]] {8.333333e-11} 1
+} -returnCodes error -match glob -result {*twice.log:2: delay_rise of net 1 at input ramp 8.333333e-11 is printed twice}
+
+test drive-log-missing {a net without its line fails} -body {
+    ::irteb::drive::read_log [log_file missing.log [list $good_line]] {8.333333e-11} 2
+} -returnCodes error -match glob -result {*missing.log: no measurement of net 2 at input ramp 8.333333e-11}
+
+test drive-log-none {a missing log fails} -body {
+    ::irteb::drive::read_log [file join $scratch no_such.log] {8.333333e-11} 1
+} -returnCodes error -match glob -result {*no_such.log: no such log}
+
+# SETTLING AND SIGNS
+# The driver pin must be within 1% of the rail before the falling CLK edge and at the end.
+
+proc drive_values {args} {
+    dict merge {delay_rise 1e-10 slew_rise 6e-11 high_rise 1.8 high_fall 1.8 delay_fall 1e-10 slew_fall 3e-11 low_fall 0.0} $args
+}
+
+test drive-judge-1 {levels just inside the settling limit pass, and the figures keep their edge} -body {
+    set figures [::irteb::drive::judge here [drive_values high_rise 1.7821 high_fall 1.7821 low_fall 0.0179] 1.8 $kit_thresholds]
+    list [dict get $figures rise slew] [format %.1f [expr {[dict get $figures rise tsat] * 1e12}]] \
+        [format %.1f [expr {[dict get $figures fall tsat] * 1e12}]]
+} -result {6e-11 100.0 50.0}
+
+foreach {name values pattern} {
+    high_rise {high_rise 1.7819} {here: the driver pin is at 1.7819 V before the falling CLK edge*}
+    high_fall {high_fall 1.7819} {here: the driver pin is at 1.7819 V before the falling CLK edge*}
+    low_fall {low_fall 0.0181} {here: the driver pin is at 0.0181 V at the end*}
+    delay {delay_fall -1e-12} {here: delay_fall is -1e-12, not positive}
+    slew {slew_rise 0} {here: slew_rise is 0, not positive}
+} {
+    test drive-judge-$name "$name just past its limit fails" -body {
+        ::irteb::drive::judge here [drive_values {*}$values] 1.8 $kit_thresholds
+    } -returnCodes error -match glob -result $pattern
+}
+
+# GAP AND BATCHES
+
+test drive-gap-1 {the gap follows the slowest net of a batch, in either order} -body {
+    set fast [dict create total 10e-15 previous {}]
+    set slow [dict create total 50e-15 previous {}]
+    list [format %.1f [expr {[::irteb::drive::gap [list $fast $slow] {1e-10}] * 1e12}]] \
+        [format %.1f [expr {[::irteb::drive::gap [list $slow $fast] {1e-10}] * 1e12}]]
+} -result {3600.0 3600.0}
+
+test drive-gap-2 {after a pass the gap comes from the measured delays and ramps, in either order} -body {
+    set measured {rise {delay 2e-10 tsat 3e-10} fall {delay 1e-10 tsat 1e-10}}
+    set other {rise {delay 1e-10 tsat 1e-10} fall {delay 4e-10 tsat 1e-10}}
+    set first [dict create total 1e-12 previous [dict create 1e-10 $measured]]
+    set second [dict create total 1e-12 previous [dict create 1e-10 $other]]
+    # the first: 2 * 200 + 4 * 300 + 200, above the second's 2 * 400 + 4 * 100 + 200, plus
+    # the 100 ps input ramp
+    list [format %.1f [expr {[::irteb::drive::gap [list $first $second] {1e-10}] * 1e12}]] \
+        [format %.1f [expr {[::irteb::drive::gap [list $second $first] {1e-10}] * 1e12}]]
+} -result {1900.0 1900.0}
+
+test drive-batch-1 {batches hold at most 1000 driver transistors, smallest nets first} -body {
+    set tree [dict create parent {-1 0}]
+    set entries {}
+    foreach net {a b c d} total {4e-15 1e-15 3e-15 2e-15} {
+        lappend entries [dict create net $net total $total driver cell first 0 trees [dict create 0 $tree]]
+    }
+    set saved $::irteb::drive::batch_transistors
+    set ::irteb::drive::batch_transistors 100
+    set batches [::irteb::drive::batches $entries {cell 25}]
+    set ::irteb::drive::batch_transistors $saved
+    lmap batch $batches {lmap entry $batch {dict get $entry net}}
+} -result {{b d} {c a}}
+
+test drive-batch-2 {a net that does not fit one batch fails} -body {
+    set tree [dict create parent {-1 0}]
+    ::irteb::drive::batches [list [dict create net big total 1e-15 driver cell first 0 trees [dict create 0 $tree]]] {cell 501}
+} -returnCodes error -result {big: 1002 transistors and 4 linear nodes do not fit one batch}
+
+# NETLISTS
+
+test drive-netlist-1 {transistors are counted by their model and a netlist without one fails} -body {
+    set path [file join $scratch cell.spice]
+    set channel [open $path w]
+    puts $channel ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\nC0 Y VGND 1f\n.ends"
+    close $channel
+    set empty [file join $scratch empty.spice]
+    set channel [open $empty w]
+    puts $channel ".subckt cell A Y\n.ends"
+    close $channel
+    list [::irteb::drive::transistors $path] [catch {::irteb::drive::transistors $empty} message] [string match *empty.spice:*no\ transistor $message]
+} -result {2 1 1}
+
+test drive-instance-1 {each clock gate's ports are tied as the kit orders them} -body {
+    set netlists [file join $::root build netlists]
+    list [::irteb::drive::instance sky130_fd_sc_hd__dlclkp_2 r1 [file join $netlists sky130_fd_sc_hd__dlclkp_2.spice]] \
+        [::irteb::drive::instance sky130_fd_sc_hd__sdlclkp_4 f2 [file join $netlists sky130_fd_sc_hd__sdlclkp_4.spice]]
+} -result {{xr1 clk supply 0 0 supply supply r1_0 sky130_fd_sc_hd__dlclkp_2} {xf2 clk supply 0 0 0 supply supply f2_0 sky130_fd_sc_hd__sdlclkp_4}}
+
+# SECOND SIMULATION
+# The test's own deck puts dlclkp_2 on the same two lumped branches, with its own CLK
+# waveform, thresholds and measures and a 1 ps step, and is compared with the stage at
+# one point. Rise and fall differ by more than 20% in slew and by several percent in
+# delay here, so 0.5% tells a swapped edge or a factor of 2.
+
+set own_deck {* drive test, own deck
+.lib "@MODELS@" tt
+.temp 25
+.param vdd=1.8
+.include "@NETLIST@"
+Vdd vdd 0 1.8
+Vclk clk 0 pwl(0 0 1n 0 1.1n 1.8 6n 1.8 6.1n 0)
+Xgate clk vdd 0 0 vdd vdd out sky130_fd_sc_hd__dlclkp_2
+R1 out a 300
+C1 a 0 30f
+R2 a b 500
+C2 b 0 15f
+.control
+tran 1p 11n 0 1p
+meas tran own_rise_delay trig v(clk) val=0.9 rise=1 targ v(out) val=0.9 rise=1
+meas tran own_fall_delay trig v(clk) val=0.9 fall=1 targ v(out) val=0.9 fall=1
+meas tran own_rise_slew trig v(out) val=0.36 rise=1 targ v(out) val=1.44 rise=1
+meas tran own_fall_slew trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1
+.endc
+.end
+}
+
+test drive-second-1 {ngspice: delay and slew of dlclkp_2 on a lumped net agree with the test's own deck, rise and fall} -body {
+    set tech [::irteb::tech::load tt]
+    set file [case_path hand drive_one.net]
+    # a 100 ps input ramp, 60 ps between 20% and 80%
+    set stage [::irteb::drive::measure [file join $scratch stage] $tech {} [list $file] {60e-12} [file join $::root build netlists]]
+    set figures [lindex [dict values [dict get $stage nets drive_one inputs]] 0]
+    set models [file join [::irteb::tech::kit_root] libs.tech combined sky130.lib.spice]
+    set deck [string map [list @MODELS@ $models @NETLIST@ [file join $::root build netlists sky130_fd_sc_hd__dlclkp_2.spice]] $own_deck]
+    set folders [::irteb::spice::run [file join $scratch own] [list [dict create name own deck $deck outputs {}]]]
+    set own [::irteb::spice::measures [file join [dict get $folders own] run.log]]
+    set result {}
+    foreach edge {rise fall} {
+        foreach quantity {delay slew} {
+            set mine [dict get $figures $edge $quantity]
+            set reference [dict get $own own_${edge}_$quantity]
+            lappend result $edge $quantity [expr {abs($mine - $reference) <= 0.005 * $reference}]
+        }
+    }
+    lappend result [expr {abs([dict get $own own_rise_slew] - [dict get $own own_fall_slew]) > 0.2 * [dict get $own own_fall_slew]}]
+    set result
+} -result {rise delay 1 rise slew 1 fall delay 1 fall slew 1 1}
+
+file delete -force $scratch
+cleanupTests

@@ -13,7 +13,7 @@ make study     # the default study: tests/cases/seen at tt, report in build/tt/r
 make test      # unit tests, ending with the line "N passed, N failed"
 ```
 
-Each of the two commands first runs `make deps`, which installs the Debian packages that are missing (parallel and gnuplot-nox) with apt-get when run as root, and otherwise stops with one line naming them. `make study` then extracts the cells (`make netlists`). Other corners and case folders are given as `tclsh irteb.tcl study -corner ss -cases DIR -build DIR`.
+Each of the two commands first runs `make deps`, which installs the Debian packages that are missing (parallel and gnuplot-nox) with apt-get when run as root, and otherwise stops with one line naming them. `make study` then extracts the cells (`make netlists`). Other corners, CLK input slews (ps, 20% to 80%) and case folders are given as `tclsh irteb.tcl study -corner ss -slews "50 250" -cases DIR -build DIR`.
 
 ## Layout
 

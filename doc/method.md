@@ -38,17 +38,37 @@ The normalized distance to go g of a rising step response obeys f' = -g, f(0) = 
 
 T is T_P for the original bound and T_Pi for the tightened one, in the same code. The single-pole estimate is 1 - exp(-t / T_D) (Section V), and the Elmore delay is T_D itself. Each bound keeps its antiderivative W, so that a saturating ramp of duration T_sat moves it to (W(t) - W(t - T_sat)) / T_sat, the convolution of Section VII. A falling edge is the mirror image. Delays are read at the Liberty threshold by bisection with a fixed count; the lower delay bound comes from the upper voltage bound.
 
+## Clock gates
+
+Each net is driven by its own clock gate, sky130_fd_sc_hd__dlclkp_2 or __sdlclkp_4 (GCLK), with GATE high and SCE low. The drive stage puts the clock gate on the net's linear tree, the load pins as their measured capacitances, and drives CLK from a saturating ramp. CLK is held low, ramped up, left to settle and ramped down in one transient, because a falling edge from a DC point with CLK high would find the latch closed and GCLK at 0. Rise figures come from the first edge and fall figures from the second.
+
+| Figure | Definition |
+|---|---|
+| driver delay | CLK at its input threshold to the driver pin at its output threshold, both 50% |
+| driver slew | time between the slew thresholds (20% and 80%) at the driver pin, divided by slew_derate_from_library |
+| T_sat | the saturating ramp with the same threshold crossings: the time between the slew thresholds over their share of the swing |
+
+All thresholds come from the header of the corner's kit Liberty. The derate is 1.0 in all three corners. The CLK input slews are given in the same Liberty sense. The default is 50 ps and 250 ps (20% to 80%), a sharp clock-tree edge and a slow one, so that both ends of the driver's input range are run.
+
+- Each net is placed twice in a deck, a rising copy with the rise pin capacitances and a falling copy with the fall ones. A deck holds at most 1,000 transistors of clock gates and 5,000 linear nodes, loads the models once and runs each input slew in turn with `alterparam` and `reset`. Only CLK and the driver pins are saved.
+- A pin's capacitance depends on the slew that reaches it, and that slew is what the stage measures. The first pass therefore runs the first input slew with every pin at its middle probe ramp, and the second pass runs every input slew with the pins at the T_sat that the first pass measured. The study prints how far the pins would still move at the second pass's own slews (pincap_residual_pct).
+- The gap after each CLK edge is long enough for the driver pin to settle within 1% of the rail, and the stage checks that it did before each edge and at the end. The step is 2 ps. In a trial on four nets at tt it moved delay and slew by under 0.05% against 1 ps.
+
 ## Enclosure
 
-Each tree is simulated as a linear circuit, the load pins as their measured capacitances, from a step with a 1 fs edge, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most 0.2 ps. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck. The transient runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck, and trees are put into decks in order of their stop time. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+
+The bounds of a ramp input are the step bounds moved by the convolution of Section VII, y(t) = (W(t) - W(t - T_sat)) / T_sat. Above half the swing the same value is taken as 1 - (H(t - T_sat) - H(t)) / T_sat, with H the area still to go. Near the rail the two W are large and nearly equal, and their difference lost the digits that tell the original band from the tightened one. On a 500 ps ramp that showed as a tightened band 0.7 ps outside the original.
 
 Every sample is judged against both bands:
 
 - A sample is inside when lower(t - 0.5 ps) <= v(t) <= upper(t + 0.5 ps), mirrored on a falling edge.
 - A sample outside that by less than 1e-5 of the swing is counted inside, because this is ten times the solver's reltol. The bench prints how many samples the floor decided.
-- The horizontal distance of a sample from the unshifted band comes from the closed-form inverses of the bounds, the t_min and t_max of (50) to (54), at the sample's level widened by the floor. It costs one evaluation a bound, so no sample is bisected. `escape_ps` is the largest distance outside either band, negative when every sample is inside.
 - A waveform whose last sample comes before its output's original lower bound is within 1e-5 of the rail is refused, because the floor would otherwise pass a tail that was never simulated. This check reads the floor, not the deck's own stop level.
-- `looser_ps` compares the two bands at the same sample times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
+- The distance of a sample from the unshifted band is the time from the sample to the point where the upper bound first reaches its level less the floor, or from the point where the lower bound reaches its level plus the floor. `escape_ps` is the largest distance outside either band, negative when every sample is inside. The bench also prints it for steps and ramps apart.
+- `looser_ps` compares the two bands at the same times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
+
+Judging is exact but does not evaluate the bounds at every sample. Samples are taken in blocks of 32. Both bounds are nondecreasing in time, so a block whose levels lie between the lower bound at its last time and the upper bound at its first time (each shifted by 0.5 ps) is inside at every sample. Within a block a ramp bound cannot rise faster than its step bound's rise across the block over T_sat, which gives each sample a straight line that it may be held to. Only the samples that neither test settles are compared with the bounds themselves. The worst distance is found by branch and bound with the same tests: a sample is inverted only when it could lie farther out than the worst found so far. A step inverts by the closed forms of (50) to (54). A ramp inverts by Newton steps on a bracket that the step response and the step response delayed by T_sat give. tests/enclosure.test holds the block judge to a plain loop over every sample. Tightened and original values are compared at each block's shifted end times.
 
 ## Load pins
 
