@@ -13,31 +13,55 @@ foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
 
 # REFERENCE SETUP
 # The reference keeps its own deck, edge labels and inversion, and shares nothing with
-# lib/loads.tcl but the definition: 2.5 kohm probe, 240 ps ramp from 0 to 100%, a settling
-# clock cycle, then the measured edges 1 ns apart.
+# lib/loads.tcl but the definition: 2.5 kohm probe, saturating ramps of the listed full-swing
+# durations, a settling clock cycle, then the measured edges, 0.8 ns after each ramp ends.
 set probe_ohms 2500.0
-set ramp 240e-12
+set ramps {40e-12 75e-12 140e-12 260e-12 490e-12 920e-12 1.7e-9 3.2e-9}
 set pins {
-    sky130_fd_sc_hd__dfrtp_2 CLK
+    sky130_fd_sc_hd__dfrtp_2  CLK
+    sky130_fd_sc_hd__sdfxtp_1 CLK
+    sky130_fd_sc_hd__edfxtp_1 CLK
+    sky130_fd_sc_hd__dlxtp_1  GATE
 }
-# Port ties of each load cell: the probed pin, low, high or open
+# Port ties of each load cell: the probed pin, low, high, open, or load (high while pulse 1
+# is high, so that the cell loads D, then low)
 set ties {
-    sky130_fd_sc_hd__dfrtp_2 {CLK probe D low RESET_B high VGND low VNB low VPB high VPWR high Q open}
+    sky130_fd_sc_hd__dfrtp_2  {CLK probe D low RESET_B high VGND low VNB low VPB high VPWR high Q open}
+    sky130_fd_sc_hd__sdfxtp_1 {CLK probe D low SCD low SCE low VGND low VNB low VPB high VPWR high Q open}
+    sky130_fd_sc_hd__edfxtp_1 {CLK probe D low DE load VGND low VNB low VPB high VPWR high Q open}
+    sky130_fd_sc_hd__dlxtp_1  {GATE probe D low VGND low VNB low VPB high VPWR high Q open}
 }
 
+# Pulse 1 settles the cell and pulse 2 carries the measured edges. The step is 1/400 of the
+# ramp and at least 0.5 ps, as in the product, and reltol is tighter than the product's.
 set reference_deck {* loads bench reference, @CELL@ @PIN@
 .include "@HEADER@"
 .include "@CELLS@"
+.options reltol=1e-6
+.param ramp=@FIRST@ gap=0.8n
 Vhigh high 0 {vdd}
-Vdrive drive 0 PULSE(0 {vdd} 200p @RAMP@ @RAMP@ @WIDTH@ 2n)
+Vload load 0 PWL(0 {vdd} {100p+ramp+0.3n} {vdd} {100p+ramp+0.33n} 0)
+Vdrive drive 0 PULSE(0 {vdd} 100p {ramp} {ramp} {gap} {2*ramp+2*gap})
 Rprobe drive probe @PROBE@
 Xload @NODES@ @CELL@
 .control
 save v(drive) v(probe) v(high)
-tran 0.1p 3.7n 0 0.1p
-let mid = v(high)[0] * 0.5
-meas tran lh_delay trig v(drive) val=$&mid rise=2 targ v(probe) val=$&mid rise=2
-meas tran hl_delay trig v(drive) val=$&mid fall=2 targ v(probe) val=$&mid fall=2
+let k = 0
+foreach width @RAMPS@
+  alterparam ramp = $width
+  reset
+  let dt = $width / 400
+  if dt < 0.5p
+    let dt = 0.5p
+  end
+  let last = 100p + 4 * $width + 3 * 0.8n + 100p
+  tran $&dt $&last 0 $&dt
+  let mid = v(high)[0] * 0.5
+  meas tran lh_$&k trig v(drive) val=$&mid rise=2 targ v(probe) val=$&mid rise=2
+  meas tran hl_$&k trig v(drive) val=$&mid fall=2 targ v(probe) val=$&mid fall=2
+  destroy all
+  let k = k + 1
+end
 rusage
 .endc
 .end
@@ -108,12 +132,13 @@ if {[catch {
                 probe {lappend nodes probe}
                 low {lappend nodes 0}
                 high {lappend nodes high}
+                load {lappend nodes load}
                 open {lappend nodes float_$port}
             }
         }
         set deck [string map [list @CELL@ $cell @PIN@ $pin @HEADER@ $env(SIGNOFF_HEADER) \
             @CELLS@ $env(SIGNOFF_NETLIST) @PROBE@ $probe_ohms @NODES@ [join $nodes] \
-            @RAMP@ [format %gp [expr {$ramp * 1e12}]] @WIDTH@ [format %gp [expr {(1e-9 - $ramp) * 1e12}]]] $reference_deck]
+            @FIRST@ [lindex $ramps 0] @RAMPS@ [join $ramps]] $reference_deck]
         lappend jobs [dict create name reference_[label $cell $pin] deck $deck outputs {}]
     }
     set folders [::irteb::spice::run $env(SIGNOFF_DIR) $jobs]
@@ -128,24 +153,38 @@ if {[catch {
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
         set product_folder [file join $env(SIGNOFF_DIR) runs load_${cell}_$pin]
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $product_folder run.log]])}]
+        set pin_worst 0.0
         foreach {tag edge} {lh rise hl fall} {
-            if {![dict exists $values ${tag}_delay]} {
-                error "$folder: no ${tag}_delay in run.log"
-            }
-            set delay [dict get $values ${tag}_delay]
-            if {$delay <= 0} {
-                error "$folder: $tag delay $delay is not positive"
-            }
-            set reference [reference_cap $delay $probe_ohms $ramp]
             if {![dict exists $file_caps $cell/$pin $edge]} {
                 error "capacitance file has no $edge of $cell/$pin"
             }
-            set product [dict get $file_caps $cell/$pin $edge]
-            set error_pct [expr {abs($product - $reference) / $reference * 100.0}]
-            set worst [expr {max($worst, $error_pct)}]
-            puts [format "cap_%s_%s_ff = %.5f" [label $cell $pin] $edge [expr {$product * 1e15}]]
-            puts [format "ref_%s_%s_ff = %.5f" [label $cell $pin] $edge [expr {$reference * 1e15}]]
+            set points [dict get $file_caps $cell/$pin $edge]
+            if {[llength $points] != [llength $ramps]} {
+                error "capacitance file gives $cell/$pin $edge at [llength $points] ramps, the reference at [llength $ramps]"
+            }
+            for {set k 0} {$k < [llength $ramps]} {incr k} {
+                set ramp [lindex $ramps $k]
+                lassign [lindex $points $k] file_ramp product
+                if {abs($file_ramp - $ramp) > 1e-9 * $ramp} {
+                    error "capacitance file gives $cell/$pin $edge at a $file_ramp s ramp where the reference has $ramp s"
+                }
+                if {![dict exists $values ${tag}_$k]} {
+                    error "$folder: no ${tag}_$k in run.log"
+                }
+                set delay [dict get $values ${tag}_$k]
+                if {$delay <= 0} {
+                    error "$folder: $tag delay $delay at the $ramp s ramp is not positive"
+                }
+                set reference [reference_cap $delay $probe_ohms $ramp]
+                set error_pct [expr {abs($product - $reference) / $reference * 100.0}]
+                set pin_worst [expr {max($pin_worst, $error_pct)}]
+                set point_label [format "%s_%s_%gps" [label $cell $pin] $edge [expr {$ramp * 1e12}]]
+                puts [format "cap_%s_ff = %.5f" $point_label [expr {$product * 1e15}]]
+                puts [format "ref_%s_ff = %.5f" $point_label [expr {$reference * 1e15}]]
+            }
         }
+        puts [format "cap_error_%s_pct = %.6f" [label $cell $pin] $pin_worst]
+        set worst [expr {max($worst, $pin_worst)}]
     }
     puts [format "cap_error_pct = %.6f" $worst]
     puts [format "ngspice_peak_mb = %.1f" $peak]

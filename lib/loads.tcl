@@ -1,19 +1,29 @@
 namespace eval ::irteb::loads {
     # PROBE
-    # 2.5 kohm and a 240 ps ramp (144 ps from 20% to 80%) are the mean drive resistance and
-    # output slew of dlclkp_2 in the kit's tt tables at 35 fF, about a median generated net.
+    # 2.5 kohm is the mean drive resistance of dlclkp_2 in the kit's tt tables at 35 fF.
     variable probe_ohms 2500.0
-    variable ramp_time 240e-12      ;# 0 to 100%
+
+    # Probe ramps, as the full-swing duration T_sat of the saturating source (0 to 100%).
+    # They run geometrically from 40 ps to 3.2 ns, a factor of about 1.87 apart.
+    variable probe_ramps {40e-12 75e-12 140e-12 260e-12 490e-12 920e-12 1.7e-9 3.2e-9}
 
     # TRANSIENT
-    variable first_edge 0.2e-9
-    variable edge_gap 1.0e-9        ;# settling time after every edge
-    variable time_step 0.1e-12      ;# tstep and tmax
+    variable first_edge 0.1e-9
+    variable settle 0.8e-9          ;# after the end of every edge
+    variable tail 50e-12            ;# after the end of the measured fall
+    variable switch_time 20e-12     ;# edge of a held input that changes after the settling rise
+    variable ramp_steps 400         ;# tstep and tmax are T_sat over this
+    variable min_step 0.5e-12       ;# but never below this
     variable iterations 100         ;# bisection steps, each halves the interval
 
-    # Held levels (1 is the supply) and open outputs of every cell whose pins can be measured
+    # Held levels (1 is the supply) and open outputs of every cell whose pins can be measured.
+    # With DE low the enable flop keeps whatever Q the operating point gave it (0 at tt and ss,
+    # 1 at ff), so DE is high while the settling cycle loads D and low for the measured edges.
     variable cells {
-        sky130_fd_sc_hd__dfrtp_2 {pin CLK held {D 0 RESET_B 1} open {Q}}
+        sky130_fd_sc_hd__dfrtp_2  {pin CLK  held {D 0 RESET_B 1}   open {Q}}
+        sky130_fd_sc_hd__sdfxtp_1 {pin CLK  held {D 0 SCD 0 SCE 0} open {Q}}
+        sky130_fd_sc_hd__edfxtp_1 {pin CLK  held {D 0 DE {1 0}}    open {Q}}
+        sky130_fd_sc_hd__dlxtp_1  {pin GATE held {D 0}             open {Q}}
     }
     variable supply_ports {VPWR VPB}
     variable ground_ports {VGND VNB}
@@ -91,6 +101,7 @@ proc ::irteb::loads::linear_cap {ohms delay ramp} {
     return [expr {($low + $high) / 2.0}]
 }
 
+
 # DECK
 proc ::irteb::loads::subckt_ports {path cell} {
     if {![file isfile $path]} {
@@ -110,14 +121,57 @@ proc ::irteb::loads::subckt_ports {path cell} {
     fail $path "no .subckt $cell"
 }
 
-proc ::irteb::loads::deck {corner cell pin held open netlist} {
-    variable probe_ohms
-    variable ramp_time
+# Step, stop and the times after which the measured rise and fall are looked for, at one ramp
+proc ::irteb::loads::timing {ramp} {
     variable first_edge
-    variable edge_gap
-    variable time_step
+    variable settle
+    variable tail
+    variable ramp_steps
+    variable min_step
+    if {![string is double -strict $ramp] || $ramp <= 0} {
+        fail timing "probe ramp \"$ramp\" is not a positive number"
+    }
+    set pitch [expr {$ramp + $settle}]
+    return [dict create \
+        step [expr {max($ramp / $ramp_steps, $min_step)}] \
+        rise_after [expr {$first_edge + 2 * $pitch - $settle / 2.0}] \
+        fall_after [expr {$first_edge + 3 * $pitch - $settle / 2.0}] \
+        stop [expr {$first_edge + 3 * $pitch + $ramp + $tail}]]
+}
+
+# Source of a held input. A pair of levels holds the first through the settling cycle's
+# rise and switches to the second while CLK is high, before any measured edge.
+proc ::irteb::loads::hold {cell port levels} {
+    variable first_edge
+    variable settle
+    variable switch_time
+    foreach level $levels {
+        if {$level ni {0 1}} {
+            fail $cell "held level of $port is $levels, not 0, 1 or a pair of them"
+        }
+    }
+    if {[llength $levels] == 1} {
+        return "Vhold_$port hold_$port 0 [expr {$levels ? {{vdd}} : 0}]"
+    }
+    if {[llength $levels] != 2} {
+        fail $cell "held level of $port is $levels, not 0, 1 or a pair of them"
+    }
+    lassign [lmap level $levels {expr {$level ? "{vdd}" : 0}}] before after
+    set start [format %.6e [expr {$first_edge + $settle / 2.0}]]
+    set end [format %.6e [expr {$first_edge + $settle / 2.0 + $switch_time}]]
+    return "Vhold_$port hold_$port 0 PWL(0 $before {$start+1*tsat} $before {$end+1*tsat} $after)"
+}
+
+proc ::irteb::loads::deck {corner cell pin held open netlist {ramps {}}} {
+    variable probe_ohms
+    variable probe_ramps
+    variable first_edge
+    variable settle
     variable supply_ports
     variable ground_ports
+    if {![llength $ramps]} {
+        set ramps $probe_ramps
+    }
 
     # PORTS
     set nodes {}
@@ -126,12 +180,8 @@ proc ::irteb::loads::deck {corner cell pin held open netlist} {
         if {$port eq $pin} {
             lappend nodes pin
         } elseif {[dict exists $held $port]} {
-            set level [dict get $held $port]
-            if {$level ni {0 1}} {
-                fail $cell "held level of $port is $level, not 0 or 1"
-            }
             lappend nodes hold_$port
-            lappend holds "Vhold_$port hold_$port 0 [expr {$level ? {{vdd}} : 0}]"
+            lappend holds [hold $cell $port [dict get $held $port]]
         } elseif {$port in $supply_ports} {
             lappend nodes supply
         } elseif {$port in $ground_ports} {
@@ -152,46 +202,73 @@ proc ::irteb::loads::deck {corner cell pin held open netlist} {
     }
 
     # RAMP
-    # Settling cycle, then the measured rise and fall
+    # Settling cycle, then the measured rise and fall. Edge k starts at
+    # first_edge + k * (settle + tsat), and tsat is changed by alterparam for every ramp.
     set points {0 0}
     set level 0
     for {set edge 0} {$edge < 4} {incr edge} {
-        set start [expr {$first_edge + $edge * $edge_gap}]
-        set end [expr {$start + $ramp_time}]
+        set offset [format %.6e [expr {$first_edge + $edge * $settle}]]
+        set start [expr {$edge ? "{$offset+$edge*tsat}" : $offset}]
+        set end "{$offset+[expr {$edge + 1}]*tsat}"
         set from [expr {$level ? "{vdd}" : 0}]
         set level [expr {!$level}]
         set to [expr {$level ? "{vdd}" : 0}]
-        lappend points [format %.6e $start] $from [format %.6e $end] $to
+        lappend points $start $from $end $to
     }
-    set rise_after [expr {$first_edge + 2 * $edge_gap - $edge_gap / 2.0}]
-    set fall_after [expr {$first_edge + 3 * $edge_gap - $edge_gap / 2.0}]
-    set stop [expr {$first_edge + 3 * $edge_gap + $ramp_time + $edge_gap / 4.0}]
+
+    # STATE
+    # Every open output is watched from before the measured rise to the end.
+    # ngspice prints measure names in lower case.
+    set state {}
+    foreach port $open {
+        set label [string tolower $port]
+        foreach {name function} {high max low min} {
+            lappend state "  meas tran open_${label}_${name}_\$&index $function v(open_$port) from=\$&rise_from to=\$&stop"
+        }
+    }
+
+    # PER RAMP
+    set columns {ramps {} step {} stop {} rise_after {} fall_after {}}
+    foreach ramp $ramps {
+        set times [timing $ramp]
+        dict lappend columns ramps [format %.6e $ramp]
+        foreach name {step stop rise_after fall_after} {
+            dict lappend columns $name [format %.6e [dict get $times $name]]
+        }
+    }
 
     return [::irteb::spice::template load_cap [dict create \
         CELL $cell PIN $pin \
         HEADER [::irteb::spice::header $corner] \
         NETLIST [file normalize $netlist] \
+        FIRST_RAMP [lindex [dict get $columns ramps] 0] \
         HOLDS [join $holds \n] \
         RAMP [join $points] \
         PROBE [format %.6e $probe_ohms] \
         PORTS [join $nodes] \
-        STEP [format %.6e $time_step] \
-        STOP [format %.6e $stop] \
-        RISE_AFTER [format %.6e $rise_after] \
-        FALL_AFTER [format %.6e $fall_after] \
-        OUTPUT pin.txt]]
+        RAMPS [dict get $columns ramps] \
+        STEPS [dict get $columns step] \
+        STOPS [dict get $columns stop] \
+        RISE_AFTER [dict get $columns rise_after] \
+        FALL_AFTER [dict get $columns fall_after] \
+        OPEN_NODES [join [lmap port $open {string cat v(open_$port)}]] \
+        STATE [join $state \n]]]
 }
 
 # MEASUREMENT
 proc ::irteb::loads::measure {build corner pins netlist_dir} {
     variable cells
     variable probe_ohms
-    variable ramp_time
+    variable probe_ramps
     if {![llength $pins]} {
         fail $build "no load pins to measure"
     }
     set jobs {}
     set keys {}
+    set outputs {}
+    for {set index 0} {$index < [llength $probe_ramps]} {incr index} {
+        lappend outputs pin$index.txt
+    }
     foreach entry $pins {
         if {[llength $entry] != 2} {
             fail $build "load pin \"$entry\" is not a CELL PIN pair"
@@ -209,8 +286,8 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
         }
         lappend keys $key
         set netlist [file join $netlist_dir $cell.spice]
-        set text [deck $corner $cell $pin [dict get $cells $cell held] [dict get $cells $cell open] $netlist]
-        lappend jobs [dict create name load_${cell}_$pin deck $text outputs {pin.txt}]
+        set text [deck $corner $cell $pin [dict get $cells $cell held] [dict get $cells $cell open] $netlist $probe_ramps]
+        lappend jobs [dict create name load_${cell}_$pin deck $text outputs $outputs]
     }
 
     set folders [::irteb::spice::run $build $jobs]
@@ -219,20 +296,52 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     foreach job $jobs key $keys {
         set folder [dict get $folders [dict get $job name]]
         set values [::irteb::spice::measures [file join $folder run.log]]
+        set edges {rise {} fall {}}
         foreach edge {rise fall} {
-            if {![dict exists $values delay_$edge]} {
-                fail $folder "no delay_$edge in run.log"
+            set index 0
+            foreach ramp $probe_ramps {
+                set name delay_${edge}_$index
+                if {![dict exists $values $name]} {
+                    fail $folder "no $name in run.log"
+                }
+                set delay [dict get $values $name]
+                if {$delay <= 0} {
+                    fail $folder "$name is $delay, not positive"
+                }
+                dict lappend edges $edge [list $ramp [linear_cap $probe_ohms $delay $ramp]]
+                incr index
             }
-            set delay [dict get $values delay_$edge]
-            if {$delay <= 0} {
-                fail $folder "delay_$edge is $delay, not positive"
-            }
-            dict set caps $key $edge [linear_cap $probe_ohms $delay $ramp_time]
         }
+        check_state $folder [dict get $cells [lindex [split $key /] 0] open] $values $corner
+        dict set caps $key $edges
     }
     set path [file join $build loads.txt]
     store $path $caps
     return [read $path]
+}
+
+# An open output that swings by more than a tenth of the supply during the measured
+# edges means that the cell changed state, so its edges measured more than the clock pin.
+proc ::irteb::loads::check_state {folder open values corner} {
+    variable probe_ramps
+    set limit [expr {0.1 * [dict get $corner vdd]}]
+    foreach port $open {
+        set label [string tolower $port]
+        set index 0
+        foreach ramp $probe_ramps {
+            foreach name {high low} {
+                if {![dict exists $values open_${label}_${name}_$index]} {
+                    fail $folder "no open_${label}_${name}_$index in run.log"
+                }
+            }
+            set swing [expr {[dict get $values open_${label}_high_$index] - [dict get $values open_${label}_low_$index]}]
+            if {$swing > $limit} {
+                fail $folder [format "%s swings by %.3f V during the measured edges of the %g ps ramp, so the cell changed state" \
+                    $port $swing [expr {$ramp * 1e12}]]
+            }
+            incr index
+        }
+    }
 }
 
 # CAPACITANCE FILE
@@ -241,11 +350,19 @@ proc ::irteb::loads::store {path caps} {
     puts $channel "# written by lib/loads.tcl"
     dict for {key edges} $caps {
         lassign [split $key /] cell pin
-        puts $channel [format "%s %s rise %.9e" $cell $pin [dict get $edges rise]]
-        puts $channel [format "%s %s fall %.9e" $cell $pin [dict get $edges fall]]
+        foreach {edge points} [list rise [dict get $edges rise] fall [dict get $edges fall]] {
+            foreach point $points {
+                lassign $point ramp farads
+                puts $channel [format "%s %s %s %.9e %.9e" $cell $pin $edge $ramp $farads]
+            }
+        }
     }
     close $channel
     file rename -force $path.partial $path
+}
+
+proc ::irteb::loads::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc ::irteb::loads::read {path} {
@@ -255,7 +372,9 @@ proc ::irteb::loads::read {path} {
     set channel [open $path r]
     set lines [split [::read $channel] \n]
     close $channel
-    set caps {}
+
+    # LINES
+    set entries {}
     set number 0
     foreach line $lines {
         incr number
@@ -264,34 +383,112 @@ proc ::irteb::loads::read {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $text]
-        if {[llength $words] != 4} {
-            fail $path:$number "expected CELL PIN rise|fall FARADS, found \"$text\""
+        if {[llength $words] != 5} {
+            fail $path:$number "expected CELL PIN rise|fall T_SAT FARADS, found \"$text\""
         }
-        lassign $words cell pin edge value
+        lassign $words cell pin edge ramp_text farads_text
         if {$edge ni {rise fall}} {
             fail $path:$number "edge \"$edge\" is neither rise nor fall"
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-            fail $path:$number "capacitance \"$value\" is not a number"
+        if {![number $ramp_text]} {
+            fail $path:$number "probe ramp \"$ramp_text\" is not a number"
         }
-        set farads [scan $value %g]
+        if {![number $farads_text]} {
+            fail $path:$number "capacitance \"$farads_text\" is not a number"
+        }
+        set ramp [scan $ramp_text %g]
+        set farads [scan $farads_text %g]
+        if {$ramp <= 0} {
+            fail $path:$number "probe ramp $ramp_text is not positive"
+        }
         if {$farads <= 0} {
-            fail $path:$number "capacitance $value is not positive"
+            fail $path:$number "capacitance $farads_text is not positive"
         }
-        if {[dict exists $caps $cell/$pin $edge]} {
-            fail $path:$number "$cell $pin $edge is given twice"
+        set key $cell/$pin
+        if {[dict exists $entries $key $edge $ramp]} {
+            fail $path:$number "$cell $pin $edge at $ramp_text s is given twice"
         }
-        dict set caps $cell/$pin $edge $farads
+        dict set entries $key $edge $ramp [list $farads $number]
     }
-    if {![dict size $caps]} {
+    if {![dict size $entries]} {
         fail $path "no load pins"
     }
-    dict for {key edges} $caps {
-        foreach edge {rise fall} {
+
+    # PER PIN
+    # A pin needs both edges at the same ramps, and at least two of them to interpolate.
+    set caps {}
+    dict for {key edges} $entries {
+        lassign [split $key /] cell pin
+        foreach edge {rise fall} other {fall rise} {
             if {![dict exists $edges $edge]} {
-                fail $path "$key has no $edge capacitance"
+                set line [lindex [lsort -integer [lmap {ramp entry} [dict get $edges $other] {lindex $entry 1}]] 0]
+                fail $path:$line "$cell $pin has $other capacitances and no $edge"
             }
+        }
+        foreach edge {rise fall} other {fall rise} {
+            dict for {ramp entry} [dict get $edges $edge] {
+                if {![dict exists $edges $other $ramp]} {
+                    fail $path:[lindex $entry 1] "$cell $pin $edge at $ramp s has no $other at the same ramp"
+                }
+            }
+            if {[dict size [dict get $edges $edge]] < 2} {
+                set line [lindex [dict values [dict get $edges $edge]] 0 1]
+                fail $path:$line "$cell $pin $edge has one probe ramp, and interpolation needs two"
+            }
+        }
+        foreach edge {rise fall} {
+            set points [lmap {ramp entry} [dict get $edges $edge] {list $ramp [lindex $entry 0]}]
+            dict set caps $key $edge [lsort -real -index 0 $points]
         }
     }
     return $caps
+}
+
+# INTERPOLATION
+proc ::irteb::loads::picoseconds {seconds} {
+    format %.9g [expr {$seconds * 1e12}]
+}
+
+# Capacitance of one pin and edge at ramp TSAT, linear in T_sat between probe ramps.
+# WHERE (the net) heads every error.
+proc ::irteb::loads::at {caps key edge tsat where} {
+    if {![dict exists $caps $key]} {
+        fail $where "no measured capacitance for load pin $key"
+    }
+    if {$edge ni {rise fall}} {
+        fail $where "edge \"$edge\" is neither rise nor fall"
+    }
+    if {![string is double -strict $tsat]} {
+        fail $where "T_sat \"$tsat\" is not a number"
+    }
+    set points [dict get $caps $key $edge]
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {!($tsat >= $first && $tsat <= $last)} {
+        fail $where "T_sat [picoseconds $tsat] ps of the $edge edge at $key is outside the probe ramps,\
+            [picoseconds $first] to [picoseconds $last] ps"
+    }
+    foreach point $points {
+        if {$tsat == [lindex $point 0]} {
+            return [lindex $point 1]
+        }
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low low_ramp low_farads
+        lassign $high high_ramp high_farads
+        if {$tsat < $high_ramp} {
+            return [expr {$low_farads + ($high_farads - $low_farads) * ($tsat - $low_ramp) / ($high_ramp - $low_ramp)}]
+        }
+    }
+}
+
+# Every pin of CAPS as {rise F fall F}, each edge at its own T_sat
+proc ::irteb::loads::pincaps {caps tsat_rise tsat_fall where} {
+    set result {}
+    foreach key [dict keys $caps] {
+        dict set result $key [dict create \
+            rise [at $caps $key rise $tsat_rise $where] \
+            fall [at $caps $key fall $tsat_fall $where]]
+    }
+    return $result
 }

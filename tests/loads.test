@@ -44,13 +44,15 @@ test loads-1.4 {the delay grows with the ramp, from the step limit towards the s
         [expr {[lindex $delays 0] > 0.69e-12 && [lindex $delays end] < 1e-12}]
 } -result {1 1}
 
-test loads-1.5 {the inverse returns the C it was given, with the product's probe} -body {
+test loads-1.5 {the inverse returns the C it was given, with the product's probe at its shortest and longest ramp} -body {
     set ohms $::irteb::loads::probe_ohms
-    set ramp $::irteb::loads::ramp_time
-    lmap farads {0.5e-15 1.9e-15 20e-15 200e-15} {
-        close_to [::irteb::loads::linear_cap $ohms [::irteb::loads::linear_delay $ohms $farads $ramp] $ramp] $farads 1e-9
+    set ramps [list [lindex $::irteb::loads::probe_ramps 0] [lindex $::irteb::loads::probe_ramps end]]
+    lmap ramp $ramps {
+        lmap farads {0.5e-15 1.9e-15 20e-15 200e-15} {
+            close_to [::irteb::loads::linear_cap $ohms [::irteb::loads::linear_delay $ohms $farads $ramp] $ramp] $farads 1e-9
+        }
     }
-} -result {1 1 1 1}
+} -result {{1 1 1 1} {1 1 1 1}}
 
 test loads-1.6 {the inverse returns the C of a step} -body {
     close_to [::irteb::loads::linear_cap 1000.0 [expr {1e-12 * log(2)}] 0] 1e-15 1e-9
@@ -67,64 +69,202 @@ test loads-1.8 {a capacitance that is not positive fails} -body {
 # CAPACITANCE FILE
 test loads-2.1 {unequal rise and fall come back in their slots, rise below fall} -body {
     set path [file join $scratch order1.txt]
-    ::irteb::loads::store $path {cell_a/CLK {rise 1.5e-15 fall 2.5e-15}}
+    ::irteb::loads::store $path {cell_a/CLK {rise {{4e-11 1.5e-15} {1e-10 1.75e-15}} fall {{4e-11 2.5e-15} {1e-10 2.25e-15}}}}
     ::irteb::loads::read $path
-} -result {cell_a/CLK {rise 1.5e-15 fall 2.5e-15}}
+} -result {cell_a/CLK {rise {{4e-11 1.5e-15} {1e-10 1.75e-15}} fall {{4e-11 2.5e-15} {1e-10 2.25e-15}}}}
 
-test loads-2.2 {unequal rise and fall come back in their slots, rise above fall} -body {
+test loads-2.2 {unequal rise and fall come back in their slots, rise above fall, two pins} -body {
     set path [file join $scratch order2.txt]
-    ::irteb::loads::store $path {cell_a/CLK {fall 1.5e-15 rise 2.5e-15} cell_b/GATE {rise 1.25e-15 fall 1.0e-15}}
+    ::irteb::loads::store $path {
+        cell_a/CLK {fall {{4e-11 1.5e-15} {1e-10 1.25e-15}} rise {{4e-11 2.5e-15} {1e-10 2.75e-15}}}
+        cell_b/GATE {rise {{4e-11 1.25e-15} {1e-10 1.3e-15}} fall {{4e-11 1e-15} {1e-10 0.5e-15}}}
+    }
     ::irteb::loads::read $path
-} -result {cell_a/CLK {rise 2.5e-15 fall 1.5e-15} cell_b/GATE {rise 1.25e-15 fall 1e-15}}
+} -result {cell_a/CLK {rise {{4e-11 2.5e-15} {1e-10 2.75e-15}} fall {{4e-11 1.5e-15} {1e-10 1.25e-15}}} cell_b/GATE {rise {{4e-11 1.25e-15} {1e-10 1.3e-15}} fall {{4e-11 1e-15} {1e-10 5e-16}}}}
 
-test loads-2.3 {the file begins with its writer and gives one line a pin and edge} -body {
+test loads-2.3 {the file begins with its writer and gives one line a pin, edge and ramp} -body {
     set path [file join $scratch format.txt]
-    ::irteb::loads::store $path {cell_a/CLK {rise 1.5e-15 fall 2.5e-15}}
+    ::irteb::loads::store $path {cell_a/CLK {rise {{4e-11 1.5e-15} {1e-10 1.75e-15}} fall {{4e-11 2.5e-15} {1e-10 2.25e-15}}}}
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set text
-} -result "# written by lib/loads.tcl\ncell_a CLK rise 1.500000000e-15\ncell_a CLK fall 2.500000000e-15\n"
+} -result "# written by lib/loads.tcl
+cell_a CLK rise 4.000000000e-11 1.500000000e-15
+cell_a CLK rise 1.000000000e-10 1.750000000e-15
+cell_a CLK fall 4.000000000e-11 2.500000000e-15
+cell_a CLK fall 1.000000000e-10 2.250000000e-15
+"
 
-test loads-2.4 {a hand-written file with fall first reads into the right slots} -body {
-    ::irteb::loads::read [scratch_file fallfirst.txt "# written by lib/loads.tcl\ncell_a CLK fall 2e-15\ncell_a CLK rise 1e-15\n"]
-} -result {cell_a/CLK {fall 2e-15 rise 1e-15}}
+test loads-2.4 {a hand-written file, fall first and ramps descending, reads into the right slots in ascending ramps} -body {
+    ::irteb::loads::read [scratch_file fallfirst.txt "# written by lib/loads.tcl
+cell_a CLK fall 3e-9 2.4e-15
+cell_a CLK fall 40e-12 2e-15
+cell_a CLK rise 3e-9 1.1e-15
+cell_a CLK rise 40e-12 1e-15
+"]
+} -result {cell_a/CLK {rise {{4e-11 1e-15} {3e-9 1.1e-15}} fall {{4e-11 2e-15} {3e-9 2.4e-15}}}}
 
 test loads-2.5 {a missing file fails} -body {
     ::irteb::loads::read [file join $scratch absent.txt]
 } -returnCodes error -match glob -result {*absent.txt: no capacitance file}
 
-test loads-2.6 {a line with a word missing fails with its line} -body {
-    ::irteb::loads::read [scratch_file short.txt "# written by lib/loads.tcl\ncell_a CLK rise 1e-15\ncell_a CLK 2e-15\n"]
-} -returnCodes error -match glob -result {*short.txt:3: expected CELL PIN rise|fall FARADS*}
+test loads-2.6 {a line in the old format without a ramp fails with its line} -body {
+    ::irteb::loads::read [scratch_file short.txt "# written by lib/loads.tcl\ncell_a CLK rise 4e-11 1e-15\ncell_a CLK fall 2e-15\n"]
+} -returnCodes error -match glob -result {*short.txt:3: expected CELL PIN rise|fall T_SAT FARADS, found "cell_a CLK fall 2e-15"}
 
 test loads-2.7 {a capacitance that is not a number fails with its line} -body {
-    ::irteb::loads::read [scratch_file garbled.txt "cell_a CLK rise 1e-15\ncell_a CLK fall 2f\n"]
+    ::irteb::loads::read [scratch_file garbled.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK fall 4e-11 2f\n"]
 } -returnCodes error -match glob -result {*garbled.txt:2: capacitance "2f" is not a number}
 
-test loads-2.8 {an unknown edge fails} -body {
-    ::irteb::loads::read [scratch_file edge.txt "cell_a CLK rise 1e-15\ncell_a CLK high 2e-15\n"]
+test loads-2.8 {a ramp that is not a number fails with its line} -body {
+    ::irteb::loads::read [scratch_file garbled_ramp.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK rise 40ps 1e-15\n"]
+} -returnCodes error -match glob -result {*garbled_ramp.txt:2: probe ramp "40ps" is not a number}
+
+test loads-2.9 {an unknown edge fails} -body {
+    ::irteb::loads::read [scratch_file edge.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK high 4e-11 2e-15\n"]
 } -returnCodes error -match glob -result {*edge.txt:2: edge "high" is neither rise nor fall}
 
-test loads-2.9 {a pin without its fall edge fails} -body {
-    ::irteb::loads::read [scratch_file nofall.txt "cell_a CLK rise 1e-15\ncell_b CLK rise 1e-15\ncell_b CLK fall 1e-15\n"]
-} -returnCodes error -match glob -result {*nofall.txt: cell_a/CLK has no fall capacitance}
+test loads-2.10 {a pin without its fall edge fails at its first line} -body {
+    ::irteb::loads::read [scratch_file nofall.txt "cell_b CLK rise 4e-11 1e-15\ncell_b CLK fall 4e-11 1e-15\ncell_b CLK rise 1e-10 1e-15\ncell_b CLK fall 1e-10 1e-15\ncell_a CLK rise 4e-11 1e-15\ncell_a CLK rise 1e-10 1e-15\n"]
+} -returnCodes error -match glob -result {*nofall.txt:5: cell_a CLK has rise capacitances and no fall}
 
-test loads-2.10 {a pin without its rise edge fails} -body {
-    ::irteb::loads::read [scratch_file norise.txt "cell_a CLK fall 1e-15\n"]
-} -returnCodes error -match glob -result {*norise.txt: cell_a/CLK has no rise capacitance}
+test loads-2.11 {a pin without its rise edge fails} -body {
+    ::irteb::loads::read [scratch_file norise.txt "cell_a CLK fall 1e-10 1e-15\ncell_a CLK fall 4e-11 1e-15\n"]
+} -returnCodes error -match glob -result {*norise.txt:1: cell_a CLK has fall capacitances and no rise}
 
-test loads-2.11 {an edge given twice fails} -body {
-    ::irteb::loads::read [scratch_file twice.txt "cell_a CLK rise 1e-15\ncell_a CLK rise 2e-15\ncell_a CLK fall 1e-15\n"]
-} -returnCodes error -match glob -result {*twice.txt:2: cell_a CLK rise is given twice}
+test loads-2.12 {a ramp given twice for one edge fails, however it is written} -body {
+    ::irteb::loads::read [scratch_file twice.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK rise 40e-12 2e-15\ncell_a CLK fall 4e-11 1e-15\n"]
+} -returnCodes error -match glob -result {*twice.txt:2: cell_a CLK rise at 40e-12 s is given twice}
 
-test loads-2.12 {a capacitance of zero fails} -body {
-    ::irteb::loads::read [scratch_file zero.txt "cell_a CLK rise 0\ncell_a CLK fall 1e-15\n"]
+test loads-2.13 {a capacitance of zero fails} -body {
+    ::irteb::loads::read [scratch_file zero.txt "cell_a CLK rise 4e-11 0\ncell_a CLK fall 4e-11 1e-15\n"]
 } -returnCodes error -match glob -result {*zero.txt:1: capacitance 0 is not positive}
 
-test loads-2.13 {a file with no pins fails} -body {
+test loads-2.14 {a negative capacitance fails} -body {
+    ::irteb::loads::read [scratch_file negative.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK fall 4e-11 -1e-15\n"]
+} -returnCodes error -match glob -result {*negative.txt:2: capacitance -1e-15 is not positive}
+
+test loads-2.15 {a ramp of zero fails} -body {
+    ::irteb::loads::read [scratch_file zero_ramp.txt "cell_a CLK rise 0 1e-15\ncell_a CLK fall 0 1e-15\n"]
+} -returnCodes error -match glob -result {*zero_ramp.txt:1: probe ramp 0 is not positive}
+
+test loads-2.16 {a negative ramp fails} -body {
+    ::irteb::loads::read [scratch_file negative_ramp.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK rise -1e-10 1e-15\n"]
+} -returnCodes error -match glob -result {*negative_ramp.txt:2: probe ramp -1e-10 is not positive}
+
+test loads-2.17 {a pin with one ramp fails, because nothing can be interpolated} -body {
+    ::irteb::loads::read [scratch_file single.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK fall 4e-11 1e-15\n"]
+} -returnCodes error -match glob -result {*single.txt:1: cell_a CLK rise has one probe ramp, and interpolation needs two}
+
+test loads-2.18 {rise and fall at different ramps fail} -body {
+    ::irteb::loads::read [scratch_file differ.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK rise 1e-10 1e-15\ncell_a CLK fall 4e-11 1e-15\ncell_a CLK fall 2e-10 1e-15\n"]
+} -returnCodes error -match glob -result {*differ.txt:2: cell_a CLK rise at 1e-10 s has no fall at the same ramp}
+
+test loads-2.19 {a fall ramp that the rise lacks fails on the fall line} -body {
+    ::irteb::loads::read [scratch_file extra.txt "cell_a CLK rise 4e-11 1e-15\ncell_a CLK rise 1e-10 1e-15\ncell_a CLK fall 4e-11 1e-15\ncell_a CLK fall 1e-10 1e-15\ncell_a CLK fall 3e-9 1e-15\n"]
+} -returnCodes error -match glob -result {*extra.txt:5: cell_a CLK fall at 3e-9 s has no rise at the same ramp}
+
+test loads-2.20 {a file with no pins fails} -body {
     ::irteb::loads::read [scratch_file nopins.txt "# written by lib/loads.tcl\n"]
 } -returnCodes error -match glob -result {*nopins.txt: no load pins}
+
+# INTERPOLATION
+# Rise rises then falls and fall falls then rises, so every value differs.
+set table {
+    cell_a/CLK {
+        rise {{40e-12 1.0e-15} {100e-12 1.6e-15} {400e-12 2.2e-15} {1e-9 1.9e-15}}
+        fall {{40e-12 1.5e-15} {100e-12 1.2e-15} {400e-12 1.8e-15} {1e-9 2.4e-15}}
+    }
+    cell_b/GATE {
+        rise {{40e-12 0.7e-15} {1e-9 1.1e-15}}
+        fall {{40e-12 0.9e-15} {1e-9 0.8e-15}}
+    }
+}
+
+test loads-5.1 {rise in a middle interval, off the grid} -body {
+    # 250 ps lies half way from 100 to 400 ps: 1.6 + 0.5 * (2.2 - 1.6) = 1.9 fF
+    close_to [::irteb::loads::at $table cell_a/CLK rise 250e-12 net_1] 1.9e-15 1e-12
+} -result 1
+
+test loads-5.2 {rise in the last interval, off the grid, where the value falls} -body {
+    # 700 ps lies half way from 400 ps to 1 ns: 2.2 - 0.5 * 0.3 = 2.05 fF
+    close_to [::irteb::loads::at $table cell_a/CLK rise 700e-12 net_1] 2.05e-15 1e-12
+} -result 1
+
+test loads-5.3 {fall in a middle interval, off the grid} -body {
+    # 160 ps is a fifth of the way from 100 to 400 ps: 1.2 + 0.2 * 0.6 = 1.32 fF
+    close_to [::irteb::loads::at $table cell_a/CLK fall 160e-12 net_1] 1.32e-15 1e-12
+} -result 1
+
+test loads-5.4 {fall in the last interval, off the grid} -body {
+    # 850 ps is three quarters of the way from 400 ps to 1 ns: 1.8 + 0.75 * 0.6 = 2.25 fF
+    close_to [::irteb::loads::at $table cell_a/CLK fall 850e-12 net_1] 2.25e-15 1e-12
+} -result 1
+
+test loads-5.5 {fall in the first interval, where the value falls} -body {
+    # 55 ps is a quarter of the way from 40 to 100 ps: 1.5 - 0.25 * 0.3 = 1.425 fF
+    close_to [::irteb::loads::at $table cell_a/CLK fall 55e-12 net_1] 1.425e-15 1e-12
+} -result 1
+
+test loads-5.6 {exactly on the first and the last ramp, both edges, the stored values come back} -body {
+    list [::irteb::loads::at $table cell_a/CLK rise 40e-12 net_1] [::irteb::loads::at $table cell_a/CLK rise 1e-9 net_1] \
+        [::irteb::loads::at $table cell_a/CLK fall 40e-12 net_1] [::irteb::loads::at $table cell_a/CLK fall 1e-9 net_1]
+} -result {1.0e-15 1.9e-15 1.5e-15 2.4e-15}
+
+test loads-5.7 {exactly on an inner ramp} -body {
+    ::irteb::loads::at $table cell_a/CLK rise 400e-12 net_1
+} -result 2.2e-15
+
+test loads-5.8 {just below the first ramp fails, naming the net, the ramp and the range in ps} -body {
+    catch {::irteb::loads::at $table cell_a/CLK rise [expr {40e-12 * (1 - 1e-6)}] net_7} message options
+    list [dict get $options -errorcode] $message
+} -result {{IRTEB LOADS} {net_7: T_sat 39.99996 ps of the rise edge at cell_a/CLK is outside the probe ramps, 40 to 1000 ps}}
+
+test loads-5.9 {just above the last ramp fails, naming the net} -body {
+    catch {::irteb::loads::at $table cell_a/CLK fall [expr {1e-9 * (1 + 1e-6)}] net_8} message options
+    list [dict get $options -errorcode] $message
+} -result {{IRTEB LOADS} {net_8: T_sat 1000.001 ps of the fall edge at cell_a/CLK is outside the probe ramps, 40 to 1000 ps}}
+
+test loads-5.10 {a step is outside every probe ramp, never the shortest} -body {
+    ::irteb::loads::at $table cell_a/CLK rise 0 net_9
+} -returnCodes error -result {net_9: T_sat 0 ps of the rise edge at cell_a/CLK is outside the probe ramps, 40 to 1000 ps}
+
+test loads-5.11 {a pin that was not measured fails, naming the net} -body {
+    ::irteb::loads::at $table cell_c/CLK rise 100e-12 net_1
+} -returnCodes error -result {net_1: no measured capacitance for load pin cell_c/CLK}
+
+test loads-5.12 {an unknown edge fails} -body {
+    ::irteb::loads::at $table cell_a/CLK high 100e-12 net_1
+} -returnCodes error -result {net_1: edge "high" is neither rise nor fall}
+
+test loads-5.13 {a ramp that is not a number fails} -body {
+    ::irteb::loads::at $table cell_a/CLK rise 100ps net_1
+} -returnCodes error -result {net_1: T_sat "100ps" is not a number}
+
+test loads-5.14 {every pin at its own edge's ramp, rise slower than fall} -body {
+    set caps [::irteb::loads::pincaps $table 700e-12 160e-12 net_1]
+    # cell_b rise: 0.7 + 0.4 * 660/960 = 0.975 fF; fall: 0.9 - 0.1 * 120/960 = 0.8875 fF
+    list [dict keys $caps] [dict keys [dict get $caps cell_a/CLK]] \
+        [close_to [dict get $caps cell_a/CLK rise] 2.05e-15 1e-12] [close_to [dict get $caps cell_a/CLK fall] 1.32e-15 1e-12] \
+        [close_to [dict get $caps cell_b/GATE rise] 0.975e-15 1e-12] [close_to [dict get $caps cell_b/GATE fall] 0.8875e-15 1e-12]
+} -result {{cell_a/CLK cell_b/GATE} {rise fall} 1 1 1 1}
+
+test loads-5.15 {every pin at its own edge's ramp, rise faster than fall} -body {
+    set caps [::irteb::loads::pincaps $table 160e-12 700e-12 net_1]
+    # cell_a rise: 1.6 + 0.6 * 60/300 = 1.72 fF; fall: 1.8 + 0.6 * 300/600 = 2.1 fF
+    list [close_to [dict get $caps cell_a/CLK rise] 1.72e-15 1e-12] [close_to [dict get $caps cell_a/CLK fall] 2.1e-15 1e-12]
+} -result {1 1}
+
+test loads-5.16 {one edge outside the ramps fails the whole net} -body {
+    ::irteb::loads::pincaps $table 250e-12 3.5e-9 net_3
+} -returnCodes error -result {net_3: T_sat 3500 ps of the fall edge at cell_a/CLK is outside the probe ramps, 40 to 1000 ps}
+
+test loads-5.17 {a written file interpolates like the table it came from} -body {
+    set path [file join $scratch table.txt]
+    ::irteb::loads::store $path $table
+    close_to [::irteb::loads::at [::irteb::loads::read $path] cell_a/CLK rise 250e-12 net_1] 1.9e-15 1e-9
+} -result 1
 
 # DECK
 test loads-3.1 {the deck ties every port: pin, held inputs, supplies and the open output} -body {
@@ -154,7 +294,48 @@ test loads-3.4 {a measured pin that the cell lacks fails} -body {
 test loads-3.5 {a held level other than 0 or 1 fails} -body {
     ::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0.5 RESET_B 1} {Q} \
         [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports]
-} -returnCodes error -match glob -result {*held level of D is 0.5, not 0 or 1}
+} -returnCodes error -match glob -result {*held level of D is 0.5, not 0, 1 or a pair of them}
+
+test loads-3.5.1 {a pair of held levels switches once, 0.4 ns after the settling rise ends} -body {
+    ::irteb::loads::hold sky130_fd_sc_hd__edfxtp_1 DE {1 0}
+} -result {Vhold_DE hold_DE 0 PWL(0 {vdd} {5.000000e-10+1*tsat} {vdd} {5.200000e-10+1*tsat} 0)}
+
+test loads-3.5.2 {three held levels fail} -body {
+    ::irteb::loads::hold sky130_fd_sc_hd__edfxtp_1 DE {1 0 1}
+} -returnCodes error -result {sky130_fd_sc_hd__edfxtp_1: held level of DE is 1 0 1, not 0, 1 or a pair of them}
+
+test loads-3.5.3 {the deck watches every open output over the measured edges} -body {
+    set text [::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0 RESET_B 1} {Q} \
+        [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports]]
+    list [regexp -all -line -inline {^  meas tran open_.*$} $text] [regexp -line -inline {^save .*$} $text]
+} -result {{{  meas tran open_q_high_$&index max v(open_Q) from=$&rise_from to=$&stop} {  meas tran open_q_low_$&index min v(open_Q) from=$&rise_from to=$&stop}} {{save v(ramp) v(pin) v(supply) v(open_Q)}}}
+
+# Open-output extremes at every probe ramp, with one ramp's swing set apart
+proc state_values {index swing} {
+    set values {}
+    for {set ramp 0} {$ramp < [llength $::irteb::loads::probe_ramps]} {incr ramp} {
+        dict set values open_q_high_$ramp [expr {$ramp == $index ? 0.01 + $swing : 0.01}]
+        dict set values open_q_low_$ramp 0.01
+    }
+    return $values
+}
+
+test loads-3.5.4 {an open output that swings just under a tenth of the supply passes} -body {
+    # tt supply 1.8 V: the limit is 0.18 V
+    ::irteb::loads::check_state run_1 {Q} [state_values 7 0.179] $tt
+} -result {}
+
+test loads-3.5.5 {an open output that swings just over a tenth of the supply fails, naming the ramp} -body {
+    ::irteb::loads::check_state run_1 {Q} [state_values 7 0.181] $tt
+} -returnCodes error -result {run_1: Q swings by 0.181 V during the measured edges of the 3200 ps ramp, so the cell changed state}
+
+test loads-3.5.6 {a swing at the first ramp fails as well} -body {
+    ::irteb::loads::check_state run_1 {Q} [state_values 0 1.8] $tt
+} -returnCodes error -result {run_1: Q swings by 1.800 V during the measured edges of the 40 ps ramp, so the cell changed state}
+
+test loads-3.5.7 {a missing open-output measure fails} -body {
+    ::irteb::loads::check_state run_1 {Q} [dict remove [state_values 0 0] open_q_low_3] $tt
+} -returnCodes error -result {run_1: no open_q_low_3 in run.log}
 
 test loads-3.6 {a missing netlist fails} -body {
     ::irteb::loads::measure [file join $scratch build] $tt {{sky130_fd_sc_hd__dfrtp_2 CLK}} [file join $scratch nonetlists]
@@ -168,19 +349,76 @@ test loads-3.8 {a pin given twice fails} -body {
     ::irteb::loads::measure [file join $scratch build] $tt {{sky130_fd_sc_hd__dfrtp_2 CLK} {sky130_fd_sc_hd__dfrtp_2 CLK}} [file join $scratch ports]
 } -returnCodes error -match glob -result {*: load pin sky130_fd_sc_hd__dfrtp_2/CLK is given twice}
 
+test loads-3.9 {a pin that is not the cell's measured pin fails} -body {
+    ::irteb::loads::measure [file join $scratch build] $tt {{sky130_fd_sc_hd__dlxtp_1 CLK}} [file join $scratch ports]
+} -returnCodes error -result {sky130_fd_sc_hd__dlxtp_1: CLK is not the load pin GATE that is measured on this cell}
+
+test loads-3.10 {the four load cells tie every port of the kit's port order} -body {
+    lmap cell [dict keys $::irteb::loads::cells] {
+        set entry [dict get $::irteb::loads::cells $cell]
+        set path [scratch_file kit_ports/$cell.spice ".subckt $cell [join [::irteb::netlist::ports $cell]]\n.ends\n"]
+        set text [::irteb::loads::deck $tt $cell [dict get $entry pin] [dict get $entry held] [dict get $entry open] $path]
+        regexp -line -inline {^Xcell .*$} $text
+    }
+} -result {{{Xcell pin hold_D hold_RESET_B 0 0 supply supply open_Q sky130_fd_sc_hd__dfrtp_2}} {{Xcell pin hold_D hold_SCD hold_SCE 0 0 supply supply open_Q sky130_fd_sc_hd__sdfxtp_1}} {{Xcell pin hold_D hold_DE 0 0 supply supply open_Q sky130_fd_sc_hd__edfxtp_1}} {{Xcell hold_D pin 0 0 supply supply open_Q sky130_fd_sc_hd__dlxtp_1}}}
+
+test loads-3.11 {the measurable pins are the four load pins} -body {
+    ::irteb::loads::pins
+} -result {sky130_fd_sc_hd__dfrtp_2/CLK sky130_fd_sc_hd__sdfxtp_1/CLK sky130_fd_sc_hd__edfxtp_1/CLK sky130_fd_sc_hd__dlxtp_1/GATE}
+
+test loads-3.12 {the probe ramps ascend geometrically from 40 ps to 3.2 ns} -body {
+    set ramps $::irteb::loads::probe_ramps
+    set ratios [lmap low [lrange $ramps 0 end-1] high [lrange $ramps 1 end] {expr {$high / $low > 1.8 && $high / $low < 1.95}}]
+    list [llength $ramps] [lindex $ramps 0] [lindex $ramps end] [lsort -unique $ratios]
+} -result {8 40e-12 3.2e-9 1}
+
+test loads-3.13 {timing at the shortest ramp: the step floor, and one edge in each window} -body {
+    # Edges start at 0.1 + k * 0.84 ns: settling rise 0.1, fall 0.94, measured rise 1.78, fall 2.62
+    set times [::irteb::loads::timing 40e-12]
+    lmap {name value} {step 0.5e-12 rise_after 1.38e-9 fall_after 2.22e-9 stop 2.71e-9} {
+        close_to [dict get $times $name] $value 1e-12
+    }
+} -result {1 1 1 1}
+
+test loads-3.14 {timing at the longest ramp: the step is 1/400 of the ramp} -body {
+    # Edges start at 0.1 + k * 4 ns; the measured rise starts at 8.1 ns and the fall at 12.1 ns
+    set times [::irteb::loads::timing 3.2e-9]
+    lmap {name value} {step 8e-12 rise_after 7.7e-9 fall_after 11.7e-9 stop 15.35e-9} {
+        close_to [dict get $times $name] $value 1e-12
+    }
+} -result {1 1 1 1}
+
+test loads-3.15 {a ramp that is not positive fails} -body {
+    ::irteb::loads::timing 0
+} -returnCodes error -result {timing: probe ramp "0" is not a positive number}
+
+test loads-3.16 {the deck runs every probe ramp, in order, with a step, stop and windows each} -body {
+    set text [::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0 RESET_B 1} {Q} \
+        [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports] {40e-12 3.2e-9}]
+    list [regexp -line -inline {^foreach .*$} $text] [regexp -line -inline {^compose steps .*$} $text] \
+        [regexp -line -inline {^\.param tsat=.*$} $text] [regexp {@[A-Za-z0-9_]+@} $text]
+} -result {{{foreach ramp 4.000000e-11 3.200000e-09}} {{compose steps values 5.000000e-13 8.000000e-12}} {{.param tsat=4.000000e-11}} 0}
+
 # SIMULATION
-test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value, rise and fall} -setup {
+test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value, rise and fall, at every probe ramp} -setup {
     set saved $::irteb::loads::cells
     dict set ::irteb::loads::cells linear_pin {pin PIN held {} open {}}
     scratch_file linear/linear_pin.spice ".subckt linear_pin PIN\nC1 PIN 0 1.9f\n.ends\n"
 } -body {
     set caps [::irteb::loads::measure [file join $scratch linear_build] $tt {{linear_pin PIN}} [file join $scratch linear]]
-    list [close_to [dict get $caps linear_pin/PIN rise] 1.9e-15 0.005] \
-        [close_to [dict get $caps linear_pin/PIN fall] 1.9e-15 0.005] \
+    set ramps [lmap point [dict get $caps linear_pin/PIN rise] {lindex $point 0}]
+    set good {}
+    foreach edge {rise fall} {
+        foreach point [dict get $caps linear_pin/PIN $edge] {
+            lappend good [close_to [lindex $point 1] 1.9e-15 0.001]
+        }
+    }
+    set same [lmap ramp $ramps probe $::irteb::loads::probe_ramps {expr {$ramp == $probe}}]
+    list [lsort -unique $same] [lsort -unique $good] [llength $good] \
         [file exists [file join $scratch linear_build loads.txt]]
 } -cleanup {
     set ::irteb::loads::cells $saved
-} -result {1 1 1}
+} -result {1 1 16 1}
 
 file delete -force $scratch
 cleanupTests
