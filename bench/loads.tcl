@@ -32,16 +32,16 @@ set ties {
     sky130_fd_sc_hd__dlxtp_1  {GATE probe D low VGND low VNB low VPB high VPWR high Q open}
 }
 
-# Pulse 1 settles the cell and pulse 2 carries the measured edges. The step is 1/400 of the
-# ramp and at least 0.5 ps, as in the product, and reltol is tighter than the product's.
+# Pulse 1 settles the cell and pulse 2 carries the measured edges. The step is 1/350 of the
+# ramp and at least 0.6 ps, coarser than the product's, and reltol is tighter.
 set reference_deck {* loads bench reference, @CELL@ @PIN@
 .include "@HEADER@"
 .include "@CELLS@"
 .options reltol=1e-6
 .param ramp=@FIRST@ gap=0.8n
 Vhigh high 0 {vdd}
-Vload load 0 PWL(0 {vdd} {100p+ramp+0.3n} {vdd} {100p+ramp+0.33n} 0)
-Vdrive drive 0 PULSE(0 {vdd} 100p {ramp} {ramp} {gap} {2*ramp+2*gap})
+Vload load 0 PWL(0 {vdd} {150p+ramp+0.3n} {vdd} {150p+ramp+0.33n} 0)
+Vdrive drive 0 PULSE(0 {vdd} 150p {ramp} {ramp} {gap} {2*ramp+2*gap})
 Rprobe drive probe @PROBE@
 Xload @NODES@ @CELL@
 .control
@@ -50,11 +50,11 @@ let k = 0
 foreach width @RAMPS@
   alterparam ramp = $width
   reset
-  let dt = $width / 400
-  if dt < 0.5p
-    let dt = 0.5p
+  let dt = $width / 350
+  if dt < 0.6p
+    let dt = 0.6p
   end
-  let last = 100p + 4 * $width + 3 * 0.8n + 100p
+  let last = 150p + 4 * $width + 3 * 0.8n + 100p
   tran $&dt $&last 0 $&dt
   let mid = v(high)[0] * 0.5
   meas tran lh_$&k trig v(drive) val=$&mid rise=2 targ v(probe) val=$&mid rise=2
