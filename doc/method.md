@@ -72,4 +72,71 @@ Judging is exact but does not evaluate the bounds at every sample. Samples are t
 
 ## Load pins
 
-A load pin's capacitance is the linear capacitance that gives the same 50% delay at the pin as the real pin, both driven through the same probe resistor from the same saturating ramp. The linear case is solved in closed form. The cell's other inputs are held and its state is set by a settled clock cycle first; then one transient takes CLK low, up, lets it settle and takes it down, so the rising and falling capacitances come from one run. The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
+A load pin's capacitance is the linear capacitance that gives the same 50% delay at the pin as the real pin, both driven through the same 2.5 kohm probe resistor from the same saturating ramp. The linear case is solved in closed form. The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
+
+At each probe ramp one transient first sets the cell's state with a clock cycle and then takes the measured pin up, lets it settle and takes it down, so the rising and falling capacitances come from one run. Every edge is the probe ramp, and 0.8 ns pass after the end of each edge. The other inputs are held so that no edge after the settling cycle moves the stored value, and only the clock network of the cell switches:
+
+| Cell | Measured pin | Held low | Held high | Open |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_2 | CLK | D | RESET_B | Q |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D, SCD, SCE | | Q |
+| sky130_fd_sc_hd__edfxtp_1 | CLK | D, DE after the settling rise | DE up to the settling rise | Q |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | D | | Q |
+
+- The settling rise clocks D = 0 into each flip-flop (SCE low selects D on the scan flip-flop), and the latch takes D = 0 while GATE is high, so Q stays low through the measured edges.
+- With DE low the enable flip-flop keeps its own Q, and the operating point gives Q low at tt and ss but high at ff. The stored value matters, because with Q high the CLK rise capacitance at tt came out 1.1% lower at a 490 ps ramp and 3% lower at 3.2 ns. DE is therefore high through the settling rise, so that the cell loads D = 0, and goes low 0.4 ns after that rise ends, while CLK is still high.
+- Q is recorded from before the measured rise to the end of each run. A swing of more than a tenth of the supply means that the cell changed state, and the run fails.
+
+### Probe ramps
+
+The capacitance grows with the ramp, most on the rising edge (dfrtp_2 CLK rise at ff goes from 1.80 fF at 40 ps to 4.61 fF at 3.2 ns). Every pin is therefore measured at eight probe ramps, given as the full-swing duration T_sat (0 to 100%) of the saturating source: 40, 75, 140, 260, 490, 920, 1700 and 3200 ps.
+
+- In trial runs on lumped loads the clock gates' 20-80% output slews ran from about 45 ps (sdlclkp_4, 5 fF) to 740 ps (dlclkp_2 at ss, 100 fF), and nets reach about 400 fF. The T_sat of a study (slew / 0.6) thus runs from about 60 ps to about 3 ns, and the list covers that with some margin at both ends.
+- The list is geometric, a factor of about 1.87 between neighbours. T_sat spans almost two decades and the capacitance changes across all of them, so equal ratios give every part of the range the same relative resolution.
+- We measured every pin once more at the geometric middle of each interval to check the linear interpolation. On the falling edge it was within 0.4% at every corner. On the rising edge it was within 1.2% at tt, 1.6% at ss and 1.7% at ff, except for dlxtp_1 GATE at ff at 2.33 ns, where the interpolated value is 5.1% low. The largest errors sit above 1.7 ns, which only nets well over 100 fF produce, so 0.2 fF is a small part of the load there.
+
+A net takes each pin's capacitance at its own driver's T_sat, rise and fall apart, by linear interpolation in T_sat between the two neighbouring probe ramps (`::irteb::loads::pincaps`). A T_sat below 40 ps or above 3.2 ns is an error that names the net, never a clamp. Note that a step (T_sat = 0) lies outside the list as well.
+
+### Decks and accuracy
+
+Each pin is one ngspice deck that loads the models once and runs the probe ramps in a `.control` loop with `alterparam` and `reset`. The step (tstep and tmax) is T_sat / 400, at least 0.5 ps, and reltol is 1e-5. At the default reltol of 1e-3 the Newton error moved the capacitance by up to 0.2% from one step size to another, because the pin lags a slow ramp by a few ps only. We checked the settings at every pin, edge and probe ramp:
+
+| Change | Largest move of a capacitance |
+|---|---|
+| step halved (T_sat / 800, at least 0.25 ps), tt | 0.008% |
+| step halved, ss | 0.004% |
+| step halved, ff | 0.029% (dlxtp_1 GATE rise at 3.2 ns) |
+| 2 ns instead of 0.8 ns after each edge, ss, ramps up to 260 ps | 0.014% (edfxtp_1 CLK rise at 140 ps) |
+
+The loads stage writes loads.txt in the build folder, one line a pin, edge and probe ramp (`CELL PIN rise|fall T_SAT_SECONDS FARADS`). Its reader fails with the file and line on a garbled number, an unknown edge, a repeated ramp, a value that is not positive, a pin with fewer than two ramps, or rise and fall at different ramps.
+
+### Measured capacitances
+
+The capacitances below (fF) are those that the loads stage wrote under `signoff sim signoff/irteb.toml loads --corner tt`, and the same with `--corner ss` and `--corner ff`. The columns are the probe ramps T_sat in ps.
+
+| Pin | Edge | Corner | 40 | 75 | 140 | 260 | 490 | 920 | 1700 | 3200 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| dfrtp_2 CLK | rise | tt | 1.721 | 1.765 | 1.836 | 1.947 | 2.155 | 2.377 | 2.640 | 3.333 |
+| dfrtp_2 CLK | rise | ss | 1.638 | 1.650 | 1.669 | 1.700 | 1.754 | 1.834 | 2.032 | 2.259 |
+| dfrtp_2 CLK | rise | ff | 1.804 | 1.906 | 2.073 | 2.316 | 2.497 | 2.960 | 3.751 | 4.608 |
+| dfrtp_2 CLK | fall | tt | 1.629 | 1.674 | 1.705 | 1.729 | 1.755 | 1.786 | 1.832 | 1.880 |
+| dfrtp_2 CLK | fall | ss | 1.565 | 1.592 | 1.612 | 1.625 | 1.641 | 1.663 | 1.694 | 1.759 |
+| dfrtp_2 CLK | fall | ff | 1.693 | 1.750 | 1.792 | 1.825 | 1.861 | 1.906 | 1.947 | 1.987 |
+| sdfxtp_1 CLK | rise | tt | 1.711 | 1.753 | 1.822 | 1.930 | 2.133 | 2.341 | 2.587 | 3.250 |
+| sdfxtp_1 CLK | rise | ss | 1.628 | 1.640 | 1.657 | 1.688 | 1.739 | 1.816 | 2.010 | 2.228 |
+| sdfxtp_1 CLK | rise | ff | 1.793 | 1.892 | 2.055 | 2.289 | 2.454 | 2.896 | 3.651 | 4.463 |
+| sdfxtp_1 CLK | fall | tt | 1.618 | 1.662 | 1.693 | 1.716 | 1.741 | 1.771 | 1.816 | 1.862 |
+| sdfxtp_1 CLK | fall | ss | 1.554 | 1.581 | 1.600 | 1.613 | 1.628 | 1.649 | 1.679 | 1.742 |
+| sdfxtp_1 CLK | fall | ff | 1.682 | 1.738 | 1.779 | 1.812 | 1.847 | 1.889 | 1.930 | 1.968 |
+| edfxtp_1 CLK | rise | tt | 1.714 | 1.756 | 1.821 | 1.925 | 2.122 | 2.330 | 2.559 | 3.188 |
+| edfxtp_1 CLK | rise | ss | 1.631 | 1.643 | 1.660 | 1.688 | 1.737 | 1.811 | 1.998 | 2.212 |
+| edfxtp_1 CLK | rise | ff | 1.795 | 1.892 | 2.050 | 2.279 | 2.441 | 2.857 | 3.579 | 4.319 |
+| edfxtp_1 CLK | fall | tt | 1.621 | 1.665 | 1.695 | 1.717 | 1.741 | 1.769 | 1.811 | 1.855 |
+| edfxtp_1 CLK | fall | ss | 1.559 | 1.585 | 1.603 | 1.616 | 1.630 | 1.649 | 1.676 | 1.734 |
+| edfxtp_1 CLK | fall | ff | 1.684 | 1.740 | 1.779 | 1.811 | 1.844 | 1.885 | 1.924 | 1.963 |
+| dlxtp_1 GATE | rise | tt | 1.668 | 1.725 | 1.818 | 1.956 | 2.198 | 2.383 | 2.777 | 3.612 |
+| dlxtp_1 GATE | rise | ss | 1.581 | 1.598 | 1.624 | 1.667 | 1.735 | 1.829 | 2.066 | 2.290 |
+| dlxtp_1 GATE | rise | ff | 1.765 | 1.896 | 2.094 | 2.341 | 2.548 | 3.159 | 3.946 | 4.346 |
+| dlxtp_1 GATE | fall | tt | 1.585 | 1.630 | 1.663 | 1.690 | 1.719 | 1.757 | 1.802 | 1.849 |
+| dlxtp_1 GATE | fall | ss | 1.516 | 1.545 | 1.565 | 1.581 | 1.600 | 1.627 | 1.673 | 1.740 |
+| dlxtp_1 GATE | fall | ff | 1.652 | 1.710 | 1.753 | 1.790 | 1.830 | 1.873 | 1.912 | 1.947 |
