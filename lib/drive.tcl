@@ -12,20 +12,26 @@ namespace eval ::irteb::drive {
     # TRANSIENT
     variable rise_at 0.2e-9
     # A 2 ps step moved delay and slew by under 0.05% against 1 ps in a trial on four nets
-    # at tt, and 20 ps moved the fastest fall slew by 5%.
+    # at tt, 5 ps moved the fastest fall slew by 0.4% and 20 ps by 5%. The first pass only
+    # picks the pin capacitances for the second, and a few percent of slew moves those by
+    # a fraction of a percent, so it takes a 10 ps step.
     variable time_step 2e-12        ;# tstep and tmax
+    variable first_step 10e-12
 
     # GAP AFTER EACH CLK EDGE
     # First pass: the slowest input ramp plus 1 ns plus five time constants of the net's
     # total capacitance behind this resistance, twice the output resistance of dlclkp_2 at
-    # ss in a trial run. Later passes: the slowest input ramp plus twice the driver delay
-    # plus four output ramps that the pass before measured, plus the margin. The deck
-    # checks that every driver pin has settled, so a gap that is too short stops the stage.
+    # ss in a trial run. Later passes: the slowest input ramp plus the driver delay plus
+    # two and a half output ramps that the pass before measured (an exponential tail is
+    # within 1% after 4.6 time constants, and T_sat is 2.3 of them), plus the margin. The
+    # deck checks that every driver pin has settled, so a gap that is too short stops the
+    # stage.
     variable settle_ohms 10e3
     variable settle_margin 0.2e-9
     variable settled 0.01           ;# share of the swing left at the end of a gap
 
     variable batch_transistors 1000
+    variable gap_spread 1.5
     variable batch_nodes 5000
     variable passes 2               ;# the pin capacitances follow the measured slew
 }
@@ -111,8 +117,8 @@ proc ::irteb::drive::gap {batch tsats} {
     set gap 0.0
     foreach entry $batch {
         dict for {tsat last} [dict get $entry previous] {
-            set need [expr {2.0 * max([dict get $last rise delay], [dict get $last fall delay])
-                + 4.0 * max([dict get $last rise tsat], [dict get $last fall tsat]) + $settle_margin}]
+            set need [expr {max([dict get $last rise delay], [dict get $last fall delay])
+                + 2.5 * max([dict get $last rise tsat], [dict get $last fall tsat]) + $settle_margin}]
             set gap [expr {max($gap, $need)}]
         }
         if {![dict size [dict get $entry previous]]} {
@@ -126,9 +132,8 @@ proc ::irteb::drive::gap {batch tsats} {
 # capacitances and a falling copy with the fall ones. A net's trees differ between input
 # ramps in their pin capacitances only, so the deck loads the models once and alters
 # those for each input ramp before its transient.
-proc ::irteb::drive::deck {corner thresholds batch tsats netlists} {
+proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-12}} {
     variable rise_at
-    variable time_step
 
     set gap [gap $batch $tsats]
     set fall_at [expr {$rise_at + $gap}]
@@ -210,24 +215,31 @@ proc ::irteb::drive::thresholds_lines {thresholds} {
 }
 
 # Cut the nets into batches of at most batch_transistors driver transistors and
-# batch_nodes linear nodes, smallest total capacitance first so that one slow net does
-# not set the gap of many fast ones.
+# batch_nodes linear nodes, in order of the gap that each needs, and start a new batch
+# where a net needs more than gap_spread times the batch's first, so that one slow net
+# does not lengthen the transient of many fast ones.
 proc ::irteb::drive::batches {entries counts} {
     variable batch_transistors
     variable batch_nodes
-    set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [dict get $entry total]}]]
+    variable gap_spread
+    set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [gap [list $entry] 0.0] [dict get $entry total]}]]
     set batches {}
     set current {}
     set transistors 0
     set nodes 0
     foreach pair $sorted {
-        set entry [lindex $pair 0]
+        lassign $pair entry need
+        if {![llength $current]} {
+            set shortest $need
+        }
         set size [expr {2 * [dict get $counts [dict get $entry driver]]}]
         set linear [expr {2 * [llength [dict get $entry trees [dict get $entry first] parent]]}]
         if {$size > $batch_transistors || $linear > $batch_nodes} {
             fail [dict get $entry net] "$size transistors and $linear linear nodes do not fit one batch"
         }
-        if {[llength $current] && ($transistors + $size > $batch_transistors || $nodes + $linear > $batch_nodes)} {
+        if {[llength $current] && ($transistors + $size > $batch_transistors || $nodes + $linear > $batch_nodes
+                || $need > $gap_spread * $shortest)} {
+            set shortest $need
             lappend batches $current
             set current {}
             set transistors 0
@@ -330,6 +342,8 @@ proc ::irteb::drive::judge {where values vdd thresholds} {
 proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
     variable drivers
     variable passes
+    variable time_step
+    variable first_step
     set corner [dict get $tech corner]
     set thresholds [dict get $tech thresholds]
     if {![llength $slews]} {
@@ -397,7 +411,8 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
         foreach batch [batches $entries $counts] {
             incr number
             set name "drive_p${pass}_$number"
-            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists] outputs {}]
+            set step [expr {$pass == 1 ? $first_step : $time_step}]
+            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {}]
             dict set members $name $batch
         }
         set folders [::irteb::spice::run $build $jobs]

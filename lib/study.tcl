@@ -38,11 +38,6 @@ proc ::irteb::study::check_files {files tech} {
     }
     foreach file $files {
         set parsed [::irteb::rctree::parse $file]
-        set driver [dict get $parsed driver]
-        if {[dict get $driver cell] ni $drivers} {
-            return -code error -errorcode {IRTEB NETFILE} \
-                "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
-        }
         foreach load [dict get $parsed loads] {
             set key [dict get $load cell]/[dict get $load pin]
             if {$key ni $known} {
@@ -51,6 +46,11 @@ proc ::irteb::study::check_files {files tech} {
             }
         }
         ::irteb::rctree::build $parsed $tech $stand_in
+        set driver [dict get $parsed driver]
+        if {[dict get $driver cell] ni $drivers} {
+            return -code error -errorcode {IRTEB NETFILE} \
+                "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
+        }
     }
 }
 
@@ -95,9 +95,7 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb])}]
     foreach pin $pins {
         set log [file join $build runs "load_[join $pin _]" run.log]
-        if {[file isfile $log]} {
-            set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
-        }
+        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
     dict set result figures ngspice_peak_mb $peak
     dict set result figures drive_decks [dict get $drive figures decks]

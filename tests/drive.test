@@ -106,17 +106,17 @@ test drive-gap-2 {after a pass the gap comes from the measured delays and ramps,
     set other {rise {delay 1e-10 tsat 1e-10} fall {delay 4e-10 tsat 1e-10}}
     set first [dict create total 1e-12 previous [dict create 1e-10 $measured]]
     set second [dict create total 1e-12 previous [dict create 1e-10 $other]]
-    # the first: 2 * 200 + 4 * 300 + 200, above the second's 2 * 400 + 4 * 100 + 200, plus
-    # the 100 ps input ramp
+    # the first: 200 + 2.5 * 300 + 200, above the second's 400 + 2.5 * 100 + 200, plus the
+    # 100 ps input ramp
     list [format %.1f [expr {[::irteb::drive::gap [list $first $second] {1e-10}] * 1e12}]] \
         [format %.1f [expr {[::irteb::drive::gap [list $second $first] {1e-10}] * 1e12}]]
-} -result {1900.0 1900.0}
+} -result {1250.0 1250.0}
 
 test drive-batch-1 {batches hold at most 1000 driver transistors, smallest nets first} -body {
     set tree [dict create parent {-1 0}]
     set entries {}
     foreach net {a b c d} total {4e-15 1e-15 3e-15 2e-15} {
-        lappend entries [dict create net $net total $total driver cell first 0 trees [dict create 0 $tree]]
+        lappend entries [dict create net $net total $total driver cell first 0 trees [dict create 0 $tree] previous {}]
     }
     set saved $::irteb::drive::batch_transistors
     set ::irteb::drive::batch_transistors 100
@@ -127,8 +127,24 @@ test drive-batch-1 {batches hold at most 1000 driver transistors, smallest nets 
 
 test drive-batch-2 {a net that does not fit one batch fails} -body {
     set tree [dict create parent {-1 0}]
-    ::irteb::drive::batches [list [dict create net big total 1e-15 driver cell first 0 trees [dict create 0 $tree]]] {cell 501}
+    ::irteb::drive::batches [list [dict create net big total 1e-15 driver cell first 0 trees [dict create 0 $tree] previous {}]] {cell 501}
 } -returnCodes error -result {big: 1002 transistors and 4 linear nodes do not fit one batch}
+
+test drive-batch-3 {a net that needs more than 1.5 times the gap of its batch's first starts a new batch} -body {
+    set tree [dict create parent {-1 0}]
+    set entries {}
+    foreach net {a b c} delay {1.0e-10 1.4e-10 1.6e-10} {
+        set last [dict create rise [dict create delay $delay tsat 1e-10] fall [dict create delay $delay tsat 1e-10]]
+        lappend entries [dict create net $net total 1e-15 driver cell first 0 trees [dict create 0 $tree] previous [dict create 1e-10 $last]]
+    }
+    # gaps 100 + 250 + 200 = 550 ps for a, 590 ps for b, 610 ps for c: all within 1.5 times
+    set together [lmap batch [::irteb::drive::batches $entries {cell 25}] {lmap entry $batch {dict get $entry net}}]
+    set saved $::irteb::drive::gap_spread
+    set ::irteb::drive::gap_spread 1.1
+    set apart [lmap batch [::irteb::drive::batches [lreverse $entries] {cell 25}] {lmap entry $batch {dict get $entry net}}]
+    set ::irteb::drive::gap_spread $saved
+    list $together $apart
+} -result {{{a b c}} {{a b} c}}
 
 # NETLISTS
 
