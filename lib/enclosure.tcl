@@ -270,6 +270,26 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
     return $result
 }
 
+# The lower bound at a run's start and end times less offset, the upper bound at them plus
+# offset, and the steepest slope of each ramp bound over those times (0 for a step, which
+# has no such limit and is never held to a line).
+proc ::irteb::enclosure::run_ends {td tr tc tsat start end offset} {
+    set ends [list \
+        [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $offset}]] \
+        [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $offset}]] \
+        [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $offset}]] \
+        [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $offset}]]]
+    if {$tsat > 0} {
+        lappend ends [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $offset}]]
+            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $offset - $tsat}]]) / $tsat}]
+        lappend ends [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $offset}]]
+            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $offset - $tsat}]]) / $tsat}]
+    } else {
+        lappend ends 0.0 0.0
+    }
+    return $ends
+}
+
 # Floored and outside samples among samples first to last against one band. A run whose
 # every sample lies below the lower bound by less than the floor and inside the upper one
 # (or the mirror of that) is decided from the bounds at its two ends, because both bounds
@@ -284,24 +304,13 @@ proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low hig
     set count [expr {$last - $first + 1}]
     set start [lindex $times $first]
     set end [lindex $times $last]
-    set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $shift}]]
-    set lower_end [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $shift}]]
-    set upper_start [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $shift}]]
-    set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $shift}]]
+    lassign [run_ends $td $tr $tc $tsat $start $end $shift] lower_start lower_end upper_start upper_end lower_slope upper_slope
     set lower_inside [expr {$low >= $lower_end}]
     set upper_inside [expr {$high <= $upper_start}]
     set below_floored [expr {$high < $lower_start && $low >= $lower_end - $floor}]
     set above_floored [expr {$low > $upper_end && $high <= $upper_start + $floor}]
     if {($below_floored && $upper_inside) || ($above_floored && $lower_inside)} {
         return [list $count 0]
-    }
-
-    # steepest slope of each ramp bound over the run; none for a step
-    if {$tsat > 0} {
-        set lower_slope [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $shift}]]
-            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $shift - $tsat}]]) / $tsat}]
-        set upper_slope [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $shift}]]
-            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $shift - $tsat}]]) / $tsat}]
     }
 
     set floored 0
@@ -341,18 +350,9 @@ proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high 
     }
     set start [lindex $times $first]
     set end [lindex $times $last]
-    set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $worst}]]
-    set lower_end [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $worst}]]
-    set upper_start [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $worst}]]
-    set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $worst}]]
+    lassign [run_ends $td $tr $tc $tsat $start $end $worst] lower_start lower_end upper_start upper_end lower_slope upper_slope
     if {($low + $floor >= 1.0 || $lower_end < $low + $floor) && ($high - $floor <= 0.0 || $upper_start >= $high - $floor)} {
         return $worst
-    }
-    if {$tsat > 0} {
-        set lower_slope [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $worst}]]
-            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $worst - $tsat}]]) / $tsat}]
-        set upper_slope [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $worst}]]
-            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $worst - $tsat}]]) / $tsat}]
     }
     for {set k $first} {$k <= $last} {incr k} {
         set time [lindex $times $k]

@@ -56,7 +56,7 @@ All thresholds come from the header of the corner's kit Liberty. The derate is 1
 
 ## Enclosure
 
-Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck, and trees are put into decks in order of their stop time. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps, with Gear integration and trtol 0.1. The trapezoidal rule rang on stubs whose time constants are femtoseconds, and at the corner of a ramp it put samples 1.04e-5 of the swing past the rail, just beyond the floor below. With Gear and trtol 0.1 the same deck (the tt enclosure bench's trees with trunk_with_spur) stayed within 1.1e-6 of the rails, for 2% more samples. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck, and trees are put into decks in order of their stop time. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
 
 The bounds of a ramp input are the step bounds moved by the convolution of Section VII, y(t) = (W(t) - W(t - T_sat)) / T_sat. Above half the swing the same value is taken as 1 - (H(t - T_sat) - H(t)) / T_sat, with H the area still to go. Near the rail the two W are large and nearly equal, and their difference lost the digits that tell the original band from the tightened one. On a 500 ps ramp that showed as a tightened band 0.7 ps outside the original.
 
