@@ -170,14 +170,17 @@ proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-
             "meas tran df$index trig v(clk) val=\$&vin_fall fall=1 targ $f val=\$&vout_fall fall=1" \
             "meas tran sf$index trig $f val=\$&vhigh_fall fall=1 targ $f val=\$&vlow_fall fall=1" \
             "meas tran lf$index find $f at=[spice_value [expr {$stop - 2.0 * $time_step}]]" \
-            "echo \"drive \$tsat $index delay_rise \$&dr$index slew_rise \$&sr$index high_rise \$&hr$index high_fall \$&hf$index delay_fall \$&df$index slew_fall \$&sf$index low_fall \$&lf$index\""
+            "echo \"drive @RUN@ $index delay_rise \$&dr$index slew_rise \$&sr$index high_rise \$&hr$index high_fall \$&hf$index delay_fall \$&df$index slew_fall \$&sf$index low_fall \$&lf$index\""
     }
 
     # RUNS
     set runs {}
+    # Each run echoes its own position in the list, because ngspice prints a number back
+    # with 6 digits and a T_sat would not match itself.
     foreach tsat $tsats {
         set value [spice_value $tsat]
-        lappend runs "set tsat = $value" "alterparam tclk=$value"
+        set run [llength [lsearch -all $runs reset]]
+        lappend runs "alterparam tclk=$value"
         set index 0
         foreach entry $batch {
             incr index
@@ -189,7 +192,7 @@ proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-
             }
         }
         lappend runs reset "tran [spice_value $time_step] [spice_value $stop] 0 [spice_value $time_step]" \
-            {*}[thresholds_lines $thresholds] {*}$measures "destroy all"
+            {*}[thresholds_lines $thresholds] {*}[string map [list @RUN@ $run] $measures] "destroy all"
     }
 
     ::irteb::spice::template drive [dict create \
@@ -255,7 +258,8 @@ proc ::irteb::drive::batches {entries counts} {
     return $batches
 }
 
-# Lines "drive TSAT INDEX NAME VALUE ..." of one run log; returns INDEX -> TSAT -> NAME -> VALUE.
+# Lines "drive RUN INDEX NAME VALUE ..." of one run log, RUN the position of the input
+# ramp in tsats; returns INDEX -> TSAT -> NAME -> VALUE.
 proc ::irteb::drive::read_log {log tsats count} {
     set text [::irteb::spice::log_text $log MEASURE]
     set expected {delay_rise slew_rise high_rise high_fall delay_fall slew_fall low_fall}
@@ -270,16 +274,12 @@ proc ::irteb::drive::read_log {log tsats count} {
         if {[llength $words] != 3 + 2 * [llength $expected]} {
             fail $log:$number "drive line with [llength $words] words: \"$line\""
         }
-        lassign $words - tsat index
-        set matched ""
-        foreach value $tsats {
-            if {[string is double -strict $tsat] && abs($tsat - $value) <= 1e-6 * $value} {
-                set matched $value
-            }
+        lassign $words - run index
+        if {![string is integer -strict $run] || $run < 0 || $run >= [llength $tsats]} {
+            fail $log:$number "run $run is not one of the deck's [llength $tsats] input ramps"
         }
-        if {$matched eq ""} {
-            fail $log:$number "input ramp $tsat is not one of the deck's"
-        }
+        set matched [lindex $tsats $run]
+        set tsat [spice_value $matched]
         if {![string is integer -strict $index] || $index < 1 || $index > $count} {
             fail $log:$number "net index $index is outside 1 to $count"
         }

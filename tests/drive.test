@@ -36,19 +36,25 @@ proc log_file {name lines} {
     return $path
 }
 
-set good_line {drive 8.333333e-11 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08}
+set good_line {drive 0 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08}
 
 test drive-log-1 {a drive line is read by net and input ramp} -body {
     set found [::irteb::drive::read_log [log_file good.log [list "noise" $good_line]] {8.333333e-11} 1]
     dict get $found 1 8.333333e-11 slew_fall
 } -result 4.75856e-11
 
+test drive-log-2 {two input ramps are told apart by their run, whatever digits ngspice prints} -body {
+    set second [string map {{drive 0 1} {drive 1 1} 1.7315E-10 2.1E-10} $good_line]
+    set found [::irteb::drive::read_log [log_file two.log [list $good_line $second]] {1.6666666666666667e-10 2.5e-10} 1]
+    list [dict get $found 1 1.6666666666666667e-10 delay_rise] [dict get $found 1 2.5e-10 delay_rise]
+} -result {1.7315e-10 2.1e-10}
+
 foreach {name line pattern} {
-    garbled {drive 8.333333e-11 1 delay_rise 1.7x15E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*garbled.log:1: delay_rise of net 1 is "1.7x15E-10", not a number}
-    short {drive 8.333333e-11 1 delay_rise 1.7315E-10 slew_rise} {*short.log:1: drive line with 6 words*}
-    ramp {drive 9e-11 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*ramp.log:1: input ramp 9e-11 is not one of the deck's}
-    index {drive 8.333333e-11 2 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*index.log:1: net index 2 is outside 1 to 1}
-    order {drive 8.333333e-11 1 slew_rise 1.7315E-10 delay_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*order.log:1: found slew_rise where delay_rise was expected}
+    garbled {drive 0 1 delay_rise 1.7x15E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*garbled.log:1: delay_rise of net 1 is "1.7x15E-10", not a number}
+    short {drive 0 1 delay_rise 1.7315E-10 slew_rise} {*short.log:1: drive line with 6 words*}
+    ramp {drive 1 1 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*ramp.log:1: run 1 is not one of the deck's 1 input ramps}
+    index {drive 0 2 delay_rise 1.7315E-10 slew_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*index.log:1: net index 2 is outside 1 to 1}
+    order {drive 0 1 slew_rise 1.7315E-10 delay_rise 8.0491E-11 high_rise 1.8 high_fall 1.8 delay_fall 1.70077E-10 slew_fall 4.75856E-11 low_fall 3.5e-08} {*order.log:1: found slew_rise where delay_rise was expected}
 } {
     test drive-log-$name "a $name drive line fails with its line" -body {
         ::irteb::drive::read_log [log_file $name.log [list $line]] {8.333333e-11} 1
