@@ -1,0 +1,155 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
+    source $library
+}
+set started [clock milliseconds]
+
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "bench/accuracy.tcl: $name is not set; this bench runs under signoff"
+        exit 1
+    }
+}
+
+# SAMPLE
+# Unseen nets only, taken in file order. A batch of about 1,000 transistors took
+# SAMPLE_TIME at tt on one core, so the first eight nets keep the bench near five minutes
+# a corner.
+set sample {unseen_01 unseen_02 unseen_03 unseen_04 unseen_05 unseen_06 unseen_07 unseen_08}
+set cells {
+    sky130_fd_sc_hd__dlclkp_2
+    sky130_fd_sc_hd__sdlclkp_4
+    sky130_fd_sc_hd__dfrtp_2
+    sky130_fd_sc_hd__sdfxtp_1
+    sky130_fd_sc_hd__edfxtp_1
+    sky130_fd_sc_hd__dlxtp_1
+}
+
+# One file a cell from the netlist that signoff simulates, for lib/netlist.tcl
+proc split_netlist {path cells folder} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "$path:$number: .subckt inside $current"
+            }
+            set current [lindex $words 1]
+            if {[dict exists $found $current]} {
+                error "$path:$number: $current is defined twice"
+            }
+            dict set found $current [list $line]
+        } elseif {$current ne ""} {
+            dict lappend found $current $line
+            if {$first eq ".ends"} {
+                set current ""
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "$path: no .ends after $current"
+    }
+    file mkdir $folder
+    foreach cell $cells {
+        if {![dict exists $found $cell]} {
+            error "$path: no .subckt $cell"
+        }
+        set channel [open [file join $folder $cell.spice] w]
+        puts $channel [join [dict get $found $cell] \n]
+        close $channel
+    }
+}
+
+if {[catch {
+    set tech [::irteb::tech::load $env(SIGNOFF_CORNER)]
+    set corner [dict get $tech corner]
+    set slews $::irteb::drive::default_slews
+    set files [lmap net $sample {file join $root tests cases unseen $net.net}]
+    set drivers {}
+    set pins [::irteb::study::load_pins $files]
+    foreach file $files {
+        dict set drivers [dict get [::irteb::rctree::parse $file] driver cell] 1
+    }
+    if {[llength $sample] < 8 || [dict size $drivers] < 2 || [llength $pins] < 4} {
+        error "the sample holds [llength $sample] nets, [dict size $drivers] clock gates and [llength $pins] load pins, not at least 8, 2 and 4"
+    }
+    set listed [::irteb::real::listed [file join $root signoff pending] [dict get $corner name]]
+
+    # PRODUCT
+    # The product reads the signoff netlist only through lib/netlist.tcl, so that a fault
+    # there shows as a difference from the reference.
+    set extracted [file join $env(SIGNOFF_DIR) extracted]
+    set netlists [file join $env(SIGNOFF_DIR) netlists]
+    split_netlist $env(SIGNOFF_NETLIST) $cells $extracted
+    foreach cell $cells {
+        ::irteb::netlist::prepare $cell $extracted $netlists
+    }
+    set stage_started [clock milliseconds]
+    set loadcaps [::irteb::loads::measure $env(SIGNOFF_DIR) $corner $pins $netlists]
+    set loads_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
+    set stage_started [clock milliseconds]
+    set drive [::irteb::drive::measure $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $netlists]
+    set drive_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
+    set typ [::irteb::real::typ $tech $loadcaps $files [dict get $drive nets]]
+
+    # REFERENCE
+    # The real stage includes the signoff netlist as it is. The drive stage's figures set
+    # only how long each edge is given to settle.
+    set real [::irteb::real::measure $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $env(SIGNOFF_NETLIST) [dict get $drive nets]]
+
+    # COMPARISON
+    set records [::irteb::real::compare $typ [dict get $real nets]]
+    set figures [::irteb::real::figures $records $listed]
+    ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
+        "tclsh bench/accuracy.tcl at [dict get $corner name]"
+
+    set peak [expr {max([dict get $drive figures ngspice_peak_mb], [dict get $real figures ngspice_peak_mb])}]
+    foreach pin $pins {
+        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $env(SIGNOFF_DIR) runs "load_[join $pin _]" run.log]])}]
+    }
+} message options]} {
+    if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
+        puts stderr "bench/accuracy.tcl: $message"
+    } else {
+        puts stderr "bench/accuracy.tcl: [dict get $options -errorinfo]"
+    }
+    exit 1
+}
+
+foreach name {typ_excess_ps stage_excess_ps} {
+    puts [format "%s = %.6f" $name [dict get $figures $name]]
+}
+puts "listed_passing = [dict get $figures listed_passing]"
+puts [format "real_escape_ps = %.6f" [dict get $real figures real_escape_ps]]
+puts [format "real_delay_escape_ps = %.6f" [dict get $real figures real_delay_escape_ps]]
+puts [format "real_beyond_mv = %.3f" [dict get $real figures real_beyond_mv]]
+foreach kind {wire stage} {
+    lassign [::irteb::real::worst $records $kind ps] value record
+    puts [format "worst_%s_error_ps = %.6f" $kind $value]
+    puts stderr "worst $kind error in ps: [dict get $record net] [dict get $record instance] [dict get $record edge]"
+    lassign [::irteb::real::worst $records $kind pct] value record
+    puts [format "worst_%s_error_pct = %.6f" $kind $value]
+    puts stderr "worst $kind error in %: [dict get $record net] [dict get $record instance] [dict get $record edge]"
+}
+dict for {net value} [dict get $figures misses] {
+    puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \
+        [expr {$net in $listed ? " (listed)" : ""}]]
+}
+puts "misses = [dict size [dict get $figures misses]]"
+puts "listed = [llength $listed]"
+puts "nets = [llength $files]"
+puts "records = [llength $records]"
+puts [format "loads_s = %.1f" $loads_s]
+puts [format "drive_s = %.1f" $drive_s]
+puts [format "real_s = %.1f" [dict get $real figures real_s]]
+puts "real_decks = [dict get $real figures decks]"
+puts "real_batch_transistors = [dict get $real figures batch_transistors_max]"
+puts [format "ngspice_peak_mb = %.1f" $peak]
+puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

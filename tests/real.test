@@ -1,0 +1,295 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [temporaryDirectory] real]
+file delete -force $scratch
+file mkdir $scratch
+
+# STAND-IN FOR THE LOADS STAGE
+# The loads stage with probe ramps is not in this tree yet. Until it is, its cells table
+# and its interpolation in the ramp are stood in for here, and both are taken away at the
+# end of the file.
+set saved_cells $::irteb::loads::cells
+if {![dict exists $::irteb::loads::cells sky130_fd_sc_hd__dlxtp_1]} {
+    set ::irteb::loads::cells {
+        sky130_fd_sc_hd__dfrtp_2  {pin CLK  held {D 0 RESET_B 1}   open {Q}}
+        sky130_fd_sc_hd__sdfxtp_1 {pin CLK  held {D 0 SCD 0 SCE 0} open {Q}}
+        sky130_fd_sc_hd__edfxtp_1 {pin CLK  held {D 0 DE {1 0}}    open {Q}}
+        sky130_fd_sc_hd__dlxtp_1  {pin GATE held {D 0}             open {Q}}
+    }
+}
+set own_pincaps [expr {[info commands ::irteb::loads::pincaps] eq ""}]
+if {$own_pincaps} {
+    proc ::irteb::loads::pincaps {caps tsat_rise tsat_fall where} {
+        set result {}
+        dict for {key edges} $caps {
+            foreach edge {rise fall} tsat [list $tsat_rise $tsat_fall] {
+                set points [dict get $edges $edge]
+                if {$tsat < [lindex $points 0 0] || $tsat > [lindex $points end 0]} {
+                    error "$where: T_sat $tsat outside the probe ramps"
+                }
+                foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+                    lassign $low t0 c0
+                    lassign $high t1 c1
+                    if {$tsat <= $t1} {
+                        dict set result $key $edge [expr {$c0 + ($c1 - $c0) * ($tsat - $t0) / ($t1 - $t0)}]
+                        break
+                    }
+                }
+            }
+        }
+        return $result
+    }
+}
+
+set kit_thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
+    slew_lower_rise 20.0 slew_lower_fall 20.0 slew_upper_rise 80.0 slew_upper_fall 80.0 slew_derate 1.0}
+
+# Every load pin at 2 fF on both edges, with the probe ramps spanning the driver slews
+set flat_caps {}
+foreach key {sky130_fd_sc_hd__dfrtp_2/CLK sky130_fd_sc_hd__sdfxtp_1/CLK sky130_fd_sc_hd__edfxtp_1/CLK sky130_fd_sc_hd__dlxtp_1/GATE} {
+    dict set flat_caps $key {rise {{40e-12 2e-15} {3.2e-9 2e-15}} fall {{40e-12 2e-15} {3.2e-9 2e-15}}}
+}
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# CELLS
+
+test real-hold-1 {held levels go to ground, the supply or a switching source, and anything else fails} -body {
+    list [::irteb::real::hold_node cell D 0] [::irteb::real::hold_node cell RESET_B 1] [::irteb::real::hold_node cell DE {1 0}] \
+        [catch {::irteb::real::hold_node cell D 2} first] $first [catch {::irteb::real::hold_node cell DE {1 0 1}} second] $second
+} -result {0 supply hold_10 1 {cell: held level of D is "2", not 0, 1 or a pair of them} 1 {cell: held level of DE is "1 0 1", not 0, 1 or a pair of them}}
+
+test real-instance-1 {a load cell's ports are tied in the kit's order, with its open output on a node of its own} -body {
+    set netlists [file join $::root build netlists]
+    list [::irteb::real::load_instance sky130_fd_sc_hd__dfrtp_2 n3 2 n3_7 [file join $netlists sky130_fd_sc_hd__dfrtp_2.spice]] \
+        [::irteb::real::load_instance sky130_fd_sc_hd__dlxtp_1 n1 1 n1_4 [file join $netlists sky130_fd_sc_hd__dlxtp_1.spice]]
+} -result {{xn3_l2 n3_7 0 supply 0 0 supply supply n3_l2_Q sky130_fd_sc_hd__dfrtp_2} {xn1_l1 0 n1_4 0 0 supply supply n1_l1_Q sky130_fd_sc_hd__dlxtp_1}}
+
+test real-instance-2 {a port that is neither the pin, held, a supply nor open fails} -body {
+    set path [write_file odd.spice ".subckt sky130_fd_sc_hd__dlxtp_1 D GATE SLEEP VGND VNB VPB VPWR Q\n.ends"]
+    ::irteb::real::load_instance sky130_fd_sc_hd__dlxtp_1 n1 1 n1_4 $path
+} -returnCodes error -match glob -result {*odd.spice: port SLEEP of sky130_fd_sc_hd__dlxtp_1 is neither the load pin, held, a supply nor an open output}
+
+test real-transistors-1 {transistors are counted in one subcircuit of a file that holds two} -body {
+    set path [write_file two.spice ".subckt first A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n.subckt second A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\nC0 Y VGND 1f\n.ends"]
+    list [::irteb::real::transistors $path first] [::irteb::real::transistors $path second] \
+        [catch {::irteb::real::transistors $path third} message] [string match {*two.spice: no .subckt third} $message]
+} -result {1 2 1 1}
+
+test real-sources-1 {a folder gives each cell its own file and a single file serves every cell} -body {
+    set folder [file join $::root build netlists]
+    set single [file join $scratch two.spice]
+    list [file tail [dict get [::irteb::real::sources $folder {sky130_fd_sc_hd__dfrtp_2}] sky130_fd_sc_hd__dfrtp_2]] \
+        [dict values [::irteb::real::sources $single {first second}]] \
+        [catch {::irteb::real::sources $scratch {nocell}} message] [string match {*nocell.spice: no netlist for nocell} $message]
+} -result [list sky130_fd_sc_hd__dfrtp_2.spice [list [file join $scratch two.spice] [file join $scratch two.spice]] 1 1]
+
+# LOG
+
+proc log_file {name lines} {
+    write_file $name [join $lines \n]
+}
+
+set driver_line {real 1 driver 1 delay_rise 2.1E-10 slew_rise 6.1E-11 first_rise 4.1E-10 high 1.8 delay_fall 2.2E-10 slew_fall 4.2E-11 first_fall 3.4E-09 low 1.2E-08}
+set pin_line {real 1 pin 1 1 wire_rise 3.1E-11 stage_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08}
+
+test real-log-1 {driver and pin lines are read by net, input ramp and load} -body {
+    set found [::irteb::real::read_log [log_file good.log [list noise $driver_line $pin_line]] {1.666667e-10} {1 1}]
+    list [dict get $found 1 1.666667e-10 driver slew_fall] [dict get $found 1 1.666667e-10 pins 1 wire_fall]
+} -result {4.2e-11 2.9e-11}
+
+foreach {name line pattern} {
+    garbled {real 1 pin 1 1 wire_rise 3.1x-11 stage_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08} {*garbled.log:2: wire_rise of net 1 is "3.1x-11", not a number}
+    short {real 1 pin 1 1 wire_rise 3.1E-11 stage_rise} {*short.log:2: pin line with 8 words*}
+    kind {real 1 wire 1 1 wire_rise 3.1E-11} {*kind.log:2: "wire" is neither driver nor pin*}
+    run {real 3 pin 1 1 wire_rise 3.1E-11 stage_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08} {*run.log:2: run 3 is outside 1 to 1}
+    index {real 1 pin 2 1 wire_rise 3.1E-11 stage_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08} {*index.log:2: net index 2 is not one of the deck's}
+    load {real 1 pin 1 2 wire_rise 3.1E-11 stage_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08} {*load.log:2: load 2 of net 1 is outside 1 to 1}
+    order {real 1 pin 1 1 stage_rise 3.1E-11 wire_rise 2.41E-10 high 1.8 wire_fall 2.9E-11 stage_fall 2.49E-10 low 1.1E-08} {*order.log:2: found stage_rise where wire_rise was expected}
+} {
+    test real-log-$name "a $name line fails with its line" -body {
+        ::irteb::real::read_log [log_file $name.log [list $driver_line $line]] {1.666667e-10} {1 1}
+    } -returnCodes error -match glob -result $pattern
+}
+
+test real-log-twice {a load printed twice for one input ramp fails} -body {
+    ::irteb::real::read_log [log_file twice.log [list $driver_line $pin_line $pin_line]] {1.666667e-10} {1 1}
+} -returnCodes error -match glob -result {*twice.log:3: pin 1 of net 1 in run 1 is printed twice}
+
+test real-log-missing {a load or a driver without its line fails} -body {
+    list [catch {::irteb::real::read_log [log_file missing_pin.log [list $driver_line]] {1.666667e-10} {1 1}} first] \
+        [string match {*missing_pin.log: no measurement of load 1 of net 1 at input ramp 1.666667e-10} $first] \
+        [catch {::irteb::real::read_log [log_file missing_driver.log [list $pin_line]] {1.666667e-10} {1 1}} second] \
+        [string match {*missing_driver.log: no driver measurement of net 1 at input ramp 1.666667e-10} $second]
+} -result {1 1 1 1}
+
+test real-log-none {a missing log fails} -body {
+    ::irteb::real::read_log [file join $scratch no_such.log] {1.666667e-10} {1 1}
+} -returnCodes error -match glob -result {*no_such.log: no such log}
+
+# CHECKS
+# Driver and load pins must be within 1% of the rail before the falling CLK edge and at
+# the end, and every delay and slew must be positive.
+
+proc measured {{driver {}} {pin {}}} {
+    dict create \
+        driver [dict merge {delay_rise 2e-10 slew_rise 6e-11 first_rise 5e-10 high 1.8 delay_fall 2e-10 slew_fall 3e-11 first_fall 3e-9 low 0.0} $driver] \
+        pins [dict create 1 [dict merge {wire_rise 3e-11 stage_rise 2.3e-10 high 1.8 wire_fall 2.8e-11 stage_fall 2.28e-10 low 0.0} $pin]]
+}
+
+test real-check-1 {levels just inside the limit pass; each ramp starts at its first slew crossing less that share of T_sat} -body {
+    set figures [::irteb::real::check here [measured {high 1.7821 low 0.0179} {high 1.7821 low 0.0179}] 1.8 $kit_thresholds]
+    # rise: 60 ps between 20% and 80% is a 100 ps ramp whose 20% point is at 500 ps, so it
+    # starts at 480 ps; fall: 30 ps is a 50 ps ramp whose 80% point is at 3000 ps
+    list [format %.1f [expr {[dict get $figures rise tsat] * 1e12}]] [format %.1f [expr {[dict get $figures rise origin] * 1e12}]] \
+        [format %.1f [expr {[dict get $figures fall tsat] * 1e12}]] [format %.1f [expr {[dict get $figures fall origin] * 1e12}]] \
+        [dict get $figures rise pins 1 wire] [dict get $figures fall pins 1 stage]
+} -result {100.0 480.0 50.0 2990.0 3e-11 2.28e-10}
+
+foreach {name driver pin pattern} {
+    driver_high {high 1.7819} {} {here: the driver pin is at 1.7819 V before the falling CLK edge*}
+    driver_low {low 0.0181} {} {here: the driver pin is at 0.0181 V at the end*}
+    pin_high {} {high 1.7819} {here: load 1 is at 1.7819 V before the falling CLK edge*}
+    pin_low {} {low 0.0181} {here: load 1 is at 0.0181 V at the end*}
+    delay {delay_fall -1e-12} {} {here: driver delay_fall is -1e-12, not positive}
+    wire {} {wire_rise 0} {here: load 1: wire_rise is 0, not positive}
+    stage {} {stage_fall -2e-10} {here: load 1: stage_fall is -2e-10, not positive}
+} {
+    test real-check-$name "$name just past its limit fails" -body {
+        ::irteb::real::check here [measured $driver $pin] 1.8 $kit_thresholds
+    } -returnCodes error -match glob -result $pattern
+}
+
+# WAVEFORMS
+
+test real-window-1 {an edge's samples run from its start to just before its end, as time after the origin and share of the swing} -body {
+    set times {0 1 2 3 4 5}
+    set volts {0.0 0.9 1.8 1.8 0.9 0.0}
+    list [::irteb::real::window $times $volts 1 3 0.5 1.8 rise] [::irteb::real::window $times $volts 3 6 3.0 1.8 fall]
+} -result {{{0.5 1.5} {0.5 1.0}} {{0.0 1.0 2.0} {0.0 0.5 1.0}}}
+
+# BATCHES
+
+proc entry {net transistors need} {
+    dict create net $net transistors $transistors need $need tree [dict create parent {-1 0 1}]
+}
+
+test real-batch-1 {a slow net is kept apart from fast ones when that costs less, in either order} -body {
+    set entries [list [entry fast1 300 1e-9] [entry slow 100 10e-9] [entry fast2 300 1.2e-9] [entry fast3 300 1.1e-9]]
+    set result {}
+    foreach order [list $entries [lreverse $entries]] {
+        lappend result [lmap batch [::irteb::real::batches $order] {lmap item $batch {dict get $item net}}]
+    }
+    set result
+} -result {{{fast1 fast3 fast2} slow} {{fast1 fast3 fast2} slow}}
+
+test real-batch-2 {batches hold at most 1000 transistors, and a deck's own cost joins small nets} -body {
+    # d alone would cost 200 + 12, d with b and c 620 * 0.2 more
+    set entries [list [entry a 600 1e-9] [entry b 600 1e-9] [entry c 10 1e-9] [entry d 10 1.2e-9]]
+    lmap batch [::irteb::real::batches $entries] {lmap item $batch {dict get $item net}}
+} -result {a {b c d}}
+
+test real-batch-3 {a net that does not fit one batch fails} -body {
+    ::irteb::real::batches [list [entry big 1001 1e-9]]
+} -returnCodes error -result {big: 1001 transistors and 3 tree nodes do not fit one batch}
+
+# DECK
+
+test real-deck-1 {one deck loads the models once, includes a single netlist file once and runs every ramp with its own step} -body {
+    set tech [::irteb::tech::load tt]
+    set parsed [::irteb::rctree::parse [case_path hand real_one.net]]
+    set zero {sky130_fd_sc_hd__dfrtp_2/CLK {rise 0.0 fall 0.0} sky130_fd_sc_hd__dlxtp_1/GATE {rise 0.0 fall 0.0}}
+    set tree [::irteb::rctree::build $parsed $tech $zero]
+    set single [write_file cells.spice [join [lmap cell {dlclkp_2 dfrtp_2 dlxtp_1} {
+        set channel [open [file join $::root build netlists sky130_fd_sc_hd__$cell.spice]]
+        set text [read $channel]
+        close $channel
+        set text
+    }] \n]]
+    set sources [::irteb::real::sources $single {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1}]
+    set loads [lrange [dict get $tree outputs] 0 1]
+    set entry [dict create net real_one driver sky130_fd_sc_hd__dlclkp_2 tree $tree loads $loads sources $sources need 1e-9 transistors 70]
+    set deck [::irteb::real::deck [dict get $tech corner] $kit_thresholds [list $entry] {1e-10 5e-10}]
+    set text [dict get $deck text]
+    list [regexp -all -line {^\.lib } $text] [regexp -all -line {^\.include } $text] [regexp -all -line {^tran 2\.000000e-12 \S+ 0 2\.000000e-12$} $text] \
+        [regexp -all -line {^alterparam tclk=} $text] [regexp -all -line {^reset$} $text] [regexp -all -line {^rusage$} $text] \
+        [regexp -inline -line {^save .*$} $text] [regexp -all -line {^c\S+ } $text] [format %.3f [expr {[dict get $deck fall_at] * 1e9}]] \
+        [dict get $deck outputs]
+} -result {1 1 2 2 2 1 {{save v(clk) v(supply) v(n1_0) v(n1_1) v(n1_2)}} 2 1.700 {1e-10 waves_1_0.txt 5e-10 waves_2_0.txt}}
+
+# SECOND SIMULATION
+# The test's own deck puts dlclkp_2 on the two branches of real_one with the real
+# dfrtp_2 and dlxtp_1, with its own CLK waveform, ties, measures and a 1 ps step, and is
+# compared with the stage at one point. Rise and fall differ by far more than the
+# tolerance in both wire and stage delay here, so it tells a swapped edge or a factor of 2.
+
+set own_deck {* real stage test, own deck
+.lib "@MODELS@" tt
+.temp 25
+.param vdd=1.8
+.include "@DRIVER@"
+.include "@FLOP@"
+.include "@LATCH@"
+Vdd vdd 0 1.8
+Vclk clk 0 pwl(0 0 1n 0 1.1n 1.8 4n 1.8 4.1n 0)
+Xgate clk vdd 0 0 vdd vdd out sky130_fd_sc_hd__dlclkp_2
+R1 out a 2000
+C1 a 0 10f
+Xflop a 0 vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_2
+R2 a b 3000
+C2 b 0 5f
+Xlatch 0 b 0 0 vdd vdd q2 sky130_fd_sc_hd__dlxtp_1
+.control
+tran 1p 7n 0 1p
+meas tran own_wire_a_rise trig v(out) val=0.9 rise=1 targ v(a) val=0.9 rise=1
+meas tran own_wire_b_rise trig v(out) val=0.9 rise=1 targ v(b) val=0.9 rise=1
+meas tran own_stage_a_rise trig v(clk) val=0.9 rise=1 targ v(a) val=0.9 rise=1
+meas tran own_stage_b_rise trig v(clk) val=0.9 rise=1 targ v(b) val=0.9 rise=1
+meas tran own_wire_a_fall trig v(out) val=0.9 fall=1 targ v(a) val=0.9 fall=1
+meas tran own_wire_b_fall trig v(out) val=0.9 fall=1 targ v(b) val=0.9 fall=1
+meas tran own_stage_a_fall trig v(clk) val=0.9 fall=1 targ v(a) val=0.9 fall=1
+meas tran own_stage_b_fall trig v(clk) val=0.9 fall=1 targ v(b) val=0.9 fall=1
+.endc
+.end
+}
+
+test real-second-1 {ngspice: wire and stage delays of both loads of real_one agree with the test's own deck, rise and fall} -body {
+    set tech [::irteb::tech::load tt]
+    set netlists [file join $::root build netlists]
+    # a 100 ps input ramp, 60 ps between 20% and 80%
+    set stage [::irteb::real::measure [file join $scratch stage] $tech $flat_caps [list [case_path hand real_one.net]] {60e-12} $netlists]
+    set figures [dict get $stage nets real_one inputs [lindex [dict get $stage inputs] 0]]
+    set models [file join [::irteb::tech::kit_root] libs.tech combined sky130.lib.spice]
+    set deck [string map [list @MODELS@ $models @DRIVER@ [file join $netlists sky130_fd_sc_hd__dlclkp_2.spice] \
+        @FLOP@ [file join $netlists sky130_fd_sc_hd__dfrtp_2.spice] @LATCH@ [file join $netlists sky130_fd_sc_hd__dlxtp_1.spice]] $own_deck]
+    set folders [::irteb::spice::run [file join $scratch own] [list [dict create name own deck $deck outputs {}]]]
+    set own [::irteb::spice::measures [file join [dict get $folders own] run.log]]
+    set result {}
+    set apart 1
+    foreach edge {rise fall} {
+        foreach load {1 2} node {a b} {
+            foreach quantity {wire stage} {
+                set mine [dict get $figures $edge pins $load $quantity]
+                set reference [dict get $own own_${quantity}_${node}_$edge]
+                set other [dict get $own own_${quantity}_${node}_[expr {$edge eq "rise" ? "fall" : "rise"}]]
+                set tolerance [expr {max(0.01 * $reference, 0.3e-12)}]
+                lappend result $edge $node $quantity [expr {abs($mine - $reference) <= $tolerance}]
+                set apart [expr {$apart && abs($other - $reference) > 2.0 * $tolerance}]
+            }
+        }
+    }
+    lappend result $apart [dict get $figures rise pins 1 instance] [dict get $figures fall pins 2 instance]
+} -result {rise a wire 1 rise a stage 1 rise b wire 1 rise b stage 1 fall a wire 1 fall a stage 1 fall b wire 1 fall b stage 1 1 ff1 lat1}
+
+set ::irteb::loads::cells $saved_cells
+if {$own_pincaps} {
+    rename ::irteb::loads::pincaps {}
+}
+file delete -force $scratch
+cleanupTests
