@@ -4,43 +4,6 @@ set scratch [file join [temporaryDirectory] accuracy]
 file delete -force $scratch
 file mkdir $scratch
 
-# STAND-IN FOR THE LOADS STAGE
-# The loads stage with probe ramps is not in this tree yet. Until it is, its cells table
-# and its interpolation in the ramp are stood in for here, and both are taken away at the
-# end of the file.
-set saved_cells $::irteb::loads::cells
-if {![dict exists $::irteb::loads::cells sky130_fd_sc_hd__dlxtp_1]} {
-    set ::irteb::loads::cells {
-        sky130_fd_sc_hd__dfrtp_2  {pin CLK  held {D 0 RESET_B 1}   open {Q}}
-        sky130_fd_sc_hd__sdfxtp_1 {pin CLK  held {D 0 SCD 0 SCE 0} open {Q}}
-        sky130_fd_sc_hd__edfxtp_1 {pin CLK  held {D 0 DE 0}        open {Q}}
-        sky130_fd_sc_hd__dlxtp_1  {pin GATE held {D 0}             open {Q}}
-    }
-}
-set own_pincaps [expr {[info commands ::irteb::loads::pincaps] eq ""}]
-if {$own_pincaps} {
-    proc ::irteb::loads::pincaps {caps tsat_rise tsat_fall where} {
-        set result {}
-        dict for {key edges} $caps {
-            foreach edge {rise fall} tsat [list $tsat_rise $tsat_fall] {
-                set points [dict get $edges $edge]
-                if {$tsat < [lindex $points 0 0] || $tsat > [lindex $points end 0]} {
-                    error "$where: T_sat $tsat outside the probe ramps"
-                }
-                foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-                    lassign $low t0 c0
-                    lassign $high t1 c1
-                    if {$tsat <= $t1} {
-                        dict set result $key $edge [expr {$c0 + ($c1 - $c0) * ($tsat - $t0) / ($t1 - $t0)}]
-                        break
-                    }
-                }
-            }
-        }
-        return $result
-    }
-}
-
 # LIMIT
 # 5% of 40 ps is 2 ps, where the two parts of the limit meet.
 
@@ -242,9 +205,5 @@ test accuracy-report-1 {the report names every pin, the worst of each net and th
     set rows
 } -result {{| n1 | 100.000 | rise | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | rise | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 100.000 | fall | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | fall | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 1.000 | 2.000 | yes |} {| n1 | ff2/CLK | -1.000 | 0.800 | 6 |} {| n1 | 1.000 | 2.000 |}}
 
-set ::irteb::loads::cells $saved_cells
-if {$own_pincaps} {
-    rename ::irteb::loads::pincaps {}
-}
 file delete -force $scratch
 cleanupTests

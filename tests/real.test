@@ -4,43 +4,6 @@ set scratch [file join [temporaryDirectory] real]
 file delete -force $scratch
 file mkdir $scratch
 
-# STAND-IN FOR THE LOADS STAGE
-# The loads stage with probe ramps is not in this tree yet. Until it is, its cells table
-# and its interpolation in the ramp are stood in for here, and both are taken away at the
-# end of the file.
-set saved_cells $::irteb::loads::cells
-if {![dict exists $::irteb::loads::cells sky130_fd_sc_hd__dlxtp_1]} {
-    set ::irteb::loads::cells {
-        sky130_fd_sc_hd__dfrtp_2  {pin CLK  held {D 0 RESET_B 1}   open {Q}}
-        sky130_fd_sc_hd__sdfxtp_1 {pin CLK  held {D 0 SCD 0 SCE 0} open {Q}}
-        sky130_fd_sc_hd__edfxtp_1 {pin CLK  held {D 0 DE {1 0}}    open {Q}}
-        sky130_fd_sc_hd__dlxtp_1  {pin GATE held {D 0}             open {Q}}
-    }
-}
-set own_pincaps [expr {[info commands ::irteb::loads::pincaps] eq ""}]
-if {$own_pincaps} {
-    proc ::irteb::loads::pincaps {caps tsat_rise tsat_fall where} {
-        set result {}
-        dict for {key edges} $caps {
-            foreach edge {rise fall} tsat [list $tsat_rise $tsat_fall] {
-                set points [dict get $edges $edge]
-                if {$tsat < [lindex $points 0 0] || $tsat > [lindex $points end 0]} {
-                    error "$where: T_sat $tsat outside the probe ramps"
-                }
-                foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-                    lassign $low t0 c0
-                    lassign $high t1 c1
-                    if {$tsat <= $t1} {
-                        dict set result $key $edge [expr {$c0 + ($c1 - $c0) * ($tsat - $t0) / ($t1 - $t0)}]
-                        break
-                    }
-                }
-            }
-        }
-        return $result
-    }
-}
-
 set kit_thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
     slew_lower_rise 20.0 slew_lower_fall 20.0 slew_upper_rise 80.0 slew_upper_fall 80.0 slew_derate 1.0}
 
@@ -174,6 +137,48 @@ test real-window-1 {an edge's samples run from its start to just before its end,
     list [::irteb::real::window $times $volts 1 3 0.5 1.8 rise] [::irteb::real::window $times $volts 3 6 3.0 1.8 fall]
 } -result {{{0.5 1.5} {0.5 1.0}} {{0.0 1.0 2.0} {0.0 0.5 1.0}}}
 
+test real-escape-1 {a waveform pulled past the rail is judged at the rail, and its excursion is kept apart} -body {
+    # one load pin behind 1 kohm with 8 fF of wire and 2 fF of pin, a single RC of 10 ps,
+    # whose band closes on the exact ramp response
+    set path [write_file real_rc.net "net rc\ndriver drv sky130_fd_sc_hd__dlclkp_2 GCLK\nresistor drv a 1000\ncapacitor a 8e-15\nload a ff1 sky130_fd_sc_hd__dfrtp_2 CLK"]
+    set parsed [::irteb::rctree::parse $path]
+    set tech [::irteb::tech::load tt]
+    set vdd [dict get $tech corner vdd]
+    set tau 10e-12
+    set tsat 100e-12
+    lassign {0.3e-9 1.5e-9 1.6e-9 3e-9} rise_origin fall_at fall_origin stop
+    set times {}
+    set volts {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        if {$time < $fall_at} {
+            set level [::irteb::loads::response [expr {$time - $rise_origin}] $tau $tsat]
+        } else {
+            set level [expr {1.0 - [::irteb::loads::response [expr {$time - $fall_origin}] $tau $tsat]}]
+        }
+        lappend times $time
+        lappend volts [expr {$level * $vdd}]
+    }
+    # 36 mV above the rail late in the rising edge
+    lset volts 700 [expr {1.02 * $vdd}]
+    set wire [::irteb::loads::linear_delay 1000.0 10e-15 $tsat]
+    set figures [dict create \
+        rise [dict create tsat $tsat origin $rise_origin pins [dict create 1 [dict create wire $wire stage 1e-10]]] \
+        fall [dict create tsat $tsat origin $fall_origin pins [dict create 1 [dict create wire $wire stage 1e-10]]]]
+    set loads [list [dict create prefix n1 node 1 cell sky130_fd_sc_hd__dfrtp_2]]
+    set result [::irteb::real::escapes here $figures [dict create v(n1_1) [list $times $volts]] $parsed $tech $flat_caps $loads $fall_at $stop]
+    list [format %.1f [expr {[dict get $result rise pins 1 beyond] * 1e3}]] [format %.1f [expr {[dict get $result fall pins 1 beyond] * 1e3}]] \
+        [expr {[dict get $result rise pins 1 tightened] < 0.1e-12}] [expr {[dict get $result fall pins 1 tightened] < 0.1e-12}] \
+        [expr {abs([dict get $result rise pins 1 delay_tightened]) < 0.01e-12}] [dict get $result rise pins 1 outside]
+} -result {36.0 0.0 1 1 1 0}
+
+test real-escape-2 {a pin without its waveform fails} -body {
+    set parsed [::irteb::rctree::parse [file join $scratch real_rc.net]]
+    set figures {rise {tsat 1e-10 origin 3e-10 pins {1 {wire 1e-11 stage 1e-10}}} fall {tsat 1e-10 origin 1.6e-9 pins {1 {wire 1e-11 stage 1e-10}}}}
+    set loads [list [dict create prefix n1 node 1 cell sky130_fd_sc_hd__dfrtp_2]]
+    ::irteb::real::escapes here $figures {v(n1_0) {{0 1} {0 0}}} $parsed [::irteb::tech::load tt] $flat_caps $loads 1.5e-9 3e-9
+} -returnCodes error -result {here: no column v(n1_1) in the waveform files}
+
 # BATCHES
 
 proc entry {net transistors need} {
@@ -222,6 +227,18 @@ test real-deck-1 {one deck loads the models once, includes a single netlist file
         [regexp -inline -line {^save .*$} $text] [regexp -all -line {^c\S+ } $text] [format %.3f [expr {[dict get $deck fall_at] * 1e9}]] \
         [dict get $deck outputs]
 } -result {1 1 2 2 2 1 {{save v(clk) v(supply) v(n1_0) v(n1_1) v(n1_2)}} 2 1.700 {1e-10 waves_1_0.txt 5e-10 waves_2_0.txt}}
+
+test real-deck-2 {a held pair of levels is one switching source while CLK is high, shared by every cell that holds it} -body {
+    set tech [::irteb::tech::load tt]
+    set path [write_file real_pair.net "net pair\ndriver drv sky130_fd_sc_hd__dlclkp_2 GCLK\nresistor drv a 1000\nload a ff1 sky130_fd_sc_hd__edfxtp_1 CLK\nresistor a b 1000\nload b ff2 sky130_fd_sc_hd__edfxtp_1 CLK"]
+    set zero {sky130_fd_sc_hd__edfxtp_1/CLK {rise 0.0 fall 0.0}}
+    set tree [::irteb::rctree::build [::irteb::rctree::parse $path] $tech $zero]
+    set sources [::irteb::real::sources [file join $::root build netlists] {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__edfxtp_1}]
+    set entry [dict create net pair driver sky130_fd_sc_hd__dlclkp_2 tree $tree loads [dict get $tree outputs] sources $sources need 1e-9 transistors 90]
+    set text [dict get [::irteb::real::deck [dict get $tech corner] $kit_thresholds [list $entry] {1e-10}] text]
+    # the gap is 1.1 ns, so CLK is high from 0.3 to 1.3 ns and DE falls at 0.75 ns
+    list [regexp -all -inline -line {^Vhold.*$} $text] [regexp -all -line {^xn1_l\d .* hold_10 } $text]
+} -result {{{Vhold_10 hold_10 0 pwl(0 {vdd} {7.500000e-10+tclk} {vdd} {7.700000e-10+tclk} 0)}} 2}
 
 # SECOND SIMULATION
 # The test's own deck puts dlclkp_2 on the two branches of real_one with the real
@@ -287,9 +304,5 @@ test real-second-1 {ngspice: wire and stage delays of both loads of real_one agr
     lappend result $apart [dict get $figures rise pins 1 instance] [dict get $figures fall pins 2 instance]
 } -result {rise a wire 1 rise a stage 1 rise b wire 1 rise b stage 1 fall a wire 1 fall a stage 1 fall b wire 1 fall b stage 1 1 ff1 lat1}
 
-set ::irteb::loads::cells $saved_cells
-if {$own_pincaps} {
-    rename ::irteb::loads::pincaps {}
-}
 file delete -force $scratch
 cleanupTests
