@@ -12,10 +12,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 
 # SAMPLE
-# Unseen nets only, taken in file order. At tt on one core the real stage took 44 s for
-# one deck of 444 transistors over 3.1 ns and both default slews, and 168 s for the eight
-# nets below (1,900 transistors in four decks), with the whole bench at 251 s, so eight
-# nets keep it near five minutes a corner.
+# Unseen nets only, taken in file order. At tt on one core a real-stage deck of 444
+# transistors over 3.1 ns took 23 s for both default slews, and the eight nets below
+# (1,900 transistors in four decks) took 168 s in the real stage and 251 s in the whole
+# bench, so eight nets keep it near five minutes a corner.
 set sample {unseen_01 unseen_02 unseen_03 unseen_04 unseen_05 unseen_06 unseen_07 unseen_08}
 set cells {
     sky130_fd_sc_hd__dlclkp_2
