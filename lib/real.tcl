@@ -967,7 +967,7 @@ proc ::irteb::real::report_lines {records real figures listed} {
     lappend lines ""
 
     lappend lines "## Worst excess of each net" ""
-    lappend lines "Worst error beyond the limit of each net over its pins, edges and input ramps; a positive value is a miss, and a net that misses is left out of the corner's SDF." ""
+    lappend lines "Largest error beyond the limit of each net over its pins, edges and input ramps. A positive value is a miss." ""
     lappend lines "| Net | Wire (ps) | Stage (ps) | Listed |" "|---|---|---|---|"
     dict for {net values} $worst {
         lappend lines "| $net | [ps [dict get $values wire]] | [ps [dict get $values stage]] | [expr {$net in $listed ? "yes" : "no"}] |"
