@@ -68,6 +68,35 @@ proc split_netlist {path cells folder} {
     }
 }
 
+# The drive stage on every net at once, or when it refuses a net for a slew outside the
+# probe ramps, on each net alone, so that the nets that it refuses are named and the
+# others still judged. Returns the nets' figures, the refused nets with the reason, and
+# the peak memory.
+proc product_drive {build tech loadcaps files slews netlists} {
+    if {![catch {::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists} drive options]} {
+        return [list [dict get $drive nets] {} [dict get $drive figures ngspice_peak_mb]]
+    }
+    if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
+        return -options $options $drive
+    }
+    set nets {}
+    set refused {}
+    set peak 0.0
+    foreach file $files {
+        set net [file rootname [file tail $file]]
+        if {[catch {::irteb::drive::measure [file join $build single $net] $tech $loadcaps [list $file] $slews $netlists} drive options]} {
+            if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
+                return -options $options $drive
+            }
+            dict set refused $net $drive
+            continue
+        }
+        set nets [dict merge $nets [dict get $drive nets]]
+        set peak [expr {max($peak, [dict get $drive figures ngspice_peak_mb])}]
+    }
+    list $nets $refused $peak
+}
+
 if {[catch {
     set tech [::irteb::tech::load $env(SIGNOFF_CORNER)]
     set corner [dict get $tech corner]
@@ -96,22 +125,52 @@ if {[catch {
     set loadcaps [::irteb::loads::measure $env(SIGNOFF_DIR) $corner $pins $netlists]
     set loads_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
     set stage_started [clock milliseconds]
-    set drive [::irteb::drive::measure $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $netlists]
+    lassign [product_drive $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $netlists] drive refused drive_peak
     set drive_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
-    set typ [::irteb::real::typ $tech $loadcaps $files [dict get $drive nets]]
+    set typ {}
+    set accepted {}
+    foreach file $files {
+        set net [file rootname [file tail $file]]
+        if {[dict exists $refused $net]} {
+            continue
+        }
+        if {[catch {::irteb::real::typ $tech $loadcaps [list $file] $drive} one options]} {
+            if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
+                return -options $options $one
+            }
+            dict set refused $net $one
+            continue
+        }
+        set typ [dict merge $typ $one]
+        lappend accepted $file
+    }
 
     # REFERENCE
     # The real stage includes the signoff netlist as it is. The drive stage's figures set
     # only how long each edge is given to settle.
-    set real [::irteb::real::measure $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $env(SIGNOFF_NETLIST) [dict get $drive nets]]
+    if {![llength $accepted]} {
+        error "the product refused every net of the sample"
+    }
+    set real [::irteb::real::measure $env(SIGNOFF_DIR) $tech $loadcaps $accepted $slews $env(SIGNOFF_NETLIST) $drive]
 
     # COMPARISON
+    foreach net $listed {
+        if {$net ni $sample} {
+            error "signoff/pending lists $net at [dict get $corner name], which is not in the sample, so it can never be judged"
+        }
+    }
     set records [::irteb::real::compare $typ [dict get $real nets]]
-    set figures [::irteb::real::figures $records $listed]
+    set judged {}
+    foreach net $listed {
+        if {![dict exists $refused $net]} {
+            lappend judged $net
+        }
+    }
+    set figures [::irteb::real::figures $records $judged]
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
-        "tclsh bench/accuracy.tcl at [dict get $corner name]"
+        "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused
 
-    set peak [expr {max([dict get $drive figures ngspice_peak_mb], [dict get $real figures ngspice_peak_mb])}]
+    set peak [expr {max($drive_peak, [dict get $real figures ngspice_peak_mb])}]
     foreach pin $pins {
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $env(SIGNOFF_DIR) runs "load_[join $pin _]" run.log]])}]
     }
@@ -124,6 +183,10 @@ if {[catch {
     exit 1
 }
 
+dict for {net reason} $refused {
+    puts stderr "refused: $net: $reason"
+}
+puts "typ_refused = [dict size $refused]"
 foreach name {typ_excess_ps stage_excess_ps} {
     puts [format "%s = %.6f" $name [dict get $figures $name]]
 }

@@ -855,7 +855,7 @@ proc ::irteb::real::figures {records listed} {
         }
     }
     if {$typ == -Inf} {
-        fail accuracy "every net of the sample is listed, so the typ and stage rows have nothing to judge"
+        fail accuracy "every net with typ figures is listed, so the typ and stage rows have nothing to judge"
     }
     set passing 0
     set misses {}
@@ -932,7 +932,7 @@ proc ::irteb::real::ps {seconds} {
 }
 
 # Report sections on the accuracy of the typ column and the real-cell findings
-proc ::irteb::real::report_lines {records real figures listed} {
+proc ::irteb::real::report_lines {records real figures listed {refused {}}} {
     set lines {}
     lappend lines "## Accuracy" ""
     lappend lines "The typ wire delay is the single-pole estimate at the driver's T_sat from the drive stage, and the typ stage delay adds the drive stage's driver delay. Both are compared with the real stage, the clock gate, the tree and the real load cells in one ngspice run. The limit is the larger of 5% of the real-stage delay and 2 ps." ""
@@ -1006,11 +1006,25 @@ proc ::irteb::real::report_lines {records real figures listed} {
     }
     lappend lines ""
 
+    if {[dict size $refused]} {
+        lappend lines "## Refused nets" ""
+        lappend lines "The product gave no typ figure for these nets, so they are not in the rows above." ""
+        lappend lines "| Net | Reason |" "|---|---|"
+        dict for {net reason} $refused {
+            lappend lines "| $net | $reason |"
+        }
+        lappend lines ""
+    }
+
     lappend lines "## Listed nets" ""
     if {[llength $listed]} {
         lappend lines "| Net | Wire (ps) | Stage (ps) |" "|---|---|---|"
         foreach net $listed {
-            lappend lines "| $net | [ps [dict get $worst $net wire]] | [ps [dict get $worst $net stage]] |"
+            if {[dict exists $worst $net]} {
+                lappend lines "| $net | [ps [dict get $worst $net wire]] | [ps [dict get $worst $net stage]] |"
+            } else {
+                lappend lines "| $net | refused | refused |"
+            }
         }
     } else {
         lappend lines "No net of this corner is listed."
@@ -1018,9 +1032,9 @@ proc ::irteb::real::report_lines {records real figures listed} {
     return $lines
 }
 
-proc ::irteb::real::report {path records real figures listed command} {
+proc ::irteb::real::report {path records real figures listed command {refused {}}} {
     set lines [list "# IRTEB accuracy" "" "Made by `$command`." ""]
-    lappend lines {*}[report_lines $records $real $figures $listed]
+    lappend lines {*}[report_lines $records $real $figures $listed $refused]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]

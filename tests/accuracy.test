@@ -56,7 +56,7 @@ test accuracy-figures-4 {a listed net that meets the wire limit but misses the s
 
 test accuracy-figures-5 {every net listed leaves the rows nothing to judge, which fails} -body {
     ::irteb::real::figures [list [record a 1e-12 1e-12]] {a}
-} -returnCodes error -result {accuracy: every net of the sample is listed, so the typ and stage rows have nothing to judge}
+} -returnCodes error -result {accuracy: every net with typ figures is listed, so the typ and stage rows have nothing to judge}
 
 test accuracy-figures-6 {a listed net outside the sample fails} -body {
     ::irteb::real::figures [list [record a 1e-12 1e-12]] {gone}
@@ -204,6 +204,20 @@ test accuracy-report-1 {the report names every pin, the worst of each net and th
     }
     set rows
 } -result {{| n1 | 100.000 | rise | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | rise | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 100.000 | fall | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | fall | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 1.000 | 2.000 | yes |} {| n1 | ff2/CLK | -1.000 | 0.800 | 6 |} {| n1 | 1.000 | 2.000 |}}
+
+test accuracy-report-2 {a refused net is named with its reason, also when it is listed} -body {
+    set records [::irteb::real::compare [typ_of 50e-12 150e-12] [real_of 52e-12 160e-12]]
+    set real [real_of 52e-12 160e-12]
+    foreach edge {rise fall} {
+        dict set real n1 inputs 1e-10 $edge pins 1 [dict merge [dict get $real n1 inputs 1e-10 $edge pins 1] {pin CLK original -1e-12 tightened -1e-12 outside 0}]
+    }
+    set path [::irteb::real::report [file join $scratch refused.md] $records [dict create nets $real figures {real_escape_ps -1.0}] \
+        [::irteb::real::figures $records {}] {n9} "test" {n9 {n9: T_sat 4292 ps is outside the probe ramps}}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    lsearch -all -inline [split $text \n] {| n9 |*}
+} -result {{| n9 | n9: T_sat 4292 ps is outside the probe ramps |} {| n9 | refused | refused |}}
 
 file delete -force $scratch
 cleanupTests
