@@ -184,7 +184,7 @@ if {[catch {
 }
 
 dict for {net reason} $refused {
-    puts stderr "refused: $net: $reason"
+    puts stderr "refused: $reason"
 }
 puts "typ_refused = [dict size $refused]"
 foreach name {typ_excess_ps stage_excess_ps} {
