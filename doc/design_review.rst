@@ -23,7 +23,7 @@ The table keeps the result. The last column names the test file or the signoff r
      - An unseen net misses the typ limit at one pin at ss and is dropped from the SDF, while the typ and stage rows were taken over SDF nets only. With the PMOS fault every net misses, the rows see an empty set, and signoff ignores ``nets:`` rows, so the gate could never fail.
      - high
      - typ_excess_ps and stage_excess_ps are taken over every unseen net that is not on the committed list. The SDF leaves out exactly the listed nets, and listed_passing (max 0) takes a mended net off the list.
-     - later issue (accuracy rows, with a test that plants an unlisted miss)
+     - spec rows typ_excess, stage_excess and listed_passing of the accuracy bench, which take every unlisted net of the sample and fail when every net is listed, tests/accuracy.test (listed nets left out, one mended net, every net listed, a listed net outside the sample)
    * - 3
      - OpenSTA's SDF reader keeps only min and max, and ``write_sdf -include_typ`` writes typ as their mean at 3 digits in ns. A correct SDF read back 0.25 ps off in typ against a bar of 0.001 ps.
      - high
@@ -38,7 +38,7 @@ The table keeps the result. The last column names the test file or the signoff r
      - Real load cells ran in three benches and again in every fault copy, about 200 net transients per corner, or some 200 core-minutes per CI run against 40 planned.
      - high
      - Real load cells run in the accuracy bench only, once per corner. The drive stage puts the driver on the linear tree. The accuracy sample is sized from one timed batch, and every bench prints its run time.
-     - run times printed by the enclosure and loads benches, the drive stage on the linear trees in the enclosure bench, later issue (real stage, accuracy sample)
+     - run times printed by the enclosure, loads and accuracy benches, the drive stage on the linear trees in the enclosure bench, the real load cells in the accuracy bench only, once a corner, on eight unseen nets sized from one timed run
    * - 6
      - looser_ps had no room for rounding. The middle piece of the lower bound does not depend on the time constant, so both bands coincide there, and a line loaded only at its far end has T_Pi equal to T_P. Bisection turned this into noise of either sign against a bar of 0. Also, escape_ps is negative by design, and signoff refuses such a figure unless the bench lists it in as_printed.
      - high
@@ -48,12 +48,12 @@ The table keeps the result. The last column names the test file or the signoff r
      - The falling edge started from a DC point with CLK high. The clock gate's latch is then closed, GCLK sits at 0 (4.7 nV for dlclkp_2 at tt), and no fall edge ever comes, so every bench would stop.
      - medium
      - Every deck with a clock gate or a load cell holds CLK low, ramps it up, lets it settle and ramps it down in one transient. Rise figures come from the first edge and fall figures from the second.
-     - the drive stage in the enclosure bench at every corner, tests/drive.test (settling of the driver pin just past its limit, a second simulation with its own deck), later issue (real stage)
+     - the drive stage in the enclosure bench and the real stage in the accuracy bench at every corner, tests/drive.test (settling of the driver pin just past its limit, a second simulation with its own deck), tests/real.test
    * - 8
      - A 16-net batch of real cells holds 3,400 to 5,900 transistors and needs 1.8 to 3 GB, and GNU parallel inside each of signoff's per-core benches ran as many batches as cores squared. 40 extracted dfrtp_2 took 1.1 GB.
      - high
      - Batches are limited to 1,000 transistors, GNU parallel runs one job under signoff, only measured nodes are saved, and each plot is destroyed after wrdata.
-     - signoff run (one job a bench under $SIGNOFF_DIR), tests/drive.test (drive batches of at most 1,000 transistors), peak memory printed by the enclosure and loads benches, later issue (the real stage)
+     - signoff run (one job a bench under $SIGNOFF_DIR), tests/drive.test and tests/real.test (drive and real-stage decks of at most 1,000 transistors), peak memory printed by the enclosure, loads and accuracy benches
    * - 9
      - Judging every 0.2 ps sample by bisection cost 11 to 18 minutes of Tcl per corner, at 82 us an inversion over two to three million samples.
      - high
@@ -88,7 +88,7 @@ A later review of the plan found two more faults. Nothing was simulated for them
      - A net that misses the typ limit is written to the SDF unless CI has already listed it. A net of a user's study, or of the seen set, that misses would go out as a good net.
      - high
      - Built with the outputs stage. In a study, the outputs stage reads the real-stage errors of its corner, leaves out every net over the limit and reports it by name with its error.
-     - later issue (not built yet, listed in signoff/pending)
+     - lib/real.tcl names every net of a study over the limit with its error in the study report (::irteb::real::figures, misses). The SDF writer that is to leave them out is a later issue, listed in signoff/pending.
    * - 13
      - A single kit median pooled over driver delay, output slew and pin capacitance can pass with every driver slew 30% off, because 40 of the 72 errors sit at 5% and set the median.
      - high

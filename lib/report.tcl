@@ -134,7 +134,10 @@ proc ::irteb::report::write {path study command} {
         lappend lines "| [dict get $record net] | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | [format %.4f [expr {[dict get $values tpi] / [dict get $values tp]}]] | [format %.4f $split] | [format %.4f $theorem] | [ps [dict get $record original]] | [ps [dict get $record tightened]] |"
     }
     lappend lines ""
-    lappend lines "Not run in this study: the real load cells on the trees (real stage), accuracy against the real stage, SPEF, SDF and OpenSTA."
+    set accuracy [dict get $study accuracy]
+    lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {}]
+    lappend lines ""
+    lappend lines "Not run in this study: SPEF, SDF, OpenSTA and the kit comparison."
 
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -56,7 +56,8 @@ proc ::irteb::study::check_files {files tech} {
 
 # One corner: technology, load-pin capacitances and the clock gates on their linear trees
 # from the product's netlists, then every linear tree against both bands, driven by an
-# ideal step and by a saturating ramp of each T_sat that its clock gate measured.
+# ideal step and by a saturating ramp of each T_sat that its clock gate measured, and
+# every net with its real load cells against the typ estimates.
 proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     if {![llength $slews]} {
         set slews $::irteb::drive::default_slews
@@ -91,8 +92,16 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     }
     set result [::irteb::enclosure::run_entries $build $entries]
 
+    # REAL STAGE AND ACCURACY
+    # Nothing is listed in a study, so every net over the limit is named with its error.
+    set real [::irteb::real::measure $build $tech $loadcaps $files $slews $netlists [dict get $drive nets]]
+    set typ [::irteb::real::typ $tech $loadcaps $files [dict get $drive nets]]
+    set accuracy [::irteb::real::compare $typ [dict get $real nets]]
+    dict set result accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}]]
+
     # FIGURES
-    set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb])}]
+    set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb],
+        [dict get $real figures ngspice_peak_mb])}]
     foreach pin $pins {
         set log [file join $build runs "load_[join $pin _]" run.log]
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]

@@ -9,9 +9,15 @@ proc record {net edge ratio original tightened {tsat 0}} {
 set thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0
     slew_lower_rise 20.0 slew_lower_fall 20.0 slew_upper_rise 80.0 slew_upper_fall 80.0 slew_derate 1.0}
 
+# One accuracy record, 1 ps over a 100 ps wire and 3 ps under a 300 ps stage
+set accuracy_record [dict create net net_a input 1e-10 edge rise load 1 instance ff1 cell sky130_fd_sc_hd__dfrtp_2 pin CLK \
+    typ_wire 101e-12 real_wire 100e-12 wire_excess -4e-12 typ_stage 297e-12 real_stage 300e-12 stage_excess -12e-12]
+
 proc study_of {records {drive {nets {}}}} {
     set figures [dict merge [::irteb::enclosure::figures $records] {pincap_residual_pct 0.0}]
-    dict create records $records figures $figures pincaps {} drive $drive slews {50e-12} \
+    set accuracy [dict create records [list $::accuracy_record] real [dict create nets {} figures {real_escape_ps -1.0}] \
+        figures [::irteb::real::figures [list $::accuracy_record] {}]]
+    dict create records $records figures $figures pincaps {} drive $drive slews {50e-12} accuracy $accuracy \
         tech [dict create corner {name tt} thresholds $::thresholds]
 }
 

@@ -70,6 +70,58 @@ Every sample is judged against both bands:
 
 Judging is exact but does not evaluate the bounds at every sample. Samples are taken in blocks of 32. Both bounds are nondecreasing in time, so a block whose levels lie between the lower bound at its last time and the upper bound at its first time (each shifted by 0.5 ps) is inside at every sample. Within a block a ramp bound cannot rise faster than its step bound's rise across the block over T_sat, which gives each sample a straight line that it may be held to. Only the samples that neither test settles are compared with the bounds themselves. The worst distance is found by branch and bound with the same tests: a sample is inverted only when it could lie farther out than the worst found so far. A step inverts by the closed forms of (50) to (54). A ramp inverts by Newton steps on a bracket that the step response and the step response delayed by T_sat give. tests/enclosure.test holds the block judge to a plain loop over every sample. Tightened and original values are compared at each block's shifted end times.
 
+## Real stage
+
+The real stage is the ngspice truth for the accuracy figures. Each net's clock gate, the wire of its tree and the real load cells are placed together in one circuit, from the project's netlists (build/netlists in a study, the signoff netlist in the accuracy bench's reference). The tree carries its wire R and C only, because the load cells bring their own pin capacitance, and for the same reason one copy of a net serves both edges.
+
+- The clock gate is tied as in the drive stage (GATE high, SCE low). Each load cell has the held inputs of the loads stage, and its open outputs float on nodes of their own. A held pair of levels (DE of edfxtp_1) keeps its first level through the rising CLK edge and switches to the second at the middle of the high phase.
+- CLK is held low, ramped up, left to settle and ramped down in one transient, for every input slew of the study. Rise figures come from the first edge and fall figures from the second.
+- A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`. tstep and tmax are both 2 ps. Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
+- Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones.
+
+The gap after each CLK edge is the driver delay plus the longer of two output ramps (T_sat) and the time at which the original lower bound of the slowest pin comes within 1e-5 of the rail, all 25% longer, plus 0.2 ns and the slowest input ramp. Delay and T_sat are the drive stage's. A clock gate on a long net is closer to an exponential than to a ramp, and reaches 99% about 1.7 T_sat after its 50% point. Without the drive stage's figures, 1 ns plus five time constants of the net's capacitance behind 10 kohm stands in for the delay and the ramps.
+
+| Figure | Definition |
+|---|---|
+| driver delay | CLK at its input threshold to the driver pin at its output threshold |
+| driver slew | Liberty slew at the driver pin, as in the drive stage |
+| wire delay | driver pin at its output threshold to the load pin at its input threshold |
+| stage delay | CLK at its input threshold to the load pin at its input threshold |
+
+All thresholds come from the header of the corner's kit Liberty (50%, slews 20% to 80%). A failed measure, a missing or garbled line in the log, a delay or slew that is not positive, or a driver or load pin that is not within 1% of its rail before the falling CLK edge and at the end stops the stage with the run folder's name.
+
+### Real-cell waveforms
+
+Each load pin's waveform is judged against the ramp bounds of its linear tree (`::irteb::enclosure::judge`), with the pin capacitances taken at the T_sat that the real run measured at the driver pin. The ramp starts at the driver pin's first slew crossing less that share of T_sat. The rising edge is judged from the rising CLK edge to the falling one, and the falling edge from there to the end. The results are nonlinearity findings. They are reported per net and pin and never gate.
+
+- The real pins are pulled past the rails by the cells' coupling, by up to 61 mV at tt on the accuracy sample. No bound leaves the rails, so such a sample would lie infinitely far outside the band. Levels are therefore held to the rails for the judge, and the largest excursion is reported apart (`real_beyond_mv`).
+- The clock gate's output is not a saturating ramp. It approaches the rail with a tail of several hundred ps, and the load pins follow it, while the band closes on the rail within about 12 T_P of the ramp's end. `real_escape_ps` is therefore large (3.3 ns at tt, set by the long net unseen_07) and says more about the driver's tail than about the tree.
+- The stage also holds each wire delay to the delay bounds at the same T_sat (`real_delay_escape_ps`). On the accuracy sample every real wire delay lies inside the tightened delay bounds, by at least 0.14 ps (ff) to 0.37 ps (ss).
+
+## Accuracy
+
+The typ column is the single-pole estimate, held to the specification's transistor-level limit against the real stage.
+
+- The typ wire delay of a pin is the single-pole response to a saturating ramp of the T_sat that the drive stage measured on the linear tree, with the pin capacitances taken at that T_sat. It runs from the ramp's crossing of the driver's output threshold to the response's crossing of the load's input threshold.
+- The typ stage delay is the drive stage's driver delay plus the typ wire delay.
+- The limit of an error against an ngspice delay is the larger of 5% of that delay and 2 ps, so the two parts meet at 40 ps. The excess is the error's magnitude less the limit, positive for a miss.
+
+| Row | Figure | Limit |
+|---|---|---|
+| typ_excess | largest excess of the typ wire delay over every pin, edge and input slew of the sample's unlisted nets | max 0 ps |
+| stage_excess | the same for the typ stage delay against the real stage delay | max 0 ps |
+| listed_passing | listed nets of the sample that meet both limits at every pin, edge and slew | max 0 |
+| typ_refused | nets of the sample for which the product gave no typ figure | max 0 |
+| real_escape | largest real-cell distance outside the tightened band | stretch |
+
+The accuracy bench reads the signoff netlist on two paths. The product splits it into one file a cell, passes each through lib/netlist.tcl into the bench's own folder, and runs the loads stage, the drive stage and the bounds on what that writes. The reference is the real stage with the signoff netlist included as it is. A fault in what the product reads therefore shows as a difference between the two. The drive stage's figures set only how long the reference waits after each edge.
+
+- The CI sample is the first eight unseen nets (unseen_01 to unseen_08), at both default input slews and every corner. They hold both clock gates, all four load pins and the long net unseen_07, 1,900 transistors in four real-stage decks. The bench refuses a sample with fewer nets, drivers or pins. At tt on one core the whole bench took 251 s, of which the loads stage took 42 s, the drive stage 39 s and the real stage 168 s.
+- The product may refuse a net, for example when its driver slew lies outside the probe ramps. The bench then runs the drive stage on each net alone, names the refused nets in `typ_refused` (max 0) and in its report, and judges the others as usual.
+- A net that misses at any pin, edge or slew stands in signoff/pending as `nets:NAME/CORNER`, with its measured error, until it is mended at its cause. The bench reads those rows for its corner. A listed net is left out of typ_excess and stage_excess, and counts in listed_passing once it meets both limits. A listed net that is not in the sample fails the bench, because it could never be judged, and so does a sample whose nets are all listed.
+- The bench writes accuracy.md into its folder, with every pin's typ and real delays and errors, the worst excess of each net, the nonlinearity findings and the listed nets.
+- The planted fault doubles the channel length of the clock gates' output PMOS (every pfet with GCLK on a diffusion) in the netlists that lib/netlist.tcl writes. Both diffusions are taken because Magic names either one of a symmetric device as its drain. The driver delay of the product grows by far more than the limit, so stage_excess fails at every corner. At ss the slower driver also pushes the rise T_sat of the long net unseen_07 to 4.3 ns, past the probe ramps, so that net is refused and typ_refused fails as well.
+
 ## Load pins
 
 A load pin's capacitance is the linear capacitance that gives the same 50% delay at the pin as the real pin, both driven through the same 2.5 kohm probe resistor from the same saturating ramp. The linear case is solved in closed form. The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
