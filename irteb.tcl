@@ -42,6 +42,13 @@ proc study {arguments} {
     dict for {name value} [dict get $study figures] {
         puts "$name = $value"
     }
+    set accuracy [dict get $study accuracy figures]
+    foreach name {typ_excess_ps stage_excess_ps} {
+        puts "$name = [dict get $accuracy $name]"
+    }
+    dict for {net excess} [dict get $accuracy misses] {
+        puts [format "miss = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]
+    }
     puts "report: $report"
 }
 
