@@ -306,22 +306,27 @@ proc ::irteb::drive::read_log {log tsats count} {
     return $found
 }
 
+# A pin must be within settled of the supply before the falling CLK edge and of ground
+# at the end of the transient.
+proc ::irteb::drive::settle {where what high low vdd} {
+    variable settled
+    if {$high < (1.0 - $settled) * $vdd} {
+        fail $where "$what is at $high V before the falling CLK edge, not settled within $settled of $vdd V"
+    }
+    if {$low > $settled * $vdd} {
+        fail $where "$what is at $low V at the end, not settled within $settled of 0 V"
+    }
+}
+
 # Checks of one net's measurement at one input ramp; returns the rise and fall figures.
 proc ::irteb::drive::judge {where values vdd thresholds} {
-    variable settled
     foreach name {delay_rise slew_rise delay_fall slew_fall} {
         if {!([dict get $values $name] > 0)} {
             fail $where "$name is [dict get $values $name], not positive"
         }
     }
-    foreach name {high_rise high_fall} {
-        if {[dict get $values $name] < (1.0 - $settled) * $vdd} {
-            fail $where "the driver pin is at [dict get $values $name] V before the falling CLK edge, not settled within $settled of $vdd V"
-        }
-    }
-    if {[dict get $values low_fall] > $settled * $vdd} {
-        fail $where "the driver pin is at [dict get $values low_fall] V at the end, not settled within $settled of 0 V"
-    }
+    settle $where "the driver pin" [expr {min([dict get $values high_rise], [dict get $values high_fall])}] \
+        [dict get $values low_fall] $vdd
     set result {}
     foreach edge {rise fall} {
         set time [dict get $values slew_$edge]

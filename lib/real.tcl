@@ -16,7 +16,6 @@ namespace eval ::irteb::real {
     variable settle_share 1.25
     variable settle_margin 0.2e-9
     variable settle_ohms 10e3
-    variable settled 0.01           ;# share of the swing left at the end of a gap
 
     # BATCHES
     # A deck costs about as much as 200 transistors simulated for 1 ns on top of its
@@ -403,19 +402,13 @@ proc ::irteb::real::read_log {log tsats loads} {
 # slew, T_sat and the start of the saturating ramp with the same slew crossings (origin),
 # and each load pin's wire and stage delays.
 proc ::irteb::real::check {where measured vdd thresholds} {
-    variable settled
     set driver [dict get $measured driver]
     foreach name {delay_rise slew_rise delay_fall slew_fall} {
         if {!([dict get $driver $name] > 0)} {
             fail $where "driver $name is [dict get $driver $name], not positive"
         }
     }
-    if {[dict get $driver high] < (1.0 - $settled) * $vdd} {
-        fail $where "the driver pin is at [dict get $driver high] V before the falling CLK edge, not settled within $settled of $vdd V"
-    }
-    if {[dict get $driver low] > $settled * $vdd} {
-        fail $where "the driver pin is at [dict get $driver low] V at the end, not settled within $settled of 0 V"
-    }
+    ::irteb::drive::settle $where "the driver pin" [dict get $driver high] [dict get $driver low] $vdd
     set result {}
     foreach edge {rise fall} {
         set time [dict get $driver slew_$edge]
@@ -435,12 +428,7 @@ proc ::irteb::real::check {where measured vdd thresholds} {
                 fail $where "load $load: $name is [dict get $values $name], not positive"
             }
         }
-        if {[dict get $values high] < (1.0 - $settled) * $vdd} {
-            fail $where "load $load is at [dict get $values high] V before the falling CLK edge, not settled within $settled of $vdd V"
-        }
-        if {[dict get $values low] > $settled * $vdd} {
-            fail $where "load $load is at [dict get $values low] V at the end, not settled within $settled of 0 V"
-        }
+        ::irteb::drive::settle $where "load $load" [dict get $values high] [dict get $values low] $vdd
         foreach edge {rise fall} {
             dict set result $edge pins $load [dict create wire [dict get $values wire_$edge] stage [dict get $values stage_$edge]]
         }
