@@ -36,7 +36,7 @@ proc study {arguments} {
         lappend slews [expr {$word * 1e-12}]
     }
     set files [::irteb::study::case_files [list [dict get $options -cases]]]
-    set study [::irteb::study::enclosure $build $corner $files [file join $::root build netlists] $slews]
+    set study [::irteb::study::run $build $corner $files [file join $::root build netlists] $slews]
     set command [join [concat {tclsh irteb.tcl study} $arguments]]
     set report [::irteb::report::write [file join $build report.md] $study $command]
     dict for {name value} [dict get $study figures] {

@@ -171,8 +171,8 @@ if {[catch {
         "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused
 
     set peak [expr {max($drive_peak, [dict get $real figures ngspice_peak_mb])}]
-    foreach pin $pins {
-        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $env(SIGNOFF_DIR) runs "load_[join $pin _]" run.log]])}]
+    foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
+        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
 } message options]} {
     if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
@@ -215,5 +215,8 @@ puts [format "drive_s = %.1f" $drive_s]
 puts [format "real_s = %.1f" [dict get $real figures real_s]]
 puts "real_decks = [dict get $real figures decks]"
 puts "real_batch_transistors = [dict get $real figures batch_transistors_max]"
+lassign $::irteb::spice::longest deck seconds
+puts stderr "longest deck: $deck"
+puts [format "longest_deck_s = %.1f" $seconds]
 puts [format "ngspice_peak_mb = %.1f" $peak]
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -47,5 +47,8 @@ puts [format "nets = %d" [llength $files]]
 puts [format "drive_decks = %d" [dict get $figures drive_decks]]
 puts [format "decks = %d" [dict get $figures decks]]
 puts [format "judge_s = %.1f" [dict get $figures judge_s]]
+lassign $::irteb::spice::longest deck seconds
+puts stderr "longest deck: $deck"
+puts [format "longest_deck_s = %.1f" $seconds]
 puts [format "ngspice_peak_mb = %.1f" [dict get $figures ngspice_peak_mb]]
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

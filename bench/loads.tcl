@@ -32,9 +32,10 @@ set ties {
     sky130_fd_sc_hd__dlxtp_1  {GATE probe D low VGND low VNB low VPB high VPWR high Q open}
 }
 
-# Pulse 1 settles the cell and pulse 2 carries the measured edges. The step is 1/350 of the
-# ramp and at least 0.6 ps, coarser than the product's, and reltol is tighter.
-set reference_deck {* loads bench reference, @CELL@ @PIN@
+# Pulse 1 settles the cells and pulse 2 carries the measured edges. The step is 1/350 of
+# the ramp and at least 0.6 ps, coarser than the product's, and reltol is tighter. All
+# four cells hang off the one ideal drive source, each behind its own probe resistor.
+set reference_deck {* loads bench reference, @TITLE@
 .include "@HEADER@"
 .include "@CELLS@"
 .options reltol=1e-6
@@ -42,10 +43,9 @@ set reference_deck {* loads bench reference, @CELL@ @PIN@
 Vhigh high 0 {vdd}
 Vload load 0 PWL(0 {vdd} {150p+ramp+0.3n} {vdd} {150p+ramp+0.33n} 0)
 Vdrive drive 0 PULSE(0 {vdd} 150p {ramp} {ramp} {gap} {2*ramp+2*gap})
-Rprobe drive probe @PROBE@
-Xload @NODES@ @CELL@
+@LOADS@
 .control
-save v(drive) v(probe) v(high)
+save v(drive) v(high) @PROBES@
 let k = 0
 foreach width @RAMPS@
   alterparam ramp = $width
@@ -57,8 +57,7 @@ foreach width @RAMPS@
   let last = 150p + 4 * $width + 3 * 0.8n + 100p
   tran $&dt $&last 0 $&dt
   let mid = v(high)[0] * 0.5
-  meas tran lh_$&k trig v(drive) val=$&mid rise=2 targ v(probe) val=$&mid rise=2
-  meas tran hl_$&k trig v(drive) val=$&mid fall=2 targ v(probe) val=$&mid fall=2
+@MEASURES@
   destroy all
   let k = k + 1
 end
@@ -118,8 +117,12 @@ if {[catch {
     set channel [open $env(SIGNOFF_NETLIST) r]
     set netlist_text [read $channel]
     close $channel
-    set jobs {}
+    set loads {}
+    set probes {}
+    set measures {}
+    set number 0
     foreach {cell pin} $pins {
+        incr number
         if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $netlist_text -> ports]} {
             error "$env(SIGNOFF_NETLIST): no .subckt $cell"
         }
@@ -129,32 +132,38 @@ if {[catch {
                 error "$env(SIGNOFF_NETLIST): no tie for port $port of $cell"
             }
             switch -- [dict get $ties $cell $port] {
-                probe {lappend nodes probe}
+                probe {lappend nodes probe$number}
                 low {lappend nodes 0}
                 high {lappend nodes high}
                 load {lappend nodes load}
-                open {lappend nodes float_$port}
+                open {lappend nodes float${number}_$port}
             }
         }
-        set deck [string map [list @CELL@ $cell @PIN@ $pin @HEADER@ $env(SIGNOFF_HEADER) \
-            @CELLS@ $env(SIGNOFF_NETLIST) @PROBE@ $probe_ohms @NODES@ [join $nodes] \
-            @FIRST@ [lindex $ramps 0] @RAMPS@ [join $ramps]] $reference_deck]
-        lappend jobs [dict create name reference_[label $cell $pin] deck $deck outputs {}]
+        lappend loads "Rprobe$number drive probe$number $probe_ohms" "Xload$number [join $nodes] $cell"
+        lappend probes v(probe$number)
+        lappend measures \
+            "  meas tran lh${number}_\$&k trig v(drive) val=\$&mid rise=2 targ v(probe$number) val=\$&mid rise=2" \
+            "  meas tran hl${number}_\$&k trig v(drive) val=\$&mid fall=2 targ v(probe$number) val=\$&mid fall=2"
     }
-    set folders [::irteb::spice::run $env(SIGNOFF_DIR) $jobs]
+    set deck [string map [list @TITLE@ [join [lmap {cell pin} $pins {string cat "$cell $pin"}] {, }] \
+        @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $env(SIGNOFF_NETLIST) @LOADS@ [join $loads \n] \
+        @PROBES@ [join $probes] @MEASURES@ [join $measures \n] \
+        @FIRST@ [lindex $ramps 0] @RAMPS@ [join $ramps]] $reference_deck]
+    set folder [dict get [::irteb::spice::run $env(SIGNOFF_DIR) [list [dict create name reference deck $deck outputs {}]] \
+        "loads reference"] reference]
+    set values [::irteb::spice::measures [file join $folder run.log]]
 
     # COMPARISON
     set worst 0.0
-    set peak 0.0
+    set peak [::irteb::spice::peak_mb [file join $folder run.log]]
+    foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
+        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+    }
+    set number 0
     foreach {cell pin} $pins {
-        set name reference_[label $cell $pin]
-        set folder [dict get $folders $name]
-        set values [::irteb::spice::measures [file join $folder run.log]]
-        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
-        set product_folder [file join $env(SIGNOFF_DIR) runs load_${cell}_$pin]
-        set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $product_folder run.log]])}]
+        incr number
         set pin_worst 0.0
-        foreach {tag edge} {lh rise hl fall} {
+        foreach {tag edge} [list lh$number rise hl$number fall] {
             if {![dict exists $file_caps $cell/$pin $edge]} {
                 error "capacitance file has no $edge of $cell/$pin"
             }
@@ -187,6 +196,9 @@ if {[catch {
         set worst [expr {max($worst, $pin_worst)}]
     }
     puts [format "cap_error_pct = %.6f" $worst]
+    lassign $::irteb::spice::longest deck seconds
+    puts stderr "longest deck: $deck"
+    puts [format "longest_deck_s = %.1f" $seconds]
     puts [format "ngspice_peak_mb = %.1f" $peak]
 } message]} {
     puts stderr "bench/loads.tcl: $message"

@@ -14,8 +14,13 @@ namespace eval ::irteb::drive {
     # A 2 ps step moved delay and slew by under 0.05% against 1 ps in a trial on four nets
     # at tt, 5 ps moved the fastest fall slew by 0.4% and 20 ps by 5%. The first pass only
     # picks the pin capacitances for the second, and a few percent of slew moves those by
-    # a fraction of a percent, so it takes a 10 ps step.
-    variable time_step 2e-12        ;# tstep and tmax
+    # a fraction of a percent, so it takes a 10 ps step. Later passes take a step of
+    # ramp_steps to the shortest output ramp of the batch that the pass before measured,
+    # within time_step and longest_step, because the slow nets with the long transients
+    # need no 2 ps step (doc/method.md, Drive stage).
+    variable time_step 2e-12        ;# tstep and tmax, shortest
+    variable longest_step 5e-12
+    variable ramp_steps 40
     variable first_step 10e-12
 
     # GAP AFTER EACH CLK EDGE
@@ -65,24 +70,6 @@ proc ::irteb::drive::time_to_slew {thresholds edge time} {
 }
 
 # NETLISTS
-
-proc ::irteb::drive::transistors {path} {
-    if {![file isfile $path]} {
-        fail $path "no netlist"
-    }
-    set channel [open $path r]
-    set count 0
-    foreach line [split [read $channel] \n] {
-        if {[regexp -nocase {^\s*[xm]\S*\s.*\s(sky130_fd_pr__\S+)} $line]} {
-            incr count
-        }
-    }
-    close $channel
-    if {!$count} {
-        fail $path "no transistor"
-    }
-    return $count
-}
 
 # Driver instance on net prefix; CLK is clk and the output is node 0 of the tree.
 proc ::irteb::drive::instance {cell prefix netlist} {
@@ -217,6 +204,26 @@ proc ::irteb::drive::thresholds_lines {thresholds} {
     return $lines
 }
 
+# Step of a later pass: the shortest output T_sat of the batch, either edge and every
+# input ramp, over ramp_steps, kept within time_step and longest_step
+proc ::irteb::drive::pass_step {batch} {
+    variable time_step
+    variable longest_step
+    variable ramp_steps
+    set shortest Inf
+    foreach entry $batch {
+        dict for {tsat last} [dict get $entry previous] {
+            foreach edge {rise fall} {
+                set shortest [expr {min($shortest, [dict get $last $edge tsat])}]
+            }
+        }
+    }
+    if {$shortest == Inf} {
+        fail [dict get [lindex $batch 0] net] "no output ramp from the pass before, so no step"
+    }
+    expr {min($longest_step, max($time_step, $shortest / $ramp_steps))}
+}
+
 # Cut the nets into batches of at most batch_transistors driver transistors and
 # batch_nodes linear nodes, in order of the gap that each needs, and start a new batch
 # where a net needs more than gap_spread times the batch's first, so that one slow net
@@ -261,40 +268,27 @@ proc ::irteb::drive::batches {entries counts} {
 # Lines "drive RUN INDEX NAME VALUE ..." of one run log, RUN the position of the input
 # ramp in tsats; returns INDEX -> TSAT -> NAME -> VALUE.
 proc ::irteb::drive::read_log {log tsats count} {
-    set text [::irteb::spice::log_text $log MEASURE]
     set expected {delay_rise slew_rise high_rise high_fall delay_fall slew_fall low_fall}
     set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^drive\s} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach pair [::irteb::spice::tagged $log drive] {
+        lassign $pair number words
+        set where $log:$number
         if {[llength $words] != 3 + 2 * [llength $expected]} {
-            fail $log:$number "drive line with [llength $words] words: \"$line\""
+            fail $where "drive line with [llength $words] words: \"$words\""
         }
         lassign $words - run index
         if {![string is integer -strict $run] || $run < 0 || $run >= [llength $tsats]} {
-            fail $log:$number "run $run is not one of the deck's [llength $tsats] input ramps"
+            fail $where "run $run is not one of the deck's [llength $tsats] input ramps"
         }
         set matched [lindex $tsats $run]
-        set tsat [spice_value $matched]
         if {![string is integer -strict $index] || $index < 1 || $index > $count} {
-            fail $log:$number "net index $index is outside 1 to $count"
+            fail $where "net index $index is outside 1 to $count"
         }
-        foreach {name value} [lrange $words 3 end] expected_name $expected {
-            if {$name ne $expected_name} {
-                fail $log:$number "found $name where $expected_name was expected"
-            }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                fail $log:$number "$name of net $index is \"$value\", not a number"
-            }
-            if {[dict exists $found $index $matched $name]} {
-                fail $log:$number "$name of net $index at input ramp $tsat is printed twice"
-            }
-            dict set found $index $matched $name [scan $value %g]
+        set values [::irteb::spice::named_values $where [lrange $words 3 end] $expected "of net $index"]
+        if {[dict exists $found $index $matched]} {
+            fail $where "[lindex $expected 0] of net $index at input ramp [spice_value $matched] is printed twice"
         }
+        dict set found $index $matched $values
     }
     for {set index 1} {$index <= $count} {incr index} {
         foreach tsat $tsats {
@@ -374,7 +368,7 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
             fail $file:[dict get $net driver line] "$cell drives from [dict get $drivers $cell pin], not $pin"
         }
         if {![dict exists $counts $cell]} {
-            dict set counts $cell [transistors [file join $netlists $cell.spice]]
+            dict set counts $cell [::irteb::netlist::transistors [file join $netlists $cell.spice] $cell]
         }
         lappend parsed $net
     }
@@ -416,11 +410,16 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
         foreach batch [batches $entries $counts] {
             incr number
             set name "drive_p${pass}_$number"
-            set step [expr {$pass == 1 ? $first_step : $time_step}]
-            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {}]
+            set step [expr {$pass == 1 ? $first_step : [pass_step $batch]}]
+            set size 0
+            foreach entry $batch {
+                incr size [dict get $counts [dict get $entry driver]]
+            }
+            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {} \
+                cost [expr {$size * [gap $batch $inputs]}]]
             dict set members $name $batch
         }
-        set folders [::irteb::spice::run $build $jobs]
+        set folders [::irteb::spice::run $build $jobs "drive pass $pass"]
         incr decks [llength $jobs]
 
         set current {}

@@ -100,8 +100,10 @@ proc ::irteb::enclosure::decks {entries tag} {
         set step $max_step
         set stop 0.0
         set index 0
+        set nodes_in_deck 0
         foreach entry $batch {
             incr index
+            incr nodes_in_deck [expr {2 * [llength [dict get $entry tree parent]]}]
             set stop [expr {max($stop, [stop_time $entry])}]
             foreach edge_name {rise fall} {
                 set tsat [dict get $entry tsat $edge_name]
@@ -129,7 +131,8 @@ proc ::irteb::enclosure::decks {entries tag} {
         set text [::irteb::spice::template linear [dict create \
             CIRCUITS [join $circuits \n] \
             TMAX [spice_value $step] STOP [spice_value [expr {$step_at + 1.2 * $stop}]] WRITES [join $writes \n]]]
-        lappend jobs [dict create name "${tag}_$number" deck $text outputs $outputs waves $waves]
+        lappend jobs [dict create name "${tag}_$number" deck $text outputs $outputs waves $waves \
+            cost [expr {$nodes_in_deck * $stop / $step}]]
     }
     return $jobs
 }
@@ -412,11 +415,12 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
 # waveform and the figures.
 proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
     set jobs [decks $entries $tag]
-    set folders [::irteb::spice::run $build [lmap job $jobs {dict filter $job key name deck outputs}]]
+    set folders [::irteb::spice::run $build [lmap job $jobs {dict filter $job key name deck outputs cost}] "linear decks"]
 
     set records {}
     set peak 0.0
     set started [clock milliseconds]
+    ::irteb::spice::progress "judge: [llength [concat {*}[lmap job $jobs {dict get $job waves}]]] waveforms started"
     foreach job $jobs {
         set folder [dict get $folders [dict get $job name]]
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
@@ -448,6 +452,7 @@ proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
         }
     }
     set figures [figures $records]
+    ::irteb::spice::progress "judge: [llength $records] waveforms ended"
     dict set figures judge_s [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set figures ngspice_peak_mb $peak
     dict set figures decks [llength $jobs]

@@ -141,7 +141,7 @@ proc ::irteb::loads::timing {ramp} {
 
 # Source of a held input. A pair of levels holds the first through the settling cycle's
 # rise and switches to the second while CLK is high, before any measured edge.
-proc ::irteb::loads::hold {cell port levels} {
+proc ::irteb::loads::hold {cell port levels {prefix ""}} {
     variable first_edge
     variable settle
     variable switch_time
@@ -151,7 +151,7 @@ proc ::irteb::loads::hold {cell port levels} {
         }
     }
     if {[llength $levels] == 1} {
-        return "Vhold_$port hold_$port 0 [expr {$levels ? {{vdd}} : 0}]"
+        return "V${prefix}hold_$port ${prefix}hold_$port 0 [expr {$levels ? {{vdd}} : 0}]"
     }
     if {[llength $levels] != 2} {
         fail $cell "held level of $port is $levels, not 0, 1 or a pair of them"
@@ -159,46 +159,96 @@ proc ::irteb::loads::hold {cell port levels} {
     lassign [lmap level $levels {expr {$level ? "{vdd}" : 0}}] before after
     set start [format %.6e [expr {$first_edge + $settle / 2.0}]]
     set end [format %.6e [expr {$first_edge + $settle / 2.0 + $switch_time}]]
-    return "Vhold_$port hold_$port 0 PWL(0 $before {$start+1*tsat} $before {$end+1*tsat} $after)"
+    return "V${prefix}hold_$port ${prefix}hold_$port 0 PWL(0 $before {$start+1*tsat} $before {$end+1*tsat} $after)"
 }
 
-proc ::irteb::loads::deck {corner cell pin held open netlist {ramps {}}} {
+# Circuit of one measured pin behind its own probe resistor from the shared ramp. Node and
+# instance names start with PREFIX, so that several pins share one deck. Returns the
+# circuit lines, the saved vectors and the measure lines of one probe ramp.
+proc ::irteb::loads::circuit {cell pin held open netlist prefix} {
     variable probe_ohms
-    variable probe_ramps
-    variable first_edge
-    variable settle
     variable supply_ports
     variable ground_ports
-    if {![llength $ramps]} {
-        set ramps $probe_ramps
-    }
 
     # PORTS
     set nodes {}
-    set holds {}
+    set lines {}
     foreach port [subckt_ports $netlist $cell] {
         if {$port eq $pin} {
-            lappend nodes pin
+            lappend nodes ${prefix}pin
         } elseif {[dict exists $held $port]} {
-            lappend nodes hold_$port
-            lappend holds [hold $cell $port [dict get $held $port]]
+            lappend nodes ${prefix}hold_$port
+            lappend lines [hold $cell $port [dict get $held $port] $prefix]
         } elseif {$port in $supply_ports} {
             lappend nodes supply
         } elseif {$port in $ground_ports} {
             lappend nodes 0
         } elseif {$port in $open} {
-            lappend nodes open_$port
+            lappend nodes ${prefix}open_$port
         } else {
             fail $netlist "port $port of $cell is neither the measured pin, held, a supply nor an open output"
         }
     }
-    if {"pin" ni $nodes} {
+    if {"${prefix}pin" ni $nodes} {
         fail $netlist "$cell has no port $pin"
     }
     foreach port [concat [dict keys $held] $open] {
-        if {"hold_$port" ni $nodes && "open_$port" ni $nodes} {
+        if {"${prefix}hold_$port" ni $nodes && "${prefix}open_$port" ni $nodes} {
             fail $netlist "$cell has no port $port"
         }
+    }
+    lappend lines "R${prefix}probe ramp ${prefix}pin [format %.6e $probe_ohms]" "X${prefix}cell [join $nodes] $cell"
+
+    # MEASURES
+    # Every open output is watched from before the measured rise to the end.
+    # ngspice prints measure names in lower case.
+    set measures {}
+    foreach edge {rise fall} {
+        set from "td=\$&${edge}_from"
+        lappend measures "  meas tran ${prefix}delay_${edge}_\$&index trig v(ramp) val=\$&half $edge=1 $from targ v(${prefix}pin) val=\$&half $edge=1 $from"
+    }
+    foreach port $open {
+        set label [string tolower $port]
+        foreach {name function} {high max low min} {
+            lappend measures "  meas tran ${prefix}open_${label}_${name}_\$&index $function v(${prefix}open_$port) from=\$&rise_from to=\$&stop"
+        }
+    }
+    lappend measures "  wrdata ${prefix}pin{\$&index}.txt v(ramp) v(${prefix}pin)"
+    set saves [concat [list v(${prefix}pin)] [lmap port $open {string cat v(${prefix}open_$port)}]]
+    list $lines $saves $measures
+}
+
+# One deck for a single pin, with its names unprefixed
+proc ::irteb::loads::deck {corner cell pin held open netlist {ramps {}}} {
+    pins_deck $corner [list [dict create cell $cell pin $pin held $held open $open netlist $netlist prefix ""]] $ramps
+}
+
+# One deck for every pin of UNITS (dicts of cell, pin, held, open, netlist and prefix),
+# so that the device models are loaded once for all of them.
+proc ::irteb::loads::pins_deck {corner units {ramps {}}} {
+    variable probe_ramps
+    variable first_edge
+    variable settle
+    if {![llength $ramps]} {
+        set ramps $probe_ramps
+    }
+
+    set includes {}
+    set circuits {}
+    set saves {}
+    set measures {}
+    set titles {}
+    foreach unit $units {
+        dict with unit {}
+        lassign [circuit $cell $pin $held $open $netlist $prefix] lines unit_saves unit_measures
+        set line ".include \"[file normalize $netlist]\""
+        if {$line ni $includes} {
+            lappend includes $line
+        }
+        lappend circuits {*}$lines
+        lappend saves {*}$unit_saves
+        lappend measures {*}$unit_measures
+        lappend titles "$cell pin $pin"
     }
 
     # RAMP
@@ -216,17 +266,6 @@ proc ::irteb::loads::deck {corner cell pin held open netlist {ramps {}}} {
         lappend points $start $from $end $to
     }
 
-    # STATE
-    # Every open output is watched from before the measured rise to the end.
-    # ngspice prints measure names in lower case.
-    set state {}
-    foreach port $open {
-        set label [string tolower $port]
-        foreach {name function} {high max low min} {
-            lappend state "  meas tran open_${label}_${name}_\$&index $function v(open_$port) from=\$&rise_from to=\$&stop"
-        }
-    }
-
     # PER RAMP
     set columns {ramps {} step {} stop {} rise_after {} fall_after {}}
     foreach ramp $ramps {
@@ -238,24 +277,24 @@ proc ::irteb::loads::deck {corner cell pin held open netlist {ramps {}}} {
     }
 
     return [::irteb::spice::template load_cap [dict create \
-        CELL $cell PIN $pin \
+        TITLE [join $titles {, }] \
         HEADER [::irteb::spice::header $corner] \
-        NETLIST [file normalize $netlist] \
+        INCLUDES [join $includes \n] \
         FIRST_RAMP [lindex [dict get $columns ramps] 0] \
-        HOLDS [join $holds \n] \
         RAMP [join $points] \
-        PROBE [format %.6e $probe_ohms] \
-        PORTS [join $nodes] \
+        CIRCUITS [join $circuits \n] \
         RAMPS [dict get $columns ramps] \
         STEPS [dict get $columns step] \
         STOPS [dict get $columns stop] \
         RISE_AFTER [dict get $columns rise_after] \
         FALL_AFTER [dict get $columns fall_after] \
-        OPEN_NODES [join [lmap port $open {string cat v(open_$port)}]] \
-        STATE [join $state \n]]]
+        SAVES [join $saves] \
+        MEASURES [join $measures \n]]]
 }
 
 # MEASUREMENT
+# Every pin is in one deck, so that the device models are loaded once, because loading
+# them costs about as much as simulating one pin at all probe ramps.
 proc ::irteb::loads::measure {build corner pins netlist_dir} {
     variable cells
     variable probe_ohms
@@ -263,12 +302,9 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     if {![llength $pins]} {
         fail $build "no load pins to measure"
     }
-    set jobs {}
+    set units {}
     set keys {}
     set outputs {}
-    for {set index 0} {$index < [llength $probe_ramps]} {incr index} {
-        lappend outputs pin$index.txt
-    }
     foreach entry $pins {
         if {[llength $entry] != 2} {
             fail $build "load pin \"$entry\" is not a CELL PIN pair"
@@ -285,22 +321,25 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
             fail $build "load pin $key is given twice"
         }
         lappend keys $key
-        set netlist [file join $netlist_dir $cell.spice]
-        set text [deck $corner $cell $pin [dict get $cells $cell held] [dict get $cells $cell open] $netlist $probe_ramps]
-        lappend jobs [dict create name load_${cell}_$pin deck $text outputs $outputs]
+        set prefix p[llength $keys]_
+        lappend units [dict create cell $cell pin $pin held [dict get $cells $cell held] open [dict get $cells $cell open] \
+            netlist [file join $netlist_dir $cell.spice] prefix $prefix]
+        for {set index 0} {$index < [llength $probe_ramps]} {incr index} {
+            lappend outputs ${prefix}pin$index.txt
+        }
     }
+    set job [dict create name load_pins deck [pins_deck $corner $units $probe_ramps] outputs $outputs]
+    set folder [dict get [::irteb::spice::run $build [list $job] "load pins"] load_pins]
 
-    set folders [::irteb::spice::run $build $jobs]
-
+    set values [::irteb::spice::measures [file join $folder run.log]]
     set caps {}
-    foreach job $jobs key $keys {
-        set folder [dict get $folders [dict get $job name]]
-        set values [::irteb::spice::measures [file join $folder run.log]]
+    foreach unit $units key $keys {
+        set prefix [dict get $unit prefix]
         set edges {rise {} fall {}}
         foreach edge {rise fall} {
             set index 0
             foreach ramp $probe_ramps {
-                set name delay_${edge}_$index
+                set name ${prefix}delay_${edge}_$index
                 if {![dict exists $values $name]} {
                     fail $folder "no $name in run.log"
                 }
@@ -312,7 +351,7 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
                 incr index
             }
         }
-        check_state $folder [dict get $cells [lindex [split $key /] 0] open] $values $corner
+        check_state $folder [dict get $unit open] $values $corner $prefix
         dict set caps $key $edges
     }
     set path [file join $build loads.txt]
@@ -320,9 +359,18 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     return [read $path]
 }
 
+# Run logs of the load-pin decks in a build folder
+proc ::irteb::loads::logs {build} {
+    set logs [lsort [glob -nocomplain -directory [file join $build runs] -type f load_*/run.log]]
+    if {![llength $logs]} {
+        fail $build "no load-pin run logs"
+    }
+    return $logs
+}
+
 # An open output that swings by more than a tenth of the supply during the measured
 # edges means that the cell changed state, so its edges measured more than the clock pin.
-proc ::irteb::loads::check_state {folder open values corner} {
+proc ::irteb::loads::check_state {folder open values corner {prefix ""}} {
     variable probe_ramps
     set limit [expr {0.1 * [dict get $corner vdd]}]
     foreach port $open {
@@ -330,14 +378,14 @@ proc ::irteb::loads::check_state {folder open values corner} {
         set index 0
         foreach ramp $probe_ramps {
             foreach name {high low} {
-                if {![dict exists $values open_${label}_${name}_$index]} {
-                    fail $folder "no open_${label}_${name}_$index in run.log"
+                if {![dict exists $values ${prefix}open_${label}_${name}_$index]} {
+                    fail $folder "no ${prefix}open_${label}_${name}_$index in run.log"
                 }
             }
-            set swing [expr {[dict get $values open_${label}_high_$index] - [dict get $values open_${label}_low_$index]}]
+            set swing [expr {[dict get $values ${prefix}open_${label}_high_$index] - [dict get $values ${prefix}open_${label}_low_$index]}]
             if {$swing > $limit} {
                 fail $folder [format "%s swings by %.3f V during the measured edges of the %g ps ramp, so the cell changed state" \
-                    $port $swing [expr {$ramp * 1e12}]]
+                    $prefix$port $swing [expr {$ramp * 1e12}]]
             }
             incr index
         }

@@ -182,3 +182,32 @@ proc ::irteb::netlist::device {where words} {
         }
     }
 }
+
+# Transistors of one subcircuit of a netlist file
+proc ::irteb::netlist::transistors {path cell} {
+    if {![file isfile $path]} {
+        fail $path "no netlist for $cell"
+    }
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split [read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set found 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*[xm]\S*\s.*\s(sky130_fd_pr__\S+)} $line]} {
+            incr count
+        }
+    }
+    if {!$found} {
+        fail $path "no .subckt $cell"
+    }
+    if {!$count} {
+        fail $path "$cell has no transistor"
+    }
+    return $count
+}

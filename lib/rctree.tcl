@@ -139,6 +139,19 @@ proc ::irteb::rctree::parse {path} {
             }
         }
     }
+
+    # Count the cut tree's nodes before anything is cut, because a mistyped length would
+    # otherwise build millions of sections. A linear deck holds a rising and a falling
+    # copy of every tree, so a tree may fill half of it.
+    set limit [expr {$::irteb::enclosure::batch_nodes / 2}]
+    set nodes 1
+    foreach branch $branches {
+        set nodes [expr {$nodes + [sections $branch]}]
+        if {$nodes > $limit} {
+            fail $path [dict get $branch line] "cut into sections, the tree reaches $nodes nodes here, more than the $limit that half a linear deck holds"
+        }
+    }
+
     if {$net eq ""} {
         fail $path "" "no 'net' line"
     }
@@ -289,7 +302,6 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
 }
 
 proc ::irteb::rctree::branch_rc {path branch tech} {
-    variable section_um
     set line [dict get $branch line]
     switch -- [dict get $branch kind] {
         resistor {
@@ -311,10 +323,18 @@ proc ::irteb::rctree::branch_rc {path branch tech} {
                 fail $path $line $rc
             }
             lassign $rc ohms farads
-            set sections [expr {max(1, int(ceil($length / $section_um - 1e-9)))}]
-            return [list $ohms $farads $sections]
+            return [list $ohms $farads [sections $branch]]
         }
     }
+}
+
+# Nodes that a branch adds to the tree: one a pi section of a segment, one for any other
+proc ::irteb::rctree::sections {branch} {
+    variable section_um
+    if {[dict get $branch kind] ne "segment"} {
+        return 1
+    }
+    expr {max(1, entier(ceil([dict get $branch length] / $section_um - 1e-9)))}
 }
 
 # Children, a pre-order and each node's resistance to the root. Nodes are created in

@@ -57,38 +57,6 @@ proc ::irteb::real::sources {netlists cells} {
     return $result
 }
 
-# Transistors of one subcircuit of a netlist file
-proc ::irteb::real::transistors {path cell} {
-    if {![file isfile $path]} {
-        fail $path "no netlist for $cell"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set inside 0
-    set found 0
-    set count 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set found 1
-        } elseif {$inside && $first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [regexp -nocase {^\s*[xm]\S*\s.*\s(sky130_fd_pr__\S+)} $line]} {
-            incr count
-        }
-    }
-    if {!$found} {
-        fail $path "no .subckt $cell"
-    }
-    if {!$count} {
-        fail $path "$cell has no transistor"
-    }
-    return $count
-}
-
 # Node of a held input: the supply, ground, or for a pair of levels the node of a source
 # that switches from the first to the second while CLK is high.
 proc ::irteb::real::hold_node {cell port levels} {
@@ -322,66 +290,47 @@ proc ::irteb::real::batches {entries} {
 
 # LOG
 
-proc ::irteb::real::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # Lines "real RUN driver INDEX NAME VALUE ..." and "real RUN pin INDEX LOAD NAME VALUE ..."
 # of one run log, RUN counting the deck's input ramps TSATS from 1. LOADS gives the count
 # of load pins of each net index. Returns INDEX -> TSAT -> {driver {NAME VALUE ...} pins
 # {LOAD {NAME VALUE ...}}}.
 proc ::irteb::real::read_log {log tsats loads} {
-    set text [::irteb::spice::log_text $log MEASURE]
     set layouts {
         driver {delay_rise slew_rise first_rise high delay_fall slew_fall first_fall low}
         pin {wire_rise stage_rise high wire_fall stage_fall low}
     }
     set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^real\s} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach pair [::irteb::spice::tagged $log real] {
+        lassign $pair number words
+        set where $log:$number
         lassign $words - run kind index
         if {![dict exists $layouts $kind]} {
-            fail $log:$number "\"$kind\" is neither driver nor pin: \"$line\""
+            fail $where "\"$kind\" is neither driver nor pin: \"$words\""
         }
         set expected [dict get $layouts $kind]
         set head [expr {$kind eq "driver" ? 4 : 5}]
         if {[llength $words] != $head + 2 * [llength $expected]} {
-            fail $log:$number "$kind line with [llength $words] words: \"$line\""
+            fail $where "$kind line with [llength $words] words: \"$words\""
         }
         if {![string is integer -strict $run] || $run < 1 || $run > [llength $tsats]} {
-            fail $log:$number "run $run is outside 1 to [llength $tsats]"
+            fail $where "run $run is outside 1 to [llength $tsats]"
         }
         set matched [lindex $tsats $run-1]
         if {![string is integer -strict $index] || ![dict exists $loads $index]} {
-            fail $log:$number "net index $index is not one of the deck's"
+            fail $where "net index $index is not one of the deck's"
         }
         set key [list $index $matched driver]
         if {$kind eq "pin"} {
             set load [lindex $words 4]
             if {![string is integer -strict $load] || $load < 1 || $load > [dict get $loads $index]} {
-                fail $log:$number "load $load of net $index is outside 1 to [dict get $loads $index]"
+                fail $where "load $load of net $index is outside 1 to [dict get $loads $index]"
             }
             set key [list $index $matched pins $load]
         }
         if {[dict exists $found {*}$key]} {
-            fail $log:$number "$kind [lrange $key 3 end] of net $index in run $run is printed twice"
+            fail $where "$kind [lrange $key 3 end] of net $index in run $run is printed twice"
         }
-        set values {}
-        foreach {name value} [lrange $words $head end] expected_name $expected {
-            if {$name ne $expected_name} {
-                fail $log:$number "found $name where $expected_name was expected"
-            }
-            if {![is_number $value]} {
-                fail $log:$number "$name of net $index is \"$value\", not a number"
-            }
-            dict set values $name [scan $value %g]
-        }
-        dict set found {*}$key $values
+        dict set found {*}$key [::irteb::spice::named_values $where [lrange $words $head end] $expected "of net $index"]
     }
     dict for {index count} $loads {
         foreach tsat $tsats {
@@ -598,7 +547,7 @@ proc ::irteb::real::measure {build tech loadcaps files slews netlists {drive {}}
         foreach output [concat [list [dict create cell $cell]] $loads] {
             set name [dict get $output cell]
             if {![dict exists $counts $name]} {
-                dict set counts $name [transistors [dict get $sources $name] $name]
+                dict set counts $name [::irteb::netlist::transistors [dict get $sources $name] $name]
             }
             incr size [dict get $counts $name]
         }
@@ -635,10 +584,15 @@ proc ::irteb::real::measure {build tech loadcaps files slews netlists {drive {}}
         set name real_$number
         set deck [deck $corner $thresholds $batch $tsats]
         set outputs [concat {*}[dict values [dict get $deck outputs]]]
-        lappend jobs [dict create name $name deck [dict get $deck text] outputs $outputs]
+        set size 0
+        foreach entry $batch {
+            incr size [dict get $entry transistors]
+        }
+        lappend jobs [dict create name $name deck [dict get $deck text] outputs $outputs \
+            cost [expr {$size * [dict get $deck stop]}]]
         dict set decks $name [dict create batch $batch deck $deck]
     }
-    set folders [::irteb::spice::run $build $jobs]
+    set folders [::irteb::spice::run $build $jobs "real stage"]
 
     # MEASUREMENTS
     set nets {}

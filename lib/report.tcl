@@ -35,7 +35,7 @@ proc ::irteb::report::write {path study command} {
     set slews [lmap slew [dict get $study slews] {ps $slew}]
     set lines {}
     lappend lines "# IRTEB enclosure study, corner [dict get $corner name]" ""
-    lappend lines "Made by `$command` on [llength [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their measured capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
+    lappend lines "Made by `$command` on [dict size [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their measured capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
 
     lappend lines "## Figures" ""
     lappend lines "| Figure | Step | Ramps |" "|---|---|---|"
@@ -134,10 +134,14 @@ proc ::irteb::report::write {path study command} {
         lappend lines "| [dict get $record net] | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | [format %.4f [expr {[dict get $values tpi] / [dict get $values tp]}]] | [format %.4f $split] | [format %.4f $theorem] | [ps [dict get $record original]] | [ps [dict get $record tightened]] |"
     }
     lappend lines ""
-    set accuracy [dict get $study accuracy]
-    lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {}]
-    lappend lines ""
-    lappend lines "Not run in this study: SPEF, SDF, OpenSTA and the kit comparison."
+    if {[dict exists $study accuracy]} {
+        set accuracy [dict get $study accuracy]
+        lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {}]
+        lappend lines ""
+        lappend lines "Not run in this study: SPEF, SDF, OpenSTA and the kit comparison."
+    } else {
+        lappend lines "Not run here: the real stage (the accuracy bench runs it), SPEF, SDF, OpenSTA and the kit comparison."
+    }
 
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -23,6 +23,7 @@ namespace eval ::irteb::spice {
     variable tools {
         ngspice {ngspice 45, on PATH}
         parallel {the Debian package parallel (make deps)}
+        flock {the Debian package util-linux}
         gnuplot {the Debian package gnuplot-nox (make deps)}
     }
 
@@ -31,6 +32,19 @@ namespace eval ::irteb::spice {
         set ngbehavior=hsa
         set ng_nomodcheck
     }
+
+    # CORE SLOTS
+    # Every ngspice run holds one lock file of a folder shared by all IRTEB processes of
+    # this user on the same set of cores, so that benches that signoff starts side by side
+    # never run more decks than there are cores in all. A job that finds every slot taken
+    # tries again after poll_s.
+    variable poll_s 0.5
+    variable busy_exit 75           ;# flock's exit code for a slot that is taken
+
+    variable quiet 0                ;# 1 keeps the progress lines off stderr
+    variable started {}             ;# clock milliseconds of the first progress line
+    variable done 0                 ;# decks run by this process
+    variable longest {}             ;# {NAME SECONDS} of the longest deck so far
 }
 
 proc ::irteb::spice::fail {where message {code RUN}} {
@@ -147,13 +161,109 @@ proc ::irteb::spice::measures {log} {
     return $values
 }
 
+# CORES
+
+# Cores that this process may run on, as their count and the kernel's list of them.
+# nproc obeys OMP_NUM_THREADS, which signoff sets to 1 for every bench, so both are
+# cleared for it.
+proc ::irteb::spice::cores {} {
+    set count [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    if {![string is integer -strict $count] || $count < 1} {
+        fail nproc "printed \"$count\", not a core count"
+    }
+    set list $count
+    if {![catch {open /proc/self/status r} channel]} {
+        set text [read $channel]
+        close $channel
+        regexp -line {^Cpus_allowed_list:\s*(\S+)} $text -> list
+    }
+    list $count $list
+}
+
+proc ::irteb::spice::slot_folder {list} {
+    set temporary [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary "irteb-cores-[exec id -u]-[string map {, _} $list]"]
+    file mkdir $folder
+    return $folder
+}
+
+# Shell script of one job: ngspice in the job's folder, once a slot is free
+proc ::irteb::spice::slot_script {folder count} {
+    variable poll_s
+    variable busy_exit
+    string cat "while :; do\n" \
+        "  slot=0\n" \
+        "  while \[ \$slot -lt $count \]; do\n" \
+        "    flock -n -E $busy_exit '$folder'/core\$slot ngspice -b deck.sp > run.log 2>&1\n" \
+        "    code=\$?\n" \
+        "    \[ \$code -ne $busy_exit \] && exit \$code\n" \
+        "    slot=\$((slot + 1))\n" \
+        "  done\n" \
+        "  sleep $poll_s\n" \
+        "done\n"
+}
+
+# PROGRESS
+
+proc ::irteb::spice::progress {message} {
+    variable quiet
+    variable started
+    variable done
+    if {$quiet} {
+        return
+    }
+    if {$started eq ""} {
+        set started [clock milliseconds]
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts stderr [format "irteb: %s (%d decks done, %.0f s)" $message $done $seconds]
+}
+
+# Lines of a log that start with the word TAG, as {NUMBER WORDS} pairs
+proc ::irteb::spice::tagged {log tag} {
+    set found {}
+    set number 0
+    foreach line [split [log_text $log MEASURE] \n] {
+        incr number
+        if {[regexp "^$tag\\s" $line]} {
+            lappend found [list $number [regexp -all -inline {\S+} $line]]
+        }
+    }
+    return $found
+}
+
+# NAME VALUE pairs of a tagged line, in exactly the expected order, as a dict of numbers;
+# LABEL follows a name in a message (such as "of net 3").
+proc ::irteb::spice::named_values {where words expected label} {
+    if {[llength $words] != 2 * [llength $expected]} {
+        fail $where "[llength $words] words where [llength $expected] names and values were expected: \"$words\"" MEASURE
+    }
+    set values {}
+    foreach {name value} $words expected_name $expected {
+        if {$name ne $expected_name} {
+            fail $where "found $name where $expected_name was expected" MEASURE
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail $where "$name $label is \"$value\", not a number" MEASURE
+        }
+        dict set values $name [scan $value %g]
+    }
+    return $values
+}
+
 # RUNS
-proc ::irteb::spice::run {build jobs} {
+
+# Each job is a dict with name, deck, outputs and optionally cost, an estimate of its run
+# time in any unit. Jobs start in order of falling cost, so that the longest deck does
+# not start last.
+proc ::irteb::spice::run {build jobs {stage decks}} {
     variable spiceinit
+    variable done
+    variable longest
     if {![llength $jobs]} {
         fail $build "no decks to run"
     }
-    need ngspice parallel
+    need ngspice parallel flock
     set runs [file normalize [file join $build runs]]
     file mkdir $runs
 
@@ -182,13 +292,10 @@ proc ::irteb::spice::run {build jobs} {
         close $channel
         lappend folders $folder
     }
+    set order [lsort -real -decreasing -indices [lmap job $jobs {
+        expr {[dict exists $job cost] ? [dict get $job cost] : 0.0}
+    }]]
 
-    # Under signoff one job runs at a time, because signoff already runs a bench per core.
-    if {[info exists ::env(SIGNOFF_DIR)]} {
-        set slots 1
-    } else {
-        set slots 100%
-    }
     # Under signoff its own .spiceinit is kept; anywhere else ours replaces the user's for the run.
     set saved_init [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
     if {!([info exists ::env(SIGNOFF_DIR)] && [llength $saved_init])} {
@@ -205,10 +312,17 @@ proc ::irteb::spice::run {build jobs} {
         incr serial
     }
     set joblog [file join $runs joblog$serial.txt]
-    set command {cd {} && exec ngspice -b deck.sp > run.log 2>&1}
+    lassign [cores] count list
+    set script [file join $runs slot.sh]
+    set channel [open $script w]
+    puts -nonewline $channel [slot_script [slot_folder $list] $count]
+    close $channel
+    progress "$stage: [llength $jobs] decks started"
+    set command "cd {} && exec sh [list $script]"
+    set queue [lmap index $order {lindex $folders $index}]
     # parallel exits with the count of failed jobs; the job log is judged instead.
     catch {
-        exec parallel --will-cite --joblog $joblog --halt never -j $slots $command ::: {*}$folders 2>@1
+        exec parallel --will-cite --joblog $joblog --halt never -j $count $command ::: {*}$queue 2>@1
     } output
     if {[llength $saved_init]} {
         set ::env(SPICE_USERINIT_DIR) [lindex $saved_init 0]
@@ -220,32 +334,35 @@ proc ::irteb::spice::run {build jobs} {
     }
 
     # JOB LOG
+    # Rows are numbered in the order in which the folders were queued.
     set channel [open $joblog r]
     set rows [lrange [split [string trim [read $channel]] \n] 1 end]
     close $channel
     set exits {}
     foreach row $rows {
         set fields [split $row \t]
-        if {[llength $fields] < 9 || ![string is integer -strict [lindex $fields 0]]} {
+        if {[llength $fields] < 9 || ![string is integer -strict [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 3]]} {
             fail $joblog "unreadable job log row \"$row\""
         }
-        lassign $fields sequence - - - - - exit signal
-        dict set exits $sequence [list $exit $signal]
+        lassign $fields sequence - - runtime - - exit signal
+        dict set exits [lindex $queue $sequence-1] [list $exit $signal $runtime]
     }
 
     # CHECKS
     set failures {}
     set result {}
-    set sequence 0
     foreach job $jobs folder $folders {
-        incr sequence
         set problems {}
-        if {![dict exists $exits $sequence]} {
+        if {![dict exists $exits $folder]} {
             lappend problems "no row in [file tail $joblog]"
         } else {
-            lassign [dict get $exits $sequence] exit signal
+            lassign [dict get $exits $folder] exit signal runtime
             if {$exit != 0 || $signal != 0} {
                 lappend problems "ngspice exit $exit, signal $signal"
+            }
+            if {![llength $longest] || $runtime > [lindex $longest 1]} {
+                set longest [list [dict get $job name] $runtime]
             }
         }
         lappend problems {*}[log_errors [file join $folder run.log]]
@@ -262,6 +379,8 @@ proc ::irteb::spice::run {build jobs} {
         }
         dict set result [dict get $job name] $folder
     }
+    incr done [llength $jobs]
+    progress "$stage: [llength $jobs] decks ended"
     if {[llength $failures]} {
         return -code error -errorcode {IRTEB SPICE RUN} [join $failures \n]
     }

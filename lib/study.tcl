@@ -56,16 +56,17 @@ proc ::irteb::study::check_files {files tech} {
 
 # One corner: technology, load-pin capacitances and the clock gates on their linear trees
 # from the product's netlists, then every linear tree against both bands, driven by an
-# ideal step and by a saturating ramp of each T_sat that its clock gate measured, and
-# every net with its real load cells against the typ estimates.
+# ideal step and by a saturating ramp of each T_sat that its clock gate measured. The
+# real stage is not run here.
 proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     if {![llength $slews]} {
         set slews $::irteb::drive::default_slews
     }
     set tech [::irteb::tech::load $corner]
     check_files $files $tech
-    ::irteb::spice::need ngspice parallel
+    ::irteb::spice::need ngspice parallel flock
     file mkdir $build
+    ::irteb::spice::progress "[dict get $tech corner name]: [llength $files] nets"
     set pins [load_pins $files]
     set loadcaps [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]
     set drive [::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists]
@@ -92,18 +93,9 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     }
     set result [::irteb::enclosure::run_entries $build $entries]
 
-    # REAL STAGE AND ACCURACY
-    # Nothing is listed in a study, so every net over the limit is named with its error.
-    set real [::irteb::real::measure $build $tech $loadcaps $files $slews $netlists [dict get $drive nets]]
-    set typ [::irteb::real::typ $tech $loadcaps $files [dict get $drive nets]]
-    set accuracy [::irteb::real::compare $typ [dict get $real nets]]
-    dict set result accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}]]
-
     # FIGURES
-    set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb],
-        [dict get $real figures ngspice_peak_mb])}]
-    foreach pin $pins {
-        set log [file join $build runs "load_[join $pin _]" run.log]
+    set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb])}]
+    foreach log [::irteb::loads::logs $build] {
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
     dict set result figures ngspice_peak_mb $peak
@@ -113,7 +105,26 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
     dict set result drive $drive
     dict set result slews $slews
     dict set result tech $tech
+    dict set result files $files
+    dict set result netlists $netlists
     return $result
+}
+
+# The whole study: the enclosure part, then every net with its real load cells against
+# the typ estimates. Nothing is listed in a study, so every net over the limit is named
+# with its error.
+proc ::irteb::study::run {build corner files netlists {slews {}}} {
+    set study [enclosure $build $corner $files $netlists $slews]
+    set tech [dict get $study tech]
+    set loadcaps [dict get $study pincaps]
+    set nets [dict get $study drive nets]
+    set real [::irteb::real::measure $build $tech $loadcaps $files [dict get $study slews] $netlists $nets]
+    set typ [::irteb::real::typ $tech $loadcaps $files $nets]
+    set accuracy [::irteb::real::compare $typ [dict get $real nets]]
+    dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}]]
+    dict set study figures ngspice_peak_mb [expr {max([dict get $study figures ngspice_peak_mb],
+        [dict get $real figures ngspice_peak_mb])}]
+    return $study
 }
 
 # Least and greatest driver slew (Liberty definition) of each clock gate and edge, over

@@ -289,6 +289,15 @@ test bounds-cross-5 {a ramp delay is measured from the input's own threshold cro
     near [dict get $ramp single] [dict get $step single] 1e-6
 } -result 1
 
+# With T_D = T_R = T = tau every bound is the exponential, and a ramp of T_sat gives
+# 1 - (tau / T_sat) (exp(T_sat / tau) - 1) exp(-t / tau) once t >= T_sat. In units of
+# T_sat = tau it stands at 1/e when the ramp ends, so it crosses 60% at ln((e - 1) / 0.4).
+test bounds-cross-6 {a ramp delay starts at the input threshold's share of T_sat, 30% here} -body {
+    set delays [::irteb::bounds::delays 1.0 1.0 1.0 1.0 1.0 0.3 0.6]
+    set expected [expr {log((exp(1.0) - 1.0) / 0.4) - 0.3}]
+    lmap name {min single max_original max min_original} {near [dict get $delays $name] $expected 1e-12}
+} -result {1 1 1 1 1}
+
 test bounds-cross-3 {a crossing level outside (0, 1) fails} -body {
     ::irteb::bounds::cross lower $td $tr $tp 0 1.0
 } -returnCodes error -match glob -result {*not inside (0, 1)}

@@ -163,7 +163,7 @@ test drive-netlist-1 {transistors are counted by their model and a netlist witho
     set channel [open $empty w]
     puts $channel ".subckt cell A Y\n.ends"
     close $channel
-    list [::irteb::drive::transistors $path] [catch {::irteb::drive::transistors $empty} message] [string match *empty.spice:*no\ transistor $message]
+    list [::irteb::netlist::transistors $path cell] [catch {::irteb::netlist::transistors $empty cell} message] [string match *empty.spice:*no\ transistor $message]
 } -result {2 1 1}
 
 test drive-instance-1 {each clock gate's ports are tied as the kit orders them} -body {

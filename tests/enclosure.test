@@ -156,9 +156,10 @@ test enclosure-deck-2 {trees are cut into decks of at most 5000 linear nodes} -b
 } -result {2 2 2}
 
 test enclosure-deck-3 {a tree larger than one deck fails} -body {
+    set entry [hand_entry example21 1]
     set saved $::irteb::enclosure::batch_nodes
     set ::irteb::enclosure::batch_nodes 13
-    catch {::irteb::enclosure::decks [list [hand_entry example21 1]] unit} message
+    catch {::irteb::enclosure::decks [list $entry] unit} message
     set ::irteb::enclosure::batch_nodes $saved
     set message
 } -match glob -result {*example21.net: 14 linear nodes do not fit one deck of 13}

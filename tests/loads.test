@@ -308,7 +308,7 @@ test loads-3.5.3 {the deck watches every open output over the measured edges} -b
     set text [::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0 RESET_B 1} {Q} \
         [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports]]
     list [regexp -all -line -inline {^  meas tran open_.*$} $text] [regexp -line -inline {^save .*$} $text]
-} -result {{{  meas tran open_q_high_$&index max v(open_Q) from=$&rise_from to=$&stop} {  meas tran open_q_low_$&index min v(open_Q) from=$&rise_from to=$&stop}} {{save v(ramp) v(pin) v(supply) v(open_Q)}}}
+} -result {{{  meas tran open_q_high_$&index max v(open_Q) from=$&rise_from to=$&stop} {  meas tran open_q_low_$&index min v(open_Q) from=$&rise_from to=$&stop}} {{save v(ramp) v(supply) v(pin) v(open_Q)}}}
 
 # Open-output extremes at every probe ramp, with one ramp's swing set apart
 proc state_values {index swing} {

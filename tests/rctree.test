@@ -297,11 +297,28 @@ foreach {name pattern} {
     garbled_length {*garbled_length.net:3: length '1O.5' is not a number}
     unknown_statement {*unknown_statement.net:3: unknown statement 'wire'}
     unknown_pin {*unknown_pin.net:4: no measured capacitance for pin sky130_fd_sc_hd__dfrtp_2/D}
+    past_node_limit {*past_node_limit.net:5: cut into sections, the tree reaches 2501 nodes here, more than the 2500 that half a linear deck holds}
 } {
     test rctree-bad-$name "net file $name fails naming file and line" -body {
         ::irteb::rctree::read [case_path bad $name.net] {} $pincaps
     } -returnCodes error -match glob -result $pattern
 }
+
+# NODE LIMIT
+# A deck of 5000 linear nodes holds a rising and a falling copy, so a tree may have 2500
+# nodes: the driver node, 2496 sections of the 12480 um trunk, the via and two sections of
+# the last 10 um. One more section than that is refused.
+
+test rctree-bad-huge_length {a length mistyped as 5e9 um fails at its line before any section is cut} -body {
+    set started [clock milliseconds]
+    catch {::irteb::rctree::read [case_path bad huge_length.net] {} $pincaps} message
+    list [expr {[clock milliseconds] - $started < 100}] $message
+} -match glob -result {1 {*huge_length.net:4: cut into sections, the tree reaches 1000000004 nodes here, more than the 2500 that half a linear deck holds}}
+
+test rctree-limit-1 {a tree of exactly half a linear deck is read, with one node a section} -body {
+    set tree [::irteb::rctree::read [case_path bad at_node_limit.net] $tech $pincaps]
+    list [llength [dict get $tree parent]] [expr {2 * [llength [dict get $tree parent]] == $::irteb::enclosure::batch_nodes}]
+} -result {2500 1}
 
 test rctree-bad-missing {a missing net file fails} -body {
     ::irteb::rctree::read [case_path bad no_such.net] {} $pincaps

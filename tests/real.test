@@ -41,8 +41,8 @@ test real-instance-2 {a port that is neither the pin, held, a supply nor open fa
 
 test real-transistors-1 {transistors are counted in one subcircuit of a file that holds two} -body {
     set path [write_file two.spice ".subckt first A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n.subckt second A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15\nC0 Y VGND 1f\n.ends"]
-    list [::irteb::real::transistors $path first] [::irteb::real::transistors $path second] \
-        [catch {::irteb::real::transistors $path third} message] [string match {*two.spice: no .subckt third} $message]
+    list [::irteb::netlist::transistors $path first] [::irteb::netlist::transistors $path second] \
+        [catch {::irteb::netlist::transistors $path third} message] [string match {*two.spice: no .subckt third} $message]
 } -result {1 2 1 1}
 
 test real-sources-1 {a folder gives each cell its own file and a single file serves every cell} -body {
@@ -128,6 +128,15 @@ foreach {name driver pin pattern} {
         ::irteb::real::check here [measured $driver $pin] 1.8 $kit_thresholds
     } -returnCodes error -match glob -result $pattern
 }
+
+# WIRE DELAY LEVELS
+# The falling thresholds here are not the mirror of the rising ones, so a falling edge that
+# took the rising levels, or its own levels unmirrored, gives other shares.
+
+test real-levels-1 {a falling edge's wire delay runs between its own thresholds, as shares of the fall} -body {
+    set thresholds {input_rise 30.0 input_fall 60.0 output_rise 40.0 output_fall 75.0}
+    list [::irteb::real::levels $thresholds rise] [::irteb::real::levels $thresholds fall]
+} -result {{0.4 0.3} {0.25 0.4}}
 
 # WAVEFORMS
 

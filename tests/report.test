@@ -50,6 +50,18 @@ test report-command-1 {the report names the command that made it} -body {
     string match "*Made by `tclsh irteb.tcl study -corner tt`*" $text
 } -result 1
 
+test report-count-1 {the report counts net files, not records} -body {
+    set records [list [record net_a rise 0.5 -2e-12 -0.3e-12] [record net_a fall 0.6 -1e-12 -0.4e-12] \
+        [record net_b rise 0.7 -1e-12 -0.5e-12] [record net_c fall 0.8 -1e-12 -0.6e-12]]
+    regexp -inline {on \d+ net files} [report_text [study_of $records] "study"]
+} -result {{on 3 net files}}
+
+test report-real-1 {an enclosure study without the real stage says so and gives no accuracy table} -body {
+    set study [dict remove [study_of [list [record net_a rise 0.5 -2e-12 -0.3e-12]]] accuracy]
+    set text [report_text $study "tclsh bench/enclosure.tcl"]
+    list [string match "*Not run here: the real stage*" $text] [string match "*## Accuracy*" $text]
+} -result {1 0}
+
 # DRIVER SLEWS
 
 proc drive_of {pairs} {

@@ -194,7 +194,89 @@ test spice-5.4 {a run name given twice fails} -body {
         [dict create name rc deck $rc_deck outputs {}] [dict create name rc deck $rc_deck outputs {}]]
 } -returnCodes error -match glob -result {*runs: run name rc is given twice}
 
+# CORE SLOTS
+# The slot folder of a made-up core list keeps these tests away from real runs.
+proc with_cores {count list body} {
+    rename ::irteb::spice::cores ::irteb::spice::cores_saved
+    proc ::irteb::spice::cores {} [list list $count $list]
+    set code [catch {uplevel 1 $body} result options]
+    rename ::irteb::spice::cores {}
+    rename ::irteb::spice::cores_saved ::irteb::spice::cores
+    return -options $options $result
+}
+
+test spice-6.1 {jobs start in order of falling cost and come back under their own names} -body {
+    set build [file join $scratch order]
+    set jobs {}
+    foreach {name cost} {cheap 1.0 dear 3.0 middle 2.0 none {}} {
+        set job [dict create name $name deck $rc_deck outputs {out.txt}]
+        if {$cost ne ""} {
+            dict set job cost $cost
+        }
+        lappend jobs $job
+    }
+    set folders [with_cores 1 "test-[pid]-order" {::irteb::spice::run $build $jobs}]
+    set channel [open [file join $build runs joblog1.txt] r]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set started [lmap row $rows {file tail [lindex [split [lindex [split $row \t] 8] " "] 1]}]
+    list $started [lmap name {cheap dear middle none} {expr {[dict get $folders $name] eq [file join $build runs $name]}}]
+} -result {{dear middle cheap none} {1 1 1 1}}
+
+test spice-6.2 {a deck waits while the only core slot is held by another process} -constraints unix -body {
+    set list "test-[pid]-held"
+    set folder [::irteb::spice::slot_folder $list]
+    set holder [open "|flock [file join $folder core0] sleep 2" r]
+    after 300
+    set began [clock milliseconds]
+    with_cores 1 $list {::irteb::spice::run [file join $scratch held] [list [dict create name rc deck $rc_deck outputs {out.txt}]]}
+    set waited [expr {[clock milliseconds] - $began}]
+    close $holder
+    expr {$waited > 1000}
+} -result 1
+
+test spice-6.3 {two slots run two decks side by side, and no more} -body {
+    set list "test-[pid]-two"
+    set folder [::irteb::spice::slot_folder $list]
+    set holder [open "|flock [file join $folder core1] sleep 2" r]
+    after 300
+    set began [clock milliseconds]
+    with_cores 2 $list {::irteb::spice::run [file join $scratch two] [list [dict create name rc deck $rc_deck outputs {out.txt}]]}
+    set free [expr {[clock milliseconds] - $began}]
+    close $holder
+    expr {$free < 1000}
+} -result 1
+
+test spice-6.4 {the job script tries every slot of the folder, then waits} -body {
+    ::irteb::spice::slot_script /tmp/x 3
+} -match glob -result {*-lt 3 *flock -n -E 75 '/tmp/x'/core$slot ngspice -b deck.sp*sleep 0.5*}
+
+test spice-6.5 {a core count that is not a number fails} -body {
+    rename ::irteb::spice::cores ::irteb::spice::cores_saved
+    rename ::exec ::exec_saved
+    proc ::exec {args} {
+        if {[lindex $args end] eq "nproc"} {
+            return "two"
+        }
+        ::exec_saved {*}$args
+    }
+    ::irteb::spice::cores_saved
+} -cleanup {
+    rename ::exec {}
+    rename ::exec_saved ::exec
+    rename ::irteb::spice::cores_saved ::irteb::spice::cores
+} -returnCodes error -result {nproc: printed "two", not a core count}
+
+test spice-6.6 {the core count ignores OMP_NUM_THREADS, which signoff sets to 1} -body {
+    with_env OMP_NUM_THREADS 1 {
+        lindex [::irteb::spice::cores] 0
+    }
+} -result [exec env -u OMP_NUM_THREADS nproc]
+
 file delete -force $scratch
+foreach folder [glob -nocomplain -directory [file dirname [::irteb::spice::slot_folder test-[pid]-order]] irteb-cores-*-test-[pid]-*] {
+    file delete -force $folder
+}
 # PEAK MEMORY
 
 test spice-peak-1 {the peak memory line of a run log is read} -body {
