@@ -5,6 +5,9 @@ namespace eval ::irteb::enclosure {
     variable edge_time 1e-15
     variable max_step 0.2e-12       ;# transient step limit, T_sat / 50 capped at 0.2 ps
     variable batch_nodes 5000       ;# linear nodes per deck
+    # A deck of 4,772 nodes over 6,600 steps took 52 s at tt, four times most others, so a
+    # deck's nodes times its steps is held to batch_work as well.
+    variable batch_work 8e6
     variable columns 40             ;# vectors per wrdata file
     variable settle 1e-5            ;# simulate until the slowest bound is this close to the rail
     variable block 32               ;# samples judged together against one pair of bound values
@@ -59,11 +62,25 @@ proc ::irteb::enclosure::circuit {tree tag edge tsat} {
     return [list $lines $vectors]
 }
 
-# Cut the entries into batches of at most batch_nodes linear nodes, in order of their
-# stop time so that a slow tree does not lengthen many fast ones, and write one deck
-# each. Returns a list of jobs for ::irteb::spice::run, each with the waveforms it holds.
+# Largest step of an entry's transient: T_sat / 50 of its shorter ramp, at most max_step
+proc ::irteb::enclosure::step_of {entry} {
+    variable max_step
+    set step $max_step
+    foreach edge {rise fall} {
+        set tsat [dict get $entry tsat $edge]
+        if {$tsat > 0} {
+            set step [expr {min($step, $tsat / 50.0)}]
+        }
+    }
+    return $step
+}
+
+# Cut the entries into batches of at most batch_nodes linear nodes and batch_work nodes
+# times steps, in order of their stop time so that a slow tree does not lengthen many
+# fast ones, and write one deck each. Returns a list of jobs for ::irteb::spice::run, each with the waveforms it holds.
 proc ::irteb::enclosure::decks {entries tag} {
     variable batch_nodes
+    variable batch_work
     variable columns
     variable step_at
     variable max_step
@@ -72,19 +89,24 @@ proc ::irteb::enclosure::decks {entries tag} {
     set batches {}
     set current {}
     set nodes 0
+    set step $max_step
     foreach pair $timed {
-        set entry [lindex $pair 1]
+        lassign $pair stop entry
         set size [expr {2 * [llength [dict get $entry tree parent]]}]
         if {$size > $batch_nodes} {
             error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes" {} {IRTEB NETFILE}
         }
-        if {$nodes + $size > $batch_nodes && [llength $current]} {
+        set entry_step [step_of $entry]
+        set work [expr {($nodes + $size) * 1.2 * $stop / min($step, $entry_step)}]
+        if {[llength $current] && ($nodes + $size > $batch_nodes || $work > $batch_work)} {
             lappend batches $current
             set current {}
             set nodes 0
+            set step $max_step
         }
         lappend current $entry
         incr nodes $size
+        set step [expr {min($step, $entry_step)}]
     }
     if {[llength $current]} {
         lappend batches $current
@@ -105,11 +127,9 @@ proc ::irteb::enclosure::decks {entries tag} {
             incr index
             incr nodes_in_deck [expr {2 * [llength [dict get $entry tree parent]]}]
             set stop [expr {max($stop, [stop_time $entry])}]
+            set step [expr {min($step, [step_of $entry])}]
             foreach edge_name {rise fall} {
                 set tsat [dict get $entry tsat $edge_name]
-                if {$tsat > 0} {
-                    set step [expr {min($step, $tsat / 50.0)}]
-                }
                 lassign [circuit [dict get $entry tree] "t$index" $edge_name $tsat] lines names
                 lappend circuits {*}$lines
                 foreach name $names output [dict get $entry tree outputs] values [dict get $entry $edge_name] {

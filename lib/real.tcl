@@ -20,8 +20,12 @@ namespace eval ::irteb::real {
     # BATCHES
     # A deck costs about as much as 200 transistors simulated for 1 ns on top of its
     # transistors times its gap: the models, the operating point and a reset for each slew.
+    # A deck of 900 transistors over a 3.3 ns gap took 104 s at tt, more than twice any
+    # other deck of the accuracy bench, so a deck's transistors times its gap is also held
+    # to batch_work when it holds more than one net.
     variable batch_transistors 1000
     variable batch_nodes 5000
+    variable batch_work 1.5e-6      ;# transistor seconds
     variable deck_cost 200e-9       ;# transistor seconds
     variable columns 40             ;# vectors per wrdata file
 
@@ -238,12 +242,14 @@ proc ::irteb::real::settle_need {tree edge delay tsat} {
 }
 
 # Cut the nets, in order of the time that they need, into batches of at most
-# batch_transistors transistors and batch_nodes tree nodes. The cut minimizes the sum over
-# batches of transistors times the batch's longest need plus deck_cost, so that a slow net
-# does not hold many fast ones.
+# batch_transistors transistors, batch_nodes tree nodes and, with more than one net,
+# batch_work transistor seconds. The cut minimizes the sum over batches of transistors
+# times the batch's longest need plus deck_cost, so that a slow net does not hold many
+# fast ones.
 proc ::irteb::real::batches {entries} {
     variable batch_transistors
     variable batch_nodes
+    variable batch_work
     variable deck_cost
     set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [dict get $entry need]}]]
     set entries [lmap pair $sorted {lindex $pair 0}]
@@ -269,7 +275,8 @@ proc ::irteb::real::batches {entries} {
             set entry [lindex $entries $first]
             incr transistors [dict get $entry transistors]
             incr nodes [llength [dict get $entry tree parent]]
-            if {$transistors > $batch_transistors || $nodes > $batch_nodes} {
+            if {$transistors > $batch_transistors || $nodes > $batch_nodes
+                    || ($first < $k - 1 && $transistors * $need > $batch_work)} {
                 break
             }
             set total [expr {[lindex $cost $first] + $transistors * $need + $deck_cost}]
@@ -483,6 +490,12 @@ proc ::irteb::real::escapes {where figures columns parsed tech loadcaps loads fa
 # driver, file, inputs {TSAT_IN -> {rise {delay slew tsat origin pins {LOAD {instance cell
 # pin node wire stage original tightened outside samples}}} fall {...}}}) and figures.
 proc ::irteb::real::measure {build tech loadcaps files slews netlists {drive {}}} {
+    set context [prepare $build $tech $loadcaps $files $slews $netlists $drive]
+    collect $context [::irteb::spice::run $build [dict get $context jobs] "real stage"]
+}
+
+# The decks of the real stage and what collect needs to read them
+proc ::irteb::real::prepare {build tech loadcaps files slews netlists {drive {}}} {
     variable settle_ohms
     set started [clock milliseconds]
     set corner [dict get $tech corner]
@@ -592,7 +605,13 @@ proc ::irteb::real::measure {build tech loadcaps files slews netlists {drive {}}
             cost [expr {$size * [dict get $deck stop]}]]
         dict set decks $name [dict create batch $batch deck $deck]
     }
-    set folders [::irteb::spice::run $build $jobs "real stage"]
+    dict create jobs $jobs decks $decks tsats $tsats corner $corner thresholds $thresholds \
+        parsed_nets $parsed_nets tech $tech loadcaps $loadcaps started $started
+}
+
+# Figures of the real stage from the run folders of its decks
+proc ::irteb::real::collect {context folders} {
+    dict with context {}
 
     # MEASUREMENTS
     set nets {}

@@ -43,7 +43,7 @@ namespace eval ::irteb::spice {
 
     variable quiet 0                ;# 1 keeps the progress lines off stderr
     variable started {}             ;# clock milliseconds of the first progress line
-    variable done 0                 ;# decks run by this process
+    variable done 0                 ;# decks ended in this process
     variable longest {}             ;# {NAME SECONDS} of the longest deck so far
 }
 
@@ -194,13 +194,37 @@ proc ::irteb::spice::slot_script {folder count} {
     string cat "while :; do\n" \
         "  slot=0\n" \
         "  while \[ \$slot -lt $count \]; do\n" \
-        "    flock -n -E $busy_exit '$folder'/core\$slot ngspice -b deck.sp > run.log 2>&1\n" \
+        "    flock -n -E $busy_exit '$folder'/core\$slot sh -c 'date +%s.%N > started; ngspice -b deck.sp > run.log 2>&1'\n" \
         "    code=\$?\n" \
-        "    \[ \$code -ne $busy_exit \] && exit \$code\n" \
+        "    if \[ \$code -ne $busy_exit \]; then date +%s.%N > ended; exit \$code; fi\n" \
         "    slot=\$((slot + 1))\n" \
         "  done\n" \
         "  sleep $poll_s\n" \
         "done\n"
+}
+
+# Seconds that ngspice ran in a run folder, from the times that the job wrote once it
+# held a core slot and once ngspice ended; empty when either is missing or garbled.
+proc ::irteb::spice::run_seconds {folder} {
+    set times {}
+    foreach name {started ended} {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            return ""
+        }
+        set channel [open $path r]
+        set text [string trim [read $channel]]
+        close $channel
+        if {![string is double -strict $text]} {
+            return ""
+        }
+        lappend times $text
+    }
+    lassign $times started ended
+    if {$ended < $started} {
+        return ""
+    }
+    expr {$ended - $started}
 }
 
 # PROGRESS
@@ -216,7 +240,7 @@ proc ::irteb::spice::progress {message} {
         set started [clock milliseconds]
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts stderr [format "irteb: %s (%d decks done, %.0f s)" $message $done $seconds]
+    puts stderr [format "irteb: %s (%d decks done in all, %.0f s)" $message $done $seconds]
 }
 
 # Lines of a log that start with the word TAG, as {NUMBER WORDS} pairs
@@ -255,11 +279,15 @@ proc ::irteb::spice::named_values {where words expected label} {
 
 # Each job is a dict with name, deck, outputs and optionally cost, an estimate of its run
 # time in any unit. Jobs start in order of falling cost, so that the longest deck does
-# not start last.
+# not start last. Returns each job's run folder by name.
 proc ::irteb::spice::run {build jobs {stage decks}} {
+    finish [start $build $jobs $stage]
+}
+
+# Writes the decks and starts them in the background; finish waits for them and checks
+# them. Another stage can run while they do, because every deck takes a core slot.
+proc ::irteb::spice::start {build jobs {stage decks}} {
     variable spiceinit
-    variable done
-    variable longest
     if {![llength $jobs]} {
         fail $build "no decks to run"
     }
@@ -307,29 +335,50 @@ proc ::irteb::spice::run {build jobs {stage decks}} {
         set ::env(SPICE_USERINIT_DIR) $runs
     }
 
+    # The job log's name is taken at once, so that a stage started beside this one picks
+    # another.
     set serial 1
     while {[file exists [file join $runs joblog$serial.txt]]} {
         incr serial
     }
     set joblog [file join $runs joblog$serial.txt]
+    close [open $joblog w]
     lassign [cores] count list
     set script [file join $runs slot.sh]
     set channel [open $script w]
     puts -nonewline $channel [slot_script [slot_folder $list] $count]
     close $channel
     progress "$stage: [llength $jobs] decks started"
-    set command "cd {} && exec sh [list $script]"
+    set command "cd {} && sh '$script'; code=\$?; echo ended; exit \$code"
     set queue [lmap index $order {lindex $folders $index}]
-    # parallel exits with the count of failed jobs; the job log is judged instead.
-    catch {
-        exec parallel --will-cite --joblog $joblog --halt never -j $count $command ::: {*}$queue 2>@1
-    } output
+    set pipe [open |[list parallel --will-cite --joblog $joblog --halt never -j $count $command ::: {*}$queue 2>@1] r]
     if {[llength $saved_init]} {
         set ::env(SPICE_USERINIT_DIR) [lindex $saved_init 0]
     } else {
         unset -nocomplain ::env(SPICE_USERINIT_DIR)
     }
-    if {![file isfile $joblog]} {
+    dict create pipe $pipe jobs $jobs folders $folders queue $queue joblog $joblog runs $runs stage $stage
+}
+
+proc ::irteb::spice::finish {handle} {
+    variable done
+    variable longest
+    dict with handle {}
+    set ended 0
+    set output {}
+    while {[gets $pipe line] >= 0} {
+        if {$line eq "ended"} {
+            incr ended
+            incr done
+            progress "$stage: $ended of [llength $jobs] decks ended"
+        } else {
+            lappend output $line
+        }
+    }
+    # parallel exits with the count of failed jobs; the job log is judged instead.
+    catch {close $pipe}
+    set output [join $output \n]
+    if {![file isfile $joblog] || ![file size $joblog]} {
         fail $runs "GNU parallel wrote no job log: [string trim $output]"
     }
 
@@ -341,12 +390,11 @@ proc ::irteb::spice::run {build jobs {stage decks}} {
     set exits {}
     foreach row $rows {
         set fields [split $row \t]
-        if {[llength $fields] < 9 || ![string is integer -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 3]]} {
+        if {[llength $fields] < 9 || ![string is integer -strict [lindex $fields 0]]} {
             fail $joblog "unreadable job log row \"$row\""
         }
-        lassign $fields sequence - - runtime - - exit signal
-        dict set exits [lindex $queue $sequence-1] [list $exit $signal $runtime]
+        lassign $fields sequence - - - - - exit signal
+        dict set exits [lindex $queue $sequence-1] [list $exit $signal]
     }
 
     # CHECKS
@@ -357,12 +405,15 @@ proc ::irteb::spice::run {build jobs {stage decks}} {
         if {![dict exists $exits $folder]} {
             lappend problems "no row in [file tail $joblog]"
         } else {
-            lassign [dict get $exits $folder] exit signal runtime
+            lassign [dict get $exits $folder] exit signal
             if {$exit != 0 || $signal != 0} {
                 lappend problems "ngspice exit $exit, signal $signal"
             }
-            if {![llength $longest] || $runtime > [lindex $longest 1]} {
-                set longest [list [dict get $job name] $runtime]
+            set seconds [run_seconds $folder]
+            if {$seconds eq ""} {
+                lappend problems "no start or end time of ngspice"
+            } elseif {![llength $longest] || $seconds > [lindex $longest 1]} {
+                set longest [list [dict get $job name] $seconds]
             }
         }
         lappend problems {*}[log_errors [file join $folder run.log]]
@@ -379,8 +430,6 @@ proc ::irteb::spice::run {build jobs {stage decks}} {
         }
         dict set result [dict get $job name] $folder
     }
-    incr done [llength $jobs]
-    progress "$stage: [llength $jobs] decks ended"
     if {[llength $failures]} {
         return -code error -errorcode {IRTEB SPICE RUN} [join $failures \n]
     }

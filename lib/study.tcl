@@ -56,9 +56,10 @@ proc ::irteb::study::check_files {files tech} {
 
 # One corner: technology, load-pin capacitances and the clock gates on their linear trees
 # from the product's netlists, then every linear tree against both bands, driven by an
-# ideal step and by a saturating ramp of each T_sat that its clock gate measured. The
-# real stage is not run here.
-proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
+# ideal step and by a saturating ramp of each T_sat that its clock gate measured. With
+# WITH_REAL the real stage's decks run beside the linear decks and the judge, and its
+# figures come back as real.
+proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_real 0}} {
     if {![llength $slews]} {
         set slews $::irteb::drive::default_slews
     }
@@ -91,7 +92,14 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
             lappend entries [::irteb::enclosure::entry [incr id] $file $tree $input $rise $fall]
         }
     }
+    if {$with_real} {
+        set context [::irteb::real::prepare $build $tech $loadcaps $files $slews $netlists [dict get $drive nets]]
+        set handle [::irteb::spice::start $build [dict get $context jobs] "real stage"]
+    }
     set result [::irteb::enclosure::run_entries $build $entries]
+    if {$with_real} {
+        dict set result real [::irteb::real::collect $context [::irteb::spice::finish $handle]]
+    }
 
     # FIGURES
     set peak [expr {max([dict get $result figures ngspice_peak_mb], [dict get $drive figures ngspice_peak_mb])}]
@@ -114,11 +122,12 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}}} {
 # the typ estimates. Nothing is listed in a study, so every net over the limit is named
 # with its error.
 proc ::irteb::study::run {build corner files netlists {slews {}}} {
-    set study [enclosure $build $corner $files $netlists $slews]
+    set study [enclosure $build $corner $files $netlists $slews 1]
     set tech [dict get $study tech]
     set loadcaps [dict get $study pincaps]
     set nets [dict get $study drive nets]
-    set real [::irteb::real::measure $build $tech $loadcaps $files [dict get $study slews] $netlists $nets]
+    set real [dict get $study real]
+    set study [dict remove $study real]
     set typ [::irteb::real::typ $tech $loadcaps $files $nets]
     set accuracy [::irteb::real::compare $typ [dict get $real nets]]
     dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}]]

@@ -366,4 +366,28 @@ foreach {name tsat late} {step 0 0.8e-12 ramp 7e-12 0.8e-12 step_early 0 -1.5e-1
     } -match glob -result {[1-9]* 1 1 1 1}
 }
 
+# Under the max-over-leaves fault most samples of a waveform lie outside the band (here over
+# 90% of them on both bands), and the judge must still give exactly the worst distance of
+# a plain loop.
+foreach {name tsat} {step 0 ramp 7e-12} {
+    test enclosure-block-outside-$name "most samples outside: the block judge equals a sample-by-sample loop ($name)" -body {
+        set values [dict create td 2.5e-12 tr [expr {41.0 / 18 * 1e-12}] tp 3.5e-12 tpi [expr {59.0 / 18 * 1e-12}]]
+        set times {}
+        set levels {}
+        for {set k -20} {$k <= 600} {incr k} {
+            set t [expr {$k * 0.1e-12}]
+            lappend times $t
+            set level [::irteb::bounds::response single 25e-12 0 0 $tsat [expr {$t - 3e-12}]]
+            lappend levels [expr {$level + 0.002 * sin($k * 0.7) * $level * (1.0 - $level)}]
+        }
+        set blocks [::irteb::enclosure::judge_samples $values $times $levels $tsat]
+        set plain [every_sample $values $times $levels $tsat]
+        list [expr {[dict get $blocks outside] > 1.8 * [llength $times]}] \
+            [expr {[dict get $blocks outside] == [dict get $plain outside]}] \
+            [expr {[dict get $blocks floored] == [dict get $plain floored]}] \
+            [expr {[dict get $blocks original] == [dict get $plain original]}] \
+            [expr {[dict get $blocks tightened] == [dict get $plain tightened]}]
+    } -result {1 1 1 1 1}
+}
+
 cleanupTests

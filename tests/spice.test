@@ -249,7 +249,30 @@ test spice-6.3 {two slots run two decks side by side, and no more} -body {
 
 test spice-6.4 {the job script tries every slot of the folder, then waits} -body {
     ::irteb::spice::slot_script /tmp/x 3
-} -match glob -result {*-lt 3 *flock -n -E 75 '/tmp/x'/core$slot ngspice -b deck.sp*sleep 0.5*}
+} -match glob -result {*-lt 3 *flock -n -E 75 '/tmp/x'/core$slot sh -c 'date +%s.%N > started; ngspice -b deck.sp > run.log 2>&1'*date +%s.%N > ended*sleep 0.5*}
+
+test spice-6.7 {a deck's time is read from its start and end, and a missing or garbled one gives none} -body {
+    set folder [file join $scratch times]
+    file mkdir $folder
+    scratch_file times/started "100.25\n"
+    scratch_file times/ended "103.75\n"
+    set good [::irteb::spice::run_seconds $folder]
+    scratch_file times/ended "10x\n"
+    set garbled [::irteb::spice::run_seconds $folder]
+    scratch_file times/ended "99.0\n"
+    set backwards [::irteb::spice::run_seconds $folder]
+    file delete [file join $folder ended]
+    list $good $garbled $backwards [::irteb::spice::run_seconds $folder]
+} -result {3.5 {} {} {}}
+
+test spice-6.8 {the longest deck of a process is kept with its name} -body {
+    set ::irteb::spice::longest {}
+    with_cores 2 "test-[pid]-longest" {
+        ::irteb::spice::run [file join $scratch longest] [list [dict create name rc deck $rc_deck outputs {out.txt}]]
+    }
+    lassign $::irteb::spice::longest name seconds
+    list $name [expr {$seconds > 0 && $seconds < 30}]
+} -result {rc 1}
 
 test spice-6.5 {a core count that is not a number fails} -body {
     rename ::irteb::spice::cores ::irteb::spice::cores_saved

@@ -52,11 +52,23 @@ All thresholds come from the header of the corner's kit Liberty. The derate is 1
 
 - Each net is placed twice in a deck, a rising copy with the rise pin capacitances and a falling copy with the fall ones. A deck holds at most 1,000 transistors of clock gates and 5,000 linear nodes, loads the models once and runs each input slew in turn with `alterparam` and `reset`. Only CLK and the driver pins are saved.
 - A pin's capacitance depends on the slew that reaches it, and that slew is what the stage measures. The first pass therefore runs the first input slew with every pin at its middle probe ramp, and the second pass runs every input slew with the pins at the T_sat that the first pass measured. The study prints how far the pins would still move at the second pass's own slews (pincap_residual_pct).
-- The gap after each CLK edge is long enough for the driver pin to settle within 1% of the rail, and the stage checks that it did before each edge and at the end. The step is 2 ps. In a trial on four nets at tt it moved delay and slew by under 0.05% against 1 ps.
+- The gap after each CLK edge is long enough for the driver pin to settle within 1% of the rail, and the stage checks that it did before each edge and at the end. The first pass takes a 10 ps step, because it only picks the pin capacitances. A step of 2 ps moved delay and slew by under 0.05% against 1 ps in a trial on four nets at tt.
+- Later passes take a step (tstep and tmax) of 1/40 of the shortest output T_sat of the deck's nets that the pass before measured, both edges and every input slew, kept between 2 ps and 5 ps. The slow nets have the long transients, and their edges need no 2 ps step. The fast nets keep it, because a fixed 5 ps step moved the fastest fall slews (about 30 ps) by up to 0.9%.
+
+We ran the drive stage on the enclosure bench's 34 nets (seen, unseen and the fault cases) at both default input slews, once with the step fixed at 2 ps and once with the rule above, and compared the second pass's figures. The limit of a wire or stage delay is the larger of 5% and 2 ps, as in Accuracy below.
+
+| Corner | Driver delay | Driver slew | Single-pole wire delay | Typ stage delay | Largest move over the limit, wire and stage |
+|---|---|---|---|---|---|
+| tt | 0.037 ps | 0.060% | 0.005 ps | 0.037 ps | 0.13% and 0.23% |
+| ss | 0.053 ps | 0.073% | 0.010 ps | 0.053 ps | 0.19% and 0.30% |
+| ff | 0.021 ps | 0.058% | 0.0006 ps | 0.021 ps | 0.03% and 0.18% |
+| ff, fixed 5 ps step | 0.060 ps | 0.91% | 0.052 ps | 0.060 ps | 2.6% and 1.1% |
+
+Every figure that the rule feeds thus moved by well under 1% of its limit, while the fixed 5 ps step did not. The second pass took 201, 224 and 207 s of ngspice time at tt, ss and ff against 257, 433 and 307 s at 2 ps, from the job logs of runs that shared the machine with other work.
 
 ## Enclosure
 
-Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps, with Gear integration and trtol 0.1. The trapezoidal rule rang on stubs whose time constants are femtoseconds, and at the corner of a ramp it put samples 1.04e-5 of the swing past the rail, just beyond the floor below. With Gear and trtol 0.1 the same deck (the tt enclosure bench's trees with trunk_with_spur) stayed within 1.1e-6 of the rails, for 2% more samples. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes a deck, and trees are put into decks in order of their stop time. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps, with Gear integration and trtol 0.1. The trapezoidal rule rang on stubs whose time constants are femtoseconds, and at the corner of a ramp it put samples 1.04e-5 of the swing past the rail, just beyond the floor below. With Gear and trtol 0.1 the same deck (the tt enclosure bench's trees with trunk_with_spur) stayed within 1.1e-6 of the rails, for 2% more samples. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes and 8e6 nodes times time steps a deck, and trees are put into decks in order of their stop time. Before the second limit the enclosure bench at tt had five decks of 5 to 52 s. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
 
 The bounds of a ramp input are the step bounds moved by the convolution of Section VII, y(t) = (W(t) - W(t - T_sat)) / T_sat. Above half the swing the same value is taken as 1 - (H(t - T_sat) - H(t)) / T_sat, with H the area still to go. Near the rail the two W are large and nearly equal, and their difference lost the digits that tell the original band from the tightened one. On a 500 ps ramp that showed as a tightened band 0.7 ps outside the original.
 
@@ -77,7 +89,7 @@ The real stage is the ngspice truth for the accuracy figures. Each net's clock g
 - The clock gate is tied as in the drive stage (GATE high, SCE low). Each load cell has the held inputs of the loads stage, and its open outputs float on nodes of their own. A held pair of levels (DE of edfxtp_1) keeps its first level through the rising CLK edge and switches to the second at the middle of the high phase.
 - CLK is held low, ramped up, left to settle and ramped down in one transient, for every input slew of the study. Rise figures come from the first edge and fall figures from the second.
 - A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`. tstep and tmax are both 2 ps. Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
-- Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones.
+- Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones. A deck of more than one net is also held to 1.5e-6 transistor seconds (transistors times gap). Without that, a deck of three nets (900 transistors over a 3.3 ns gap) took 104 s at tt while the other three took 27 to 43 s, and it set the bench's time.
 
 The gap after each CLK edge is the driver delay plus the longer of two output ramps (T_sat) and the time at which the original lower bound of the slowest pin comes within 1e-5 of the rail, all 25% longer, plus 0.2 ns and the slowest input ramp. Delay and T_sat are the drive stage's. A clock gate on a long net is closer to an exponential than to a ramp, and reaches 99% about 1.7 T_sat after its 50% point. Without the drive stage's figures, 1 ns plus five time constants of the net's capacitance behind 10 kohm stands in for the delay and the ramps.
 
@@ -151,7 +163,7 @@ A net takes each pin's capacitance at its own driver's T_sat, rise and fall apar
 
 ### Decks and accuracy
 
-Each pin is one ngspice deck that loads the models once and runs the probe ramps in a `.control` loop with `alterparam` and `reset`. The step (tstep and tmax) is T_sat / 400, at least 0.5 ps, and reltol is 1e-5. At the default reltol of 1e-3 the Newton error moved the capacitance by up to 0.2% from one step size to another, because the pin lags a slow ramp by a few ps only. We checked the settings at every pin, edge and probe ramp:
+Every pin of a study is in one ngspice deck, each behind its own probe resistor from one ideal ramp source and with its own held inputs, so the pins do not interact. The deck loads the models once and runs the probe ramps in a `.control` loop with `alterparam` and `reset`. Loading the kit's models takes about 9 s of an ngspice run here, about as long as one pin's eight transients, so one deck a pin spent half its time loading them. The capacitance files that one deck for all four pins wrote under signoff at tt, ss and ff equal those of one deck a pin in every digit. The step (tstep and tmax) is T_sat / 400, at least 0.5 ps, and reltol is 1e-5. At the default reltol of 1e-3 the Newton error moved the capacitance by up to 0.2% from one step size to another, because the pin lags a slow ramp by a few ps only. We checked the settings at every pin, edge and probe ramp:
 
 | Change | Largest move of a capacitance |
 |---|---|
@@ -192,3 +204,15 @@ The capacitances below (fF) are those that the loads stage wrote under `signoff 
 | dlxtp_1 GATE | fall | tt | 1.585 | 1.630 | 1.663 | 1.690 | 1.719 | 1.757 | 1.802 | 1.849 |
 | dlxtp_1 GATE | fall | ss | 1.516 | 1.545 | 1.565 | 1.581 | 1.600 | 1.627 | 1.673 | 1.740 |
 | dlxtp_1 GATE | fall | ff | 1.652 | 1.710 | 1.753 | 1.790 | 1.830 | 1.873 | 1.912 | 1.947 |
+
+## Runs
+
+Every deck runs in its own folder under the build folder's runs/, as one ngspice process with one thread, and GNU parallel keeps a job log of each stage. A deck that fails, a measure that finds nothing or a missing output stops the study with the folder's name.
+
+- signoff runs several benches and corners at once, each as one process. A bench starts up to as many decks as the machine has cores (nproc, which honours taskset), and each deck first takes one of that many lock files in a folder that every IRTEB process of the user on the same set of cores shares (/tmp/irteb-cores-UID-CPULIST, through flock). A deck that finds every lock held tries again after 0.5 s. The benches thus share the free cores, and never more decks run than there are cores.
+- signoff sets OMP_NUM_THREADS to 1 for its benches, and nproc obeys it, so the core count is read with that variable cleared.
+- Decks start in order of their estimated cost (transistors or nodes times simulated time), the longest first.
+- The time of a deck is taken from when it held a core to when ngspice ended. Each bench prints its longest deck (longest_deck_s) and names it on stderr.
+- A study prints a line on stderr when a stage starts, when each of its decks ends (with the count of the stage's decks and the time so far) and when the judge starts and ends.
+- A study runs the real stage's decks beside the linear decks and the judge, because neither needs the other's results.
+
