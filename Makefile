@@ -6,7 +6,7 @@ CELLS = sky130_fd_sc_hd__dlclkp_2 \
         sky130_fd_sc_hd__dlxtp_1
 
 # Debian packages that the product runs, as COMMAND:PACKAGE
-PACKAGES = parallel:parallel gnuplot:gnuplot-nox
+PACKAGES = parallel:parallel gnuplot:gnuplot-nox flock:util-linux
 # Tools of the machine that no Debian package here provides
 TOOLS = tclsh ngspice signoff
 
@@ -23,7 +23,7 @@ netlists: deps
 	tclsh irteb.tcl netlists $(CELLS)
 
 signoff: netlists
-	signoff run signoff/irteb.toml
+	shared=$$(mktemp -d) && IRTEB_SHARED=$$shared signoff run signoff/irteb.toml; status=$$?; rm -rf $$shared; exit $$status
 
 # Missing packages are installed as root with apt-get; anyone else is told what to install.
 deps:

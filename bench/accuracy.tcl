@@ -68,23 +68,14 @@ proc split_netlist {path cells folder} {
     }
 }
 
-# The drive stage on every net at once, or when it refuses a net for a slew outside the
-# probe ramps, on each net alone, so that the nets that it refuses are named and the
-# others still judged. Returns the nets' figures, the refused nets with the reason, and
-# the peak memory.
+# The drive stage on every net at once. A net whose driver slew falls outside the probe
+# ramps is refused and named, and the others are still judged.
 proc product_drive {build tech loadcaps files slews netlists} {
-    if {![catch {::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists} drive options]} {
-        return [list [dict get $drive nets] {} [dict get $drive figures ngspice_peak_mb]]
-    }
-    if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
-        return -options $options $drive
-    }
-    set nets {}
-    set refused {}
-    set peak 0.0
-    foreach file $files {
-        set net [file rootname [file tail $file]]
-        if {[catch {::irteb::drive::measure [file join $build single $net] $tech $loadcaps [list $file] $slews $netlists} drive options]} {
+    set drive [::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists 1]
+    list [dict get $drive nets] [dict get $drive refused] [dict get $drive figures ngspice_peak_mb]
+}
+
+if {[catch {::irteb::drive::measure [file join $build single $net] $tech $loadcaps [list $file] $slews $netlists} drive options]} {
             if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
                 return -options $options $drive
             }

@@ -107,13 +107,9 @@ proc label {cell pin} {
 }
 
 if {[catch {
-    # PRODUCT
-    set corner [::irteb::tech::corner $env(SIGNOFF_CORNER)]
-    ::irteb::loads::measure $env(SIGNOFF_DIR) $corner [lmap {cell pin} $pins {list $cell $pin}] \
-        [file join $root build netlists]
-    set file_caps [::irteb::loads::read [file join $env(SIGNOFF_DIR) loads.txt]]
-
     # REFERENCE
+    # The reference deck runs beside the product's loads stage, because neither reads the
+    # other's results.
     set channel [open $env(SIGNOFF_NETLIST) r]
     set netlist_text [read $channel]
     close $channel
@@ -149,8 +145,15 @@ if {[catch {
         @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $env(SIGNOFF_NETLIST) @LOADS@ [join $loads \n] \
         @PROBES@ [join $probes] @MEASURES@ [join $measures \n] \
         @FIRST@ [lindex $ramps 0] @RAMPS@ [join $ramps]] $reference_deck]
-    set folder [dict get [::irteb::spice::run $env(SIGNOFF_DIR) [list [dict create name reference deck $deck outputs {}]] \
-        "loads reference"] reference]
+    set reference [::irteb::spice::start $env(SIGNOFF_DIR) [list [dict create name reference deck $deck outputs {}]] \
+        "loads reference"]
+
+    # PRODUCT
+    set corner [::irteb::tech::corner $env(SIGNOFF_CORNER)]
+    ::irteb::loads::measure $env(SIGNOFF_DIR) $corner [lmap {cell pin} $pins {list $cell $pin}] \
+        [file join $root build netlists]
+    set file_caps [::irteb::loads::read [file join $env(SIGNOFF_DIR) loads.txt]]
+    set folder [dict get [::irteb::spice::finish $reference] reference]
     set values [::irteb::spice::measures [file join $folder run.log]]
 
     # COMPARISON

@@ -35,7 +35,10 @@ namespace eval ::irteb::drive {
     variable settle_margin 0.2e-9
     variable settled 0.01           ;# share of the swing left at the end of a gap
 
+    # A deck of 17 nets (850 transistors) over a 1.9 ns gap took 87 s at ff, three times
+    # any other drive deck, so transistors times gap is also held to batch_work.
     variable batch_transistors 1000
+    variable batch_work 0.7e-6      ;# transistor seconds
     variable gap_spread 1.5
     variable batch_nodes 5000
     variable passes 2               ;# the pin capacitances follow the measured slew
@@ -224,12 +227,13 @@ proc ::irteb::drive::pass_step {batch} {
     expr {min($longest_step, max($time_step, $shortest / $ramp_steps))}
 }
 
-# Cut the nets into batches of at most batch_transistors driver transistors and
-# batch_nodes linear nodes, in order of the gap that each needs, and start a new batch
-# where a net needs more than gap_spread times the batch's first, so that one slow net
-# does not lengthen the transient of many fast ones.
+# Cut the nets into batches of at most batch_transistors driver transistors, batch_nodes
+# linear nodes and batch_work transistor seconds, in order of the gap that each needs, and
+# start a new batch where a net needs more than gap_spread times the batch's first, so
+# that one slow net does not lengthen the transient of many fast ones.
 proc ::irteb::drive::batches {entries counts} {
     variable batch_transistors
+    variable batch_work
     variable batch_nodes
     variable gap_spread
     set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [gap [list $entry] 0.0] [dict get $entry total]}]]
@@ -248,7 +252,7 @@ proc ::irteb::drive::batches {entries counts} {
             fail [dict get $entry net] "$size transistors and $linear linear nodes do not fit one batch"
         }
         if {[llength $current] && ($transistors + $size > $batch_transistors || $nodes + $linear > $batch_nodes
-                || $need > $gap_spread * $shortest)} {
+                || $need > $gap_spread * $shortest || ($transistors + $size) * $need > $batch_work)} {
             set shortest $need
             lappend batches $current
             set current {}
@@ -337,8 +341,10 @@ proc ::irteb::drive::judge {where values vdd thresholds} {
 # depend on the driver's own slew, so the first pass takes them at the middle probe ramp
 # and every later pass at the slew that the pass before measured. Returns a dict with
 # nets (NET -> driver, file, inputs {TSAT_IN -> {rise {delay slew tsat} fall {...}}},
-# pincaps {TSAT_IN -> {rise ... fall ...}}) and figures.
-proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
+# pincaps {TSAT_IN -> {rise ... fall ...}}), refused and figures. With REFUSE, a net
+# whose measured slew lies outside the probe ramps is left out of the passes after and
+# named in refused with the reason, where it would otherwise stop the stage.
+proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0}} {
     variable drivers
     variable passes
     variable time_step
@@ -379,6 +385,7 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
     set ramps [lindex [dict values $loadcaps] 0 1]
     set middle [lindex $ramps [expr {[llength $ramps] / 2}] 0]
     set previous {}
+    set refused {}
     set peak 0.0
     set decks 0
     for {set pass 1} {$pass <= $passes} {incr pass} {
@@ -386,6 +393,9 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
         set entries {}
         foreach net $parsed {
             set name [dict get $net net]
+            if {[dict exists $refused $name]} {
+                continue
+            }
             set entry [dict create net $name file [dict get $net path] driver [dict get $net driver cell] \
                 first [lindex $inputs 0] trees {} pincaps {} previous {}]
             foreach tsat $inputs {
@@ -394,14 +404,26 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
                 } else {
                     set known [expr {[dict exists $previous $name inputs $tsat] ? $tsat : [lindex $tsats 0]}]
                     set last [dict get $previous $name inputs $known]
-                    set caps [::irteb::loads::pincaps $loadcaps [dict get $last rise tsat] [dict get $last fall tsat] $name]
+                    if {[catch {::irteb::loads::pincaps $loadcaps [dict get $last rise tsat] [dict get $last fall tsat] $name} caps options]} {
+                        if {!$refuse || [dict get $options -errorcode] ne {IRTEB LOADS}} {
+                            return -options $options $caps
+                        }
+                        dict set refused $name $caps
+                        break
+                    }
                     dict set entry previous $tsat $last
                 }
                 dict set entry trees $tsat [::irteb::rctree::build $net $tech $caps]
                 dict set entry pincaps $tsat $caps
             }
+            if {[dict exists $refused $name]} {
+                continue
+            }
             dict set entry total [::irteb::rctree::total [dict get $entry trees [lindex $inputs 0]] rise]
             lappend entries $entry
+        }
+        if {![llength $entries]} {
+            fail $build "every net was refused: [join [dict values $refused] {; }]"
         }
 
         set jobs {}
@@ -448,7 +470,13 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
     set residual 0.0
     dict for {net record} $previous {
         dict for {tsat figures} [dict get $record inputs] {
-            set now [::irteb::loads::pincaps $loadcaps [dict get $figures rise tsat] [dict get $figures fall tsat] $net]
+            if {[catch {::irteb::loads::pincaps $loadcaps [dict get $figures rise tsat] [dict get $figures fall tsat] $net} now options]} {
+                if {!$refuse || [dict get $options -errorcode] ne {IRTEB LOADS}} {
+                    return -options $options $now
+                }
+                dict set refused $net $now
+                continue
+            }
             dict for {key edges} $now {
                 foreach edge {rise fall} {
                     set used [dict get $record pincaps $tsat $key $edge]
@@ -457,5 +485,9 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists} {
             }
         }
     }
-    return [dict create nets $previous inputs $tsats figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
+    dict for {net reason} $refused {
+        dict unset previous $net
+    }
+    return [dict create nets $previous inputs $tsats refused $refused \
+        figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
 }

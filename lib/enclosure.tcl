@@ -12,6 +12,10 @@ namespace eval ::irteb::enclosure {
     variable settle 1e-5            ;# simulate until the slowest bound is this close to the rail
     variable block 32               ;# samples judged together against one pair of bound values
     variable seeds 8                ;# samples whose distance starts the search for the worst
+    # A sample this close to a block's straight-line test is judged by the bounds
+    # themselves, because a bound that ends at 1 - 6e-16 was passed by the line for a
+    # settled sample of exactly 1.
+    variable rounding 1e-14
 }
 
 # DECKS
@@ -324,6 +328,7 @@ proc ::irteb::enclosure::run_ends {td tr tc tsat start end offset} {
 proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low high} {
     variable shift
     variable floor
+    variable rounding
     set count [expr {$last - $first + 1}]
     set start [lindex $times $first]
     set end [lindex $times $last]
@@ -341,8 +346,8 @@ proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low hig
     for {set k $first} {$k <= $last} {incr k} {
         set time [lindex $times $k]
         set level [lindex $levels $k]
-        if {$tsat > 0 && ($lower_inside || $level >= $lower_start + $lower_slope * ($time - $start))
-                && ($upper_inside || $level <= $upper_end - $upper_slope * ($end - $time))} {
+        if {$tsat > 0 && ($lower_inside || $level >= $lower_start + $lower_slope * ($time - $start) + $rounding)
+                && ($upper_inside || $level <= $upper_end - $upper_slope * ($end - $time) - $rounding)} {
             continue
         }
         set lower [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$time - $shift}]]

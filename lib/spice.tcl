@@ -36,10 +36,8 @@ namespace eval ::irteb::spice {
     # CORE SLOTS
     # Every ngspice run holds one lock file of a folder shared by all IRTEB processes of
     # this user on the same set of cores, so that benches that signoff starts side by side
-    # never run more decks than there are cores in all. A job that finds every slot taken
-    # tries again after poll_s.
-    variable poll_s 0.5
-    variable busy_exit 75           ;# flock's exit code for a slot that is taken
+    # never run more decks than there are cores in all (lib/deck.sh).
+    variable runner [file join [file dirname [file normalize [info script]]] deck.sh]
 
     variable quiet 0                ;# 1 keeps the progress lines off stderr
     variable started {}             ;# clock milliseconds of the first progress line
@@ -63,6 +61,8 @@ proc ::irteb::spice::need {args} {
     }
 }
 
+# The models are given as the section's own lines, because ngspice took 9 s to find a
+# section of the combined library through .lib and 0.5 s to read the same files.
 proc ::irteb::spice::header {corner} {
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         return ".include \"$::env(SIGNOFF_HEADER)\""
@@ -71,10 +71,65 @@ proc ::irteb::spice::header {corner} {
     if {![file isfile $models]} {
         fail $models "no device model library"
     }
-    return [join [list \
-        ".lib \"$models\" [dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"] \n]
+    return [join [concat \
+        [section_lines $models [dict get $corner process]] \
+        [list ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]] \n]
+}
+
+# Lines of one section of a model library, with included files named by their full path
+# and the sections that it calls written out in place
+proc ::irteb::spice::section_lines {path section {depth 0}} {
+    if {$depth > 8} {
+        fail $path "sections call each other more than 8 deep"
+    }
+    if {![file isfile $path]} {
+        fail $path "no model library"
+    }
+    set folder [file dirname $path]
+    set inside 0
+    set found 0
+    set lines {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".endl"} {
+            set inside 0
+            continue
+        }
+        if {$first eq ".include"} {
+            if {[llength $words] != 2} {
+                fail $path:$number "an .include that names no single file"
+            }
+            set file [file join $folder [string trim [lindex $words 1] {"'}]]
+            if {![file isfile $file]} {
+                fail $path:$number "no included file $file"
+            }
+            lappend lines ".include \"$file\""
+        } elseif {$first eq ".lib"} {
+            if {[llength $words] != 3} {
+                fail $path:$number "a .lib call that names no file and section"
+            }
+            lappend lines {*}[section_lines [file join $folder [string trim [lindex $words 1] {"'}]] [lindex $words 2] [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    if {!$found} {
+        fail $path "no section $section"
+    }
+    if {$inside} {
+        fail $path "section $section has no .endl"
+    }
+    return $lines
 }
 
 # TEMPLATES
@@ -187,20 +242,53 @@ proc ::irteb::spice::slot_folder {list} {
     return $folder
 }
 
-# Shell script of one job: ngspice in the job's folder, once a slot is free
-proc ::irteb::spice::slot_script {folder count} {
-    variable poll_s
-    variable busy_exit
-    string cat "while :; do\n" \
-        "  slot=0\n" \
-        "  while \[ \$slot -lt $count \]; do\n" \
-        "    flock -n -E $busy_exit '$folder'/core\$slot sh -c 'date +%s.%N > started; ngspice -b deck.sp > run.log 2>&1'\n" \
-        "    code=\$?\n" \
-        "    if \[ \$code -ne $busy_exit \]; then date +%s.%N > ended; exit \$code; fi\n" \
-        "    slot=\$((slot + 1))\n" \
-        "  done\n" \
-        "  sleep $poll_s\n" \
-        "done\n"
+# SHARED RESULTS
+# With IRTEB_SHARED naming a folder (.ci/run sets one for its sign-off run), a deck is
+# keyed by its text with every included file outside the kit written out in place of its
+# name, the ngspice start-up file and the ngspice program. A deck with the key of one that has already run takes
+# that run's results, so that a bench run again in a fault copy, or a loads stage that
+# three benches run on the same netlists, simulates once. Comment lines do not enter the
+# key, because lib/netlist.tcl names its source file in one.
+proc ::irteb::spice::shared_folder {job} {
+    if {![info exists ::env(IRTEB_SHARED)] || $::env(IRTEB_SHARED) eq ""} {
+        return -
+    }
+    set folder $::env(IRTEB_SHARED)
+    if {![file isdirectory $folder]} {
+        fail $folder "IRTEB_SHARED names no folder"
+    }
+    set material {}
+    foreach line [split [dict get $job deck] \n] {
+        if {[regexp {^\s*\.include\s+"?([^"]+)"?\s*$} $line -> path] && [file isfile $path]
+                && ![string match [::irteb::tech::kit_root]/* [file normalize $path]]} {
+            lappend material ".include" {*}[key_lines [read_file $path]]
+        } else {
+            lappend material $line
+        }
+    }
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} {
+        set init [file join $::env(SPICE_USERINIT_DIR) .spiceinit]
+        if {[file isfile $init]} {
+            # The search path of signoff's start-up file names the project's copy, which
+            # differs between fault copies and reads no file of a deck.
+            lappend material "* start-up" {*}[lsearch -all -inline -not -regexp [split [read_file $init] \n] {^setcs sourcepath}]
+        }
+    }
+    set program [auto_execok ngspice]
+    lappend material "* program $program [file size $program] [file mtime $program]"
+    set key [lindex [exec sha256sum << [join $material \n]] 0]
+    file join $folder $key
+}
+
+proc ::irteb::spice::key_lines {text} {
+    lsearch -all -inline -not -regexp [split $text \n] {^\s*\*}
+}
+
+proc ::irteb::spice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Seconds that ngspice ran in a run folder, from the times that the job wrote once it
@@ -288,6 +376,7 @@ proc ::irteb::spice::run {build jobs {stage decks}} {
 # them. Another stage can run while they do, because every deck takes a core slot.
 proc ::irteb::spice::start {build jobs {stage decks}} {
     variable spiceinit
+    variable runner
     if {![llength $jobs]} {
         fail $build "no decks to run"
     }
@@ -344,14 +433,14 @@ proc ::irteb::spice::start {build jobs {stage decks}} {
     set joblog [file join $runs joblog$serial.txt]
     close [open $joblog w]
     lassign [cores] count list
-    set script [file join $runs slot.sh]
-    set channel [open $script w]
-    puts -nonewline $channel [slot_script [slot_folder $list] $count]
-    close $channel
+    set slots [slot_folder $list]
+    set caches [lmap job $jobs {shared_folder $job}]
     progress "$stage: [llength $jobs] decks started"
-    set command "cd {} && sh '$script'; code=\$?; echo ended; exit \$code"
+    set command "cd {1} && sh '$runner' '$slots' $count [pid] {2}; code=\$?; echo ended; exit \$code"
     set queue [lmap index $order {lindex $folders $index}]
-    set pipe [open |[list parallel --will-cite --joblog $joblog --halt never -j $count $command ::: {*}$queue 2>@1] r]
+    set queued_caches [lmap index $order {lindex $caches $index}]
+    set pipe [open |[list parallel --will-cite --joblog $joblog --halt never -j $count $command \
+        ::: {*}$queue :::+ {*}$queued_caches 2>@1] r]
     if {[llength $saved_init]} {
         set ::env(SPICE_USERINIT_DIR) [lindex $saved_init 0]
     } else {

@@ -152,6 +152,26 @@ test drive-batch-3 {a net that needs more than 1.5 times the gap of its batch's 
     list $together $apart
 } -result {{{a b c}} {{a b} c}}
 
+test drive-batch-4 {nets whose transistors times gap pass batch_work take a batch each, in either order} -body {
+    set tree [dict create parent {-1 0}]
+    set last {rise {delay 1e-10 tsat 1e-10} fall {delay 1e-10 tsat 1e-10}}
+    set entries {}
+    foreach net {a b} {
+        lappend entries [dict create net $net total 1e-15 driver cell first 0 trees [dict create 0 $tree] previous [dict create 1e-10 $last]]
+    }
+    # each net 50 transistors, gap 100 + 250 + 200 = 550 ps: together 5.5e-8 transistor seconds
+    set saved $::irteb::drive::batch_work
+    set result {}
+    foreach limit {5.6e-8 5.4e-8} {
+        set ::irteb::drive::batch_work $limit
+        foreach order [list $entries [lreverse $entries]] {
+            lappend result [llength [::irteb::drive::batches $order {cell 25}]]
+        }
+    }
+    set ::irteb::drive::batch_work $saved
+    set result
+} -result {1 1 2 2}
+
 # NETLISTS
 
 test drive-netlist-1 {transistors are counted by their model and a netlist without one fails} -body {
@@ -221,6 +241,22 @@ test drive-second-1 {ngspice: delay and slew of dlclkp_2 on a lumped net agree w
     lappend result [expr {abs([dict get $own own_rise_slew] - [dict get $own own_fall_slew]) > 0.2 * [dict get $own own_fall_slew]}]
     set result
 } -result {rise delay 1 rise slew 1 fall delay 1 fall slew 1 1}
+
+# REFUSED NETS
+# Probe ramps of 100 and 600 ps start above the driver's own T_sat on pin_edges, so its pin
+# capacitances cannot be taken for the second pass.
+
+set narrow {sky130_fd_sc_hd__dfrtp_2/CLK {rise {{100e-12 2e-15} {600e-12 2.1e-15}} fall {{100e-12 1.9e-15} {600e-12 2e-15}}}}
+
+test drive-refuse-1 {ngspice: a net whose slew leaves the probe ramps stops the stage, or with refuse is named and left out} -body {
+    set tech [::irteb::tech::load tt]
+    set files [list [case_path hand pin_edges.net] [case_path hand drive_one.net]]
+    set netlists [file join $::root build netlists]
+    set code [catch {::irteb::drive::measure [file join $scratch refuse_stop] $tech $narrow $files {60e-12} $netlists} message options]
+    set stage [::irteb::drive::measure [file join $scratch refuse] $tech $narrow $files {60e-12} $netlists 1]
+    list $code [dict get $options -errorcode] [dict keys [dict get $stage refused]] [dict keys [dict get $stage nets]] \
+        [string match {*pin_edges*} [dict get $stage refused pin_edges]]
+} -result {1 {IRTEB LOADS} pin_edges drive_one 1}
 
 file delete -force $scratch
 cleanupTests

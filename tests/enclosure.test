@@ -155,6 +155,20 @@ test enclosure-deck-2 {trees are cut into decks of at most 5000 linear nodes} -b
     lmap job $jobs {llength [dict get $job waves]}
 } -result {2 2 2}
 
+test enclosure-deck-4 {two trees whose nodes times steps pass the deck's work limit take a deck each} -body {
+    set entries [list [hand_entry single_rc 1] [hand_entry single_rc 2]]
+    set stop [::irteb::enclosure::stop_time [lindex $entries 0]]
+    set work [expr {8 * 1.2 * $stop / $::irteb::enclosure::max_step}]
+    set saved $::irteb::enclosure::batch_work
+    set result {}
+    foreach share {1.001 0.999} {
+        set ::irteb::enclosure::batch_work [expr {$share * $work}]
+        lappend result [llength [::irteb::enclosure::decks $entries unit]]
+    }
+    set ::irteb::enclosure::batch_work $saved
+    set result
+} -result {1 2}
+
 test enclosure-deck-3 {a tree larger than one deck fails} -body {
     set entry [hand_entry example21 1]
     set saved $::irteb::enclosure::batch_nodes
@@ -365,6 +379,20 @@ foreach {name tsat late} {step 0 0.8e-12 ramp 7e-12 0.8e-12 step_early 0 -1.5e-1
             [expr {[dict get $blocks tightened] == [dict get $plain tightened]}]
     } -match glob -result {[1-9]* 1 1 1 1}
 }
+
+test enclosure-block-settled {a ramp waveform settled at exactly 1 is floored as a sample-by-sample loop floors it} -body {
+    set values [dict create td 9.83e-12 tr 7.57e-12 tp 33.0e-12 tpi 24.5e-12]
+    set times {}
+    set levels {}
+    for {set k 0} {$k < 320} {incr k} {
+        lappend times [expr {270e-12 + $k * 0.1e-12}]
+        lappend levels 1.0
+    }
+    set blocks [::irteb::enclosure::judge_samples $values $times $levels 35.8e-12]
+    set plain [every_sample $values $times $levels 35.8e-12]
+    list [expr {[dict get $blocks floored] > 0}] [expr {[dict get $blocks floored] == [dict get $plain floored]}] \
+        [dict get $blocks outside] [dict get $plain outside]
+} -result {1 1 0 0}
 
 # Under the max-over-leaves fault most samples of a waveform lie outside the band (here over
 # 90% of them on both bands), and the judge must still give exactly the worst distance of

@@ -209,6 +209,18 @@ test real-batch-2 {batches hold at most 1000 transistors, and a deck's own cost 
     lmap batch [::irteb::real::batches $entries] {lmap item $batch {dict get $item net}}
 } -result {a {b c d}}
 
+test real-batch-4 {nets past batch_work together take a deck each, and one net past it alone is run} -body {
+    set entries [list [entry a 300 1e-9] [entry b 300 1e-9] [entry huge 900 3e-9]]
+    set saved $::irteb::real::batch_work
+    set result {}
+    foreach limit {6.1e-7 5.9e-7} {
+        set ::irteb::real::batch_work $limit
+        lappend result [lmap batch [::irteb::real::batches $entries] {lmap item $batch {dict get $item net}}]
+    }
+    set ::irteb::real::batch_work $saved
+    set result
+} -result {{{a b} huge} {a b huge}}
+
 test real-batch-3 {a net that does not fit one batch fails} -body {
     ::irteb::real::batches [list [entry big 1001 1e-9]]
 } -returnCodes error -result {big: 1001 transistors and 3 tree nodes do not fit one batch}
@@ -231,7 +243,7 @@ test real-deck-1 {one deck loads the models once, includes a single netlist file
     set entry [dict create net real_one driver sky130_fd_sc_hd__dlclkp_2 tree $tree loads $loads sources $sources need 1e-9 transistors 70]
     set deck [::irteb::real::deck [dict get $tech corner] $kit_thresholds [list $entry] {1e-10 5e-10}]
     set text [dict get $deck text]
-    list [regexp -all -line {^\.lib } $text] [regexp -all -line {^\.include } $text] [regexp -all -line {^tran 2\.000000e-12 \S+ 0 2\.000000e-12$} $text] \
+    list [regexp -all -line {^\.include ".*/parameters_fet_tt\.spice"$} $text] [regexp -all -line {^\.include ".*/cells\.spice"$} $text] [regexp -all -line {^tran 2\.000000e-12 \S+ 0 2\.000000e-12$} $text] \
         [regexp -all -line {^alterparam tclk=} $text] [regexp -all -line {^reset$} $text] [regexp -all -line {^rusage$} $text] \
         [regexp -inline -line {^save .*$} $text] [regexp -all -line {^c\S+ } $text] [format %.3f [expr {[dict get $deck fall_at] * 1e9}]] \
         [dict get $deck outputs]

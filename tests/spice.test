@@ -33,19 +33,22 @@ proc with_env {name value body} {
 set tt [::irteb::tech::corner tt]
 
 # HEADER
-test spice-1.1 {outside signoff the header loads the kit models of the corner} -body {
-    with_env SIGNOFF_HEADER {} {::irteb::spice::header $tt}
-} -result [join [list \
-    ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
-    ".temp [dict get $tt temp]" ".param vdd=[dict get $tt vdd]"] \n]
+test spice-1.1 {outside signoff the header writes out the corner's section of the kit's combined library} -body {
+    set lines [split [with_env SIGNOFF_HEADER {} {::irteb::spice::header $tt}] \n]
+    set includes [lsearch -all -inline -regexp $lines {^\.include }]
+    set paths [lmap line $includes {regexp -inline {/[^"]+} $line}]
+    list [llength $includes] [lsort -unique [lmap path $paths {file isfile $path}]] \
+        [llength [lsearch -all $paths */parameters_fet_tt.spice]] [lrange $lines end-1 end]
+} -result [list 13 1 1 [list ".temp [dict get $tt temp]" ".param vdd=[dict get $tt vdd]"]]
 
 test spice-1.2 {under signoff the header includes SIGNOFF_HEADER only} -body {
     with_env SIGNOFF_HEADER [list [file join $scratch header.spice]] {::irteb::spice::header $tt}
 } -result ".include \"[file join $scratch header.spice]\""
 
-test spice-1.3 {the ss header names the ss section} -body {
-    with_env SIGNOFF_HEADER {} {lindex [split [::irteb::spice::header [::irteb::tech::corner ss]] \n] 0}
-} -match glob -result {.lib "*sky130.lib.spice" ss}
+test spice-1.3 {the ss header takes the ss section} -body {
+    set text [with_env SIGNOFF_HEADER {} {::irteb::spice::header [::irteb::tech::corner ss]}]
+    list [regexp {/parameters_fet_ss\.spice"} $text] [regexp {/parameters_fet_tt\.spice"} $text]
+} -result {1 0}
 
 # TEMPLATES
 set template_folder [file join $scratch decks]
@@ -247,32 +250,16 @@ test spice-6.3 {two slots run two decks side by side, and no more} -body {
     expr {$free < 1000}
 } -result 1
 
-test spice-6.4 {the job script tries every slot of the folder, then waits} -body {
-    ::irteb::spice::slot_script /tmp/x 3
-} -match glob -result {*-lt 3 *flock -n -E 75 '/tmp/x'/core$slot sh -c 'date +%s.%N > started; ngspice -b deck.sp > run.log 2>&1'*date +%s.%N > ended*sleep 0.5*}
-
-test spice-6.7 {a deck's time is read from its start and end, and a missing or garbled one gives none} -body {
-    set folder [file join $scratch times]
+test spice-6.4 {a deck whose asking process has ended never starts} -body {
+    set folder [file join $scratch orphan]
     file mkdir $folder
-    scratch_file times/started "100.25\n"
-    scratch_file times/ended "103.75\n"
-    set good [::irteb::spice::run_seconds $folder]
-    scratch_file times/ended "10x\n"
-    set garbled [::irteb::spice::run_seconds $folder]
-    scratch_file times/ended "99.0\n"
-    set backwards [::irteb::spice::run_seconds $folder]
-    file delete [file join $folder ended]
-    list $good $garbled $backwards [::irteb::spice::run_seconds $folder]
-} -result {3.5 {} {} {}}
-
-test spice-6.8 {the longest deck of a process is kept with its name} -body {
-    set ::irteb::spice::longest {}
-    with_cores 2 "test-[pid]-longest" {
-        ::irteb::spice::run [file join $scratch longest] [list [dict create name rc deck $rc_deck outputs {out.txt}]]
-    }
-    lassign $::irteb::spice::longest name seconds
-    list $name [expr {$seconds > 0 && $seconds < 30}]
-} -result {rc 1}
+    scratch_file orphan/deck.sp $rc_deck
+    set slots [::irteb::spice::slot_folder "test-[pid]-orphan"]
+    # No process has the kernel's largest process id.
+    set gone [string trim [::irteb::spice::read_file /proc/sys/kernel/pid_max]]
+    set code [catch {exec sh -c "cd '$folder' && sh '$::irteb::spice::runner' '$slots' 1 $gone -"} message]
+    list $code [string trim [::irteb::spice::read_file [file join $folder run.log]]] [file exists [file join $folder started]]
+} -match glob -result {1 {deck.sh: process * that asked for this run has ended} 0}
 
 test spice-6.5 {a core count that is not a number fails} -body {
     rename ::irteb::spice::cores ::irteb::spice::cores_saved
@@ -295,6 +282,84 @@ test spice-6.6 {the core count ignores OMP_NUM_THREADS, which signoff sets to 1}
         lindex [::irteb::spice::cores] 0
     }
 } -result [exec env -u OMP_NUM_THREADS nproc]
+
+# MODEL SECTIONS
+
+test spice-8.2 {a section that calls another is written out in place, and a missing one fails} -body {
+    scratch_file lib/inner.inc "R1 a b 1\n"
+    scratch_file lib/models.lib ".lib outer\n.param x=1\n.lib models.lib inner\n.endl outer\n.lib inner\n.include inner.inc\n.endl inner\n"
+    set path [file join $scratch lib models.lib]
+    list [::irteb::spice::section_lines $path outer] [catch {::irteb::spice::section_lines $path nokit} message] $message
+} -result [list [list ".param x=1" ".include \"[file join $scratch lib inner.inc]\""] 1 "[file join $scratch lib models.lib]: no section nokit"]
+
+test spice-8.3 {a garbled include and a missing included file fail with the line} -body {
+    scratch_file lib/bad.lib ".lib tt\n.include a.inc b.inc\n.endl tt\n.lib ss\n.include absent.inc\n.endl ss\n"
+    set path [file join $scratch lib bad.lib]
+    list [catch {::irteb::spice::section_lines $path tt} first] $first [catch {::irteb::spice::section_lines $path ss} second] $second
+} -result [list 1 "[file join $scratch lib bad.lib]:2: an .include that names no single file" 1 "[file join $scratch lib bad.lib]:5: no included file [file join $scratch lib absent.inc]"]
+
+test spice-8.4 {ngspice: an inverter's delay is the same through .lib and through the written-out section} -body {
+    set kit [file join [::irteb::tech::kit_root] libs.tech combined sky130.lib.spice]
+    set body {
+Vs s 0 1.8
+Vin a 0 PWL(0 0 100p 0 150p 1.8)
+X0 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 y a s s sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C1 y 0 5f
+.control
+tran 1p 400p
+meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.endc
+.end
+}
+    set delays {}
+    foreach {name header} [list lib ".lib \"$kit\" tt\n.temp 25\n.param vdd=1.8" \
+            section [with_env SIGNOFF_HEADER {} {::irteb::spice::header [::irteb::tech::corner tt]}]] {
+        set folders [::irteb::spice::run [file join $scratch inverter_$name] [list [dict create name inv deck "* inverter\n$header\n$body" outputs {}]]]
+        lappend delays [dict get [::irteb::spice::measures [file join [dict get $folders inv] run.log]] delay]
+    }
+    list [expr {[lindex $delays 0] > 5e-12}] [expr {[lindex $delays 0] == [lindex $delays 1]}]
+} -result {1 1}
+
+# SHARED RESULTS
+
+proc shared_run {build name deck} {
+    with_cores 2 "test-[pid]-shared" {
+        ::irteb::spice::run [file join $::scratch $build] [list [dict create name $name deck $deck outputs {out.txt}]]
+    }
+}
+
+test spice-7.1 {under IRTEB_SHARED an equal deck takes the first one's results, and another deck runs} -body {
+    set shared [file join $scratch shared]
+    file mkdir $shared
+    scratch_file shared_in/a.inc "* first copy\nR1 in out 1k\n"
+    scratch_file shared_in/b.inc "* second copy, other comment\nR1 in out 1k\n"
+    scratch_file shared_in/c.inc "* third copy\nR1 in out 2k\n"
+    set template [string map {"R1 in out 1k" ".include \"@INC@\""} $rc_deck]
+    with_env IRTEB_SHARED $shared {
+        set first [dict get [shared_run one rc [string map [list @INC@ [file join $scratch shared_in a.inc]] $template]] rc]
+        set second [dict get [shared_run two rc [string map [list @INC@ [file join $scratch shared_in b.inc]] $template]] rc]
+        set third [dict get [shared_run three rc [string map [list @INC@ [file join $scratch shared_in c.inc]] $template]] rc]
+    }
+    set delays [lmap folder [list $first $second $third] {
+        format %.4e [dict get [::irteb::spice::measures [file join $folder run.log]] delay]
+    }]
+    list [file exists [file join $first reused]] [file exists [file join $second reused]] [file exists [file join $third reused]] \
+        [expr {[lindex $delays 0] == [lindex $delays 1]}] [expr {[lindex $delays 0] != [lindex $delays 2]}] \
+        [file exists [file join $second out.txt]] [llength [glob -directory $shared -type d *]]
+} -result {0 1 0 1 1 1 2}
+
+test spice-7.2 {without IRTEB_SHARED nothing is shared} -body {
+    with_env IRTEB_SHARED {} {
+        ::irteb::spice::shared_folder [dict create deck $rc_deck]
+    }
+} -result -
+
+test spice-7.3 {IRTEB_SHARED naming no folder fails} -body {
+    with_env IRTEB_SHARED [file join $scratch no_such_folder] {
+        ::irteb::spice::shared_folder [dict create deck $rc_deck]
+    }
+} -returnCodes error -match glob -result {*no_such_folder: IRTEB_SHARED names no folder}
 
 file delete -force $scratch
 foreach folder [glob -nocomplain -directory [file dirname [::irteb::spice::slot_folder test-[pid]-order]] irteb-cores-*-test-[pid]-*] {

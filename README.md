@@ -6,14 +6,14 @@ The method and its sources are in doc/method.md, the review of the plan in doc/d
 
 ## Set-up
 
-The project needs Tcl 8.6 with tcllib, ngspice 45, GNU parallel, gnuplot, the sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/irteb.toml` is signed off.
+The project needs Tcl 8.6 with tcllib, ngspice 45, GNU parallel, gnuplot, the sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/irteb.toml` is signed off. `make signoff` runs it with IRTEB_SHARED set, as .ci/run does, so that decks with equal inputs simulate once in that run.
 
 ```
 make study     # the default study: tests/cases/seen at tt, report in build/tt/report.md
 make test      # unit tests, ending with the line "N passed, N failed"
 ```
 
-Each of the two commands first runs `make deps`, which installs the Debian packages that are missing (parallel and gnuplot-nox) with apt-get when run as root, and otherwise stops with one line naming them. `make study` then extracts the cells (`make netlists`). Other corners, CLK input slews (ps, 20% to 80%) and case folders are given as `tclsh irteb.tcl study -corner ss -slews "50 250" -cases DIR -build DIR`.
+Each of the two commands first runs `make deps`, which installs the Debian packages that are missing (parallel, gnuplot-nox and util-linux for flock) with apt-get when run as root, and otherwise stops with one line naming them. `make study` then extracts the cells (`make netlists`). A study prints a line on stderr as each stage starts and as each of its decks ends. Other corners, CLK input slews (ps, 20% to 80%) and case folders are given as `tclsh irteb.tcl study -corner ss -slews "50 250" -cases DIR -build DIR`.
 
 ## Layout
 
