@@ -75,19 +75,6 @@ proc product_drive {build tech loadcaps files slews netlists} {
     list [dict get $drive nets] [dict get $drive refused] [dict get $drive figures ngspice_peak_mb]
 }
 
-if {[catch {::irteb::drive::measure [file join $build single $net] $tech $loadcaps [list $file] $slews $netlists} drive options]} {
-            if {[dict get $options -errorcode] ne {IRTEB LOADS}} {
-                return -options $options $drive
-            }
-            dict set refused $net $drive
-            continue
-        }
-        set nets [dict merge $nets [dict get $drive nets]]
-        set peak [expr {max($peak, [dict get $drive figures ngspice_peak_mb])}]
-    }
-    list $nets $refused $peak
-}
-
 if {[catch {
     set tech [::irteb::tech::load $env(SIGNOFF_CORNER)]
     set corner [dict get $tech corner]

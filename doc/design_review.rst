@@ -94,3 +94,43 @@ A later review of the plan found two more faults. Nothing was simulated for them
      - high
      - Built with the kit comparison. Delay, output slew and pin capacitance get their own median in each corner, and kit_median_error_pct is the largest of them.
      - later issue (not built yet, listed in signoff/pending)
+
+Review of the CI repair
+-----------------------
+
+The shared cores, the deck cuts, the coarser drive step, the single load-pin deck, the block judge and the Gear option of the linear decks were given with their requirements to a reviewer who had no part in them. The reviewer ran the change and reported five faults, each with a failing case. All five were accepted. The reviewer also found sound: at most eight ngspice runs at once over 130 samples of a live sign-off run on eight cores, the core count under ``taskset -c 0,1`` and with OMP_NUM_THREADS set to 1, the outside count and worst distance of the block judge against a plain loop on 270 random cases, and the Gear option within 0.09 ps of the exact single-RC response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The whole .ci/run of the change took 5,750 CPU seconds against the 5,000 allowed, with SIGNOFF PASS. The loads stage that three benches run on the same netlists took 972 s of ngspice time, and each fault copy ran its bench's decks again, although most of them were equal to the spec run's.
+     - high
+     - Under IRTEB_SHARED (set by .ci/run for its sign-off run), a deck is keyed by its text, the files that it includes outside the kit, the ngspice start-up file and the program. A deck with the key of one already run takes that run's results. A deck whose inputs differ, such as a drive deck of the PMOS fault copy, runs.
+     - tests/spice.test (an equal deck takes the first one's results, a deck with another include runs, a garbled IRTEB_SHARED fails), CPU time of .ci/run in the closing note
+   * - 15
+     - A drive deck of 17 nets (850 transistors over a 1.9 ns gap) took 87 s at ff, 58% of its pass, while the other four took 5 to 24 s. The drive stage had no work limit, so that deck set the enclosure bench's time.
+     - medium
+     - Drive decks are held to 0.7e-6 transistor seconds (transistors times gap), as the linear decks (8e6 nodes times steps) and the real decks (1.5e-6 transistor seconds) are.
+     - tests/drive.test, tests/real.test and tests/enclosure.test (a pair just past each limit takes two decks, just within it one), longest_deck_s of every bench
+   * - 16
+     - signoff ends a bench that passes its time-out by killing its process group, but GNU parallel puts each job in a group of its own. A deck still waiting for a core slot then started after its bench had gone, with nobody to read it. An error in ``make study`` while the real stage ran beside the judge left the same.
+     - low
+     - Each job is given the process id of the Tcl process that started it and never starts ngspice once that process has ended. A deck already running is left to end, which frees its slot.
+     - tests/spice.test (a deck whose asking process has ended never starts)
+   * - 17
+     - The block judge's straight-line test for ramps counted a settled sample of exactly 1 inside, where the upper bound itself evaluates to 1 - 6e-16. On 320 such samples the judge floored 544 and a plain loop 582. The outside count and worst distance were equal.
+     - low
+     - A sample within 1e-14 of the line is judged by the bounds themselves.
+     - tests/enclosure.test (a ramp waveform settled at exactly 1 floors as a plain loop does)
+   * - 18
+     - The loads bench ran its two decks, the product's loads stage and its own reference, one after the other, although neither reads the other's results. Together they took 115 of the bench's 122 s.
+     - low
+     - The reference deck is started before the product's stage and collected after it.
+     - run_s and longest_deck_s of the loads bench

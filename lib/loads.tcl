@@ -293,8 +293,36 @@ proc ::irteb::loads::pins_deck {corner units {ramps {}}} {
 }
 
 # MEASUREMENT
-# Every pin is in one deck, so that the device models are loaded once, because loading
-# them costs about as much as simulating one pin at all probe ramps.
+# Every pin is in the same decks, so that the device models are loaded once a deck. The
+# probe ramps are cut into two decks of about equal time steps (ramp_groups), so that
+# the stage takes half as long where two cores are free.
+
+# Time steps of the transients of a list of probe ramps
+proc ::irteb::loads::ramp_work {ramps} {
+    set work 0.0
+    foreach ramp $ramps {
+        set times [timing $ramp]
+        set work [expr {$work + [dict get $times stop] / [dict get $times step]}]
+    }
+    return $work
+}
+
+# The probe ramps in order, cut where the first part's time steps reach half of all
+proc ::irteb::loads::ramp_groups {ramps} {
+    set total [ramp_work $ramps]
+    set first {}
+    foreach ramp $ramps {
+        if {[llength $first] && [ramp_work $first] >= $total / 2.0} {
+            break
+        }
+        lappend first $ramp
+    }
+    set rest [lrange $ramps [llength $first] end]
+    if {![llength $rest]} {
+        return [list $first]
+    }
+    list $first $rest
+}
 proc ::irteb::loads::measure {build corner pins netlist_dir} {
     variable cells
     variable probe_ohms
@@ -328,31 +356,48 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
             lappend outputs ${prefix}pin$index.txt
         }
     }
-    set job [dict create name load_pins deck [pins_deck $corner $units $probe_ramps] outputs $outputs]
-    set folder [dict get [::irteb::spice::run $build [list $job] "load pins"] load_pins]
-
-    set values [::irteb::spice::measures [file join $folder run.log]]
-    set caps {}
-    foreach unit $units key $keys {
-        set prefix [dict get $unit prefix]
-        set edges {rise {} fall {}}
-        foreach edge {rise fall} {
-            set index 0
-            foreach ramp $probe_ramps {
-                set name ${prefix}delay_${edge}_$index
-                if {![dict exists $values $name]} {
-                    fail $folder "no $name in run.log"
-                }
-                set delay [dict get $values $name]
-                if {$delay <= 0} {
-                    fail $folder "$name is $delay, not positive"
-                }
-                dict lappend edges $edge [list $ramp [linear_cap $probe_ohms $delay $ramp]]
-                incr index
+    set groups [ramp_groups $probe_ramps]
+    set jobs {}
+    set number 0
+    foreach group $groups {
+        incr number
+        set outputs {}
+        foreach unit $units {
+            for {set index 0} {$index < [llength $group]} {incr index} {
+                lappend outputs [dict get $unit prefix]pin$index.txt
             }
         }
-        check_state $folder [dict get $unit open] $values $corner $prefix
-        dict set caps $key $edges
+        lappend jobs [dict create name load_pins_$number deck [pins_deck $corner $units $group] outputs $outputs \
+            cost [ramp_work $group]]
+    }
+    set folders [::irteb::spice::run $build $jobs "load pins"]
+
+    set caps {}
+    foreach unit $units key $keys {
+        dict set caps $key {rise {} fall {}}
+    }
+    foreach job $jobs group $groups {
+        set folder [dict get $folders [dict get $job name]]
+        set values [::irteb::spice::measures [file join $folder run.log]]
+        foreach unit $units key $keys {
+            set prefix [dict get $unit prefix]
+            foreach edge {rise fall} {
+                set index 0
+                foreach ramp $group {
+                    set name ${prefix}delay_${edge}_$index
+                    if {![dict exists $values $name]} {
+                        fail $folder "no $name in run.log"
+                    }
+                    set delay [dict get $values $name]
+                    if {$delay <= 0} {
+                        fail $folder "$name is $delay, not positive"
+                    }
+                    dict set caps $key $edge [concat [dict get $caps $key $edge] [list [list $ramp [linear_cap $probe_ohms $delay $ramp]]]]
+                    incr index
+                }
+            }
+            check_state $folder [dict get $unit open] $values $corner $prefix $group
+        }
     }
     set path [file join $build loads.txt]
     store $path $caps
@@ -370,13 +415,16 @@ proc ::irteb::loads::logs {build} {
 
 # An open output that swings by more than a tenth of the supply during the measured
 # edges means that the cell changed state, so its edges measured more than the clock pin.
-proc ::irteb::loads::check_state {folder open values corner {prefix ""}} {
+proc ::irteb::loads::check_state {folder open values corner {prefix ""} {ramps {}}} {
     variable probe_ramps
+    if {![llength $ramps]} {
+        set ramps $probe_ramps
+    }
     set limit [expr {0.1 * [dict get $corner vdd]}]
     foreach port $open {
         set label [string tolower $port]
         set index 0
-        foreach ramp $probe_ramps {
+        foreach ramp $ramps {
             foreach name {high low} {
                 if {![dict exists $values ${prefix}open_${label}_${name}_$index]} {
                     fail $folder "no ${prefix}open_${label}_${name}_$index in run.log"

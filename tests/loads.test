@@ -399,6 +399,16 @@ test loads-3.16 {the deck runs every probe ramp, in order, with a step, stop and
         [regexp -line -inline {^\.param tsat=.*$} $text] [regexp {@[A-Za-z0-9_]+@} $text]
 } -result {{{foreach ramp 4.000000e-11 3.200000e-09}} {{compose steps values 5.000000e-13 8.000000e-12}} {{.param tsat=4.000000e-11}} 0}
 
+test loads-3.17 {the probe ramps are cut into two decks where the first reaches half the time steps} -body {
+    set groups [::irteb::loads::ramp_groups $::irteb::loads::probe_ramps]
+    set works [lmap group $groups {::irteb::loads::ramp_work $group}]
+    set total [::irteb::loads::ramp_work $::irteb::loads::probe_ramps]
+    # 40 and 75 ps alone hold 11,120 of 33,372 steps, below half; 140 ps brings 17,340
+    list $groups [expr {abs([tcl::mathop::+ {*}$works] - $total) < 1e-6}] \
+        [expr {[::irteb::loads::ramp_work {40e-12 75e-12}] < $total / 2}] [expr {[lindex $works 0] >= $total / 2}] \
+        [::irteb::loads::ramp_groups {260e-12}]
+} -result {{{40e-12 75e-12 140e-12} {260e-12 490e-12 920e-12 1.7e-9 3.2e-9}} 1 1 1 260e-12}
+
 # SIMULATION
 test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value, rise and fall, at every probe ramp} -setup {
     set saved $::irteb::loads::cells

@@ -163,7 +163,7 @@ A net takes each pin's capacitance at its own driver's T_sat, rise and fall apar
 
 ### Decks and accuracy
 
-Every pin of a study is in one ngspice deck, each behind its own probe resistor from one ideal ramp source and with its own held inputs, so the pins do not interact. The deck loads the models once and runs the probe ramps in a `.control` loop with `alterparam` and `reset`. Loading the kit's models takes about 9 s of an ngspice run here, about as long as one pin's eight transients, so one deck a pin spent half its time loading them. The capacitance files that one deck for all four pins wrote under signoff at tt, ss and ff equal those of one deck a pin in every digit. The step (tstep and tmax) is T_sat / 400, at least 0.5 ps, and reltol is 1e-5. At the default reltol of 1e-3 the Newton error moved the capacitance by up to 0.2% from one step size to another, because the pin lags a slow ramp by a few ps only. We checked the settings at every pin, edge and probe ramp:
+Every pin of a study sits in the same decks, each behind its own probe resistor from one ideal ramp source and with its own held inputs, so the pins do not interact. The probe ramps are cut into two decks of about equal time steps (40 to 140 ps, and 260 ps to 3.2 ns), so that the stage takes half as long where two cores are free. Each deck loads the models once and runs its probe ramps in a `.control` loop with `alterparam` and `reset`, so every transient starts afresh. The capacitance files that one deck for all four pins wrote under signoff at tt, ss and ff equal those of one deck a pin in every digit. The step (tstep and tmax) is T_sat / 400, at least 0.5 ps, and reltol is 1e-5. At the default reltol of 1e-3 the Newton error moved the capacitance by up to 0.2% from one step size to another, because the pin lags a slow ramp by a few ps only. We checked the settings at every pin, edge and probe ramp:
 
 | Change | Largest move of a capacitance |
 |---|---|
@@ -214,5 +214,7 @@ Every deck runs in its own folder under the build folder's runs/, as one ngspice
 - Decks start in order of their estimated cost (transistors or nodes times simulated time), the longest first.
 - The time of a deck is taken from when it held a core to when ngspice ended. Each bench prints its longest deck (longest_deck_s) and names it on stderr.
 - A study prints a line on stderr when a stage starts, when each of its decks ends (with the count of the stage's decks and the time so far) and when the judge starts and ends.
-- A study runs the real stage's decks beside the linear decks and the judge, because neither needs the other's results.
+- A study runs the real stage's decks beside the linear decks and the judge, because neither needs the other's results. The loads bench runs its reference deck beside the product's loads stage for the same reason.
+- Every deck with devices includes $SIGNOFF_HEADER under signoff. Elsewhere its header is the corner's section of the kit's combined library written out, with each file that the section includes named by its full path, because ngspice took 9 s to find a section through `.lib` and 0.5 s to read the same files. An inverter's delay came out equal both ways (tests/spice.test).
+- With IRTEB_SHARED naming a folder, a deck is keyed by its text, the text of every file that it includes outside the kit (comment lines left out, because lib/netlist.tcl names its source in one), the ngspice start-up file less its search path, and the ngspice program's path, size and time. A deck whose key has run under that folder takes that run's results and marks its folder `reused`, and a second deck with the same key waits for the first. .ci/run sets a new folder for its sign-off run and removes it at the end, so the loads stage that three benches run on the same netlists, and the decks of a fault copy that the fault does not change, simulate once. The benches' figures are computed from those results as from their own.
 
