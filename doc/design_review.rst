@@ -117,7 +117,7 @@ The shared cores, the deck cuts, the coarser drive step, the single load-pin dec
    * - 15
      - A drive deck of 17 nets (850 transistors over a 1.9 ns gap) took 87 s at ff, 58% of its pass, while the other four took 5 to 24 s. The drive stage had no work limit, so that deck set the enclosure bench's time.
      - medium
-     - Drive decks are held to 0.7e-6 transistor seconds (transistors times gap), as the linear decks (8e6 nodes times steps) and the real decks (1.5e-6 transistor seconds) are.
+     - Drive decks are held to 0.7e-6 transistor seconds (transistors times gap), as the linear decks (8e6 nodes times steps) and the real decks (1.0e-6 transistor seconds) are.
      - tests/drive.test, tests/real.test and tests/enclosure.test (a pair just past each limit takes two decks, just within it one), longest_deck_s of every bench
    * - 16
      - signoff ends a bench that passes its time-out by killing its process group, but GNU parallel puts each job in a group of its own. A deck still waiting for a core slot then started after its bench had gone, with nobody to read it. An error in ``make study`` while the real stage ran beside the judge left the same.

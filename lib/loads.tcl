@@ -330,6 +330,12 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     if {![llength $pins]} {
         fail $build "no load pins to measure"
     }
+    # Pins go into the decks in the order of the cells table whatever order they come in,
+    # so that every bench writes the same decks for the same pins.
+    set known [pins]
+    set pins [lsort -command [list apply {{known first second} {
+        expr {[lsearch -exact $known [join $first /]] - [lsearch -exact $known [join $second /]]}
+    }} $known] $pins]
     set units {}
     set keys {}
     set outputs {}

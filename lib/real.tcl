@@ -20,12 +20,13 @@ namespace eval ::irteb::real {
     # BATCHES
     # A deck costs about as much as 200 transistors simulated for 1 ns on top of its
     # transistors times its gap: the models, the operating point and a reset for each slew.
-    # A deck of 900 transistors over a 3.3 ns gap took 104 s at tt, more than twice any
-    # other deck of the accuracy bench, so a deck's transistors times its gap is also held
-    # to batch_work when it holds more than one net.
+    # A deck of three nets (900 transistors, each net needing about 1.6 ns after an edge)
+    # took 104 s at tt, more than twice any other deck of the accuracy bench, so a deck's
+    # transistors times its longest need is also held to batch_work when it holds more
+    # than one net.
     variable batch_transistors 1000
     variable batch_nodes 5000
-    variable batch_work 1.5e-6      ;# transistor seconds
+    variable batch_work 1.0e-6      ;# transistor seconds
     variable deck_cost 200e-9       ;# transistor seconds
     variable columns 40             ;# vectors per wrdata file
 

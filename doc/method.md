@@ -89,7 +89,7 @@ The real stage is the ngspice truth for the accuracy figures. Each net's clock g
 - The clock gate is tied as in the drive stage (GATE high, SCE low). Each load cell has the held inputs of the loads stage, and its open outputs float on nodes of their own. A held pair of levels (DE of edfxtp_1) keeps its first level through the rising CLK edge and switches to the second at the middle of the high phase.
 - CLK is held low, ramped up, left to settle and ramped down in one transient, for every input slew of the study. Rise figures come from the first edge and fall figures from the second.
 - A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`. tstep and tmax are both 2 ps. Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
-- Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones. A deck of more than one net is also held to 1.5e-6 transistor seconds (transistors times gap). Without that, a deck of three nets (900 transistors over a 3.3 ns gap) took 104 s at tt while the other three took 27 to 43 s, and it set the bench's time.
+- Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones. A deck of more than one net is also held to 1.0e-6 transistor seconds (transistors times the longest time that a net needs after an edge). Without that, a deck of three nets (900 transistors, about 1.6 ns after each edge) took 104 s at tt while the other three took 27 to 43 s, and it set the bench's time.
 
 The gap after each CLK edge is the driver delay plus the longer of two output ramps (T_sat) and the time at which the original lower bound of the slowest pin comes within 1e-5 of the rail, all 25% longer, plus 0.2 ns and the slowest input ramp. Delay and T_sat are the drive stage's. A clock gate on a long net is closer to an exponential than to a ramp, and reaches 99% about 1.7 T_sat after its 50% point. Without the drive stage's figures, 1 ns plus five time constants of the net's capacitance behind 10 kohm stands in for the delay and the ramps.
 
