@@ -195,11 +195,15 @@ proc entry {net transistors need} {
 }
 
 test real-batch-1 {a slow net is kept apart from fast ones when that costs less, in either order} -body {
+    # the work limit is lifted here, so that only the cost decides
     set entries [list [entry fast1 300 1e-9] [entry slow 100 10e-9] [entry fast2 300 1.2e-9] [entry fast3 300 1.1e-9]]
+    set saved $::irteb::real::batch_work
+    set ::irteb::real::batch_work 1.0
     set result {}
     foreach order [list $entries [lreverse $entries]] {
         lappend result [lmap batch [::irteb::real::batches $order] {lmap item $batch {dict get $item net}}]
     }
+    set ::irteb::real::batch_work $saved
     set result
 } -result {{{fast1 fast3 fast2} slow} {{fast1 fast3 fast2} slow}}
 
