@@ -52,8 +52,8 @@ The table keeps the result. The last column names the test file or the signoff r
    * - 8
      - A 16-net batch of real cells holds 3,400 to 5,900 transistors and needs 1.8 to 3 GB, and GNU parallel inside each of signoff's per-core benches ran as many batches as cores squared. 40 extracted dfrtp_2 took 1.1 GB.
      - high
-     - Batches are limited to 1,000 transistors, GNU parallel runs one job under signoff, only measured nodes are saved, and each plot is destroyed after wrdata.
-     - signoff run (one job a bench under $SIGNOFF_DIR), tests/drive.test and tests/real.test (drive and real-stage decks of at most 1,000 transistors), peak memory printed by the enclosure, loads and accuracy benches
+     - Batches are limited to 1,000 transistors, only measured nodes are saved, and each plot is destroyed after wrdata. Every ngspice run takes one of as many core slots as the machine has cores, shared by all benches, so no more decks run than cores (this replaced one job a bench after the review of the CI repair).
+     - tests/spice.test (a deck waits while the only slot is held, two slots run two decks), tests/drive.test and tests/real.test (drive and real-stage decks of at most 1,000 transistors), peak memory printed by the enclosure, loads and accuracy benches
    * - 9
      - Judging every 0.2 ps sample by bisection cost 11 to 18 minutes of Tcl per corner, at 82 us an inversion over two to three million samples.
      - high

@@ -338,7 +338,6 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     }} $known] $pins]
     set units {}
     set keys {}
-    set outputs {}
     foreach entry $pins {
         if {[llength $entry] != 2} {
             fail $build "load pin \"$entry\" is not a CELL PIN pair"
@@ -358,9 +357,6 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
         set prefix p[llength $keys]_
         lappend units [dict create cell $cell pin $pin held [dict get $cells $cell held] open [dict get $cells $cell open] \
             netlist [file join $netlist_dir $cell.spice] prefix $prefix]
-        for {set index 0} {$index < [llength $probe_ramps]} {incr index} {
-            lappend outputs ${prefix}pin$index.txt
-        }
     }
     set groups [ramp_groups $probe_ramps]
     set jobs {}

@@ -300,9 +300,7 @@ proc ::irteb::spice::run_seconds {folder} {
         if {![file isfile $path]} {
             return ""
         }
-        set channel [open $path r]
-        set text [string trim [read $channel]]
-        close $channel
+        set text [string trim [read_file $path]]
         if {![string is double -strict $text]} {
             return ""
         }

@@ -113,8 +113,6 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_rea
     dict set result drive $drive
     dict set result slews $slews
     dict set result tech $tech
-    dict set result files $files
-    dict set result netlists $netlists
     return $result
 }
 
