@@ -17,7 +17,7 @@ namespace eval ::irteb::drive {
     # a fraction of a percent, so it takes a 10 ps step. Later passes take a step of
     # ramp_steps to the shortest output ramp of the batch that the pass before measured,
     # within time_step and longest_step, because the slow nets with the long transients
-    # need no 2 ps step (doc/method.md, Drive stage).
+    # need no 2 ps step (Method, section Clock gates).
     variable time_step 2e-12        ;# tstep and tmax, shortest
     variable longest_step 5e-12
     variable ramp_steps 40
