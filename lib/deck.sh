@@ -39,9 +39,16 @@ fi
 # the first one's results instead of running beside it.
 exec 8> "$cache.lock"
 flock 8
+# The folder keeps its own deck, so that it shows what this bench asked for.
 if [ -f "$cache/complete" ]; then
-    cp -p "$cache"/* . && rm -f complete && echo "$cache" > reused
-    exit $?
+    for file in "$cache"/*; do
+        case "${file##*/}" in
+            deck.sp|complete) ;;
+            *) cp -p "$file" . || exit 1 ;;
+        esac
+    done
+    echo "$cache" > reused
+    exit 0
 fi
 run
 code=$?

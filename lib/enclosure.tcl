@@ -81,7 +81,8 @@ proc ::irteb::enclosure::step_of {entry} {
 
 # Cut the entries into batches of at most batch_nodes linear nodes and batch_work nodes
 # times steps, in order of their stop time so that a slow tree does not lengthen many
-# fast ones, and write one deck each. Returns a list of jobs for ::irteb::spice::run, each with the waveforms it holds.
+# fast ones, and write one deck each. Returns a list of jobs for ::irteb::spice::run, each
+# with the waveforms it holds.
 proc ::irteb::enclosure::decks {entries tag} {
     variable batch_nodes
     variable batch_work

@@ -170,10 +170,7 @@ proc ::irteb::spice::log_text {log code} {
     if {![file isfile $log]} {
         fail $log "no such log" $code
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    return $text
+    read_file $log
 }
 
 proc ::irteb::spice::log_errors {log} {

@@ -329,7 +329,7 @@ proc shared_run {build name deck} {
     }
 }
 
-test spice-7.1 {under IRTEB_SHARED an equal deck takes the first one's results, and another deck runs} -body {
+test spice-7.1 {under IRTEB_SHARED an equal deck takes the first one's results but keeps its own deck, and another deck runs} -body {
     set shared [file join $scratch shared]
     file mkdir $shared
     scratch_file shared_in/a.inc "* first copy\nR1 in out 1k\n"
@@ -346,8 +346,9 @@ test spice-7.1 {under IRTEB_SHARED an equal deck takes the first one's results, 
     }]
     list [file exists [file join $first reused]] [file exists [file join $second reused]] [file exists [file join $third reused]] \
         [expr {[lindex $delays 0] == [lindex $delays 1]}] [expr {[lindex $delays 0] != [lindex $delays 2]}] \
-        [file exists [file join $second out.txt]] [llength [glob -directory $shared -type d *]]
-} -result {0 1 0 1 1 1 2}
+        [file exists [file join $second out.txt]] [llength [glob -directory $shared -type d *]] \
+        [string match {*b.inc*} [::irteb::spice::read_file [file join $second deck.sp]]]
+} -result {0 1 0 1 1 1 2 1}
 
 test spice-7.2 {without IRTEB_SHARED nothing is shared} -body {
     with_env IRTEB_SHARED {} {
