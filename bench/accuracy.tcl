@@ -100,10 +100,11 @@ if {[catch {
         ::irteb::netlist::prepare $cell $extracted $netlists
     }
     set stage_started [clock milliseconds]
-    set loadcaps [::irteb::loads::measure $env(SIGNOFF_DIR) $corner $pins $netlists]
+    set models [::irteb::loads::measure $env(SIGNOFF_DIR) $corner $pins $netlists]
+    set loadcaps [dict get $models delay]
     set loads_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
     set stage_started [clock milliseconds]
-    lassign [product_drive $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $netlists] drive refused drive_peak
+    lassign [product_drive $env(SIGNOFF_DIR) $tech [dict get $models charge] $files $slews $netlists] drive refused drive_peak
     set drive_s [expr {([clock milliseconds] - $stage_started) / 1000.0}]
     set typ {}
     set accepted {}

@@ -35,6 +35,9 @@ set ties {
 # Pulse 1 settles the cells and pulse 2 carries the measured edges. The step is 1/350 of
 # the ramp and at least 0.6 ps, coarser than the product's, and reltol is tighter. All
 # four cells hang off the one ideal drive source, each behind its own probe resistor.
+# The charge that a pin draws is integrated by the circuit itself: a current-controlled
+# source copies the probe current into 1 fF, so that v(q) in volts is the charge in fC,
+# read 0.4 ns before the measured edge starts and at the pin's 50% crossing.
 set reference_deck {* loads bench reference, @TITLE@
 .include "@HEADER@"
 .include "@CELLS@"
@@ -55,6 +58,8 @@ foreach width @RAMPS@
     let dt = 0.6p
   end
   let last = 150p + 4 * $width + 3 * 0.8n + 100p
+  let before_rise = 150p + 2 * $width + 1.2n
+  let before_fall = 150p + 3 * $width + 2.0n
   tran $&dt $&last 0 $&dt
   let mid = v(high)[0] * 0.5
 @MEASURES@
@@ -102,6 +107,14 @@ proc reference_cap {delay ohms T} {
     return [expr {0.5 * ($short + $long) / $ohms}]
 }
 
+# One measure of the reference run log, which must be there
+proc reference_value {folder values name k} {
+    if {![dict exists $values ${name}_$k]} {
+        error "$folder: no ${name}_$k in run.log"
+    }
+    dict get $values ${name}_$k
+}
+
 proc label {cell pin} {
     return [regsub {^sky130_fd_sc_hd__} $cell {}]_$pin
 }
@@ -135,11 +148,22 @@ if {[catch {
                 open {lappend nodes float${number}_$port}
             }
         }
-        lappend loads "Rprobe$number drive probe$number $probe_ohms" "Xload$number [join $nodes] $cell"
-        lappend probes v(probe$number)
+        lappend loads "Vsense$number drive sense$number 0" "Rprobe$number sense$number probe$number $probe_ohms" \
+            "Fcopy$number 0 q$number Vsense$number 1" "Cq$number q$number 0 1f" "Rq$number q$number 0 1e12" \
+            "Xload$number [join $nodes] $cell"
+        lappend probes v(probe$number) v(q$number)
         lappend measures \
             "  meas tran lh${number}_\$&k trig v(drive) val=\$&mid rise=2 targ v(probe$number) val=\$&mid rise=2" \
             "  meas tran hl${number}_\$&k trig v(drive) val=\$&mid fall=2 targ v(probe$number) val=\$&mid fall=2"
+        foreach {tag edge} {lh rise hl fall} {
+            lappend measures \
+                "  meas tran ${tag}t${number}_\$&k when v(probe$number)=\$&mid $edge=2" \
+                "  let crossing = ${tag}t${number}_\$&k" \
+                "  meas tran ${tag}qa${number}_\$&k find v(q$number) at=\$&before_$edge" \
+                "  meas tran ${tag}va${number}_\$&k find v(probe$number) at=\$&before_$edge" \
+                "  meas tran ${tag}qb${number}_\$&k find v(q$number) at=\$&crossing" \
+                "  meas tran ${tag}vb${number}_\$&k find v(probe$number) at=\$&crossing"
+        }
     }
     set deck [string map [list @TITLE@ [join [lmap {cell pin} $pins {string cat "$cell $pin"}] {, }] \
         @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $env(SIGNOFF_NETLIST) @LOADS@ [join $loads \n] \
@@ -152,7 +176,10 @@ if {[catch {
     set corner [::irteb::tech::corner $env(SIGNOFF_CORNER)]
     ::irteb::loads::measure $env(SIGNOFF_DIR) $corner [lmap {cell pin} $pins {list $cell $pin}] \
         [file join $root build netlists]
-    set file_caps [::irteb::loads::read [file join $env(SIGNOFF_DIR) loads.txt]]
+    # The trees of the bounds read the delay-matched file and the drive stage the
+    # charge-matched one; both are judged.
+    set files [dict create delay [::irteb::loads::read [file join $env(SIGNOFF_DIR) loads.txt]] \
+        charge [::irteb::loads::read [file join $env(SIGNOFF_DIR) loads_charge.txt]]]
     set folder [dict get [::irteb::spice::finish $reference] reference]
     set values [::irteb::spice::measures [file join $folder run.log]]
 
@@ -162,41 +189,61 @@ if {[catch {
     foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
+    set model_worst {delay 0.0 charge 0.0}
     set number 0
     foreach {cell pin} $pins {
         incr number
         set pin_worst 0.0
-        foreach {tag edge} [list lh$number rise hl$number fall] {
-            if {![dict exists $file_caps $cell/$pin $edge]} {
-                error "capacitance file has no $edge of $cell/$pin"
-            }
-            set points [dict get $file_caps $cell/$pin $edge]
-            if {[llength $points] != [llength $ramps]} {
-                error "capacitance file gives $cell/$pin $edge at [llength $points] ramps, the reference at [llength $ramps]"
+        foreach {tag edge} [list lh rise hl fall] {
+            foreach model {delay charge} {
+                set file_caps [dict get $files $model]
+                if {![dict exists $file_caps $cell/$pin $edge]} {
+                    error "$model capacitance file has no $edge of $cell/$pin"
+                }
+                set points [dict get $file_caps $cell/$pin $edge]
+                if {[llength $points] != [llength $ramps]} {
+                    error "$model capacitance file gives $cell/$pin $edge at [llength $points] ramps, the reference at [llength $ramps]"
+                }
             }
             for {set k 0} {$k < [llength $ramps]} {incr k} {
                 set ramp [lindex $ramps $k]
-                lassign [lindex $points $k] file_ramp product
-                if {abs($file_ramp - $ramp) > 1e-9 * $ramp} {
-                    error "capacitance file gives $cell/$pin $edge at a $file_ramp s ramp where the reference has $ramp s"
-                }
-                if {![dict exists $values ${tag}_$k]} {
-                    error "$folder: no ${tag}_$k in run.log"
-                }
-                set delay [dict get $values ${tag}_$k]
-                if {$delay <= 0} {
-                    error "$folder: $tag delay $delay at the $ramp s ramp is not positive"
-                }
-                set reference [reference_cap $delay $probe_ohms $ramp]
-                set error_pct [expr {abs($product - $reference) / $reference * 100.0}]
-                set pin_worst [expr {max($pin_worst, $error_pct)}]
                 set point_label [format "%s_%s_%gps" [label $cell $pin] $edge [expr {$ramp * 1e12}]]
-                puts [format "cap_%s_ff = %.5f" $point_label [expr {$product * 1e15}]]
-                puts [format "ref_%s_ff = %.5f" $point_label [expr {$reference * 1e15}]]
+                foreach model {delay charge} {
+                    lassign [lindex [dict get $files $model $cell/$pin $edge] $k] file_ramp product
+                    if {abs($file_ramp - $ramp) > 1e-9 * $ramp} {
+                        error "$model capacitance file gives $cell/$pin $edge at a $file_ramp s ramp where the reference has $ramp s"
+                    }
+                    if {$model eq "delay"} {
+                        set delay [reference_value $folder $values $tag$number $k]
+                        if {$delay <= 0} {
+                            error "$folder: $tag delay $delay at the $ramp s ramp is not positive"
+                        }
+                        set reference [reference_cap $delay $probe_ohms $ramp]
+                        set prefix ""
+                    } else {
+                        set charge [expr {([reference_value $folder $values ${tag}qb$number $k]
+                            - [reference_value $folder $values ${tag}qa$number $k]) * 1e-15}]
+                        set moved [expr {[reference_value $folder $values ${tag}vb$number $k]
+                            - [reference_value $folder $values ${tag}va$number $k]}]
+                        if {!(abs($moved) > 0.1 * [dict get $corner vdd]) || !($charge / $moved > 0)} {
+                            error "$folder: $tag charge $charge C over $moved V at the $ramp s ramp is not a capacitance"
+                        }
+                        set reference [expr {$charge / $moved}]
+                        set prefix q
+                    }
+                    set error_pct [expr {abs($product - $reference) / $reference * 100.0}]
+                    set pin_worst [expr {max($pin_worst, $error_pct)}]
+                    dict set model_worst $model [expr {max([dict get $model_worst $model], $error_pct)}]
+                    puts [format "${prefix}cap_%s_ff = %.5f" $point_label [expr {$product * 1e15}]]
+                    puts [format "${prefix}ref_%s_ff = %.5f" $point_label [expr {$reference * 1e15}]]
+                }
             }
         }
         puts [format "cap_error_%s_pct = %.6f" [label $cell $pin] $pin_worst]
         set worst [expr {max($worst, $pin_worst)}]
+    }
+    dict for {model value} $model_worst {
+        puts [format "cap_error_%s_pct = %.6f" $model $value]
     }
     puts [format "cap_error_pct = %.6f" $worst]
     lassign $::irteb::spice::longest deck seconds

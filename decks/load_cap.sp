@@ -21,10 +21,12 @@ Vramp ramp 0 PWL(@RAMP@)
 set wr_singlescale
 set wr_vecnames
 save v(ramp) v(supply) @SAVES@
-compose steps values @STEPS@
-compose stops values @STOPS@
-compose rise_after values @RISE_AFTER@
-compose fall_after values @FALL_AFTER@
+* Each list ends in a 0 that is never read, because ngspice cannot index a list of one
+* value, as in a deck of one probe ramp.
+compose steps values @STEPS@ 0
+compose stops values @STOPS@ 0
+compose rise_after values @RISE_AFTER@ 0
+compose fall_after values @FALL_AFTER@ 0
 
 * PROBE RAMPS
 * Vectors made here live in the constant plot, so destroy runs before index moves on.

@@ -337,8 +337,11 @@ proc ::irteb::drive::judge {where values vdd thresholds} {
 
 # STAGE
 
-# Every net's clock gate on its linear tree, at each CLK input slew. The pin capacitances
-# depend on the driver's own slew, so the first pass takes them at the middle probe ramp
+# Every net's clock gate on its linear tree, at each CLK input slew. LOADCAPS are the
+# charge-matched pin capacitances of the loads stage, because they give the clock gate the
+# charge that the real pins draw up to its 50% point (Method, section Load pins), where
+# the delay-matched ones of the trees overstate it. The pin capacitances depend on the
+# driver's own slew, so the first pass takes them at the middle probe ramp
 # and every later pass at the slew that the pass before measured. Returns a dict with
 # nets (NET -> driver, file, inputs {TSAT_IN -> {rise {delay slew tsat} fall {...}}},
 # pincaps {TSAT_IN -> {rise ... fall ...}}), refused and figures. With REFUSE, a net

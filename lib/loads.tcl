@@ -197,15 +197,24 @@ proc ::irteb::loads::circuit {cell pin held open netlist prefix} {
             fail $netlist "$cell has no port $port"
         }
     }
-    lappend lines "R${prefix}probe ramp ${prefix}pin [format %.6e $probe_ohms]" "X${prefix}cell [join $nodes] $cell"
+    # The 0 V source carries the probe current, whose integral is the charge that the pin draws.
+    lappend lines "V${prefix}sense ramp ${prefix}probe 0" "R${prefix}probe ${prefix}probe ${prefix}pin [format %.6e $probe_ohms]" \
+        "X${prefix}cell [join $nodes] $cell"
 
     # MEASURES
     # Every open output is watched from before the measured rise to the end.
     # ngspice prints measure names in lower case.
     set measures {}
+    # The charge runs from the settled pin before the edge to the pin's own 50% crossing,
+    # and the pin's level at both ends is measured with it.
     foreach edge {rise fall} {
         set from "td=\$&${edge}_from"
-        lappend measures "  meas tran ${prefix}delay_${edge}_\$&index trig v(ramp) val=\$&half $edge=1 $from targ v(${prefix}pin) val=\$&half $edge=1 $from"
+        lappend measures "  meas tran ${prefix}delay_${edge}_\$&index trig v(ramp) val=\$&half $edge=1 $from targ v(${prefix}pin) val=\$&half $edge=1 $from" \
+            "  meas tran ${prefix}cross_${edge}_\$&index when v(${prefix}pin)=\$&half $edge=1 $from" \
+            "  let until = ${prefix}cross_${edge}_\$&index" \
+            "  meas tran ${prefix}start_${edge}_\$&index find v(${prefix}pin) at=\$&${edge}_from" \
+            "  meas tran ${prefix}level_${edge}_\$&index find v(${prefix}pin) at=\$&until" \
+            "  meas tran ${prefix}charge_${edge}_\$&index integ i(v${prefix}sense) from=\$&${edge}_from to=\$&until"
     }
     foreach port $open {
         set label [string tolower $port]
@@ -214,7 +223,7 @@ proc ::irteb::loads::circuit {cell pin held open netlist prefix} {
         }
     }
     lappend measures "  wrdata ${prefix}pin{\$&index}.txt v(ramp) v(${prefix}pin)"
-    set saves [concat [list v(${prefix}pin)] [lmap port $open {string cat v(${prefix}open_$port)}]]
+    set saves [concat [list v(${prefix}pin) i(v${prefix}sense)] [lmap port $open {string cat v(${prefix}open_$port)}]]
     list $lines $saves $measures
 }
 
@@ -375,8 +384,10 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
     set folders [::irteb::spice::run $build $jobs "load pins"]
 
     set caps {}
+    set charged {}
     foreach unit $units key $keys {
         dict set caps $key {rise {} fall {}}
+        dict set charged $key {rise {} fall {}}
     }
     foreach job $jobs group $groups {
         set folder [dict get $folders [dict get $job name]]
@@ -386,15 +397,13 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
             foreach edge {rise fall} {
                 set index 0
                 foreach ramp $group {
-                    set name ${prefix}delay_${edge}_$index
-                    if {![dict exists $values $name]} {
-                        fail $folder "no $name in run.log"
-                    }
-                    set delay [dict get $values $name]
+                    set delay [measured $folder $values ${prefix}delay_${edge}_$index]
                     if {$delay <= 0} {
-                        fail $folder "$name is $delay, not positive"
+                        fail $folder "${prefix}delay_${edge}_$index is $delay, not positive"
                     }
                     dict set caps $key $edge [concat [dict get $caps $key $edge] [list [list $ramp [linear_cap $probe_ohms $delay $ramp]]]]
+                    dict set charged $key $edge [concat [dict get $charged $key $edge] \
+                        [list [list $ramp [charge_cap $folder $values $prefix $edge $index [dict get $corner vdd]]]]]
                     incr index
                 }
             }
@@ -402,8 +411,37 @@ proc ::irteb::loads::measure {build corner pins netlist_dir} {
         }
     }
     set path [file join $build loads.txt]
-    store $path $caps
-    return [read $path]
+    store $path $caps "delay-matched load-pin capacitances, read by the trees of the bounds"
+    set charge_path [file join $build loads_charge.txt]
+    store $charge_path $charged "charge-matched load-pin capacitances, read by the drive stage"
+    dict create delay [read $path] charge [read $charge_path]
+}
+
+# One measure of a run log, which must be there
+proc ::irteb::loads::measured {folder values name} {
+    if {![dict exists $values $name]} {
+        fail $folder "no $name in run.log"
+    }
+    dict get $values $name
+}
+
+# Charge-matched capacitance of one pin, edge and probe ramp: the charge that the pin drew
+# through its probe from the settled level before the edge to its own 50% crossing, over
+# the voltage that it moved. A linear capacitor gives back its own value. The charge must
+# flow in the sense of the edge and the pin must have moved by more than a tenth of the
+# supply, or the measurement is not of this edge.
+proc ::irteb::loads::charge_cap {folder values prefix edge index vdd} {
+    set charge [measured $folder $values ${prefix}charge_${edge}_$index]
+    set moved [expr {[measured $folder $values ${prefix}level_${edge}_$index]
+        - [measured $folder $values ${prefix}start_${edge}_$index]}]
+    set sense [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    if {!($sense * $moved > 0.1 * $vdd)} {
+        fail $folder "the pin moves by $moved V from ${prefix}start_${edge}_$index to ${prefix}level_${edge}_$index, not by a tenth of the supply with the $edge edge"
+    }
+    if {!($sense * $charge > 0)} {
+        fail $folder "${prefix}charge_${edge}_$index is $charge C, not with the $edge edge"
+    }
+    expr {$charge / $moved}
 }
 
 # Run logs of the load-pin decks in a build folder
@@ -443,9 +481,9 @@ proc ::irteb::loads::check_state {folder open values corner {prefix ""} {ramps {
 }
 
 # CAPACITANCE FILE
-proc ::irteb::loads::store {path caps} {
+proc ::irteb::loads::store {path caps {about ""}} {
     set channel [open $path.partial w]
-    puts $channel "# written by lib/loads.tcl"
+    puts $channel "# written by lib/loads.tcl[expr {$about eq "" ? "" : ": $about"}]"
     dict for {key edges} $caps {
         lassign [split $key /] cell pin
         foreach {edge points} [list rise [dict get $edges rise] fall [dict get $edges fall]] {

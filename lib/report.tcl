@@ -59,25 +59,30 @@ proc ::irteb::report::write {path study command} {
 
     # LOAD PINS
     lappend lines "## Load pins" ""
-    lappend lines "Capacitance (fF) at each probe ramp, given as the full-swing T_sat of the source ramp (ps)." ""
-    set header "| Pin | Edge |"
-    set rule "|---|---|"
-    set ramps [lmap pair [lindex [dict values [dict get $study pincaps]] 0 1] {lindex $pair 0}]
-    foreach ramp $ramps {
-        append header " [format %.0f [expr {$ramp * 1e12}]] |"
-        append rule "---|"
-    }
-    lappend lines $header $rule
-    dict for {pin edges} [dict get $study pincaps] {
-        foreach edge {rise fall} {
-            set row "| $pin | $edge |"
-            foreach pair [dict get $edges $edge] {
-                append row " [format %.4f [expr {[lindex $pair 1] * 1e15}]] |"
-            }
-            lappend lines $row
+    foreach {key about} {
+        pincaps "Delay-matched capacitance (fF), read by the trees of the bounds, at each probe ramp, given as the full-swing T_sat of the source ramp (ps)."
+        drive_pincaps "Charge-matched capacitance (fF), read by the drive stage, at the same probe ramps."
+    } {
+        lappend lines $about ""
+        set header "| Pin | Edge |"
+        set rule "|---|---|"
+        set ramps [lmap pair [lindex [dict values [dict get $study $key]] 0 1] {lindex $pair 0}]
+        foreach ramp $ramps {
+            append header " [format %.0f [expr {$ramp * 1e12}]] |"
+            append rule "---|"
         }
+        lappend lines $header $rule
+        dict for {pin edges} [dict get $study $key] {
+            foreach edge {rise fall} {
+                set row "| $pin | $edge |"
+                foreach pair [dict get $edges $edge] {
+                    append row " [format %.4f [expr {[lindex $pair 1] * 1e15}]] |"
+                }
+                lappend lines $row
+            }
+        }
+        lappend lines ""
     }
-    lappend lines ""
 
     # CLOCK GATES
     lappend lines "## Clock gates" ""

@@ -69,8 +69,11 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_rea
     file mkdir $build
     ::irteb::spice::progress "[dict get $tech corner name]: [llength $files] nets"
     set pins [load_pins $files]
-    set loadcaps [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]
-    set drive [::irteb::drive::measure $build $tech $loadcaps $files $slews $netlists]
+    # The trees of the bounds read the delay-matched pin capacitances and the drive stage
+    # the charge-matched ones (Method, section Load pins).
+    set models [::irteb::loads::measure $build [dict get $tech corner] $pins $netlists]
+    set loadcaps [dict get $models delay]
+    set drive [::irteb::drive::measure $build $tech [dict get $models charge] $files $slews $netlists]
 
     # ENTRIES
     # The step takes the pin capacitances of the net's first input slew.
@@ -110,6 +113,7 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_rea
     dict set result figures drive_decks [dict get $drive figures decks]
     dict set result figures pincap_residual_pct [dict get $drive figures pincap_residual_pct]
     dict set result pincaps $loadcaps
+    dict set result drive_pincaps [dict get $models charge]
     dict set result drive $drive
     dict set result slews $slews
     dict set result tech $tech

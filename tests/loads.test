@@ -308,7 +308,7 @@ test loads-3.5.3 {the deck watches every open output over the measured edges} -b
     set text [::irteb::loads::deck $tt sky130_fd_sc_hd__dfrtp_2 CLK {D 0 RESET_B 1} {Q} \
         [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports]]
     list [regexp -all -line -inline {^  meas tran open_.*$} $text] [regexp -line -inline {^save .*$} $text]
-} -result {{{  meas tran open_q_high_$&index max v(open_Q) from=$&rise_from to=$&stop} {  meas tran open_q_low_$&index min v(open_Q) from=$&rise_from to=$&stop}} {{save v(ramp) v(supply) v(pin) v(open_Q)}}}
+} -result {{{  meas tran open_q_high_$&index max v(open_Q) from=$&rise_from to=$&stop} {  meas tran open_q_low_$&index min v(open_Q) from=$&rise_from to=$&stop}} {{save v(ramp) v(supply) v(pin) i(vsense) v(open_Q)}}}
 
 # Open-output extremes at every probe ramp, with one ramp's swing set apart
 proc state_values {index swing} {
@@ -397,7 +397,7 @@ test loads-3.16 {the deck runs every probe ramp, in order, with a step, stop and
         [scratch_file ports/sky130_fd_sc_hd__dfrtp_2.spice $dfrtp_ports] {40e-12 3.2e-9}]
     list [regexp -line -inline {^foreach .*$} $text] [regexp -line -inline {^compose steps .*$} $text] \
         [regexp -line -inline {^\.param tsat=.*$} $text] [regexp {@[A-Za-z0-9_]+@} $text]
-} -result {{{foreach ramp 4.000000e-11 3.200000e-09}} {{compose steps values 5.000000e-13 8.000000e-12}} {{.param tsat=4.000000e-11}} 0}
+} -result {{{foreach ramp 4.000000e-11 3.200000e-09}} {{compose steps values 5.000000e-13 8.000000e-12 0}} {{.param tsat=4.000000e-11}} 0}
 
 test loads-3.17 {the probe ramps are cut into two decks where the first reaches half the time steps} -body {
     set groups [::irteb::loads::ramp_groups $::irteb::loads::probe_ramps]
@@ -410,25 +410,106 @@ test loads-3.17 {the probe ramps are cut into two decks where the first reaches 
 } -result {{{40e-12 75e-12 140e-12} {260e-12 490e-12 920e-12 1.7e-9 3.2e-9}} 1 1 1 260e-12}
 
 # SIMULATION
-test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value, rise and fall, at every probe ramp} -setup {
+test loads-4.1 {ngspice: a linear capacitor as the pin gives back its own value in both models, rise and fall, at every probe ramp} -setup {
     set saved $::irteb::loads::cells
     dict set ::irteb::loads::cells linear_pin {pin PIN held {} open {}}
     scratch_file linear/linear_pin.spice ".subckt linear_pin PIN\nC1 PIN 0 1.9f\n.ends\n"
 } -body {
-    set caps [::irteb::loads::measure [file join $scratch linear_build] $tt {{linear_pin PIN}} [file join $scratch linear]]
-    set ramps [lmap point [dict get $caps linear_pin/PIN rise] {lindex $point 0}]
+    set models [::irteb::loads::measure [file join $scratch linear_build] $tt {{linear_pin PIN}} [file join $scratch linear]]
+    set ramps [lmap point [dict get $models delay linear_pin/PIN rise] {lindex $point 0}]
     set good {}
-    foreach edge {rise fall} {
-        foreach point [dict get $caps linear_pin/PIN $edge] {
-            lappend good [close_to [lindex $point 1] 1.9e-15 0.001]
+    foreach model {delay charge} {
+        foreach edge {rise fall} {
+            foreach point [dict get $models $model linear_pin/PIN $edge] {
+                lappend good [close_to [lindex $point 1] 1.9e-15 0.001]
+            }
         }
     }
     set same [lmap ramp $ramps probe $::irteb::loads::probe_ramps {expr {$ramp == $probe}}]
     list [lsort -unique $same] [lsort -unique $good] [llength $good] \
-        [file exists [file join $scratch linear_build loads.txt]]
+        [file exists [file join $scratch linear_build loads.txt]] [file exists [file join $scratch linear_build loads_charge.txt]]
 } -cleanup {
     set ::irteb::loads::cells $saved
-} -result {1 1 16 1}
+} -result {1 1 32 1 1}
+
+# Two linear pins of unequal capacitance in one deck, named in both orders: each model gives
+# each pin its own value, so no value lands on the other pin.
+foreach {number order} {4.2 {small_pin large_pin} 4.3 {large_pin small_pin}} {
+    test loads-$number "ngspice: unequal linear pins, [join $order { then }], each get their own value in both models" -setup {
+        set saved $::irteb::loads::cells
+        dict set ::irteb::loads::cells small_pin {pin PIN held {} open {}}
+        dict set ::irteb::loads::cells large_pin {pin PIN held {} open {}}
+        scratch_file unequal/small_pin.spice ".subckt small_pin PIN\nC1 PIN 0 1.2f\n.ends\n"
+        scratch_file unequal/large_pin.spice ".subckt large_pin PIN\nC1 PIN 0 3.4f\n.ends\n"
+        set saved_ramps $::irteb::loads::probe_ramps
+        set ::irteb::loads::probe_ramps {40e-12 3.2e-9}
+    } -body {
+        set models [::irteb::loads::measure [file join $scratch unequal_build_$number] $tt \
+            [lmap cell $order {list $cell PIN}] [file join $scratch unequal]]
+        set good {}
+        foreach model {delay charge} {
+            foreach {key farads} {small_pin/PIN 1.2e-15 large_pin/PIN 3.4e-15} {
+                foreach edge {rise fall} {
+                    foreach point [dict get $models $model $key $edge] {
+                        lappend good [close_to [lindex $point 1] $farads 0.001]
+                    }
+                }
+            }
+        }
+        list [lsort -unique $good] [llength $good]
+    } -cleanup {
+        set ::irteb::loads::cells $saved
+        set ::irteb::loads::probe_ramps $saved_ramps
+    } -result {1 16}
+}
+
+# CHARGE MODEL
+# Measures of one pin, edge and ramp as ngspice prints them: 1.0e-15 C over 0.9 V is 1.1111 fF.
+proc charge_values {start level charge} {
+    dict create p1_start_rise_0 $start p1_level_rise_0 $level p1_charge_rise_0 $charge
+}
+
+test loads-6.1 {the charge over the voltage moved, the start level taken off} -body {
+    close_to [::irteb::loads::charge_cap run [charge_values 0.0 0.9 1.0e-15] p1_ rise 0 1.8] [expr {1.0e-15 / 0.9}] 1e-9
+} -result 1
+
+test loads-6.2 {a pin that starts off the rail: only the voltage moved counts} -body {
+    close_to [::irteb::loads::charge_cap run [charge_values 0.05 0.9 1.0e-15] p1_ rise 0 1.8] [expr {1.0e-15 / 0.85}] 1e-9
+} -result 1
+
+test loads-6.3 {a falling edge: negative charge over a negative move} -body {
+    set values [dict create p1_start_fall_2 1.8 p1_level_fall_2 0.9 p1_charge_fall_2 -1.7e-15]
+    close_to [::irteb::loads::charge_cap run $values p1_ fall 2 1.8] [expr {1.7e-15 / 0.9}] 1e-9
+} -result 1
+
+test loads-6.4 {a pin that moved just under a tenth of the supply fails} -body {
+    ::irteb::loads::charge_cap run [charge_values 0.0 0.1799 1.0e-15] p1_ rise 0 1.8
+} -returnCodes error -result {run: the pin moves by 0.1799 V from p1_start_rise_0 to p1_level_rise_0, not by a tenth of the supply with the rise edge}
+
+test loads-6.5 {a pin that moved just over a tenth of the supply passes} -body {
+    close_to [::irteb::loads::charge_cap run [charge_values 0.0 0.1801 1.0e-15] p1_ rise 0 1.8] [expr {1.0e-15 / 0.1801}] 1e-9
+} -result 1
+
+test loads-6.6 {a rising pin that moved down fails} -body {
+    ::irteb::loads::charge_cap run [charge_values 0.9 0.0 1.0e-15] p1_ rise 0 1.8
+} -returnCodes error -result {run: the pin moves by -0.9 V from p1_start_rise_0 to p1_level_rise_0, not by a tenth of the supply with the rise edge}
+
+test loads-6.7 {a charge against the edge fails} -body {
+    ::irteb::loads::charge_cap run [charge_values 0.0 0.9 -1.0e-15] p1_ rise 0 1.8
+} -returnCodes error -result {run: p1_charge_rise_0 is -1.0e-15 C, not with the rise edge}
+
+test loads-6.8 {a missing charge fails, naming the measure} -body {
+    ::irteb::loads::charge_cap run [dict remove [charge_values 0.0 0.9 1.0e-15] p1_charge_rise_0] p1_ rise 0 1.8
+} -returnCodes error -result {run: no p1_charge_rise_0 in run.log}
+
+test loads-6.9 {a missing start level fails} -body {
+    ::irteb::loads::charge_cap run [dict remove [charge_values 0.0 0.9 1.0e-15] p1_start_rise_0] p1_ rise 0 1.8
+} -returnCodes error -result {run: no p1_start_rise_0 in run.log}
+
+test loads-6.10 {a garbled charge line in the log is not read as a value, so the charge is missing} -body {
+    set log [scratch_file garbled_charge/run.log "p1_start_rise_0 = 0.0\np1_level_rise_0 = 9.0e-01\np1_charge_rise_0 = 1.0e-15xyz from= 1e-9 to= 2e-9\n"]
+    ::irteb::loads::charge_cap run [::irteb::spice::measures $log] p1_ rise 0 1.8
+} -returnCodes error -result {run: no p1_charge_rise_0 in run.log}
 
 file delete -force $scratch
 cleanupTests
