@@ -46,6 +46,11 @@ proc study {arguments} {
     foreach name {typ_excess_ps stage_excess_ps} {
         puts "$name = [dict get $accuracy $name]"
     }
+    foreach {kind unit} {delay ps slew pct} {
+        lassign [::irteb::real::driver_worst [dict get $study accuracy drivers] $kind] value record
+        puts [format "driver_%s_error_%s = %.3f at %s %s, CLK T_sat %s ps" $kind $unit $value [dict get $record net] \
+            [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
+    }
     dict for {net excess} [dict get $accuracy misses] {
         puts [format "miss = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]
     }

@@ -146,8 +146,9 @@ if {[catch {
         }
     }
     set figures [::irteb::real::figures $records $judged]
+    set drivers [::irteb::real::drivers $drive [dict get $real nets]]
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
-        "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused
+        "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers
 
     set peak [expr {max($drive_peak, [dict get $real figures ngspice_peak_mb])}]
     foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
@@ -180,6 +181,13 @@ foreach kind {wire stage} {
     lassign [::irteb::real::worst $records $kind pct] value record
     puts [format "worst_%s_error_pct = %.6f" $kind $value]
     puts stderr "worst $kind error in %: [dict get $record net] [dict get $record instance] [dict get $record edge]"
+}
+# The drive stage's clock gate against the real stage's, figures that no row reads
+foreach {kind unit} {delay ps slew pct} {
+    lassign [::irteb::real::driver_worst $drivers $kind] value record
+    puts [format "driver_%s_error_%s = %.6f" $kind $unit $value]
+    puts stderr [format "worst driver %s error: %s, %s, CLK T_sat %s ps" $kind [dict get $record net] [dict get $record edge] \
+        [::irteb::real::ps [dict get $record input]]]
 }
 dict for {net value} [dict get $figures misses] {
     puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \

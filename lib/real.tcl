@@ -855,6 +855,58 @@ proc ::irteb::real::worst {records kind unit} {
     list $largest $best
 }
 
+# The drive stage's clock gate on the linear tree against the real stage's clock gate on the
+# real cells: one record a net, input ramp and edge with both driver delays and slews. Every
+# net of the real stage must have its drive-stage figures at the same input ramps.
+proc ::irteb::real::drivers {drive real} {
+    set records {}
+    dict for {net record} $real {
+        if {![dict exists $drive $net inputs]} {
+            fail $net "no drive-stage figures for this net of the real stage"
+        }
+        dict for {input edges} [dict get $record inputs] {
+            if {![dict exists $drive $net inputs $input]} {
+                fail $net "no drive-stage figures at input ramp [ps $input] ps"
+            }
+            foreach edge {rise fall} {
+                set record [dict create net $net input $input edge $edge]
+                foreach key {delay slew} {
+                    foreach {side source} [list typ [dict get $drive $net inputs $input] real $edges] {
+                        if {![dict exists $source $edge $key] || ![string is double -strict [dict get $source $edge $key]]
+                                || !([dict get $source $edge $key] > 0)} {
+                            fail $net "no positive $side driver $key at input ramp [ps $input] ps, $edge"
+                        }
+                        dict set record ${side}_$key [dict get $source $edge $key]
+                    }
+                }
+                lappend records $record
+            }
+        }
+    }
+    return $records
+}
+
+# Driver record with the largest error of KIND (delay in ps, slew in percent of the real
+# stage's), and that error with its sign, typ less real
+proc ::irteb::real::driver_worst {records kind} {
+    set best ""
+    set largest -Inf
+    set signed 0.0
+    foreach record $records {
+        set error [expr {[dict get $record typ_$kind] - [dict get $record real_$kind]}]
+        set error [expr {$kind eq "slew" ? $error / [dict get $record real_$kind] * 100.0 : $error * 1e12}]
+        if {abs($error) > $largest} {
+            set largest [expr {abs($error)}]
+            set signed $error
+            set best $record
+        }
+    }
+    if {$best eq ""} {
+        fail accuracy "no driver record to take the worst $kind error of"
+    }
+    list $signed $best
+}
+
 # Nets listed for CORNER in a pending file, from rows "nets:NAME/CORNER reason"
 proc ::irteb::real::listed {path corner} {
     if {![file isfile $path]} {
@@ -894,7 +946,7 @@ proc ::irteb::real::ps {seconds} {
 }
 
 # Report sections on the accuracy of the typ column and the real-cell findings
-proc ::irteb::real::report_lines {records real figures listed {refused {}}} {
+proc ::irteb::real::report_lines {records real figures listed {refused {}} {drivers {}}} {
     set lines {}
     lappend lines "## Accuracy" ""
     lappend lines "The typ wire delay is the single-pole estimate at the driver's T_sat from the drive stage, and the typ stage delay adds the drive stage's driver delay. Both are compared with the real stage, the clock gate, the tree and the real load cells in one ngspice run. The limit is the larger of 5% of the real-stage delay and 2 ps." ""
@@ -927,6 +979,19 @@ proc ::irteb::real::report_lines {records real figures listed {refused {}}} {
         }
     }
     lappend lines ""
+
+    if {[llength $drivers]} {
+        lappend lines "## Clock gates against the real stage" ""
+        lappend lines "The drive stage's driver delay and slew, with the load pins as their charge-matched capacitances, against the real stage's at the driver pin. Errors are drive stage less real. The slew is not held to a limit." ""
+        lappend lines "| Net | CLK T_sat (ps) | Edge | Drive delay (ps) | Real delay (ps) | Error (ps) | Drive slew (ps) | Real slew (ps) | Error (%) |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|"
+        foreach record $drivers {
+            set delay_error [expr {[dict get $record typ_delay] - [dict get $record real_delay]}]
+            set slew_error [expr {([dict get $record typ_slew] - [dict get $record real_slew]) / [dict get $record real_slew] * 100.0}]
+            lappend lines "| [dict get $record net] | [ps [dict get $record input]] | [dict get $record edge] | [ps [dict get $record typ_delay]] | [ps [dict get $record real_delay]] | [ps $delay_error] | [ps [dict get $record typ_slew]] | [ps [dict get $record real_slew]] | [format %.2f $slew_error] |"
+        }
+        lappend lines ""
+    }
 
     lappend lines "## Worst excess of each net" ""
     lappend lines "Largest error beyond the limit of each net over its pins, edges and input ramps. A positive value is a miss." ""
@@ -994,9 +1059,9 @@ proc ::irteb::real::report_lines {records real figures listed {refused {}}} {
     return $lines
 }
 
-proc ::irteb::real::report {path records real figures listed command {refused {}}} {
+proc ::irteb::real::report {path records real figures listed command {refused {}} {drivers {}}} {
     set lines [list "# IRTEB accuracy" "" "Made by `$command`." ""]
-    lappend lines {*}[report_lines $records $real $figures $listed $refused]
+    lappend lines {*}[report_lines $records $real $figures $listed $refused $drivers]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]

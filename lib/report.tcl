@@ -141,7 +141,8 @@ proc ::irteb::report::write {path study command} {
     lappend lines ""
     if {[dict exists $study accuracy]} {
         set accuracy [dict get $study accuracy]
-        lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {}]
+        lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {} \
+            {} [dict get $accuracy drivers]]
         lappend lines ""
         lappend lines "Not run in this study: SPEF, SDF, OpenSTA and the kit comparison."
     } else {

@@ -132,7 +132,8 @@ proc ::irteb::study::run {build corner files netlists {slews {}}} {
     set study [dict remove $study real]
     set typ [::irteb::real::typ $tech $loadcaps $files $nets]
     set accuracy [::irteb::real::compare $typ [dict get $real nets]]
-    dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}]]
+    dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}] \
+        drivers [::irteb::real::drivers $nets [dict get $real nets]]]
     dict set study figures ngspice_peak_mb [expr {max([dict get $study figures ngspice_peak_mb],
         [dict get $real figures ngspice_peak_mb])}]
     return $study

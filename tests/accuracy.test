@@ -219,5 +219,74 @@ test accuracy-report-2 {a refused net is named with its reason, also when it is 
     lsearch -all -inline [split $text \n] {| n9 |*}
 } -result {{| n9 | n9: T_sat 4292 ps is outside the probe ramps |} {| n9 | refused | refused |}}
 
+# CLOCK GATES AGAINST THE REAL STAGE
+# Drive-stage and real-stage figures of nets n1 and n2 at one input ramp, DELAYS and SLEWS
+# as {n1 drive, n1 real, n2 drive, n2 real}, the same on both edges
+proc driver_pair {delays slews} {
+    lassign $delays d1 r1 d2 r2
+    lassign $slews s1 q1 s2 q2
+    set drive {}
+    set real {}
+    foreach edge {rise fall} {
+        dict set drive n1 inputs 1e-10 $edge [dict create delay $d1 slew $s1 tsat 1e-10]
+        dict set drive n2 inputs 1e-10 $edge [dict create delay $d2 slew $s2 tsat 1e-10]
+        dict set real n1 inputs 1e-10 $edge [dict create delay $r1 slew $q1 tsat 1e-10 pins {}]
+        dict set real n2 inputs 1e-10 $edge [dict create delay $r2 slew $q2 tsat 1e-10 pins {}]
+    }
+    list $drive $real
+}
+
+test accuracy-driver-1 {a driver 22 ps slow and 15% fast, by hand: 172 - 150 ps and 85 / 100 ps} -body {
+    lassign [driver_pair {172e-12 150e-12 100e-12 100e-12} {85e-12 100e-12 50e-12 50e-12}] drive real
+    set records [::irteb::real::drivers $drive $real]
+    lassign [::irteb::real::driver_worst $records delay] delay delay_record
+    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    list [llength $records] [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
+} -result {4 22.000 n1 -15.000 n1}
+
+test accuracy-driver-2 {unequal errors, the larger on the second net: its signed value is the worst, a negative one too} -body {
+    lassign [driver_pair {101e-12 100e-12 97e-12 100e-12} {101e-12 100e-12 130e-12 100e-12}] drive real
+    set records [::irteb::real::drivers $drive $real]
+    lassign [::irteb::real::driver_worst $records delay] delay delay_record
+    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    list [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
+} -result {-3.000 n2 30.000 n2}
+
+test accuracy-driver-3 {unequal errors, the larger on the first net} -body {
+    lassign [driver_pair {97e-12 100e-12 101e-12 100e-12} {130e-12 100e-12 101e-12 100e-12}] drive real
+    set records [::irteb::real::drivers $drive $real]
+    lassign [::irteb::real::driver_worst $records delay] delay delay_record
+    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    list [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
+} -result {-3.000 n1 30.000 n1}
+
+test accuracy-driver-4 {a real-stage net without drive-stage figures fails} -body {
+    lassign [driver_pair {1e-10 1e-10 1e-10 1e-10} {1e-10 1e-10 1e-10 1e-10}] drive real
+    ::irteb::real::drivers [dict remove $drive n2] $real
+} -returnCodes error -result {n2: no drive-stage figures for this net of the real stage}
+
+test accuracy-driver-5 {a missing real driver slew fails} -body {
+    lassign [driver_pair {1e-10 1e-10 1e-10 1e-10} {1e-10 1e-10 1e-10 1e-10}] drive real
+    dict unset real n1 inputs 1e-10 fall slew
+    ::irteb::real::drivers $drive $real
+} -returnCodes error -result {n1: no positive real driver slew at input ramp 100.000 ps, fall}
+
+test accuracy-driver-6 {a garbled drive-stage delay fails} -body {
+    lassign [driver_pair {1e-10 1e-10 1e-10 1e-10} {1e-10 1e-10 1e-10 1e-10}] drive real
+    dict set drive n1 inputs 1e-10 rise delay 12ps
+    ::irteb::real::drivers $drive $real
+} -returnCodes error -result {n1: no positive typ driver delay at input ramp 100.000 ps, rise}
+
+test accuracy-driver-7 {no records to take a worst of fails} -body {
+    ::irteb::real::driver_worst {} slew
+} -returnCodes error -result {accuracy: no driver record to take the worst slew error of}
+
+test accuracy-driver-8 {the report gives each net, ramp and edge with both delays and slews} -body {
+    lassign [driver_pair {172e-12 150e-12 100e-12 100e-12} {85e-12 100e-12 50e-12 50e-12}] drive real
+    set lines [::irteb::real::report_lines {} [dict create nets {} figures {real_escape_ps -1.0}] \
+        {typ_excess_ps 0.0 stage_excess_ps 0.0 listed_passing 0} {} {} [::irteb::real::drivers $drive $real]]
+    lsearch -all -inline $lines {| n1 |*}
+} -result {{| n1 | 100.000 | rise | 172.000 | 150.000 | 22.000 | 85.000 | 100.000 | -15.00 |} {| n1 | 100.000 | fall | 172.000 | 150.000 | 22.000 | 85.000 | 100.000 | -15.00 |}}
+
 file delete -force $scratch
 cleanupTests

@@ -1,6 +1,6 @@
 # IRTEB
 
-IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
+IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin: the tree takes the capacitance that matches the pin's own 50% delay, and the clock gate's simulation the one that matches the charge the pin draws up to that point. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
 
 The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
 

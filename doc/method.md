@@ -4,7 +4,7 @@ A clock-gate net is an RC tree driven at its root by the clock gate's GCLK pin. 
 
 ## Trees
 
-A net file gives the driver node, the wire segments with their layer and length, the vias and the load pins. Wire resistance per um is RPERSQ / WIDTH and capacitance per um is CPERSQDIST * WIDTH + 2 * EDGECAPACITANCE, read from the corner's technology LEF (nom, max, min for tt, ss, ff). Via resistance is the cut layer's RESISTANCE. Each segment is cut into pi sections of at most 5 um, with half of each section's capacitance at each end. A load pin adds its measured capacitance for the edge being bounded, so a tree has different time constants on the rising and falling edges.
+A net file gives the driver node, the wire segments with their layer and length, the vias and the load pins. Wire resistance per um is RPERSQ / WIDTH and capacitance per um is CPERSQDIST * WIDTH + 2 * EDGECAPACITANCE, read from the corner's technology LEF (nom, max, min for tt, ss, ff). Via resistance is the cut layer's RESISTANCE. Each segment is cut into pi sections of at most 5 um, with half of each section's capacitance at each end. A load pin adds its delay-matched capacitance (Load pins) for the edge being bounded, so a tree has different time constants on the rising and falling edges.
 
 | Statement | Meaning |
 |---|---|
@@ -40,7 +40,7 @@ T is T_P for the original bound and T_Pi for the tightened one, in the same code
 
 ## Clock gates
 
-Each net is driven by its own clock gate, sky130_fd_sc_hd__dlclkp_2 or __sdlclkp_4 (GCLK), with GATE high and SCE low. The drive stage puts the clock gate on the net's linear tree, the load pins as their measured capacitances, and drives CLK from a saturating ramp. CLK is held low, ramped up, left to settle and ramped down in one transient, because a falling edge from a DC point with CLK high would find the latch closed and GCLK at 0. Rise figures come from the first edge and fall figures from the second.
+Each net is driven by its own clock gate, sky130_fd_sc_hd__dlclkp_2 or __sdlclkp_4 (GCLK), with GATE high and SCE low. The drive stage puts the clock gate on the net's linear tree, the load pins as their charge-matched capacitances (Load pins, section Pin model of the drive stage), and drives CLK from a saturating ramp. CLK is held low, ramped up, left to settle and ramped down in one transient, because a falling edge from a DC point with CLK high would find the latch closed and GCLK at 0. Rise figures come from the first edge and fall figures from the second.
 
 | Figure | Definition |
 |---|---|
@@ -68,7 +68,7 @@ Every figure that the rule feeds thus moved by well under 1% of its limit, while
 
 ## Enclosure
 
-Each tree is simulated as a linear circuit, the load pins as their measured capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps, with Gear integration and trtol 0.1. The trapezoidal rule rang on stubs whose time constants are femtoseconds, and at the corner of a ramp it put samples 1.04e-5 of the swing past the rail, just beyond the floor below. With Gear and trtol 0.1 the same deck (the tt enclosure bench's trees with trunk_with_spur) stayed within 1.1e-6 of the rails, for 2% more samples. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes and 8e6 nodes times time steps a deck, and trees are put into decks in order of their stop time. Before the second limit the enclosure bench at tt had five decks of 5 to 52 s. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
+Each tree is simulated as a linear circuit, the load pins as their delay-matched capacitances, at reltol 1e-6, abstol 1e-15, vntol 1e-9 and a step of at most T_sat / 50 and 0.2 ps, with Gear integration and trtol 0.1. The trapezoidal rule rang on stubs whose time constants are femtoseconds, and at the corner of a ramp it put samples 1.04e-5 of the swing past the rail, just beyond the floor below. With Gear and trtol 0.1 the same deck (the tt enclosure bench's trees with trunk_with_spur) stayed within 1.1e-6 of the rails, for 2% more samples. Every tree is driven by an ideal step (a 1 fs edge) and by an ideal saturating ramp of each T_sat that its clock gate measured at each input slew, each edge with its own T_sat. The step takes the pin capacitances of the first input slew. A rising copy and a falling copy of each tree sit side by side in one deck, up to 5,000 nodes and 8e6 nodes times time steps a deck, and trees are put into decks in order of their stop time. Before the second limit the enclosure bench at tt had five decks of 5 to 52 s. A deck runs until every output's original lower bound is within 1e-5 of the rail, since every later sample is decided by the floor below.
 
 The bounds of a ramp input are the step bounds moved by the convolution of Section VII, y(t) = (W(t) - W(t - T_sat)) / T_sat. Above half the swing the same value is taken as 1 - (H(t - T_sat) - H(t)) / T_sat, with H the area still to go. Near the rail the two W are large and nearly equal, and their difference lost the digits that tell the original band from the tightened one. On a 500 ps ramp that showed as a tightened band 0.7 ps outside the original.
 
@@ -115,7 +115,7 @@ Each load pin's waveform is judged against the ramp bounds of its linear tree (`
 The typ column is the single-pole estimate, held to the specification's transistor-level limit against the real stage.
 
 - The typ wire delay of a pin is the single-pole response to a saturating ramp of the T_sat that the drive stage measured on the linear tree, with the pin capacitances taken at that T_sat. It runs from the ramp's crossing of the driver's output threshold to the response's crossing of the load's input threshold.
-- The typ stage delay is the drive stage's driver delay plus the typ wire delay.
+- The typ stage delay is the drive stage's driver delay, with the pins as their charge-matched capacitances, plus the typ wire delay.
 - The limit of an error against an ngspice delay is the larger of 5% of that delay and 2 ps, so the two parts meet at 40 ps. The excess is the error's magnitude less the limit, positive for a miss.
 
 | Row | Figure | Limit |
@@ -136,7 +136,12 @@ The accuracy bench reads the signoff netlist on two paths. The product splits it
 
 ## Load pins
 
-A load pin's capacitance is the linear capacitance that gives the same 50% delay at the pin as the real pin, both driven through the same 2.5 kohm probe resistor from the same saturating ramp. The linear case is solved in closed form. The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
+A load pin is modelled by two linear capacitances a pin, edge and probe ramp, both taken from the same run, in which the pin is driven through a 2.5 kohm probe resistor from a saturating ramp:
+
+- The delay-matched capacitance gives the same 50% delay at the pin as the real pin. The linear case is solved in closed form. The trees of the bounds read it, and so do the enclosure decks, the single-pole estimate and the bands of the real-cell waveforms, because a wire delay ends at the pin's own 50% crossing.
+- The charge-matched capacitance is the charge that the pin draws through the probe, from its settled level before the edge to its own 50% crossing, over the voltage that it moved in that time. A 0 V source in series with the probe carries the current, and `meas ... integ` takes the charge. The drive stage reads it (Pin model of the drive stage, below).
+
+A linear capacitor gives back its own value in both models (tests/loads.test). The cells are the kit's layouts extracted by Magic with coupling capacitance (`signoff extract`), read through lib/netlist.tcl into build/netlists.
 
 At each probe ramp one transient first sets the cell's state with a clock cycle and then takes the measured pin up, lets it settle and takes it down, so the rising and falling capacitances come from one run. Every edge is the probe ramp, and 0.8 ns pass after the end of each edge. The other inputs are held so that no edge after the settling cycle moves the stored value, and only the clock network of the cell switches:
 
@@ -172,7 +177,9 @@ Every pin of a study sits in the same decks, each behind its own probe resistor 
 | step halved, ff | 0.029% (dlxtp_1 GATE rise at 3.2 ns) |
 | 2 ns instead of 0.8 ns after each edge, ss, ramps up to 260 ps | 0.014% (edfxtp_1 CLK rise at 140 ps) |
 
-The loads stage writes loads.txt in the build folder, one line a pin, edge and probe ramp (`CELL PIN rise|fall T_SAT_SECONDS FARADS`). Its reader fails with the file and line on a garbled number, an unknown edge, a repeated ramp, a value that is not positive, a pin with fewer than two ramps, or rise and fall at different ramps.
+The loads stage writes the delay-matched capacitances to loads.txt and the charge-matched ones to loads_charge.txt in the build folder, one line a pin, edge and probe ramp (`CELL PIN rise|fall T_SAT_SECONDS FARADS`). Its reader fails with the file and line on a garbled number, an unknown edge, a repeated ramp, a value that is not positive, a pin with fewer than two ramps, or rise and fall at different ramps.
+
+The loads bench measures both capacitances again in a deck of its own on signoff's netlist, with its own step and a tighter reltol. It integrates the probe current in the circuit, a current-controlled source into 1 fF, where the product uses `meas ... integ`, and takes the pin's crossing as the second rise or fall of the run. Its cap_error row is the larger difference of the two models. In the CI run of `signoff run signoff/irteb.toml` it was 0.009%, 0.007% and 0.024% for the delay-matched and 0.018%, 0.077% and 0.018% for the charge-matched capacitances at tt, ss and ff.
 
 ### Measured capacitances
 
@@ -204,6 +211,56 @@ The capacitances below (fF) are those that the loads stage wrote under `signoff 
 | dlxtp_1 GATE | fall | tt | 1.585 | 1.630 | 1.663 | 1.690 | 1.719 | 1.757 | 1.802 | 1.849 |
 | dlxtp_1 GATE | fall | ss | 1.516 | 1.545 | 1.565 | 1.581 | 1.600 | 1.627 | 1.673 | 1.740 |
 | dlxtp_1 GATE | fall | ff | 1.652 | 1.710 | 1.753 | 1.790 | 1.830 | 1.873 | 1.912 | 1.947 |
+
+The charge-matched capacitances (fF) below are those of the loads bench in `signoff run signoff/irteb.toml` under .ci/run (loads_charge.txt at each corner). The delay-matched values of the same run equal the table above to the last digit shown.
+
+| Pin | Edge | Corner | 40 | 75 | 140 | 260 | 490 | 920 | 1700 | 3200 |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| dfrtp_2 CLK | rise | tt | 1.667 | 1.683 | 1.703 | 1.730 | 1.765 | 1.810 | 1.859 | 1.930 |
+| dfrtp_2 CLK | rise | ss | 1.568 | 1.583 | 1.604 | 1.630 | 1.661 | 1.689 | 1.714 | 1.745 |
+| dfrtp_2 CLK | rise | ff | 1.714 | 1.740 | 1.776 | 1.825 | 1.882 | 1.956 | 2.063 | 2.209 |
+| dfrtp_2 CLK | fall | tt | 1.531 | 1.542 | 1.553 | 1.562 | 1.569 | 1.574 | 1.579 | 1.584 |
+| dfrtp_2 CLK | fall | ss | 1.495 | 1.504 | 1.514 | 1.525 | 1.534 | 1.541 | 1.547 | 1.554 |
+| dfrtp_2 CLK | fall | ff | 1.566 | 1.578 | 1.589 | 1.597 | 1.603 | 1.609 | 1.613 | 1.616 |
+| sdfxtp_1 CLK | rise | tt | 1.658 | 1.672 | 1.692 | 1.717 | 1.752 | 1.795 | 1.842 | 1.910 |
+| sdfxtp_1 CLK | rise | ss | 1.567 | 1.581 | 1.599 | 1.623 | 1.651 | 1.676 | 1.701 | 1.730 |
+| sdfxtp_1 CLK | rise | ff | 1.704 | 1.729 | 1.764 | 1.811 | 1.866 | 1.936 | 2.039 | 2.177 |
+| sdfxtp_1 CLK | fall | tt | 1.520 | 1.530 | 1.540 | 1.549 | 1.555 | 1.561 | 1.566 | 1.570 |
+| sdfxtp_1 CLK | fall | ss | 1.485 | 1.494 | 1.503 | 1.513 | 1.521 | 1.528 | 1.533 | 1.540 |
+| sdfxtp_1 CLK | fall | ff | 1.554 | 1.566 | 1.576 | 1.583 | 1.589 | 1.595 | 1.599 | 1.602 |
+| edfxtp_1 CLK | rise | tt | 1.658 | 1.672 | 1.692 | 1.717 | 1.751 | 1.793 | 1.839 | 1.905 |
+| edfxtp_1 CLK | rise | ss | 1.518 | 1.535 | 1.560 | 1.594 | 1.636 | 1.673 | 1.701 | 1.729 |
+| edfxtp_1 CLK | rise | ff | 1.706 | 1.730 | 1.765 | 1.811 | 1.864 | 1.932 | 2.031 | 2.164 |
+| edfxtp_1 CLK | fall | tt | 1.523 | 1.533 | 1.542 | 1.550 | 1.556 | 1.561 | 1.566 | 1.570 |
+| edfxtp_1 CLK | fall | ss | 1.482 | 1.490 | 1.500 | 1.511 | 1.521 | 1.529 | 1.534 | 1.540 |
+| edfxtp_1 CLK | fall | ff | 1.556 | 1.567 | 1.577 | 1.584 | 1.590 | 1.595 | 1.599 | 1.602 |
+| dlxtp_1 GATE | rise | tt | 1.615 | 1.635 | 1.661 | 1.694 | 1.736 | 1.782 | 1.836 | 1.917 |
+| dlxtp_1 GATE | rise | ss | 1.562 | 1.575 | 1.591 | 1.610 | 1.632 | 1.654 | 1.681 | 1.713 |
+| dlxtp_1 GATE | rise | ff | 1.663 | 1.698 | 1.744 | 1.800 | 1.860 | 1.946 | 2.062 | 2.202 |
+| dlxtp_1 GATE | fall | tt | 1.486 | 1.500 | 1.511 | 1.520 | 1.528 | 1.533 | 1.538 | 1.542 |
+| dlxtp_1 GATE | fall | ss | 1.451 | 1.462 | 1.474 | 1.484 | 1.493 | 1.500 | 1.506 | 1.513 |
+| dlxtp_1 GATE | fall | ff | 1.523 | 1.537 | 1.547 | 1.556 | 1.562 | 1.567 | 1.571 | 1.574 |
+
+### Pin model of the drive stage
+
+The drive stage first read the delay-matched capacitances. Its typ stage delay then missed the limit on the rising edge, by up to 22 ps (10.4%) on unseen_05 at ff at the 50 ps CLK slew, while every typ wire delay of the seen and unseen nets was within 0.65 ps of the real stage's. The driver delay carried the whole error.
+
+The two models weigh the pin differently. On a slow ramp the pin lags the probe's source by about R dQ/dV at its 50% point, so the delay-matched capacitance follows the pin's incremental capacitance there. The driver's 50% point depends on the charge that the pins have drawn by then, and on a net whose wire delay is small against the driver's, the pins are then near their own 50% point: that charge is the mean of dQ/dV over the first half of the swing. Where dQ/dV peaks near the middle of the swing, the delay-matched value overstates the clock gate's load. On the rising edge at ff the delay-matched capacitance of dfrtp_2 CLK is 1.05 times the charge-matched one at 40 ps and 2.09 times at 3.2 ns, and on the falling edge 1.08 to 1.23 times.
+
+We chose between the two by the seen nets alone. The study ran on tests/cases/seen at every corner (`tclsh irteb.tcl study -corner CORNER -cases tests/cases/seen`), once at the commit before this model, with the drive stage on the delay-matched capacitances, and once with it. The unseen nets (all 16 of tests/cases/unseen) were run afterwards with the same commands at both commits, once each. The table gives per corner and edge the largest typ stage-delay error against the real stage over every pin and both default CLK slews, typ less real, with its net, pin and CLK slew.
+
+| Corner | Edge | Seen, delay-matched | Seen, charge-matched | Unseen, delay-matched | Unseen, charge-matched |
+|---|---|---|---|---|---|
+| tt | rise | +16.877 ps (+5.86%), seen_08 ff8/CLK, 50 ps | +1.240 ps (+0.24%), seen_07 ff1/CLK, 250 ps | +14.388 ps (+5.40%), unseen_05 ff1/CLK, 50 ps | +0.424 ps (+0.08%), unseen_15 lat1/GATE, 250 ps |
+| tt | fall | +3.254 ps (+1.03%), seen_02 lat7/GATE, 250 ps | -0.314 ps (-0.09%), seen_07 ff8/CLK, 50 ps | +3.291 ps (+1.07%), unseen_05 ff1/CLK, 250 ps | +0.269 ps (+0.09%), unseen_04 lat2/GATE, 250 ps |
+| ss | rise | +7.834 ps (+1.12%), seen_07 ff1/CLK, 50 ps | -1.016 ps (-0.24%), seen_05 lat8/GATE, 250 ps | +7.800 ps (+0.69%), unseen_07 ff1/CLK, 50 ps | -0.951 ps (-0.30%), unseen_02 lat8/GATE, 50 ps |
+| ss | fall | +3.103 ps (+0.73%), seen_02 ff1/CLK, 250 ps | -0.391 ps (-0.08%), seen_07 ff8/CLK, 50 ps | +3.123 ps (+0.76%), unseen_05 ff1/CLK, 250 ps | -0.382 ps (-0.08%), unseen_15 ff9/CLK, 50 ps |
+| ff | rise | +23.628 ps (+10.22%), seen_08 ff8/CLK, 50 ps | +1.604 ps (+0.41%), seen_07 ff1/CLK, 50 ps | +22.001 ps (+10.38%), unseen_05 ff1/CLK, 50 ps | +0.587 ps (+0.13%), unseen_15 lat1/GATE, 250 ps |
+| ff | fall | +2.971 ps (+1.18%), seen_08 ff8/CLK, 250 ps | +0.414 ps (+0.14%), seen_07 ff1/CLK, 250 ps | +2.940 ps (+1.20%), unseen_05 ff1/CLK, 250 ps | +0.218 ps (+0.09%), unseen_04 lat2/GATE, 250 ps |
+
+The charge-matched capacitance brings every largest error under 1.7 ps (0.41%), on the seen and the unseen nets, and it needs nothing but the run that measures the delay-matched one. A capacitance taken at the slew that reaches each pin, the other candidate, was not run, because it could not mend these misses: the real wire delays of unseen_02 and seen_08 are 0.4 to 2.7 ps against stage delays of 150 to 260 ps, so their pins see nearly the driver's own slew and would keep the capacitances that missed.
+
+The choice has a cost in the driver slew. The charge-matched pins hold the real ones' charge at their 50% point only. Past it the real pins draw more, as their larger delay-matched values show, so the drive stage's 20% to 80% slew at the driver pin is shorter than the real stage's. With the charge-matched model the studies above report the slew up to 18.4% short on the seen nets (seen_05, rise, ff, 50 ps CLK slew) and 15.0% on the unseen ones (unseen_05, rise, ff, 250 ps), and on the falling edge up to 5.2%. No row reads the driver slew. It enters the typ wire delay and the bounds through T_sat only, and the largest typ wire-delay error on the seen nets moved from 0.643 to 0.651 ps. Each study report and accuracy.md give the driver delay and slew of every net against the real stage (Clock gates against the real stage), and the accuracy bench prints the largest errors as driver_delay_error_ps and driver_slew_error_pct, which gate nothing.
 
 ## Runs
 
