@@ -465,12 +465,8 @@ proc ::irteb::loads::check_state {folder open values corner {prefix ""} {ramps {
         set label [string tolower $port]
         set index 0
         foreach ramp $ramps {
-            foreach name {high low} {
-                if {![dict exists $values ${prefix}open_${label}_${name}_$index]} {
-                    fail $folder "no ${prefix}open_${label}_${name}_$index in run.log"
-                }
-            }
-            set swing [expr {[dict get $values ${prefix}open_${label}_high_$index] - [dict get $values ${prefix}open_${label}_low_$index]}]
+            set swing [expr {[measured $folder $values ${prefix}open_${label}_high_$index]
+                - [measured $folder $values ${prefix}open_${label}_low_$index]}]
             if {$swing > $limit} {
                 fail $folder [format "%s swings by %.3f V during the measured edges of the %g ps ramp, so the cell changed state" \
                     $prefix$port $swing [expr {$ramp * 1e12}]]

@@ -869,17 +869,17 @@ proc ::irteb::real::drivers {drive real} {
                 fail $net "no drive-stage figures at input ramp [ps $input] ps"
             }
             foreach edge {rise fall} {
-                set record [dict create net $net input $input edge $edge]
+                set row [dict create net $net input $input edge $edge]
                 foreach key {delay slew} {
                     foreach {side source} [list typ [dict get $drive $net inputs $input] real $edges] {
                         if {![dict exists $source $edge $key] || ![string is double -strict [dict get $source $edge $key]]
                                 || !([dict get $source $edge $key] > 0)} {
                             fail $net "no positive $side driver $key at input ramp [ps $input] ps, $edge"
                         }
-                        dict set record ${side}_$key [dict get $source $edge $key]
+                        dict set row ${side}_$key [dict get $source $edge $key]
                     }
                 }
-                lappend records $record
+                lappend records $row
             }
         }
     }
