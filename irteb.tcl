@@ -47,7 +47,7 @@ proc study {arguments} {
         puts "$name = [dict get $accuracy $name]"
     }
     foreach {kind unit} {delay ps slew pct} {
-        lassign [::irteb::real::driver_worst [dict get $study accuracy drivers] $kind] value record
+        lassign [::irteb::real::worst [dict get $study accuracy drivers] $kind $unit] - record value
         puts [format "driver_%s_error_%s = %.3f at %s %s, CLK T_sat %s ps" $kind $unit $value [dict get $record net] \
             [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
     }

@@ -184,7 +184,7 @@ foreach kind {wire stage} {
 }
 # The drive stage's clock gate against the real stage's, figures that no row reads
 foreach {kind unit} {delay ps slew pct} {
-    lassign [::irteb::real::driver_worst $drivers $kind] value record
+    lassign [::irteb::real::worst $drivers $kind $unit] - record value
     puts [format "driver_%s_error_%s = %.6f" $kind $unit $value]
     puts stderr [format "worst driver %s error: %s, %s, CLK T_sat %s ps" $kind [dict get $record net] [dict get $record edge] \
         [::irteb::real::ps [dict get $record input]]]

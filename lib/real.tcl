@@ -832,27 +832,30 @@ proc ::irteb::real::figures {records listed} {
         listed_passing $passing misses $misses]
 }
 
-# Record with the largest typ error of KIND (wire or stage), in ps or in percent of the
-# real-stage delay (UNIT ps or pct)
+# Record with the largest typ error of KIND (wire or stage, or delay or slew of the driver
+# records), in ps or in percent of the real-stage figure (UNIT ps or pct). Returns the
+# error's magnitude, the record and the error with its sign, typ less real.
 proc ::irteb::real::worst {records kind unit} {
     set best ""
     set largest -Inf
+    set signed 0.0
     foreach record $records {
-        set error [expr {abs([dict get $record typ_$kind] - [dict get $record real_$kind])}]
+        set error [expr {[dict get $record typ_$kind] - [dict get $record real_$kind]}]
         if {$unit eq "pct"} {
             set error [expr {$error / [dict get $record real_$kind] * 100.0}]
         } else {
             set error [expr {$error * 1e12}]
         }
-        if {$error > $largest} {
-            set largest $error
+        if {abs($error) > $largest} {
+            set largest [expr {abs($error)}]
+            set signed $error
             set best $record
         }
     }
     if {$best eq ""} {
         fail accuracy "no record to take the worst $kind error of"
     }
-    list $largest $best
+    list $largest $best $signed
 }
 
 # The drive stage's clock gate on the linear tree against the real stage's clock gate on the
@@ -884,27 +887,6 @@ proc ::irteb::real::drivers {drive real} {
         }
     }
     return $records
-}
-
-# Driver record with the largest error of KIND (delay in ps, slew in percent of the real
-# stage's), and that error with its sign, typ less real
-proc ::irteb::real::driver_worst {records kind} {
-    set best ""
-    set largest -Inf
-    set signed 0.0
-    foreach record $records {
-        set error [expr {[dict get $record typ_$kind] - [dict get $record real_$kind]}]
-        set error [expr {$kind eq "slew" ? $error / [dict get $record real_$kind] * 100.0 : $error * 1e12}]
-        if {abs($error) > $largest} {
-            set largest [expr {abs($error)}]
-            set signed $error
-            set best $record
-        }
-    }
-    if {$best eq ""} {
-        fail accuracy "no driver record to take the worst $kind error of"
-    }
-    list $signed $best
 }
 
 # Nets listed for CORNER in a pending file, from rows "nets:NAME/CORNER reason"

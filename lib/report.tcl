@@ -35,7 +35,7 @@ proc ::irteb::report::write {path study command} {
     set slews [lmap slew [dict get $study slews] {ps $slew}]
     set lines {}
     lappend lines "# IRTEB enclosure study, corner [dict get $corner name]" ""
-    lappend lines "Made by `$command` on [dict size [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their measured capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
+    lappend lines "Made by `$command` on [dict size [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their delay-matched capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
 
     lappend lines "## Figures" ""
     lappend lines "| Figure | Step | Ramps |" "|---|---|---|"

@@ -239,24 +239,24 @@ proc driver_pair {delays slews} {
 test accuracy-driver-1 {a driver 22 ps slow and 15% fast, by hand: 172 - 150 ps and 85 / 100 ps} -body {
     lassign [driver_pair {172e-12 150e-12 100e-12 100e-12} {85e-12 100e-12 50e-12 50e-12}] drive real
     set records [::irteb::real::drivers $drive $real]
-    lassign [::irteb::real::driver_worst $records delay] delay delay_record
-    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    lassign [::irteb::real::worst $records delay ps] - delay_record delay
+    lassign [::irteb::real::worst $records slew pct] - slew_record slew
     list [llength $records] [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
 } -result {4 22.000 n1 -15.000 n1}
 
 test accuracy-driver-2 {unequal errors, the larger on the second net: its signed value is the worst, a negative one too} -body {
     lassign [driver_pair {101e-12 100e-12 97e-12 100e-12} {101e-12 100e-12 130e-12 100e-12}] drive real
     set records [::irteb::real::drivers $drive $real]
-    lassign [::irteb::real::driver_worst $records delay] delay delay_record
-    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    lassign [::irteb::real::worst $records delay ps] - delay_record delay
+    lassign [::irteb::real::worst $records slew pct] - slew_record slew
     list [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
 } -result {-3.000 n2 30.000 n2}
 
 test accuracy-driver-3 {unequal errors, the larger on the first net} -body {
     lassign [driver_pair {97e-12 100e-12 101e-12 100e-12} {130e-12 100e-12 101e-12 100e-12}] drive real
     set records [::irteb::real::drivers $drive $real]
-    lassign [::irteb::real::driver_worst $records delay] delay delay_record
-    lassign [::irteb::real::driver_worst $records slew] slew slew_record
+    lassign [::irteb::real::worst $records delay ps] - delay_record delay
+    lassign [::irteb::real::worst $records slew pct] - slew_record slew
     list [format %.3f $delay] [dict get $delay_record net] [format %.3f $slew] [dict get $slew_record net]
 } -result {-3.000 n1 30.000 n1}
 
@@ -278,8 +278,8 @@ test accuracy-driver-6 {a garbled drive-stage delay fails} -body {
 } -returnCodes error -result {n1: no positive typ driver delay at input ramp 100.000 ps, rise}
 
 test accuracy-driver-7 {no records to take a worst of fails} -body {
-    ::irteb::real::driver_worst {} slew
-} -returnCodes error -result {accuracy: no driver record to take the worst slew error of}
+    ::irteb::real::worst {} slew pct
+} -returnCodes error -result {accuracy: no record to take the worst slew error of}
 
 test accuracy-driver-8 {the report gives each net, ramp and edge with both delays and slews} -body {
     lassign [driver_pair {172e-12 150e-12 100e-12 100e-12} {85e-12 100e-12 50e-12 50e-12}] drive real
