@@ -8,7 +8,7 @@ CELLS = sky130_fd_sc_hd__dlclkp_2 \
 # Debian packages that the product runs, as COMMAND:PACKAGE
 PACKAGES = parallel:parallel gnuplot:gnuplot-nox flock:util-linux
 # Tools of the machine that no Debian package here provides
-TOOLS = tclsh ngspice signoff
+TOOLS = tclsh ngspice sta signoff
 
 .PHONY: study test netlists signoff deps
 

@@ -51,6 +51,18 @@ proc study {arguments} {
         puts [format "driver_%s_error_%s = %.3f at %s %s, CLK T_sat %s ps" $kind $unit $value [dict get $record net] \
             [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
     }
+    set sta [dict get $study sta]
+    set figures [dict get $sta figures]
+    foreach name {sta_warnings liberty_warnings} {
+        puts "$name = [dict get $figures $name]"
+    }
+    puts [format "spef_cap_error_pct = %.6f at %s" [dict get $figures spef_cap_error_pct] [dict get $figures cap_net]]
+    puts [format "spef_res_error_pct = %.6f at %s" [dict get $figures spef_res_error_pct] [dict get $figures res_pin]]
+    foreach unit {ps pct} {
+        lassign [::irteb::real::worst [dict get $sta records] wire $unit sta] - record value
+        puts [format "sta_wire_error_%s = %.3f at %s %s/%s %s, CLK T_sat %s ps" $unit $value [dict get $record net] \
+            [dict get $record instance] [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
+    }
     dict for {net excess} [dict get $accuracy misses] {
         puts [format "miss = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]
     }

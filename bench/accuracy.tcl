@@ -4,12 +4,7 @@ foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
 }
 set started [clock milliseconds]
 
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "bench/accuracy.tcl: $name is not set; this bench runs under signoff"
-        exit 1
-    }
-}
+::irteb::bench::need bench/accuracy.tcl {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST}
 
 # SAMPLE
 # Unseen nets only, taken in file order. At tt on one core a real-stage deck of 444
@@ -147,20 +142,21 @@ if {[catch {
     }
     set figures [::irteb::real::figures $records $judged]
     set drivers [::irteb::real::drivers $drive [dict get $real nets]]
+
+    # OPENSTA
+    # OpenSTA's own wire delay on the sample's SPEF against the real stage, a figure only
+    set sta [::irteb::study::outputs $env(SIGNOFF_DIR) $tech $accepted $slews $records]
+    set sta_lines [::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] \
+        [dict get $tech thresholds]]
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
-        "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers
+        "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers $sta_lines
 
     set peak [expr {max($drive_peak, [dict get $real figures ngspice_peak_mb])}]
     foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }
 } message options]} {
-    if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
-        puts stderr "bench/accuracy.tcl: $message"
-    } else {
-        puts stderr "bench/accuracy.tcl: [dict get $options -errorinfo]"
-    }
-    exit 1
+    ::irteb::bench::stop bench/accuracy.tcl $message $options
 }
 
 dict for {net reason} $refused {
@@ -188,6 +184,17 @@ foreach {kind unit} {delay ps slew pct} {
     puts [format "driver_%s_error_%s = %.6f" $kind $unit $value]
     puts stderr [format "worst driver %s error: %s, %s, CLK T_sat %s ps" $kind [dict get $record net] [dict get $record edge] \
         [::irteb::real::ps [dict get $record input]]]
+}
+# OpenSTA's wire delay against the real stage, figures that no row reads
+foreach unit {ps pct} {
+    lassign [::irteb::real::worst [dict get $sta records] wire $unit sta] - record value
+    puts [format "sta_wire_error_%s = %.6f" $unit $value]
+    puts stderr [format "worst OpenSTA wire-delay error in %s: %s %s/%s, %s, CLK T_sat %s ps" $unit [dict get $record net] \
+        [dict get $record instance] [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
+}
+puts "sta_warnings = [dict get $sta figures sta_warnings]"
+foreach text [::irteb::sta::warnings [dict get $sta session]] {
+    puts stderr "OpenSTA: $text"
 }
 dict for {net value} [dict get $figures misses] {
     puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \

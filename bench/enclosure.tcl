@@ -4,12 +4,7 @@ foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
 }
 set started [clock milliseconds]
 
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "bench/enclosure.tcl: $name is not set; this bench runs under signoff"
-        exit 1
-    }
-}
+::irteb::bench::need bench/enclosure.tcl {SIGNOFF_DIR SIGNOFF_CORNER}
 
 # Seen and unseen trees and the hand-made fault cases, all at this corner, each behind a
 # step and behind the ramps that its clock gate puts out at the default input slews.
@@ -19,12 +14,7 @@ if {[catch {
     set study [::irteb::study::enclosure $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER) $files [file join $root build netlists]]
     ::irteb::report::write [file join $env(SIGNOFF_DIR) report.md] $study "tclsh bench/enclosure.tcl"
 } message options]} {
-    if {[lindex [dict get $options -errorcode] 0] eq "IRTEB"} {
-        puts stderr "bench/enclosure.tcl: $message"
-    } else {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
+    ::irteb::bench::stop bench/enclosure.tcl $message $options
 }
 
 set figures [dict get $study figures]

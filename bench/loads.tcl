@@ -4,12 +4,7 @@ foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
 }
 set started [clock milliseconds]
 
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "bench/loads.tcl: $name is not set; this bench runs under signoff"
-        exit 1
-    }
-}
+::irteb::bench::need bench/loads.tcl {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST}
 
 # REFERENCE SETUP
 # The reference keeps its own deck, edge labels and inversion, and shares nothing with
@@ -250,8 +245,7 @@ if {[catch {
     puts stderr "longest deck: $deck"
     puts [format "longest_deck_s = %.1f" $seconds]
     puts [format "ngspice_peak_mb = %.1f" $peak]
-} message]} {
-    puts stderr "bench/loads.tcl: $message"
-    exit 1
+} message options]} {
+    ::irteb::bench::stop bench/loads.tcl $message $options
 }
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

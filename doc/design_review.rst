@@ -134,3 +134,38 @@ The shared cores, the deck cuts, the coarser drive step, the single load-pin dec
      - low
      - The reference deck is started before the product's stage and collected after it.
      - run_s and longest_deck_s of the loads bench
+
+Outputs
+-------
+
+Two choices of the plan for the SPEF and the rows of the plan's second review round (Design review of the IRTEB plan, section Second round) that the outputs bench answers. The numbers in the first column are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SPEF
+     - OpenSTA warns (1654) on an internal node whose name is neither a pin nor NET:N, and drops the node.
+     - high
+     - Internal nodes are NET:N with the tree's node index N; a pin's node is INSTANCE:PIN.
+     - tests/outputs.test (outputs-spef-hand-1 gives the names of the one-segment net; outputs-sta-warning-1 renames one node and the warning is counted); sta_warnings in the outputs bench
+   * - SPEF
+     - A SPEF that held the pin capacitance as well would load every pin twice, because OpenSTA adds the Liberty's.
+     - high
+     - *CAP holds the wire alone and the header says PIN_CAP NONE; OpenSTA adds the kit Liberty's pin capacitance.
+     - tests/outputs.test (outputs-spef-hand-1, wire capacitance only; outputs-sta-hand-1, OpenSTA's wire capacitance is the hand total and its wire delay the Elmore delay with the Liberty's pin capacitance); spef_cap_error in the outputs bench
+   * - 13
+     - The outputs bench had to leave missed nets out of the SDF but ran no real stage. Adding one would cost about 5,400 core-seconds a CI.
+     - high
+     - The outputs bench runs no ngspice: it writes the SPEF and the top from the trees and keeps the SPEF rows. The SDF rows go to the accuracy bench, whose real stage gives the leave-out.
+     - bench/outputs.tcl (no ngspice, run_s about 1 s a corner); the SDF rows are a later issue, listed in signoff/pending
+   * - 15
+     - Example 2.1 (1 ohm and 1 F in all) in a bench that runs the drive stage gives a 5e4 s settling gap, and the deck hits signoff's time-out, which catches no fault.
+     - high
+     - Benches take only nets in physical units; Example 2.1 stays a unit test.
+     - bench/outputs.tcl leaves example21.net out by name; tests/rctree.test and tests/enclosure.test keep it

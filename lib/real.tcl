@@ -708,8 +708,9 @@ proc ::irteb::real::levels {thresholds edge} {
 
 # Single-pole wire delay (typ) of every load pin, at the T_sat that the drive stage
 # measured on the linear tree with the pin capacitances taken at that T_sat, and the typ
-# stage delay, the drive stage's driver delay plus that. Returns NET -> TSAT_IN -> EDGE
-# -> {delay D pins {LOAD {instance cell pin wire stage}}}.
+# stage delay, the drive stage's driver delay plus that, with Elmore and the bound delays of
+# the same pin at the same T_sat. Returns NET -> TSAT_IN -> EDGE -> {delay D pins {LOAD
+# {instance cell pin wire stage bounds}}}, bounds as ::irteb::bounds::delays gives them.
 proc ::irteb::real::typ {tech loadcaps files drive} {
     set thresholds [dict get $tech thresholds]
     set result {}
@@ -734,10 +735,12 @@ proc ::irteb::real::typ {tech loadcaps files drive} {
                         continue
                     }
                     incr load
-                    set wire [dict get [::irteb::bounds::delays [dict get $values td] [dict get $values tr] \
-                        [dict get $values tp] [dict get $values tpi] $tsat $from $to] single]
+                    set bounds [::irteb::bounds::delays [dict get $values td] [dict get $values tr] \
+                        [dict get $values tp] [dict get $values tpi] $tsat $from $to]
+                    set wire [dict get $bounds single]
                     dict set result $net $input $edge pins $load [dict create instance [dict get $output instance] \
-                        cell [dict get $output cell] pin [dict get $output pin] wire $wire stage [expr {$delay + $wire}]]
+                        cell [dict get $output cell] pin [dict get $output pin] wire $wire stage [expr {$delay + $wire}] \
+                        bounds $bounds]
                 }
             }
         }
@@ -776,10 +779,14 @@ proc ::irteb::real::compare {typ real} {
                     }
                     set wire [dict get $reference wire]
                     set stage [dict get $reference stage]
-                    lappend records [dict create net $net input $input edge $edge load $load \
+                    set record [dict create net $net input $input edge $edge load $load \
                         instance [dict get $estimate instance] cell [dict get $estimate cell] pin [dict get $estimate pin] \
                         typ_wire [dict get $estimate wire] real_wire $wire wire_excess [excess [dict get $estimate wire] $wire] \
                         typ_stage [dict get $estimate stage] real_stage $stage stage_excess [excess [dict get $estimate stage] $stage]]
+                    if {[dict exists $estimate bounds]} {
+                        dict set record bounds [dict get $estimate bounds]
+                    }
+                    lappend records $record
                 }
             }
         }
@@ -832,15 +839,16 @@ proc ::irteb::real::figures {records listed} {
         listed_passing $passing misses $misses]
 }
 
-# Record with the largest typ error of KIND (wire or stage, or delay or slew of the driver
-# records), in ps or in percent of the real-stage figure (UNIT ps or pct). Returns the
-# error's magnitude, the record and the error with its sign, typ less real.
-proc ::irteb::real::worst {records kind unit} {
+# Record with the largest error of KIND (wire or stage, or delay or slew of the driver
+# records), in ps or in percent of the real-stage figure (UNIT ps or pct), of the typ figure
+# or of another ESTIMATE (sta for OpenSTA's wire delay). Returns the error's magnitude, the
+# record and the error with its sign, estimate less real.
+proc ::irteb::real::worst {records kind unit {estimate typ}} {
     set best ""
     set largest -Inf
     set signed 0.0
     foreach record $records {
-        set error [expr {[dict get $record typ_$kind] - [dict get $record real_$kind]}]
+        set error [expr {[dict get $record ${estimate}_$kind] - [dict get $record real_$kind]}]
         if {$unit eq "pct"} {
             set error [expr {$error / [dict get $record real_$kind] * 100.0}]
         } else {
@@ -1041,12 +1049,8 @@ proc ::irteb::real::report_lines {records real figures listed {refused {}} {driv
     return $lines
 }
 
-proc ::irteb::real::report {path records real figures listed command {refused {}} {drivers {}}} {
+proc ::irteb::real::report {path records real figures listed command {refused {}} {drivers {}} {more {}}} {
     set lines [list "# IRTEB accuracy" "" "Made by `$command`." ""]
-    lappend lines {*}[report_lines $records $real $figures $listed $refused $drivers]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    lappend lines {*}[report_lines $records $real $figures $listed $refused $drivers] "" {*}$more
+    ::irteb::spice::write_lines $path $lines
 }

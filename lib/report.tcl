@@ -144,14 +144,18 @@ proc ::irteb::report::write {path study command} {
         lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {} \
             {} [dict get $accuracy drivers]]
         lappend lines ""
-        lappend lines "Not run in this study: SPEF, SDF, OpenSTA and the kit comparison."
+    }
+    if {[dict exists $study sta]} {
+        set sta [dict get $study sta]
+        lappend lines {*}[::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] $thresholds]
+    }
+    if {[dict exists $study accuracy] && [dict exists $study sta]} {
+        lappend lines "Not run in this study: SDF and the kit comparison."
+    } elseif {[dict exists $study sta]} {
+        lappend lines "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."
     } else {
-        lappend lines "Not run here: the real stage (the accuracy bench runs it), SPEF, SDF, OpenSTA and the kit comparison."
+        lappend lines "Not run here: the real stage (the accuracy bench runs it), SPEF, OpenSTA, SDF and the kit comparison."
     }
 
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    ::irteb::spice::write_lines $path $lines
 }

@@ -288,6 +288,15 @@ proc ::irteb::spice::read_file {path} {
     return $text
 }
 
+# LINES into PATH, one a line, its folder made first. Returns PATH.
+proc ::irteb::spice::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
 # Seconds that ngspice ran in a run folder, from the times that the job wrote once it
 # held a core slot and once ngspice ended; empty when either is missing or garbled.
 proc ::irteb::spice::run_seconds {folder} {

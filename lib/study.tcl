@@ -28,11 +28,13 @@ proc ::irteb::study::case_files {folders} {
 
 # Every net file is read and built before the first deck, so that a broken file costs no
 # simulation. Pin capacitances are not known yet, so each load pin that the loads stage
-# can measure stands in with 0 F for this check alone.
+# can measure stands in with 0 F. Returns the trees, which serve the SPEF and the top,
+# since these hold the wire alone.
 proc ::irteb::study::check_files {files tech} {
     set known [::irteb::loads::pins]
     set drivers [dict keys $::irteb::drive::drivers]
     set stand_in [dict create]
+    set trees {}
     foreach key $known {
         dict set stand_in $key {rise 0.0 fall 0.0}
     }
@@ -45,13 +47,14 @@ proc ::irteb::study::check_files {files tech} {
                     "$file:[dict get $load line]: $key is not a load pin that IRTEB measures ([join $known {, }])"
             }
         }
-        ::irteb::rctree::build $parsed $tech $stand_in
+        lappend trees [::irteb::rctree::build $parsed $tech $stand_in]
         set driver [dict get $parsed driver]
         if {[dict get $driver cell] ni $drivers} {
             return -code error -errorcode {IRTEB NETFILE} \
                 "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
         }
     }
+    return $trees
 }
 
 # One corner: technology, load-pin capacitances and the clock gates on their linear trees
@@ -134,9 +137,22 @@ proc ::irteb::study::run {build corner files netlists {slews {}}} {
     set accuracy [::irteb::real::compare $typ [dict get $real nets]]
     dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}] \
         drivers [::irteb::real::drivers $nets [dict get $real nets]]]
+    dict set study sta [outputs $build $tech $files [dict get $study slews] $accuracy]
     dict set study figures ngspice_peak_mb [expr {max([dict get $study figures ngspice_peak_mb],
         [dict get $real figures ngspice_peak_mb])}]
     return $study
+}
+
+# The SPEF and the top of the nets, OpenSTA's session on them, its figures, and its wire
+# delays beside the accuracy RECORDS (none when no real stage ran).
+proc ::irteb::study::outputs {build tech files slews records} {
+    set trees [check_files $files $tech]
+    set written [::irteb::sta::outputs $build $trees]
+    set session [::irteb::sta::run [file join $build sta] [dict get $tech corner liberty] [dict get $written verilog] \
+        [dict get $written spef] $trees $slews]
+    set wires [::irteb::sta::wire_delays $session [dict get $tech thresholds] $slews]
+    dict create session $session figures [::irteb::sta::figures $session $trees [dict get $written spef]] \
+        records [::irteb::sta::join_records $records $wires] spef [dict get $written spef] verilog [dict get $written verilog]
 }
 
 # Least and greatest driver slew (Liberty definition) of each clock gate and edge, over

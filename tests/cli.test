@@ -74,5 +74,29 @@ test cli-8 {a slew that is not a number is one line} -body {
     irteb $env(PATH) study -slews {50 fast} -build [file join $scratch slews_build]
 } -result {1 {{irteb: -slews: "fast" is not a slew in ps}}}
 
+# BENCHES
+
+# Runs a bench in its own process with the given environment; returns the exit status and
+# the lines of stderr.
+proc bench {name environment} {
+    set stderr [file join $::scratch bench_stderr.txt]
+    set status [catch {
+        exec env -i PATH=$::env(PATH) PDK_ROOT=$::env(PDK_ROOT) {*}$environment \
+            [info nameofexecutable] [file join $::root bench $name.tcl] >/dev/null 2>$stderr
+    }]
+    set channel [open $stderr r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list $status $lines
+}
+
+test cli-bench-1 {a bench outside signoff stops with one line naming the variable} -body {
+    bench outputs {}
+} -result {1 {{bench/outputs.tcl: SIGNOFF_DIR is not set; this bench runs under signoff}}}
+
+test cli-bench-2 {a corner that the product does not know stops the outputs bench with one line} -body {
+    bench outputs [list SIGNOFF_DIR=[file join $::scratch bench_nokit] SIGNOFF_CORNER=nokit]
+} -result {1 {{bench/outputs.tcl: nokit: unknown corner, expected one of tt, ss, ff}}}
+
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,406 @@
+namespace eval ::irteb::sta {
+    variable program sta
+    # The Dartu, Menezes and Pileggi effective capacitance with Elmore wire delays, named so
+    # that the session does not depend on OpenSTA's default.
+    variable calculator dmp_ceff_elmore
+    variable period 2000.0          ;# ps; every arrival stays within a few periods
+    variable phases {liberty verilog link spef constraints report}
+    variable number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    variable script [file join [file dirname [file dirname [file normalize [info script]]]] sta wire_delay.tcl]
+}
+
+proc ::irteb::sta::fail {where message} {
+    return -code error -errorcode {IRTEB STA} "$where: $message"
+}
+
+# SESSION
+
+# Nets of the session as NET {CLK_PORT DRIVER_PIN {LOAD_PIN ...}}, pins as INSTANCE/PIN
+proc ::irteb::sta::pins {trees} {
+    set nets {}
+    foreach tree $trees {
+        set driver [dict get $::irteb::drive::drivers [dict get $tree driver cell] pin]
+        set loads [lmap output [::irteb::verilog::loads $tree] {
+            string cat [::irteb::verilog::load_instance $tree $output] / [dict get $output pin]
+        }]
+        lappend nets [dict get $tree net] [list [::irteb::verilog::clock_port $tree] \
+            [::irteb::verilog::driver_instance $tree]/$driver $loads]
+    }
+    return $nets
+}
+
+proc ::irteb::sta::session_lines {liberty verilog spef trees slews} {
+    variable calculator
+    variable period
+    set lines [list "# Written by lib/sta.tcl: the inputs of sta/wire_delay.tcl for one study."]
+    foreach {name value} [list liberty [file normalize $liberty] verilog [file normalize $verilog] \
+            top $::irteb::verilog::module spef [file normalize $spef] calculator $calculator period $period \
+            slews [lmap slew $slews {format %.6f [expr {$slew * 1e12}]}] nets [pins $trees]] {
+        lappend lines [list set $name $value]
+    }
+    lappend lines [list source $::irteb::sta::script]
+    return $lines
+}
+
+# The top and the SPEF of TREES in BUILD (nets.v and nets.spef). Returns their paths.
+proc ::irteb::sta::outputs {build trees} {
+    dict create verilog [::irteb::verilog::write [file join $build nets.v] $trees] \
+        spef [::irteb::spef::write [file join $build nets.spef] $trees]
+}
+
+# One OpenSTA session on the written top and SPEF of TREES with the corner's kit Liberty,
+# in FOLDER. SLEWS are the CLK input slews in seconds. Returns the parsed session.
+proc ::irteb::sta::run {folder liberty verilog spef trees slews} {
+    variable program
+    ::irteb::spice::need $program
+    set session [file join $folder session.tcl]
+    set log [file join $folder session.log]
+    ::irteb::spice::write_lines $session [session_lines $liberty $verilog $spef $trees $slews]
+    set status [catch {exec $program -no_init -no_splash -exit $session >& $log} message options]
+    if {$status} {
+        set errors {}
+        if {[file isfile $log]} {
+            set errors [lsearch -all -inline -regexp [split [::irteb::spice::read_file $log] \n] {^Error}]
+        }
+        if {![llength $errors]} {
+            set errors [list $message]
+        }
+        fail $log "OpenSTA stopped: [lindex $errors 0]"
+    }
+    parse $log [pins $trees] [lmap slew $slews {format %.6f [expr {$slew * 1e12}]}]
+}
+
+# PARSER
+# Every line of the session's log is known: the step lines of sta/wire_delay.tcl, warnings
+# and errors, and the lines of report_net and report_arrival. Any other line, a missing
+# net, pin or arrival, or a number that does not read stops the study with the file and line.
+proc ::irteb::sta::parse {log nets slews} {
+    variable phases
+    variable number
+    if {![file isfile $log]} {
+        fail $log "no OpenSTA log"
+    }
+    set lines [split [::irteb::spice::read_file $log] \n]
+    set phase ""
+    set warnings [dict create]
+    set reports [dict create]
+    set arrivals [dict create]
+    set net ""
+    set slew ""
+    set pin ""
+    set block ""
+    set ended 0
+    set program ""
+    set line 0
+    foreach text $lines {
+        incr line
+        set where $log:$line
+        if {[string trim $text] eq ""} {
+            continue
+        }
+        if {$ended} {
+            fail $where "a line after the session's end: $text"
+        }
+        if {[regexp {^IRTEB program (.+)$} $text -> program]} {
+            if {$line != 1 && $phase ne ""} {
+                fail $where "the program line out of place"
+            }
+        } elseif {[regexp {^IRTEB phase (\S+)$} $text -> name]} {
+            set next [lindex $phases [expr {[lsearch -exact $phases $phase] + 1}]]
+            if {$name ne $next} {
+                fail $where "step $name where $next was due"
+            }
+            set phase $name
+            set block ""
+        } elseif {[regexp {^(Warning|Error)( [0-9]+)?: (.*)$} $text -> kind code message]} {
+            if {$phase eq ""} {
+                fail $where "OpenSTA printed before the session began: $text"
+            }
+            dict lappend warnings $phase [string trim "$kind$code: $message"]
+        } elseif {$phase eq ""} {
+            fail $where "not a line of the session: $text"
+        } elseif {[regexp {^IRTEB net (\S+)$} $text -> net]} {
+            if {$phase ne "report" || ![dict exists $nets $net] || [dict exists $reports $net]} {
+                fail $where "report of net $net out of place"
+            }
+            dict set reports $net [dict create wire {} drivers {} loads {} line $line]
+            set block net
+        } elseif {[regexp {^IRTEB slew (\S+)$} $text -> slew]} {
+            if {$phase ne "report" || $slew ni $slews || [dict exists $arrivals $slew]} {
+                fail $where "slew $slew out of place"
+            }
+            dict set arrivals $slew {}
+            set block ""
+        } elseif {[regexp {^IRTEB arrival (\S+) (\S+)$} $text -> net pin]} {
+            if {$slew eq "" || ![dict exists $nets $net]} {
+                fail $where "arrival of $net $pin out of place"
+            }
+            lassign [dict get $nets $net] port driver loads
+            if {$pin ne $driver && $pin ni $loads} {
+                fail $where "$pin is not a pin of net $net"
+            }
+            if {[dict exists $arrivals $slew $net $pin]} {
+                fail $where "a second arrival of $pin at slew $slew"
+            }
+            dict set arrivals $slew $net $pin {}
+            set block arrival
+        } elseif {$text eq "IRTEB end"} {
+            if {$phase ne "report"} {
+                fail $where "the session ended in step $phase"
+            }
+            set ended 1
+        } elseif {$block eq "arrival"} {
+            if {![regexp {^\((\S+) ([\^v])\) r (\S+):(\S+) f (\S+):(\S+)$} $text -> clock sense rise_min rise_max fall_min fall_max]} {
+                fail $where "not an arrival line: $text"
+            }
+            if {$clock ne [lindex [dict get $nets $net] 0]} {
+                fail $where "arrival of clock $clock at a pin of net $net"
+            }
+            # The clock gates do not invert: a rising clock edge gives only a rising arrival.
+            set edge [expr {$sense eq "^" ? "rise" : "fall"}]
+            set other [expr {$sense eq "^" ? "fall" : "rise"}]
+            set values [dict create rise [list $rise_min $rise_max] fall [list $fall_min $fall_max]]
+            if {[dict get $values $other] ne {--- ---}} {
+                fail $where "a $other arrival from the clock's $edge edge: $text"
+            }
+            lassign [dict get $values $edge] least greatest
+            foreach value [list $least $greatest] {
+                if {![regexp "^$number\$" $value]} {
+                    fail $where "arrival \"$value\" is not a number"
+                }
+            }
+            if {$least != $greatest} {
+                fail $where "min and max arrivals differ with one Liberty: $text"
+            }
+            if {[dict exists $arrivals $slew $net $pin $edge]} {
+                fail $where "a second $edge arrival of $pin"
+            }
+            dict set arrivals $slew $net $pin $edge [expr {$greatest * 1e-12}]
+        } elseif {$block eq "net"} {
+            parse_net_line $where $text reports $net
+        } else {
+            fail $where "not a line of step $phase: $text"
+        }
+    }
+    if {!$ended} {
+        fail $log "the session did not reach its end"
+    }
+    if {$program eq ""} {
+        fail $log "no program line"
+    }
+
+    # Every net reported with its pins, every pin with both arrivals at every slew
+    dict for {net figures} $nets {
+        lassign $figures port driver loads
+        if {![dict exists $reports $net]} {
+            fail $log "no report_net of net $net"
+        }
+        set report [dict get $reports $net]
+        if {[llength [dict get $report wire]] != 2} {
+            fail $log "report_net of $net gives no wire capacitance"
+        }
+        if {[dict get $report drivers] ne [list $driver]} {
+            fail $log "report_net of $net gives driver pins [dict get $report drivers], not $driver"
+        }
+        if {[lsort [dict keys [dict get $report loads]]] ne [lsort $loads]} {
+            fail $log "report_net of $net gives load pins [dict keys [dict get $report loads]], not $loads"
+        }
+        foreach slew $slews {
+            foreach pin [concat [list $driver] $loads] {
+                foreach edge {rise fall} {
+                    if {![dict exists $arrivals $slew $net $pin $edge]} {
+                        fail $log "no $edge arrival of $pin at slew $slew ps"
+                    }
+                }
+            }
+        }
+    }
+    set liberty [expr {[dict exists $warnings liberty] ? [dict get $warnings liberty] : {}}]
+    set ours [dict remove $warnings liberty]
+    dict create program $program warnings $ours liberty_warnings $liberty reports $reports arrivals $arrivals \
+        nets $nets slews $slews
+}
+
+# One line of report_net into the report of NET
+proc ::irteb::sta::parse_net_line {where text reports_name net} {
+    variable number
+    upvar 1 $reports_name reports
+    if {[regexp "^Net (\\S+)\$" $text -> name]} {
+        if {$name ne $net} {
+            fail $where "report of net $name where $net was asked for"
+        }
+    } elseif {[regexp "^ (Pin|Wire|Total) capacitance: ($number)(?:-($number))?\$" $text -> kind least greatest]} {
+        if {$greatest eq ""} {
+            set greatest $least
+        }
+        if {$kind eq "Wire"} {
+            dict set reports $net wire [list [expr {$least * 1e-15}] [expr {$greatest * 1e-15}]]
+        }
+    } elseif {[regexp {^ Number of (drivers|loads|pins): [0-9]+$} $text]} {
+    } elseif {$text in {"Driver pins" "Load pins"}} {
+    } elseif {[regexp {^ (\S+) output \((\S+)\)$} $text -> pin cell]} {
+        dict with reports $net {
+            lappend drivers $pin
+        }
+    } elseif {[regexp "^ (\\S+) input \\((\\S+)\\) ($number)(?:-($number))?\$" $text -> pin cell least greatest]} {
+        if {$greatest eq ""} {
+            set greatest $least
+        }
+        dict set reports $net loads $pin [dict create cell $cell capacitance [list [expr {$least * 1e-15}] [expr {$greatest * 1e-15}]]]
+    } else {
+        fail $where "not a line of report_net: $text"
+    }
+}
+
+# FIGURES
+
+# Warnings and errors of the session, other than the kit Liberty's: their count and texts
+proc ::irteb::sta::warnings {session} {
+    set texts {}
+    dict for {phase list} [dict get $session warnings] {
+        foreach text $list {
+            lappend texts "$phase: $text"
+        }
+    }
+    return $texts
+}
+
+# Largest relative difference, in percent, between OpenSTA's wire capacitance of a net (both
+# ends of what report_net gives) and the tree's own total. Returns the percentage and the net.
+proc ::irteb::sta::cap_error {session trees} {
+    set worst -1.0
+    set at ""
+    foreach tree $trees {
+        set net [dict get $tree net]
+        if {![dict exists $session reports $net]} {
+            fail $net "OpenSTA did not report this net"
+        }
+        set total [::irteb::spef::wire_total $tree]
+        if {!($total > 0)} {
+            fail [dict get $tree path] "net $net has no wire capacitance to compare"
+        }
+        foreach value [dict get $session reports $net wire] {
+            set error [expr {abs($value - $total) / $total * 100.0}]
+            if {$error > $worst} {
+                set worst $error
+                set at $net
+            }
+        }
+    }
+    if {$at eq ""} {
+        fail sta "no net to compare"
+    }
+    list $worst $at
+}
+
+# OpenSTA's wire delay of every load pin: the arrival at the load pin less the arrival at
+# the driver pin, per edge. Inputs are keyed by the CLK ramp's T_sat, as in the drive stage.
+# Returns NET -> TSAT -> EDGE -> LOAD (1, 2, ... in file order) -> seconds.
+proc ::irteb::sta::wire_delays {session thresholds slews} {
+    set result [dict create]
+    foreach slew $slews label [dict get $session slews] {
+        set input [::irteb::drive::slew_to_tsat $thresholds rise $slew]
+        dict for {net figures} [dict get $session nets] {
+            lassign $figures port driver loads
+            set arrivals [dict get $session arrivals $label $net]
+            foreach edge {rise fall} {
+                set start [dict get $arrivals $driver $edge]
+                set load 0
+                foreach pin $loads {
+                    dict set result $net $input $edge [incr load] [expr {[dict get $arrivals $pin $edge] - $start}]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# Accuracy records of the real stage with OpenSTA's wire delay of the same pin, edge and input
+# added as sta_wire.
+proc ::irteb::sta::join_records {records wires} {
+    lmap record $records {
+        set key [list [dict get $record net] [dict get $record input] [dict get $record edge] [dict get $record load]]
+        if {![dict exists $wires {*}$key]} {
+            fail [dict get $record net] "no OpenSTA wire delay for [dict get $record instance]/[dict get $record pin], [dict get $record edge], CLK T_sat [::irteb::real::ps [dict get $record input]] ps"
+        }
+        dict set record sta_wire [dict get $wires {*}$key]
+    }
+}
+
+# Figures of one session on the written SPEF of TREES: OpenSTA's warnings, the kit Liberty's
+# apart, and the largest capacitance and resistance differences.
+proc ::irteb::sta::figures {session trees spef} {
+    lassign [cap_error $session $trees] cap cap_net
+    lassign [::irteb::spef::res_error $spef $trees] res res_net res_pin
+    dict create sta_warnings [llength [warnings $session]] liberty_warnings [llength [dict get $session liberty_warnings]] \
+        spef_cap_error_pct $cap cap_net $cap_net spef_res_error_pct $res res_net $res_net res_pin $res_pin
+}
+
+# Load-pin capacitances that OpenSTA added from the kit Liberty, CELL/PIN -> {least greatest}
+proc ::irteb::sta::pin_caps {session} {
+    set result [dict create]
+    dict for {net report} [dict get $session reports] {
+        dict for {pin values} [dict get $report loads] {
+            dict set result [dict get $values cell]/[lindex [split $pin /] end] [dict get $values capacitance]
+        }
+    }
+    return $result
+}
+
+# REPORT
+# The OpenSTA section of a study or of the accuracy bench: the session's figures and per pin,
+# edge and input slew Elmore, single-pole, the four bound delays, OpenSTA's wire delay and the
+# real stage's.
+proc ::irteb::sta::report_lines {session figures records thresholds} {
+    variable calculator
+    set ps ::irteb::real::ps
+    set lines [list "## OpenSTA" ""]
+    lappend lines "[dict get $session program] read the corner's kit Liberty, the top (nets.v) and the SPEF (nets.spef) that this run wrote, with the delay calculator $calculator. Each clock gate's CLK port is a propagated clock whose input transition is the CLK slew. OpenSTA's wire delay of a load pin is its arrival less the arrival at the driver pin (report_arrival). The SPEF holds the wire alone; OpenSTA adds the kit Liberty's pin capacitance." ""
+    lappend lines "| Figure | Value |" "|---|---|"
+    lappend lines "| warnings and errors of OpenSTA on the top, the SPEF, the link and the timing | [dict get $figures sta_warnings] |"
+    lappend lines "| warnings of the kit Liberty | [dict get $figures liberty_warnings] |"
+    lappend lines "| largest difference of OpenSTA's wire capacitance from the tree's (%) | [format %.6f [dict get $figures spef_cap_error_pct]] ([dict get $figures cap_net]) |"
+    lappend lines "| largest difference of the SPEF's driver-to-pin resistance from the tree's R_ii (%) | [format %.6f [dict get $figures spef_res_error_pct]] ([dict get $figures res_net] [dict get $figures res_pin]) |"
+    if {[llength $records]} {
+        foreach unit {ps pct} {
+            lassign [::irteb::real::worst $records wire $unit sta] - record signed
+            lappend lines "| largest OpenSTA wire-delay error against the real stage ([expr {$unit eq "ps" ? "ps" : "%"}]) | [format %.3f $signed] ([dict get $record net] [dict get $record instance]/[dict get $record pin], [dict get $record edge]) |"
+        }
+    }
+    lappend lines ""
+    set texts [concat [warnings $session] [lmap text [dict get $session liberty_warnings] {string cat "kit Liberty: " $text}]]
+    if {[llength $texts]} {
+        lappend lines "Warnings:" ""
+        foreach text $texts {
+            lappend lines "- $text"
+        }
+        lappend lines ""
+    }
+    lappend lines "Pin capacitance that OpenSTA took from the kit Liberty (fF, least and greatest that report_net gives):" ""
+    lappend lines "| Pin | Least | Greatest |" "|---|---|---|"
+    dict for {pin values} [pin_caps $session] {
+        lappend lines "| $pin | [format %.4f [expr {[lindex $values 0] * 1e15}]] | [format %.4f [expr {[lindex $values 1] * 1e15}]] |"
+    }
+    lappend lines ""
+    if {![llength $records]} {
+        lappend lines "No real stage ran, so OpenSTA's wire delays are not set beside ngspice here."
+        return $lines
+    }
+    lappend lines "### Wire delays by method" ""
+    lappend lines "Wire delays in ps from the driver pin at its output threshold to the load pin at its input threshold. Elmore is T_D. Single-pole and the bounds are taken at the T_sat that the drive stage measured; a lower delay bound comes from the upper voltage bound and the other way round. The CLK slew is the Liberty slew set on the port. Errors are OpenSTA less real." ""
+    lappend lines "| Net | CLK slew (ps) | Edge | Pin | Elmore | Single-pole | Lower, original | Lower, tightened | Upper, tightened | Upper, original | OpenSTA | Real | Error (ps) | Error (%) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach record $records {
+        set slew [expr {[dict get $record input] * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+        set bounds [dict get $record bounds]
+        set error [expr {[dict get $record sta_wire] - [dict get $record real_wire]}]
+        set row "| [dict get $record net] | [$ps $slew] | [dict get $record edge] | [dict get $record instance]/[dict get $record pin] |"
+        foreach key {elmore single min_original min max max_original} {
+            append row " [$ps [dict get $bounds $key]] |"
+        }
+        append row " [$ps [dict get $record sta_wire]] | [$ps [dict get $record real_wire]] | [$ps $error] | [format %.2f [expr {$error / [dict get $record real_wire] * 100.0}]] |"
+        lappend lines $row
+    }
+    lappend lines ""
+    return $lines
+}

@@ -2,11 +2,13 @@
 
 IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin: the tree takes the capacitance that matches the pin's own 50% delay, and the clock gate's simulation the one that matches the charge the pin draws up to that point. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
 
+Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog top (nets.v), has OpenSTA read them with the corner's kit Liberty, and sets OpenSTA's own wire delay of every load pin beside Elmore, the single-pole estimate, the four bound delays and the real stage in build/CORNER/report.md. OpenSTA's figure is neither a bound nor ours: it is the tool's estimate with the kit's pin capacitance.
+
 The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
 
 ## Set-up
 
-The project needs Tcl 8.6 with tcllib, ngspice 45, GNU parallel, gnuplot, the sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/irteb.toml` is signed off. `make signoff` runs it with IRTEB_SHARED set, as .ci/run does, so that decks with equal inputs simulate once in that run.
+The project needs Tcl 8.6 with tcllib, ngspice 45, OpenSTA (`sta`), GNU parallel, gnuplot, the sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/irteb.toml` is signed off. `make signoff` runs it with IRTEB_SHARED set, as .ci/run does, so that decks with equal inputs simulate once in that run.
 
 ```
 make study     # the default study: tests/cases/seen at tt, report in build/tt/report.md
@@ -20,7 +22,8 @@ Each of the two commands first runs `make deps`, which installs the Debian packa
 | Path | Holds |
 |---|---|
 | irteb.tcl | command line |
-| lib/ | technology, netlists, load pins, RC trees, bounds, ngspice runs, enclosure, report, test cases |
+| lib/ | technology, netlists, load pins, RC trees, bounds, ngspice runs, enclosure, SPEF, Verilog top, OpenSTA session, report, test cases |
+| sta/ | the OpenSTA Tcl of a study's session |
 | decks/ | SPICE deck templates |
 | bench/ | sign-off bench commands |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |

@@ -262,6 +262,51 @@ The charge-matched capacitance brings every largest error under 1.7 ps (0.41%), 
 
 The choice has a cost in the driver slew. The charge-matched pins hold the real ones' charge at their 50% point only. Past it the real pins draw more, as their larger delay-matched values show, so the drive stage's 20% to 80% slew at the driver pin is shorter than the real stage's. With the charge-matched model the studies above report the slew up to 18.4% short on the seen nets (seen_05, rise, ff, 50 ps CLK slew) and 15.0% on the unseen ones (unseen_05, rise, ff, 250 ps), and on the falling edge up to 5.2%. No row reads the driver slew. It enters the typ wire delay and the bounds through T_sat only, and the largest typ wire-delay error on the seen nets moved from 0.643 to 0.651 ps. Each study report and accuracy.md give the driver delay and slew of every net against the real stage (Clock gates against the real stage), and the accuracy bench prints the largest errors as driver_delay_error_ps and driver_slew_error_pct, which gate nothing.
 
+## Outputs
+
+### SPEF and the top
+
+Each study writes its nets as one SPEF file, build/CORNER/nets.spef (IEEE 1481-1998, `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM`, `*L_UNIT 1 HENRY`), and one Verilog top, build/CORNER/nets.v (lib/spef.tcl and lib/verilog.tcl).
+
+- Each net is one `*D_NET` whose total is the tree's wire capacitance. `*CONN` names the clock gate's GCLK as `*I INSTANCE:GCLK O` and each load pin as `*I INSTANCE:PIN I`.
+- `*CAP` holds each node's grounded wire capacitance and `*RES` each pi section, via and resistor of the tree that the bounds use, so the SPEF and the bounds describe one circuit. Values are written in fF and ohm with six decimals.
+- Internal nodes are NET:N, with N the node's index in the tree, because OpenSTA warns (1654) on any other name and drops the node. A node that carries a load pin takes the pin's name. Where several pins sit on one node (trunk_with_spur), the further pins are joined to the first by a resistor of 0 ohm.
+- Pin capacitance is not written (`*DESIGN_FLOW "PIN_CAP NONE"`), because OpenSTA adds the Liberty's.
+- The top has one module, `nets`, with one input port NET_CLK for each clock gate's CLK. Each clock gate has GATE tied high, and SCE low on sdlclkp_4, as in the drive stage. Each load cell has the held inputs of the loads stage, and its outputs are left open. A pair of held levels (DE of edfxtp_1) is tied to its second level, the one that it keeps through the measured edges.
+- Instances keep the net files' names, prefixed with the net's name (seen_01_ff1), and the clock gate takes the name of its node (seen_01_drv). A name that is not a Verilog identifier, or that is used twice, stops the study with the net file and line.
+
+### OpenSTA session
+
+One OpenSTA session a study (sta/wire_delay.tcl, with its inputs written by lib/sta.tcl into build/CORNER/sta/session.tcl) reads the corner's kit Liberty (sky130_fd_sc_hd__tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95 from $PDK_ROOT), the top and the SPEF.
+
+- It names its delay calculator, dmp_ceff_elmore (the Dartu, Menezes and Pileggi effective capacitance with Elmore wire delays), rather than taking OpenSTA's default. The installed OpenSTA is 3.1.0, and each report names the version that ran.
+- It defines one clock for each CLK port, with a 2 ns period, and propagates it. For each input slew of the study it sets that transition on the CLK ports (the Liberty slew, 20% to 80%, as in the drive stage). For every load pin it then reads the arrival at the driver pin and at the load pin, rise and fall, with `report_arrival -digits 7`. OpenSTA's wire delay of a pin is the difference. `report_net -digits 7` gives each net's wire capacitance and the pin capacitance that OpenSTA added.
+- Report units are set to ps and fF after the Liberty is read. Set before it, in a trial, they changed how the Liberty's own tables were read: a 50 ps transition was looked up as 50 ns.
+- The session prints a line before each step (Liberty, top, link, SPEF, constraints, reports). Every warning or error that OpenSTA prints is counted with its step and text, and the kit Liberty's own are counted apart. Every line of the log must be a step line, a warning, or a line of report_net or report_arrival. An unknown line, a number that does not read, a net or pin missing from the reports, a rise arrival from a falling clock edge, unequal min and max arrivals, or a session that stops before its end stops the study with the log's file and line.
+- OpenSTA keeps times as 32-bit floats, so an arrival near 1.2 ns (a falling edge) carries steps of about 1.2e-4 ps.
+
+OpenSTA added the kit Liberty's rise_capacitance on the rising edge and fall_capacitance on the falling one. On the one-segment hand net (12 um of met1 to one dfrtp_2 CLK, tests/outputs.test) its wire delay at tt came out 25.482 fs rising and 23.926 fs falling, against Elmore delays worked by hand of 25.483 fs with the rise capacitance (1.870 fF) and 23.887 fs with the fall capacitance (1.721 fF). On a short wire its delay is thus the Elmore delay. On the hand net branch_loads (1 kohm, then 2 kohm to one pin and 0.5 kohm to the other) it was 8.283 ps rising at the 50 ps CLK slew, 2.3% under the Elmore delay of 8.480 ps, because the calculator applies the Elmore time constant to its model of the driver's ramp.
+
+### Outputs bench
+
+bench/outputs.tcl runs the tech and tree stages at every corner on every generated net (seen and unseen), the fault cases and the hand nets in physical units: 42 nets and 234 load pins. It writes the SPEF and the top and runs one OpenSTA session on them. It runs no ngspice: the SPEF holds wire R and C only, and OpenSTA takes the pin capacitance from the kit Liberty. Example 2.1 of the Standley and Wyatt memo (1 ohm and 1/6 F a node) stays a unit test and is left out by name, because its farads would mean nothing to OpenSTA.
+
+| Row | Figure | Limit |
+|---|---|---|
+| sta_warnings | warnings and errors of OpenSTA reading the top and the SPEF, linking and timing them; the kit Liberty's are printed apart as liberty_warnings | max 0 |
+| spef_cap_error | largest difference between OpenSTA's wire capacitance of a net (report_net) and the tree's own total, over all nets | max 0.1% |
+| spef_res_error | largest difference between the resistance from the driver pin to a load pin along the written SPEF's *RES path, in our own reading of the file, and the tree's R_ii | max 0.1% |
+
+In `signoff sim signoff/irteb.toml outputs --corner CORNER` at tt, ss and ff, OpenSTA printed no warning, and the kit Liberty none. spef_cap_error was 8.2e-5%, 8.5e-5% and 8.5e-5%, the 32-bit floats of OpenSTA's sum, and spef_res_error 1.7e-5%, 1.6e-5% and 2.0e-5%, the six decimals of the written resistances. The bench took about 1 s a corner.
+
+The planted fault tests/faults/spef_units.patch writes every capacitance in pF while the header keeps `*C_UNIT 1 FF`. OpenSTA then reads each wire 1,000 times too small, and spef_cap_error reads 99.9% at every corner.
+
+### OpenSTA against the real stage
+
+A study and the accuracy bench set OpenSTA's wire delay of every pin, edge and CLK slew beside Elmore, the single-pole estimate, the four bound delays and the real stage (report section OpenSTA). The accuracy bench prints OpenSTA's largest error against its reference as sta_wire_error_ps and sta_wire_error_pct, figures that no row reads.
+
+In the default study at tt (`tclsh irteb.tcl study`) OpenSTA's wire delay was short of the real stage's by up to 3.225 ps (6.45%, seen_07 ff8/CLK, rising, 250 ps CLK slew) and by up to 10.65% (0.097 ps, seen_08 lat11/GATE, rising, 50 ps). On the same pins the single-pole estimate was 0.30 ps and 0.03 ps short. OpenSTA loads each pin with the Liberty's one rise capacitance (1.870 fF for dfrtp_2 CLK at tt), while the delay-matched capacitance of the same pin grows with its ramp, to 2.155 fF at a 490 ps T_sat (Load pins, Measured capacitances).
+
 ## Runs
 
 Every deck runs in its own folder under the build folder's runs/, as one ngspice process with one thread, and GNU parallel keeps a job log of each stage. A deck that fails, a measure that finds nothing or a missing output stops the study with the folder's name.
