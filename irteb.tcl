@@ -53,6 +53,7 @@ proc study {arguments} {
     }
     set sta [dict get $study sta]
     set figures [dict get $sta figures]
+    ::irteb::sta::tell [dict get $sta session]
     foreach name {sta_warnings liberty_warnings} {
         puts "$name = [dict get $figures $name]"
     }

@@ -193,9 +193,7 @@ foreach unit {ps pct} {
         [dict get $record instance] [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
 }
 puts "sta_warnings = [dict get $sta figures sta_warnings]"
-foreach text [::irteb::sta::warnings [dict get $sta session]] {
-    puts stderr "OpenSTA: $text"
-}
+::irteb::sta::tell [dict get $sta session]
 dict for {net value} [dict get $figures misses] {
     puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \
         [expr {$net in $listed ? " (listed)" : ""}]]

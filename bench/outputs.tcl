@@ -32,12 +32,7 @@ if {[catch {
 }
 
 set warnings [::irteb::sta::warnings $session]
-foreach text $warnings {
-    puts stderr "OpenSTA: $text"
-}
-foreach text [dict get $session liberty_warnings] {
-    puts stderr "OpenSTA, kit Liberty: $text"
-}
+::irteb::sta::tell $session
 puts "sta_warnings = [llength $warnings]"
 puts "liberty_warnings = [llength [dict get $session liberty_warnings]]"
 puts stderr "largest capacitance difference: $cap_net"

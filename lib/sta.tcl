@@ -265,6 +265,16 @@ proc ::irteb::sta::warnings {session} {
     return $texts
 }
 
+# Every warning of the session on stderr, the kit Liberty's marked as such
+proc ::irteb::sta::tell {session} {
+    foreach text [warnings $session] {
+        puts stderr "OpenSTA: $text"
+    }
+    foreach text [dict get $session liberty_warnings] {
+        puts stderr "OpenSTA, kit Liberty: $text"
+    }
+}
+
 # Largest relative difference, in percent, between OpenSTA's wire capacitance of a net (both
 # ends of what report_net gives) and the tree's own total. Returns the percentage and the net.
 proc ::irteb::sta::cap_error {session trees} {

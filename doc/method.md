@@ -297,13 +297,23 @@ bench/outputs.tcl runs the tech and tree stages at every corner on every generat
 | spef_cap_error | largest difference between OpenSTA's wire capacitance of a net (report_net) and the tree's own total, over all nets | max 0.1% |
 | spef_res_error | largest difference between the resistance from the driver pin to a load pin along the written SPEF's *RES path, in our own reading of the file, and the tree's R_ii | max 0.1% |
 
-In `signoff sim signoff/irteb.toml outputs --corner CORNER` at tt, ss and ff, OpenSTA printed no warning, and the kit Liberty none. spef_cap_error was 8.2e-5%, 8.5e-5% and 8.5e-5%, the 32-bit floats of OpenSTA's sum, and spef_res_error 1.7e-5%, 1.6e-5% and 2.0e-5%, the six decimals of the written resistances. The bench took about 1 s a corner.
+In the CI run of `signoff run signoff/irteb.toml` at commit d845b0d, OpenSTA printed no warning at tt, ss or ff, and the kit Liberty none. spef_cap_error was 8.2e-5%, 8.5e-5% and 8.5e-5%, the 32-bit floats of OpenSTA's sum, and spef_res_error 1.7e-5%, 1.6e-5% and 2.0e-5%, the six decimals of the written resistances. The bench took 1.5, 1.3 and 1.1 s.
 
 The planted fault tests/faults/spef_units.patch writes every capacitance in pF while the header keeps `*C_UNIT 1 FF`. OpenSTA then reads each wire 1,000 times too small, and spef_cap_error reads 99.9% at every corner.
 
 ### OpenSTA against the real stage
 
 A study and the accuracy bench set OpenSTA's wire delay of every pin, edge and CLK slew beside Elmore, the single-pole estimate, the four bound delays and the real stage (report section OpenSTA). The accuracy bench prints OpenSTA's largest error against its reference as sta_wire_error_ps and sta_wire_error_pct, figures that no row reads.
+
+In the same CI run the accuracy bench gave these largest errors of OpenSTA's wire delay against the real stage, OpenSTA less real, over the eight sample nets, both edges and both CLK slews:
+
+| Corner | Largest in ps | Largest in % |
+|---|---|---|
+| tt | -1.260 ps (-3.09%), unseen_07 ff4/CLK, rise, 50 ps | -8.45% (-0.195 ps), unseen_05 lat3/GATE, rise, 250 ps |
+| ss | -1.007 ps (-1.87%), unseen_07 ff4/CLK, rise, 250 ps | +2.88% (+0.096 ps), unseen_02 ff7/CLK, rise, 250 ps |
+| ff | -1.595 ps (-5.15%), unseen_07 ff4/CLK, rise, 50 ps | -18.46% (-0.317 ps), unseen_05 lat3/GATE, rise, 250 ps |
+
+Every one of these lies within the specification's 2 ps, and OpenSTA's delay lay between the tightened bounds on each of these pins. The large percentages come from wires of 1.7 to 2.3 ps.
 
 In the default study at tt (`tclsh irteb.tcl study`) OpenSTA's wire delay was short of the real stage's by up to 3.225 ps (6.45%, seen_07 ff8/CLK, rising, 250 ps CLK slew) and by up to 10.65% (0.097 ps, seen_08 lat11/GATE, rising, 50 ps). On the same pins the single-pole estimate was 0.30 ps and 0.03 ps short. OpenSTA loads each pin with the Liberty's one rise capacitance (1.870 fF for dfrtp_2 CLK at tt), while the delay-matched capacitance of the same pin grows with its ramp, to 2.155 fF at a 490 ps T_sat (Load pins, Measured capacitances).
 
