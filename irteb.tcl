@@ -64,6 +64,20 @@ proc study {arguments} {
         puts [format "sta_wire_error_%s = %.3f at %s %s/%s %s, CLK T_sat %s ps" $unit $value [dict get $record net] \
             [dict get $record instance] [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
     }
+    set sdf [dict get $sta sdf]
+    dict for {net excess} [dict get $sdf left_out] {
+        puts [format "sdf_left_out = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]
+    }
+    dict for {slew paths} [dict get $sdf files] {
+        puts "sdf = [lindex $paths 0]"
+    }
+    set sdf_figures [dict get $sdf figures]
+    if {[dict size $sdf_figures]} {
+        foreach name {sdf_error_ps sdf_file_error_ps path_error_pct path_outside_ps} {
+            puts [format "%s = %.6f" $name [dict get $sdf_figures $name]]
+        }
+        puts "sdf_unannotated = [llength [dict get $sdf_figures unannotated]]"
+    }
     dict for {net excess} [dict get $accuracy misses] {
         puts [format "miss = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]
     }

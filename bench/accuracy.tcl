@@ -145,9 +145,11 @@ if {[catch {
 
     # OPENSTA
     # OpenSTA's own wire delay on the sample's SPEF against the real stage, a figure only
-    set sta [::irteb::study::outputs $env(SIGNOFF_DIR) $tech $accepted $slews $records]
-    set sta_lines [::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] \
-        [dict get $tech thresholds]]
+    # The SDF of the sample leaves out every net that misses by this run's own real stage,
+    # listed or not, and its timed paths are judged over every net that it holds.
+    set sta [::irteb::study::outputs $env(SIGNOFF_DIR) $tech $accepted $slews $records $typ]
+    set sta_lines [concat [::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] \
+        [dict get $tech thresholds]] [::irteb::sdf::report_lines [dict get $sta sdf] [dict get $tech thresholds]]]
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
         "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers $sta_lines
 
@@ -194,6 +196,34 @@ foreach unit {ps pct} {
 }
 puts "sta_warnings = [dict get $sta figures sta_warnings]"
 ::irteb::sta::tell [dict get $sta session]
+
+# SDF and timed paths. With every net left out there is nothing to judge, and the rows'
+# figures are not printed, so those rows fail.
+set sdf [dict get $sta sdf]
+dict for {net excess} [dict get $sdf left_out] {
+    puts stderr [format "left out of the SDF: %s by %.3f ps" $net [expr {$excess * 1e12}]]
+}
+puts "sdf_nets = [llength [dict get $sdf nets]]"
+puts "sdf_left_out = [dict size [dict get $sdf left_out]]"
+set sdf_figures [dict get $sdf figures]
+if {[dict size $sdf_figures]} {
+    puts [format "sdf_error_ps = %.6f" [dict get $sdf_figures sdf_error_ps]]
+    puts stderr "largest read-back difference: [dict get $sdf_figures readback_at]"
+    puts [format "sdf_file_error_ps = %.6f" [dict get $sdf_figures sdf_file_error_ps]]
+    puts "sdf_unannotated = [llength [dict get $sdf_figures unannotated]]"
+    foreach arc [dict get $sdf_figures unannotated] {
+        puts stderr "not annotated: $arc"
+    }
+    puts [format "path_error_pct = %.6f" [dict get $sdf_figures path_error_pct]]
+    puts [format "path_outside_ps = %.6f" [dict get $sdf_figures path_outside_ps]]
+    foreach {name key} {path_error error_at path_outside outside_at} {
+        set record [dict get $sdf_figures $key]
+        puts stderr [format "worst %s: %s %s/%s, %s, CLK T_sat %s ps" $name [dict get $record net] [dict get $record instance] \
+            [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
+    }
+} else {
+    puts stderr "no net is in the SDF: sdf_error_ps, sdf_unannotated, path_error_pct and path_outside_ps are not given"
+}
 dict for {net value} [dict get $figures misses] {
     puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \
         [expr {$net in $listed ? " (listed)" : ""}]]

@@ -22,13 +22,13 @@ The table keeps the result. The last column names the test file or the signoff r
    * - 2
      - An unseen net misses the typ limit at one pin at ss and is dropped from the SDF, while the typ and stage rows were taken over SDF nets only. With the PMOS fault every net misses, the rows see an empty set, and signoff ignores ``nets:`` rows, so the gate could never fail.
      - high
-     - typ_excess_ps and stage_excess_ps are taken over every unseen net that is not on the committed list. The SDF leaves out exactly the listed nets, and listed_passing (max 0) takes a mended net off the list.
+     - typ_excess_ps and stage_excess_ps are taken over every unseen net that is not on the committed list. The SDF leaves out every net that misses by the run's own real stage, listed or not (row 12 of Outputs), and listed_passing (max 0) takes a mended net off the list.
      - spec rows typ_excess, stage_excess and listed_passing of the accuracy bench, which take every unlisted net of the sample and fail when every net is listed, tests/accuracy.test (listed nets left out, one mended net, every net listed, a listed net outside the sample)
    * - 3
      - OpenSTA's SDF reader keeps only min and max, and ``write_sdf -include_typ`` writes typ as their mean at 3 digits in ns. A correct SDF read back 0.25 ps off in typ against a bar of 0.001 ps.
      - high
      - The read-back compares min and max, written back with ``-digits 7``. The typ field is checked by our own SDF reader and on the one-segment net worked by hand.
-     - later issue (outputs bench sdf_error_ps, test on the one-segment net)
+     - spec row sdf_error of the accuracy bench (the SDF rows moved there, row 13 of Outputs below); tests/sdf.test (sdf-readback-1, a read-back 0.0011 ps off; sdf-file-1, a typ field 0.002 ps off found by our own reading; sdf-hand-1 to 3 on the one-segment net)
    * - 4
      - The rise and fall pin capacitances are swapped in lib/loads.tcl, and the planned second measurement ran the same code on the same extraction, so cap_error_pct stayed near 0. The swap moves wire delay by only 0.1 to 0.4 ps, inside the typ limit.
      - high
@@ -73,7 +73,7 @@ The table keeps the result. The last column names the test file or the signoff r
 Second review
 -------------
 
-A later review of the plan found two more faults. Nothing was simulated for them, and both concern parts that are not built yet. They stand in signoff/pending until the part that fixes them lands.
+A later review of the plan found two more faults. Nothing was simulated for them. Row 12 is mended by the SDF writer; row 13 concerns the kit comparison, which is not built yet, and stands in signoff/pending until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ A later review of the plan found two more faults. Nothing was simulated for them
      - A net that misses the typ limit is written to the SDF unless CI has already listed it. A net of a user's study, or of the seen set, that misses would go out as a good net.
      - high
      - Built with the outputs stage. In a study, the outputs stage reads the real-stage errors of its corner, leaves out every net over the limit and reports it by name with its error.
-     - lib/real.tcl names every net of a study over the limit with its error in the study report (::irteb::real::figures, misses). The SDF writer that is to leave them out is a later issue, listed in signoff/pending.
+     - lib/sdf.tcl leaves out every net over the limit by the run's own real-stage errors and the report names it with its error (tests/sdf.test sdf-leave-1 to 4: a wire delay 0.1 ps past the limit, a stage delay 10.4% off, a net within the limit, every net left out)
    * - 13
      - A single kit median pooled over driver delay, output slew and pin capacitance can pass with every driver slew 30% off, because 40 of the 72 errors sit at 5% and set the median.
      - high
@@ -138,7 +138,7 @@ The shared cores, the deck cuts, the coarser drive step, the single load-pin dec
 Outputs
 -------
 
-Two choices of the plan for the SPEF and the rows of the plan's second review round (Design review of the IRTEB plan, section Second round) that the outputs bench answers. The numbers in the first column are those of that review.
+Two choices of the plan for the SPEF and the rows of the plan's second review round (Design review of the IRTEB plan, section Second round) that the outputs, the SDF and the timed paths answer. The numbers in the first column are those of that review.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,17 @@ Two choices of the plan for the SPEF and the rows of the plan's second review ro
      - The outputs bench had to leave missed nets out of the SDF but ran no real stage. Adding one would cost about 5,400 core-seconds a CI.
      - high
      - The outputs bench runs no ngspice: it writes the SPEF and the top from the trees and keeps the SPEF rows. The SDF rows go to the accuracy bench, whose real stage gives the leave-out.
-     - bench/outputs.tcl (no ngspice, run_s about 1 s a corner); the SDF rows are a later issue, listed in signoff/pending
+     - bench/outputs.tcl (no ngspice, run_s about 1 s a corner); the SDF rows sdf_error, sdf_unannotated, sdf_sta_warnings and path_error in the accuracy bench
+   * - 12
+     - unseen_05 at ff missed only on its stage delay (10.38%), with every wire delay inside. The leave-out looked at the wire delay only, so the net stayed in the SDF with its IOPATH, and its timed path was skipped as listed.
+     - high
+     - A net is left out when its wire delay or its typ stage delay misses; path_error is taken over every net that the SDF holds, listed or not.
+     - tests/sdf.test (sdf-leave-1 and 2, a stage delay 10.4% off leaves its net out); path_error of the accuracy bench
+   * - 14
+     - On a one-net top with a correct SDF, OpenSTA reports 3 arcs annotated and 5 not: the CLK input net and the load cells' own arcs. A count of all unannotated arcs could never be 0.
+     - high
+     - Only the written clock gates' CLK to GCLK arcs and the written nets' GCLK to load-pin arcs are counted.
+     - tests/sdf.test (sdf-hand-3 gives 0 on the one-segment net; sdf-unannotated-1 gives 1 with its INTERCONNECT deleted; sdf-unannotated-2, a net that the SDF does not hold is not counted); sdf_unannotated of the accuracy bench
    * - 15
      - Example 2.1 (1 ohm and 1 F in all) in a bench that runs the drive stage gives a 5e4 s settling gap, and the deck hits signoff's time-out, which catches no fault.
      - high

@@ -148,9 +148,12 @@ proc ::irteb::report::write {path study command} {
     if {[dict exists $study sta]} {
         set sta [dict get $study sta]
         lappend lines {*}[::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] $thresholds]
+        if {[dict exists $sta sdf]} {
+            lappend lines {*}[::irteb::sdf::report_lines [dict get $sta sdf] $thresholds]
+        }
     }
     if {[dict exists $study accuracy] && [dict exists $study sta]} {
-        lappend lines "Not run in this study: SDF and the kit comparison."
+        lappend lines "Not run in this study: the kit comparison."
     } elseif {[dict exists $study sta]} {
         lappend lines "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."
     } else {

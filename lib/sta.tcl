@@ -4,7 +4,7 @@ namespace eval ::irteb::sta {
     # that the session does not depend on OpenSTA's default.
     variable calculator dmp_ceff_elmore
     variable period 2000.0          ;# ps; every arrival stays within a few periods
-    variable phases {liberty verilog link spef constraints report}
+    variable phases {liberty verilog link spef constraints report sdf}
     variable number {[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
     variable script [file join [file dirname [file dirname [file normalize [info script]]]] sta wire_delay.tcl]
 }
@@ -29,13 +29,36 @@ proc ::irteb::sta::pins {trees} {
     return $nets
 }
 
-proc ::irteb::sta::session_lines {liberty verilog spef trees slews} {
+proc ::irteb::sta::label {slew} {
+    format %.6f [expr {$slew * 1e12}]
+}
+
+# The SDF part of a session: SLEW {BOUNDS_SDF TYP_SDF BACK_SDF} for each input slew (label
+# in ps), and the timed nets, NET {CLK_PORT {LOAD_PIN ...}}, those of TREES in WRITTEN.
+proc ::irteb::sta::sdf_inputs {files trees written} {
+    set sdfs {}
+    dict for {slew paths} $files {
+        lappend sdfs [label $slew] [lmap path $paths {file normalize $path}]
+    }
+    set timed {}
+    foreach {net figures} [pins $trees] {
+        if {$net in $written} {
+            lappend timed $net [list [lindex $figures 0] [lindex $figures 2]]
+        }
+    }
+    dict create sdfs $sdfs timed $timed
+}
+
+proc ::irteb::sta::session_lines {liberty verilog spef trees slews {sdf {}}} {
     variable calculator
     variable period
     set lines [list "# Written by lib/sta.tcl: the inputs of sta/wire_delay.tcl for one study."]
+    if {![dict size $sdf]} {
+        set sdf [dict create sdfs {} timed {}]
+    }
     foreach {name value} [list liberty [file normalize $liberty] verilog [file normalize $verilog] \
             top $::irteb::verilog::module spef [file normalize $spef] calculator $calculator period $period \
-            slews [lmap slew $slews {format %.6f [expr {$slew * 1e12}]}] nets [pins $trees]] {
+            slews [lmap slew $slews {label $slew}] nets [pins $trees] sdfs [dict get $sdf sdfs] timed [dict get $sdf timed]] {
         lappend lines [list set $name $value]
     }
     lappend lines [list source $::irteb::sta::script]
@@ -49,13 +72,14 @@ proc ::irteb::sta::outputs {build trees} {
 }
 
 # One OpenSTA session on the written top and SPEF of TREES with the corner's kit Liberty,
-# in FOLDER. SLEWS are the CLK input slews in seconds. Returns the parsed session.
-proc ::irteb::sta::run {folder liberty verilog spef trees slews} {
+# in FOLDER. SLEWS are the CLK input slews in seconds. SDF, from sdf_inputs, adds the SDF
+# files and the timed nets. Returns the parsed session.
+proc ::irteb::sta::run {folder liberty verilog spef trees slews {sdf {}}} {
     variable program
     ::irteb::spice::need $program
     set session [file join $folder session.tcl]
     set log [file join $folder session.log]
-    ::irteb::spice::write_lines $session [session_lines $liberty $verilog $spef $trees $slews]
+    ::irteb::spice::write_lines $session [session_lines $liberty $verilog $spef $trees $slews $sdf]
     set status [catch {exec $program -no_init -no_splash -exit $session >& $log} message options]
     if {$status} {
         set errors {}
@@ -67,26 +91,34 @@ proc ::irteb::sta::run {folder liberty verilog spef trees slews} {
         }
         fail $log "OpenSTA stopped: [lindex $errors 0]"
     }
-    parse $log [pins $trees] [lmap slew $slews {format %.6f [expr {$slew * 1e12}]}]
+    parse $log [pins $trees] [lmap slew $slews {label $slew}] $sdf
 }
 
 # PARSER
 # Every line of the session's log is known: the step lines of sta/wire_delay.tcl, warnings
-# and errors, and the lines of report_net and report_arrival. Any other line, a missing
-# net, pin or arrival, or a number that does not read stops the study with the file and line.
-proc ::irteb::sta::parse {log nets slews} {
+# and errors, and the lines of report_net, report_arrival and report_annotated_delay. Any
+# other line, a missing net, pin or arrival, or a number that does not read stops the study
+# with the file and line.
+proc ::irteb::sta::parse {log nets slews {sdf {}}} {
     variable phases
-    variable number
     if {![file isfile $log]} {
         fail $log "no OpenSTA log"
     }
+    if {![dict size $sdf]} {
+        set sdf [dict create sdfs {} timed {}]
+    }
+    set sdf_slews [dict keys [dict get $sdf sdfs]]
+    set timed_nets [dict get $sdf timed]
     set lines [split [::irteb::spice::read_file $log] \n]
     set phase ""
     set warnings [dict create]
     set reports [dict create]
     set arrivals [dict create]
+    set timed [dict create]
+    set annotations [dict create]
     set net ""
     set slew ""
+    set kind ""
     set pin ""
     set block ""
     set ended 0
@@ -101,10 +133,11 @@ proc ::irteb::sta::parse {log nets slews} {
         if {$ended} {
             fail $where "a line after the session's end: $text"
         }
-        if {[regexp {^IRTEB program (.+)$} $text -> program]} {
-            if {$line != 1 && $phase ne ""} {
+        if {[regexp {^IRTEB program (.+)$} $text -> name]} {
+            if {$phase ne "" || $program ne ""} {
                 fail $where "the program line out of place"
             }
+            set program $name
         } elseif {[regexp {^IRTEB phase (\S+)$} $text -> name]} {
             set next [lindex $phases [expr {[lsearch -exact $phases $phase] + 1}]]
             if {$name ne $next} {
@@ -112,11 +145,11 @@ proc ::irteb::sta::parse {log nets slews} {
             }
             set phase $name
             set block ""
-        } elseif {[regexp {^(Warning|Error)( [0-9]+)?: (.*)$} $text -> kind code message]} {
+        } elseif {[regexp {^(Warning|Error)( [0-9]+)?: (.*)$} $text -> level code message]} {
             if {$phase eq ""} {
                 fail $where "OpenSTA printed before the session began: $text"
             }
-            dict lappend warnings $phase [string trim "$kind$code: $message"]
+            dict lappend warnings $phase [string trim "$level$code: $message"]
         } elseif {$phase eq ""} {
             fail $where "not a line of the session: $text"
         } elseif {[regexp {^IRTEB net (\S+)$} $text -> net]} {
@@ -132,7 +165,7 @@ proc ::irteb::sta::parse {log nets slews} {
             dict set arrivals $slew {}
             set block ""
         } elseif {[regexp {^IRTEB arrival (\S+) (\S+)$} $text -> net pin]} {
-            if {$slew eq "" || ![dict exists $nets $net]} {
+            if {$phase ne "report" || $slew eq "" || ![dict exists $nets $net]} {
                 fail $where "arrival of $net $pin out of place"
             }
             lassign [dict get $nets $net] port driver loads
@@ -144,38 +177,52 @@ proc ::irteb::sta::parse {log nets slews} {
             }
             dict set arrivals $slew $net $pin {}
             set block arrival
+        } elseif {[regexp {^IRTEB sdf (\S+) (bounds|typ)$} $text -> slew kind]} {
+            if {$phase ne "sdf" || $slew ni $sdf_slews || [dict exists $timed $slew $kind]} {
+                fail $where "SDF $kind at slew $slew out of place"
+            }
+            dict set timed $slew $kind {}
+            set block ""
+        } elseif {[regexp {^IRTEB annotation (\S+)$} $text -> name]} {
+            if {$phase ne "sdf" || $name ne $slew || $kind ne "bounds" || [dict exists $annotations $slew]} {
+                fail $where "annotation at slew $name out of place"
+            }
+            dict set annotations $slew [dict create table {} arcs {}]
+            set block annotation
+        } elseif {[regexp {^IRTEB timed (\S+) (\S+) (\S+) (\S+)$} $text -> name which net pin]} {
+            if {$phase ne "sdf" || $name ne $slew || $which ne $kind || ![dict exists $timed_nets $net]} {
+                fail $where "timed arrival of $net $pin out of place"
+            }
+            lassign [dict get $timed_nets $net] port loads
+            if {$pin ne $port && $pin ni $loads} {
+                fail $where "$pin is not the clock port or a load pin of net $net"
+            }
+            if {[dict exists $timed $slew $kind $net $pin]} {
+                fail $where "a second timed arrival of $pin"
+            }
+            dict set timed $slew $kind $net $pin {}
+            set block timed
         } elseif {$text eq "IRTEB end"} {
-            if {$phase ne "report"} {
+            if {$phase ne [expr {[llength $sdf_slews] ? "sdf" : "report"}]} {
                 fail $where "the session ended in step $phase"
             }
             set ended 1
         } elseif {$block eq "arrival"} {
-            if {![regexp {^\((\S+) ([\^v])\) r (\S+):(\S+) f (\S+):(\S+)$} $text -> clock sense rise_min rise_max fall_min fall_max]} {
-                fail $where "not an arrival line: $text"
-            }
-            if {$clock ne [lindex [dict get $nets $net] 0]} {
-                fail $where "arrival of clock $clock at a pin of net $net"
-            }
-            # The clock gates do not invert: a rising clock edge gives only a rising arrival.
-            set edge [expr {$sense eq "^" ? "rise" : "fall"}]
-            set other [expr {$sense eq "^" ? "fall" : "rise"}]
-            set values [dict create rise [list $rise_min $rise_max] fall [list $fall_min $fall_max]]
-            if {[dict get $values $other] ne {--- ---}} {
-                fail $where "a $other arrival from the clock's $edge edge: $text"
-            }
-            lassign [dict get $values $edge] least greatest
-            foreach value [list $least $greatest] {
-                if {![regexp "^$number\$" $value]} {
-                    fail $where "arrival \"$value\" is not a number"
-                }
-            }
-            if {$least != $greatest} {
-                fail $where "min and max arrivals differ with one Liberty: $text"
-            }
+            lassign [arrival_line $where $text [lindex [dict get $nets $net] 0] 0] edge least greatest
             if {[dict exists $arrivals $slew $net $pin $edge]} {
                 fail $where "a second $edge arrival of $pin"
             }
-            dict set arrivals $slew $net $pin $edge [expr {$greatest * 1e-12}]
+            dict set arrivals $slew $net $pin $edge $greatest
+        } elseif {$block eq "timed"} {
+            # the bounds' SDF gives min and max apart; the typ SDF holds one value
+            lassign [arrival_line $where $text [lindex [dict get $timed_nets $net] 0] [expr {$kind eq "bounds"}]] \
+                edge least greatest
+            if {[dict exists $timed $slew $kind $net $pin $edge]} {
+                fail $where "a second $edge timed arrival of $pin"
+            }
+            dict set timed $slew $kind $net $pin $edge [list $least $greatest]
+        } elseif {$block eq "annotation"} {
+            annotation_line $where $text annotations $slew
         } elseif {$block eq "net"} {
             parse_net_line $where $text reports $net
         } else {
@@ -215,10 +262,88 @@ proc ::irteb::sta::parse {log nets slews} {
             }
         }
     }
+    # Every SDF slew annotated and counted, every timed pin with both edges of both SDF files
+    foreach slew $sdf_slews {
+        if {![dict exists $annotations $slew]} {
+            fail $log "no annotation report at slew $slew ps"
+        }
+        set annotation [dict get $annotations $slew]
+        if {[llength [dict get $annotation table]] != 3} {
+            fail $log "the annotation report at slew $slew ps has no total line"
+        }
+        if {[llength [dict get $annotation arcs]] != [lindex [dict get $annotation table] 2]} {
+            fail $log "the annotation report at slew $slew ps lists [llength [dict get $annotation arcs]] arcs not annotated and counts [lindex [dict get $annotation table] 2]"
+        }
+        foreach kind {bounds typ} {
+            dict for {net figures} $timed_nets {
+                lassign $figures port loads
+                foreach pin [concat [list $port] $loads] {
+                    foreach edge {rise fall} {
+                        if {![dict exists $timed $slew $kind $net $pin $edge]} {
+                            fail $log "no $edge timed arrival of $pin with the $kind SDF at slew $slew ps"
+                        }
+                    }
+                }
+            }
+        }
+    }
     set liberty [expr {[dict exists $warnings liberty] ? [dict get $warnings liberty] : {}}]
     set ours [dict remove $warnings liberty]
     dict create program $program warnings $ours liberty_warnings $liberty reports $reports arrivals $arrivals \
-        nets $nets slews $slews
+        nets $nets slews $slews timed $timed annotations $annotations sdf $sdf
+}
+
+# One line of report_arrival, "(CLOCK ^) r MIN:MAX f MIN:MAX", for the clock PORT. The clock
+# gates do not invert, so a rising clock edge gives only a rising arrival. Returns the edge
+# and its min and max in seconds; with SPREAD 0 they must be equal.
+proc ::irteb::sta::arrival_line {where text port spread} {
+    variable number
+    if {![regexp {^\((\S+) ([\^v])\) r (\S+):(\S+) f (\S+):(\S+)$} $text -> clock sense rise_min rise_max fall_min fall_max]} {
+        fail $where "not an arrival line: $text"
+    }
+    if {$clock ne $port} {
+        fail $where "arrival of clock $clock where $port was due"
+    }
+    set edge [expr {$sense eq "^" ? "rise" : "fall"}]
+    set other [expr {$sense eq "^" ? "fall" : "rise"}]
+    set values [dict create rise [list $rise_min $rise_max] fall [list $fall_min $fall_max]]
+    if {[dict get $values $other] ne {--- ---}} {
+        fail $where "a $other arrival from the clock's $edge edge: $text"
+    }
+    lassign [dict get $values $edge] least greatest
+    foreach value [list $least $greatest] {
+        if {![regexp "^-?$number\$" $value]} {
+            fail $where "arrival \"$value\" is not a number"
+        }
+    }
+    if {!$spread && $least != $greatest} {
+        fail $where "min and max arrivals differ with one Liberty: $text"
+    }
+    if {$least > $greatest} {
+        fail $where "a min arrival after the max: $text"
+    }
+    list $edge [expr {$least * 1e-12}] [expr {$greatest * 1e-12}]
+}
+
+# One line of report_annotated_delay -report_unannotated into the annotation of SLEW: the
+# table's lines, its total (TOTAL ANNOTATED NOT), and each arc not annotated as {KIND FROM TO}.
+proc ::irteb::sta::annotation_line {where text annotations_name slew} {
+    upvar 1 $annotations_name annotations
+    if {[regexp {^\s+Not\s*$} $text] || [regexp {^Delay type\s+Total\s+Annotated\s+Annotated\s*$} $text]
+            || [regexp {^-+$} $text] || $text eq "Unannotated Arcs"} {
+    } elseif {[regexp {^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)\s+[0-9]+\s+[0-9]+\s+[0-9]+\s*$} $text]} {
+    } elseif {[regexp {^\s+([0-9]+)\s+([0-9]+)\s+([0-9]+)\s*$} $text -> total annotated missing]} {
+        if {[llength [dict get $annotations $slew table]]} {
+            fail $where "a second total line"
+        }
+        dict set annotations $slew table [list $total $annotated $missing]
+    } elseif {[regexp {^ (\S.*?)\s+(\S+) -> (\S+)\s*$} $text -> kind from to]} {
+        dict with annotations $slew {
+            lappend arcs [list $kind $from $to]
+        }
+    } else {
+        fail $where "not a line of report_annotated_delay: $text"
+    }
 }
 
 # One line of report_net into the report of NET

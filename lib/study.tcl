@@ -137,22 +137,85 @@ proc ::irteb::study::run {build corner files netlists {slews {}}} {
     set accuracy [::irteb::real::compare $typ [dict get $real nets]]
     dict set study accuracy [dict create records $accuracy real $real figures [::irteb::real::figures $accuracy {}] \
         drivers [::irteb::real::drivers $nets [dict get $real nets]]]
-    dict set study sta [outputs $build $tech $files [dict get $study slews] $accuracy]
+    dict set study sta [outputs $build $tech $files [dict get $study slews] $accuracy $typ]
     dict set study figures ngspice_peak_mb [expr {max([dict get $study figures ngspice_peak_mb],
         [dict get $real figures ngspice_peak_mb])}]
     return $study
 }
 
-# The SPEF and the top of the nets, OpenSTA's session on them, its figures, and its wire
-# delays beside the accuracy RECORDS (none when no real stage ran).
-proc ::irteb::study::outputs {build tech files slews records} {
+# The SPEF and the top of the nets, the SDF of each input slew when a real stage ran, and
+# OpenSTA's session on them. RECORDS are the accuracy records and TYP the typ figures of
+# ::irteb::real::typ, both empty when no real stage ran. A net that misses the limit by
+# these records is left out of the SDF. Returns the session, its figures, OpenSTA's wire
+# delays beside the records, and with an SDF its figures and timed paths.
+proc ::irteb::study::outputs {build tech files slews records {typ {}}} {
     set trees [check_files $files $tech]
     set written [::irteb::sta::outputs $build $trees]
+    set thresholds [dict get $tech thresholds]
+    set result [dict create spef [dict get $written spef] verilog [dict get $written verilog]]
+    set sdf {}
+    if {[llength $records]} {
+        set left [::irteb::sdf::left_out $records]
+        set nets {}
+        foreach tree $trees {
+            if {![dict exists $left [dict get $tree net]]} {
+                lappend nets [dict get $tree net]
+            }
+        }
+        set files [dict create]
+        set arcs [dict create]
+        # OpenSTA refuses an SDF without a cell, so with every net left out none is written.
+        foreach slew [expr {[llength $nets] ? $slews : {}}] {
+            set input [::irteb::drive::slew_to_tsat $thresholds rise $slew]
+            set name nets_[format %g [expr {$slew * 1e12}]]ps
+            set paths [list [file join $build $name.sdf] [file join $build ${name}_typ.sdf] \
+                [file join $build sta ${name}_back.sdf]]
+            foreach kind {bounds typ} path [lrange $paths 0 1] {
+                dict set arcs $slew $kind [::irteb::sdf::write $path $trees $typ $input $nets $kind]
+            }
+            dict set files $slew $paths
+        }
+        if {[llength $nets]} {
+            set sdf [::irteb::sta::sdf_inputs $files $trees $nets]
+        }
+        dict set result sdf [dict create left_out $left nets $nets files $files arcs $arcs]
+    }
     set session [::irteb::sta::run [file join $build sta] [dict get $tech corner liberty] [dict get $written verilog] \
-        [dict get $written spef] $trees $slews]
-    set wires [::irteb::sta::wire_delays $session [dict get $tech thresholds] $slews]
-    dict create session $session figures [::irteb::sta::figures $session $trees [dict get $written spef]] \
-        records [::irteb::sta::join_records $records $wires] spef [dict get $written spef] verilog [dict get $written verilog]
+        [dict get $written spef] $trees $slews $sdf]
+    set wires [::irteb::sta::wire_delays $session $thresholds $slews]
+    dict set result session $session
+    dict set result figures [::irteb::sta::figures $session $trees [dict get $written spef]]
+    dict set result records [::irteb::sta::join_records $records $wires]
+    if {[dict exists $result sdf]} {
+        dict set result sdf figures [sdf_figures [dict get $result sdf] $session $trees $records $thresholds]
+    }
+    return $result
+}
+
+# Figures of the SDF files of a study: OpenSTA's read-back of min and max, our own reading
+# of every field written, the arcs of the written nets that OpenSTA left unannotated, and
+# the timed paths. With no net written there is nothing to judge, and no figure is given.
+proc ::irteb::study::sdf_figures {sdf session trees records thresholds} {
+    if {![llength [dict get $sdf nets]]} {
+        return {}
+    }
+    set readback -1.0
+    set written -1.0
+    dict for {slew paths} [dict get $sdf files] {
+        lassign $paths bounds typical back
+        lassign [::irteb::sdf::readback_error [dict get $sdf arcs $slew bounds] $back] error arc
+        if {$error > $readback} {
+            set readback $error
+            set readback_at $arc
+        }
+        foreach kind {bounds typ} path [list $bounds $typical] {
+            set written [expr {max($written, [::irteb::sdf::file_error $path [dict get $sdf arcs $slew $kind]])}]
+        }
+    }
+    set paths [::irteb::sdf::paths $session $records $thresholds]
+    dict merge [dict create sdf_error_ps $readback readback_at $readback_at sdf_file_error_ps $written \
+        unannotated [::irteb::sdf::unannotated $session $trees [dict get $sdf nets]] paths $paths] \
+        [::irteb::sdf::path_figures $paths]
 }
 
 # Least and greatest driver slew (Liberty definition) of each clock gate and edge, over

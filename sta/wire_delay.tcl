@@ -8,6 +8,8 @@
 #   period      clock period (ps)
 #   slews       CLK input slews (ps, Liberty slew thresholds)
 #   nets        NET {CLK_PORT DRIVER_PIN {LOAD_PIN ...}} for every net
+#   sdfs        SLEW {BOUNDS_SDF TYP_SDF BACK_SDF} for every input slew, or none
+#   timed       NET {CLK_PORT {LOAD_PIN ...}} for every net that the SDF files hold
 # Every step prints a line "IRTEB ..." before its output, so that lib/sta.tcl can tell which
 # step printed a warning, and parses each line of what follows.
 
@@ -49,6 +51,30 @@ foreach slew $slews {
         foreach pin [concat [list $driver] $loads] {
             puts "IRTEB arrival $net $pin"
             report_arrival -digits 7 $pin
+        }
+    }
+}
+# With the SDF of each input slew: the annotation, OpenSTA's own SDF written back, and the
+# timed paths, min and max from the bounds' SDF and typ from the SDF with typ in all fields.
+if {[llength $sdfs]} {
+    puts "IRTEB phase sdf"
+    foreach {slew files} $sdfs {
+        lassign $files bounds typical back
+        foreach {kind file} [list bounds $bounds typ $typical] {
+            puts "IRTEB sdf $slew $kind"
+            read_sdf $file
+            if {$kind eq "bounds"} {
+                puts "IRTEB annotation $slew"
+                report_annotated_delay -report_unannotated
+                write_sdf -digits 7 -no_timestamp -no_version $back
+            }
+            foreach {net figures} $timed {
+                lassign $figures port loads
+                foreach pin [concat [list $port] $loads] {
+                    puts "IRTEB timed $slew $kind $net $pin"
+                    report_arrival -digits 7 $pin
+                }
+            }
         }
     }
 }

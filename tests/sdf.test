@@ -1,0 +1,239 @@
+source [file join [file dirname [info script]] setup.tcl]
+
+set scratch [file join [temporaryDirectory] sdf]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_text {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set tech [::irteb::tech::load tt]
+set thresholds [dict get $tech thresholds]
+set input [::irteb::drive::slew_to_tsat $thresholds rise 50e-12]
+
+proc trees_of {args} {
+    ::irteb::study::check_files [lmap name $args {case_path {*}$name}] $::tech
+}
+
+# Typ figures of one net with one load pin (instance ff1, dfrtp_2 CLK) at the 50 ps CLK slew:
+# per edge the driver delay and the pin's single-pole, lower and upper delay bounds.
+proc typ_net {net rise fall} {
+    set edges {}
+    foreach edge {rise fall} figures [list $rise $fall] {
+        lassign $figures delay single least greatest
+        set bounds [dict create elmore $single single $single min $least max $greatest min_original $least max_original $greatest]
+        dict set edges $edge [dict create delay $delay pins [dict create 1 [dict create instance ff1 \
+            cell sky130_fd_sc_hd__dfrtp_2 pin CLK wire $single stage [expr {$delay + $single}] bounds $bounds]]]
+    }
+    dict create $net [dict create $::input $edges]
+}
+
+# Real-stage figures of the same net: per edge the wire and the stage delay
+proc real_net {net rise fall} {
+    set inputs {}
+    foreach edge {rise fall} figures [list $rise $fall] {
+        lassign $figures wire stage
+        dict set inputs $::input $edge pins 1 [dict create instance ff1 wire $wire stage $stage]
+    }
+    dict create $net [dict create inputs $inputs]
+}
+
+# HAND-WORKED NET
+# one_segment with a driver delay of 200 ps rising and 190 ps falling, and as wire delays
+# (lower bound, single-pole, upper bound) 0.010, 0.030 and 0.050 ps rising, 0.008, 0.025 and
+# 0.040 ps falling. Its SDF lines follow from those numbers, and OpenSTA's timed arrival at
+# the load pin is the IOPATH plus the INTERCONNECT: min 200.010, typ 200.030 and max 200.050
+# ps rising, 190.008, 190.025 and 190.040 ps falling.
+
+set hand_typ [typ_net one_segment {200e-12 0.030e-12 0.010e-12 0.050e-12} {190e-12 0.025e-12 0.008e-12 0.040e-12}]
+
+test sdf-hand-1 {the one-segment net's SDF lines as worked by hand} -body {
+    set trees [trees_of {hand one_segment.net}]
+    set arcs [::irteb::sdf::arcs $trees $hand_typ $input {one_segment} bounds]
+    ::irteb::sdf::lines $arcs {one_segment_drv sky130_fd_sc_hd__dlclkp_2}
+} -result [list {(DELAYFILE} {  (SDFVERSION "3.0")} {  (DESIGN "nets")} {  (VENDOR "IRTEB")} {  (PROGRAM "lib/sdf.tcl")} \
+    {  (VERSION "1")} {  (DIVIDER /)} {  (TIMESCALE 1ps)} \
+    {  (CELL} {    (CELLTYPE "nets")} {    (INSTANCE)} {    (DELAY} {     (ABSOLUTE} \
+    {      (INTERCONNECT one_segment_drv/GCLK one_segment_ff1/CLK (0.010000:0.030000:0.050000) (0.008000:0.025000:0.040000))} \
+    {     )} {    )} {  )} \
+    {  (CELL} {    (CELLTYPE "sky130_fd_sc_hd__dlclkp_2")} {    (INSTANCE one_segment_drv)} {    (DELAY} {     (ABSOLUTE} \
+    {      (IOPATH CLK GCLK (200.000000:200.000000:200.000000) (190.000000:190.000000:190.000000))} \
+    {     )} {    )} {  )} {)}]
+
+test sdf-hand-2 {the typ file puts the single-pole estimate in all three fields} -body {
+    set trees [trees_of {hand one_segment.net}]
+    set edges [dict get [::irteb::sdf::arcs $trees $hand_typ $input {one_segment} typ] {INTERCONNECT one_segment_drv/GCLK one_segment_ff1/CLK}]
+    dict map {edge values} $edges {lmap value $values {format %.3f [expr {$value * 1e12}]}}
+} -result {rise {0.030 0.030 0.030} fall {0.025 0.025 0.025}}
+
+# A whole OpenSTA session on the one-segment net with its SDF, as a study runs it. The real
+# stage delays are 200.02 ps rising and 190.03 ps falling, and every excess is negative.
+proc hand_session {folder {cut {}}} {
+    set records [::irteb::real::compare $::hand_typ [real_net one_segment {0.02e-12 200.02e-12} {0.03e-12 190.03e-12}]]
+    if {$cut eq ""} {
+        return [::irteb::study::outputs [file join $::scratch $folder] $::tech [list [case_path hand one_segment.net]] \
+            {50e-12} $records $::hand_typ]
+    }
+    # write the files, cut what matches CUT out of the bounds' SDF, then run the session on it
+    set trees [trees_of {hand one_segment.net}]
+    set build [file join $::scratch $folder]
+    set written [::irteb::sta::outputs $build $trees]
+    set paths [list [file join $build b.sdf] [file join $build t.sdf] [file join $build back.sdf]]
+    ::irteb::sdf::write [lindex $paths 0] $trees $::hand_typ $::input {one_segment} bounds
+    ::irteb::sdf::write [lindex $paths 1] $trees $::hand_typ $::input {one_segment} typ
+    set text [::irteb::spice::read_file [lindex $paths 0]]
+    write_text [file join $folder b.sdf] [regsub $cut $text {}]
+    set sdf [::irteb::sta::sdf_inputs [dict create 50e-12 $paths] $trees {one_segment}]
+    set session [::irteb::sta::run [file join $build sta] [dict get $::tech corner liberty] [dict get $written verilog] \
+        [dict get $written spef] $trees {50e-12} $sdf]
+    list $session $trees
+}
+
+test sdf-hand-3 {OpenSTA's timed arrivals of the one-segment net are the hand sums, and every arc of ours is annotated} -body {
+    set result [hand_session hand]
+    set figures [dict get $result sdf figures]
+    set paths [lmap record [dict get $figures paths] {
+        list [dict get $record edge] [format %.3f [expr {[dict get $record min_path] * 1e12}]] \
+            [format %.3f [expr {[dict get $record typ_path] * 1e12}]] [format %.3f [expr {[dict get $record max_path] * 1e12}]]
+    }]
+    set report [::irteb::sdf::report_lines [dict get $result sdf] $::thresholds]
+    list $paths [llength [dict get $figures unannotated]] [expr {[dict get $figures sdf_error_ps] < 0.001}] \
+        [dict get $figures sdf_file_error_ps] [dict get $result sdf nets] [dict get $result figures sta_warnings] \
+        [lsearch -all -inline $report {| one_segment |*}]
+} -result {{{rise 200.010 200.030 200.050} {fall 190.008 190.025 190.040}} 0 1 0.0 one_segment 0 {{| one_segment | 50.000 | rise | ff1/CLK | 200.010 | 200.030 | 200.050 | 200.020 | 0.01 | -0.010 |} {| one_segment | 50.000 | fall | ff1/CLK | 190.008 | 190.025 | 190.040 | 190.030 | -0.00 | -0.010 |}}}
+
+test sdf-unannotated-1 {with its INTERCONNECT deleted the one-net top has one arc of ours not annotated} -body {
+    lassign [hand_session cut {\n\s*\(INTERCONNECT [^\n]*}] session trees
+    ::irteb::sdf::unannotated $session $trees {one_segment}
+} -result {{50.000000 one_segment_drv/GCLK one_segment_ff1/CLK}}
+
+test sdf-unannotated-2 {a net that the SDF does not hold is not counted} -body {
+    lassign [hand_session cut2 {\n\s*\(INTERCONNECT [^\n]*}] session trees
+    ::irteb::sdf::unannotated $session $trees {}
+} -result {}
+
+# LEAVE-OUT
+# Net a has a 30 ps typ wire delay. Its real wire delay of 27.9 ps puts it 2.1 ps off, 0.1 ps
+# past the limit of max(5% of 27.9, 2) = 2 ps. Net b meets the limit at every wire delay,
+# but its typ stage delay of 203 ps is 10.4% over the real 183.877 ps: 19.123 ps off, 9.929 ps
+# past the limit of 5% of 183.877 ps.
+
+proc two_nets {} {
+    set typ [dict merge [typ_net a {200e-12 30e-12 20e-12 40e-12} {190e-12 30e-12 20e-12 40e-12}] \
+        [typ_net b {200e-12 3e-12 2e-12 4e-12} {190e-12 3e-12 2e-12 4e-12}]]
+    set real [dict merge [real_net a {27.9e-12 230e-12} {30e-12 220e-12}] \
+        [real_net b [list 3e-12 [expr {203e-12 / 1.104}]] {3e-12 193e-12}]]
+    ::irteb::real::compare $typ $real
+}
+
+test sdf-leave-1 {a wire delay 0.1 ps past the limit and a stage delay 10.4% off each leave their net out, in both orders} -body {
+    set records [two_nets]
+    lmap order [list $records [lreverse $records]] {
+        dict map {net excess} [::irteb::sdf::left_out $order] {format %.3f [expr {$excess * 1e12}]}
+    }
+} -result {{a 0.100 b 9.929} {b 9.929 a 0.100}}
+
+test sdf-leave-2 {the SDF written without the left-out nets holds neither their INTERCONNECT nor their IOPATH, and the report names them} -body {
+    set left [::irteb::sdf::left_out [two_nets]]
+    set trees [trees_of {hand one_segment.net}]
+    set arcs [::irteb::sdf::arcs $trees $hand_typ $input {} bounds]
+    set lines [::irteb::sdf::report_lines [dict create files {} left_out $left figures {}] $thresholds]
+    list [dict size $arcs] [lsearch -all -inline $lines {| [ab] |*}] [lindex $lines end]
+} -result {0 {{| a | 0.100 |} {| b | 9.929 |}} {No net is in the SDF, so there is no read-back, annotation or timed path to judge.}}
+
+test sdf-leave-3 {a net within the limit everywhere stays in} -body {
+    set typ [typ_net c {200e-12 30e-12 20e-12 40e-12} {190e-12 30e-12 20e-12 40e-12}]
+    ::irteb::sdf::left_out [::irteb::real::compare $typ [real_net c {28.1e-12 230e-12} {30e-12 220e-12}]]
+} -result {}
+
+test sdf-leave-4 {with every net left out no SDF is written or read, and no SDF figure is given} -body {
+    set records [::irteb::real::compare $hand_typ [real_net one_segment {0.02e-12 200.02e-12} {0.03e-12 170e-12}]]
+    set result [::irteb::study::outputs [file join $::scratch none] $::tech [list [case_path hand one_segment.net]] \
+        {50e-12} $records $hand_typ]
+    list [dict keys [dict get $result sdf left_out]] [dict get $result sdf files] [dict get $result sdf figures] \
+        [glob -nocomplain -directory [file join $::scratch none] *.sdf] [dict get $result figures sta_warnings]
+} -result {one_segment {} {} {} 0}
+
+# READ-BACK
+
+# OpenSTA's SDF of the one IOPATH, in ns, with the rise max moved by MOVE ps
+proc back_file {name move} {
+    write_text $name "(DELAYFILE\n (SDFVERSION \"3.0\")\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"sky130_fd_sc_hd__dlclkp_2\")\n  (INSTANCE d)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH CLK GCLK (0.2000000::[format %.7f [expr {0.2 + $move * 1e-3}]]) (0.1900000::0.1900000))\n   )\n  )\n )\n)\n"
+}
+
+test sdf-readback-1 {a read-back 0.0011 ps off is past the 0.001 ps bar, one 0.0009 ps off is not} -body {
+    set written {{IOPATH d CLK GCLK} {rise {200e-12 200e-12 200e-12} fall {190e-12 190e-12 190e-12}}}
+    set past [lindex [::irteb::sdf::readback_error $written [back_file past.sdf 0.0011]] 0]
+    set within [lindex [::irteb::sdf::readback_error $written [back_file within.sdf 0.0009]] 0]
+    list [expr {$past > 0.001}] [format %.4f $past] [expr {$within <= 0.001}] [format %.4f $within]
+} -result {1 0.0011 1 0.0009}
+
+test sdf-readback-2 {an arc that OpenSTA did not write back, or wrote without its max, fails} -body {
+    set written {{IOPATH e CLK GCLK} {rise {200e-12 200e-12 200e-12} fall {190e-12 190e-12 190e-12}}}
+    set first [list [catch {::irteb::sdf::readback_error $written [back_file other.sdf 0]} message] $message]
+    set empty [write_text empty.sdf "(DELAYFILE (TIMESCALE 1ns) (CELL (CELLTYPE \"x\") (INSTANCE e) (DELAY (ABSOLUTE (IOPATH CLK GCLK (0.2::) (0.19::0.19))))))"]
+    lappend first [catch {::irteb::sdf::readback_error $written $empty} message] $message
+} -match glob -result {1 {*other.sdf: OpenSTA wrote no IOPATH e CLK GCLK} 1 {*empty.sdf: IOPATH e CLK GCLK rise: no max value}}
+
+test sdf-file-1 {our own reading finds a typ field 0.002 ps off in a written file} -body {
+    set trees [trees_of {hand one_segment.net}]
+    set path [file join $::scratch typ.sdf]
+    set arcs [::irteb::sdf::write $path $trees $hand_typ $input {one_segment} bounds]
+    set clean [::irteb::sdf::file_error $path $arcs]
+    set text [string map {0.030000 0.032000} [::irteb::spice::read_file $path]]
+    write_text typ_moved.sdf $text
+    list $clean [format %.4f [::irteb::sdf::file_error [file join $::scratch typ_moved.sdf] $arcs]]
+} -result {0.0 0.0020}
+
+test sdf-read-1 {a garbled number, an unclosed parenthesis and an unknown entry each fail} -body {
+    set cases [list \
+        "(DELAYFILE (TIMESCALE 1ps) (CELL (CELLTYPE \"x\") (INSTANCE d) (DELAY (ABSOLUTE (IOPATH CLK GCLK (2o0::200) (1::1))))))" \
+        "(DELAYFILE (TIMESCALE 1ps) (CELL (CELLTYPE \"x\") (INSTANCE d)" \
+        "(DELAYFILE (TIMESCALE 1ps) (NOISE 1))" \
+        "(DELAYFILE (TIMESCALE 1ps) (CELL (CELLTYPE \"x\") (INSTANCE d) (DELAY (INCREMENT (IOPATH CLK GCLK (1::1) (1::1))))))"]
+    set index 0
+    lmap text $cases {
+        set path [write_text bad[incr index].sdf $text]
+        list [catch {::irteb::sdf::read $path} message] [regexp {bad[0-9]\.sdf(:[0-9]+)?: } $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+# TIMED PATHS
+
+proc path_record {net typ least greatest real} {
+    dict create net $net input 1e-10 edge rise load 1 instance ff1 pin CLK \
+        typ_path $typ min_path $least max_path $greatest real_stage $real
+}
+
+test sdf-path-1 {the largest path error and the largest outside time are found in both orders} -body {
+    set records [list [path_record a 105e-12 100e-12 110e-12 100e-12] [path_record b 88e-12 85e-12 95e-12 100e-12] \
+        [path_record c 203e-12 199e-12 204e-12 200e-12]]
+    lmap order [list $records [lreverse $records]] {
+        set figures [::irteb::sdf::path_figures $order]
+        list [format %.3f [dict get $figures path_error_pct]] [dict get $figures error_at net] \
+            [format %.3f [dict get $figures path_outside_ps]] [dict get $figures outside_at net]
+    }
+} -result {{12.000 b 5.000 b} {12.000 b 5.000 b}}
+
+test sdf-path-2 {a real delay inside every interval gives a negative outside time, and no path fails} -body {
+    set figures [::irteb::sdf::path_figures [list [path_record a 101e-12 98e-12 104e-12 100e-12]]]
+    list [format %.3f [dict get $figures path_outside_ps]] [catch {::irteb::sdf::path_figures {}} message] $message
+} -result {-2.000 1 {sdf: no timed path to judge}}
+
+test sdf-path-3 {a timed arrival line missing from OpenSTA's log fails} -body {
+    set result [hand_session missing]
+    set log [file join $::scratch missing sta session.log]
+    set lines [split [::irteb::spice::read_file $log] \n]
+    set index [lsearch $lines {IRTEB timed 50.000000 typ one_segment one_segment_ff1/CLK}]
+    set cut [write_text missing.log [join [lreplace $lines [expr {$index + 1}] [expr {$index + 1}]] \n]]
+    set session [dict get $result session]
+    list [catch {::irteb::sta::parse $cut [dict get $session nets] [dict get $session slews] [dict get $session sdf]} message] $message
+} -match glob -result {1 {*missing.log: no rise timed arrival of one_segment_ff1/CLK with the typ SDF at slew 50.000000 ps}}
+
+file delete -force $scratch
+cleanupTests

@@ -2,7 +2,7 @@
 
 IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin: the tree takes the capacitance that matches the pin's own 50% delay, and the clock gate's simulation the one that matches the charge the pin draws up to that point. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
 
-Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog top (nets.v), has OpenSTA read them with the corner's kit Liberty, and sets OpenSTA's own wire delay of every load pin beside Elmore, the single-pole estimate, the four bound delays and the real stage in build/CORNER/report.md. OpenSTA's figure is neither a bound nor ours: it is the tool's estimate with the kit's pin capacitance.
+Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog top (nets.v), has OpenSTA read them with the corner's kit Liberty, and sets OpenSTA's own wire delay of every load pin beside Elmore, the single-pole estimate, the four bound delays and the real stage in build/CORNER/report.md. OpenSTA's figure is neither a bound nor ours: it is the tool's estimate with the kit's pin capacitance. The study then writes one SDF a CLK slew (build/CORNER/nets_SLEWps.sdf) whose INTERCONNECT triples hold the tightened lower delay bound as min, the single-pole estimate as typ and the tightened upper delay bound as max, guaranteed for the linear tree, and whose IOPATH holds the clock gate's measured delay. A net that misses the accuracy limit in the study is left out and named in the report. OpenSTA times every path from CLK to a load pin with it, and the report sets those arrivals beside the real stage.
 
 The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
 

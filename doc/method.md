@@ -317,6 +317,34 @@ Every one of these lies within the specification's 2 ps, and OpenSTA's delay lay
 
 In the default study at tt (`tclsh irteb.tcl study`) OpenSTA's wire delay was short of the real stage's by up to 3.225 ps (6.45%, seen_07 ff8/CLK, rising, 250 ps CLK slew) and by up to 10.65% (0.097 ps, seen_08 lat11/GATE, rising, 50 ps). On the same pins the single-pole estimate was 0.30 ps and 0.03 ps short. OpenSTA loads each pin with the Liberty's one rise capacitance (1.870 fF for dfrtp_2 CLK at tt), while the delay-matched capacitance of the same pin grows with its ramp, to 2.155 fF at a 490 ps T_sat (Load pins, Measured capacitances).
 
+### SDF
+
+A study that ran the real stage, and the accuracy bench, write one SDF 3.0 file a CLK input slew, build/CORNER/nets_SLEWps.sdf (TIMESCALE 1ps, DIVIDER /), for the same top (lib/sdf.tcl).
+
+- Each load pin has an INTERCONNECT from INSTANCE/GCLK to the pin, with a rise and a fall triple. min is the tightened lower delay bound (from the upper voltage bound with T_Pi), typ the single-pole estimate and max the tightened upper delay bound (from the lower voltage bound with T_Pi), each at the driver T_sat that the drive stage measured for that net, edge and input slew. The original bounds are not written; they stand in the report. min and max hold for the linear tree; typ is an estimate.
+- Each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay for rise and fall, the same value in all three fields, because it is a measurement and not a bound.
+- Values are written in ps with six decimals.
+- A net is left out of the corner's SDF, INTERCONNECT and IOPATH alike, when by the run's own real-stage errors its single-pole wire delay or its typ stage delay misses the limit at any pin, edge or input slew, whether or not signoff/pending lists it. The report names it with its largest excess. OpenSTA refuses an SDF without a cell, so when every net is left out no SDF is written and no SDF figure is given.
+- A second file a slew, nets_SLEWps_typ.sdf, holds the single-pole estimate in all three fields of each INTERCONNECT, for the typ arrival.
+
+The OpenSTA session reads each slew's SDF after the SPEF, reports the annotation (`report_annotated_delay -report_unannotated`) and writes back what it holds (`write_sdf -digits 7`, in ns). OpenSTA keeps only the min and max of a triple, and its own write-back gives typ as their mean, so the read-back compares min and max: our own reader parses OpenSTA's file and the largest difference from what we wrote is sdf_error_ps. The same reader reads our own files and compares every field, typ included, with the figures that they were written from (sdf_file_error_ps, a figure). The report says that OpenSTA ignores typ.
+
+Only the arcs that we annotate are counted as unannotated: the CLK to GCLK arc of each written clock gate and the GCLK to load-pin arc of each written net. The top's input nets and the load cells' own arcs are not ours. The parser checks that the listed arcs add up to the report's own count.
+
+### Timed paths
+
+With a slew's SDF annotated, OpenSTA's min and max arrival at each load pin, less the arrival at its clock gate's CLK port on the same edge, is the IOPATH plus the INTERCONNECT. With the typ file it is the typ arrival, the driver delay plus the single-pole estimate. Each is set beside the real stage delay from CLK to that pin.
+
+| Row | Figure | Limit |
+|---|---|---|
+| sdf_error | largest difference between a written min or max and OpenSTA's read-back | max 0.001 ps |
+| sdf_unannotated | CLK to GCLK and GCLK to load-pin arcs of the written nets that OpenSTA reports as not annotated | max 0 |
+| sdf_sta_warnings | warnings and errors of OpenSTA in the accuracy bench's session, which reads the SDF files too | max 0 |
+| path_error | largest error of the typ arrival against the real stage delay, over every pin, edge and slew of every net that the SDF holds, listed or not | max 10% |
+| path_outside | largest time by which the real stage delay lies outside [min, max], negative when it lies inside everywhere | stretch: real cells are not the linear tree, so this is a finding |
+
+The four SDF rows are judged in the accuracy bench, on its sample, because the leave-out needs the real stage that only that bench runs. No fault is planted for them; the PMOS fault leaves every net out of the SDF, so the bench gives no SDF figure and those rows fail with stage_excess.
+
 ## Runs
 
 Every deck runs in its own folder under the build folder's runs/, as one ngspice process with one thread, and GNU parallel keeps a job log of each stage. A deck that fails, a measure that finds nothing or a missing output stops the study with the folder's name.
