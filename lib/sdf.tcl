@@ -50,6 +50,9 @@ proc ::irteb::sdf::arcs {trees typ input written kind} {
         set driver [::irteb::verilog::driver_instance $tree]
         set gate [dict get $::irteb::drive::drivers [dict get $tree driver cell]]
         set iopath [list IOPATH $driver [dict get $gate clock] [dict get $gate pin]]
+        foreach edge {rise fall} {
+            dict set arcs $iopath $edge [lrepeat 3 [dict get $typ $net $input $edge delay]]
+        }
         set load 0
         foreach output [::irteb::verilog::loads $tree] {
             incr load
@@ -67,7 +70,6 @@ proc ::irteb::sdf::arcs {trees typ input written kind} {
                     set values [list [dict get $bounds min] [dict get $bounds single] [dict get $bounds max]]
                 }
                 dict set arcs $key $edge $values
-                dict set arcs $iopath $edge [lrepeat 3 [dict get $figures delay]]
             }
         }
     }

@@ -71,6 +71,12 @@ test sdf-hand-2 {the typ file puts the single-pole estimate in all three fields}
     dict map {edge values} $edges {lmap value $values {format %.3f [expr {$value * 1e12}]}}
 } -result {rise {0.030 0.030 0.030} fall {0.025 0.025 0.025}}
 
+test sdf-hand-4 {a clock gate whose net has no load pin still gets its IOPATH} -body {
+    set trees [trees_of {hand drive_one.net}]
+    set typ [dict create drive_one [dict create $input {rise {delay 150e-12 pins {}} fall {delay 140e-12 pins {}}}]]
+    ::irteb::sdf::arcs $trees $typ $input {drive_one} bounds
+} -result {{IOPATH drive_one_drv CLK GCLK} {rise {150e-12 150e-12 150e-12} fall {140e-12 140e-12 140e-12}}}
+
 # A whole OpenSTA session on the one-segment net with its SDF, as a study runs it. The real
 # stage delays are 200.02 ps rising and 190.03 ps falling, and every excess is negative.
 proc hand_session {folder {cut {}}} {

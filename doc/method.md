@@ -343,6 +343,16 @@ With a slew's SDF annotated, OpenSTA's min and max arrival at each load pin, les
 | path_error | largest error of the typ arrival against the real stage delay, over every pin, edge and slew of every net that the SDF holds, listed or not | max 10% |
 | path_outside | largest time by which the real stage delay lies outside [min, max], negative when it lies inside everywhere | stretch: real cells are not the linear tree, so this is a finding |
 
+In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of the accuracy sample was left out at any corner, and each SDF held 60 INTERCONNECT entries and 8 IOPATH entries:
+
+| Corner | sdf_error | sdf_unannotated | path_error | path_outside |
+|---|---|---|---|---|
+| tt | 0.000050 ps | 0 | 0.130% (unseen_04 lat1/GATE, rise, 50 ps) | -0.195 ps (unseen_08 ff8/CLK, rise, 50 ps) |
+| ss | 0.000050 ps | 0 | 0.296% (unseen_02 ff1/CLK, rise, 50 ps) | +0.475 ps (unseen_02 ff2/CLK, rise, 250 ps) |
+| ff | 0.000050 ps | 0 | 0.253% (unseen_04 lat1/GATE, rise, 50 ps) | +0.265 ps (unseen_05 ff2/CLK, rise, 250 ps) |
+
+sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is itself within 0.5 ps of the real one, not a bound.
+
 The four SDF rows are judged in the accuracy bench, on its sample, because the leave-out needs the real stage that only that bench runs. No fault is planted for them; the PMOS fault leaves every net out of the SDF, so the bench gives no SDF figure and those rows fail with stage_excess.
 
 ## Runs
