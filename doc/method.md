@@ -351,7 +351,7 @@ In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of t
 | ss | 0.000050 ps | 0 | 0.296% (unseen_02 ff1/CLK, rise, 50 ps) | +0.475 ps (unseen_02 ff2/CLK, rise, 250 ps) |
 | ff | 0.000050 ps | 0 | 0.253% (unseen_04 lat1/GATE, rise, 50 ps) | +0.265 ps (unseen_05 ff2/CLK, rise, 250 ps) |
 
-sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is itself within 0.5 ps of the real one, not a bound.
+sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is a measurement on the linear tree, not a bound. On this sample it lay up to 0.944 ps from the real stage's (driver_delay_error_ps at ss; 0.491 ps at tt and 0.522 ps at ff).
 
 The four SDF rows are judged in the accuracy bench, on its sample, because the leave-out needs the real stage that only that bench runs. No fault is planted for them; the PMOS fault leaves every net out of the SDF, so the bench gives no SDF figure and those rows fail with stage_excess.
 
