@@ -125,7 +125,9 @@ proc ::irteb::sdf::write {path trees typ input written kind} {
 # READER
 # Our own reading of an SDF file, ours or OpenSTA's: every INTERCONNECT and IOPATH of the
 # DELAY ABSOLUTE blocks as arcs keyed as above, each edge's triple in seconds, an empty
-# field as "". TIMINGCHECK blocks are skipped. A garbled file stops with its line.
+# field as "". TIMINGCHECK blocks are passed over unread: OpenSTA writes the cells' setup,
+# hold and width checks into them, no file of ours writes one, and no figure reads them.
+# A garbled file stops with its line.
 
 proc ::irteb::sdf::tokens {path text} {
     set tokens {}
