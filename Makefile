@@ -10,13 +10,22 @@ PACKAGES = parallel:parallel gnuplot:gnuplot-nox flock:util-linux
 # Tools of the machine that no Debian package here provides
 TOOLS = tclsh ngspice sta signoff
 
-.PHONY: study test netlists signoff deps
+.PHONY: study test speed reports netlists signoff deps
 
 study: deps netlists
 	tclsh irteb.tcl study
 
 test: deps netlists
 	tclsh tests/all.tcl
+
+# The bounds on 10,000 load pins against ngspice on the same trees: a benchmark, not a test
+speed: deps
+	tclsh irteb.tcl speed
+
+# The committed copy of the default study's histograms: run `make study` first
+reports:
+	mkdir -p reports/tt
+	cp build/tt/histograms.md build/tt/errors.txt build/tt/hist_*.png reports/tt/
 
 netlists: deps
 	signoff extract signoff/irteb.toml $(CELLS)

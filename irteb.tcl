@@ -6,23 +6,29 @@ foreach library [lsort [glob -directory [file join $root lib] *.tcl]] {
 proc usage {} {
     puts stderr "usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-slews {PS ...}? ?-build DIR?
        tclsh irteb.tcl netlists CELL ...
-       tclsh irteb.tcl cases"
+       tclsh irteb.tcl cases
+       tclsh irteb.tcl speed ?-corner tt|ss|ff? ?-pins N? ?-build DIR?"
     exit 2
 }
 
 # COMMANDS
 
-proc study {arguments} {
-    set options [dict create -corner tt -cases [file join $::root tests cases seen] -slews "" -build ""]
+# Options given as -NAME VALUE pairs over their DEFAULTS; an unknown name shows the usage.
+proc options {defaults arguments} {
     if {[llength $arguments] % 2} {
         usage
     }
     foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
+        if {![dict exists $defaults $name]} {
             usage
         }
-        dict set options $name $value
+        dict set defaults $name $value
     }
+    return $defaults
+}
+
+proc study {arguments} {
+    set options [options [dict create -corner tt -cases [file join $::root tests cases seen] -slews "" -build ""] $arguments]
     set corner [dict get $options -corner]
     set build [dict get $options -build]
     if {$build eq ""} {
@@ -84,6 +90,29 @@ proc study {arguments} {
     puts "report: $report"
 }
 
+# The bounds on 10,000 load pins against ngspice on the same linear trees (Method, section
+# Speed). A benchmark: its times are printed, never judged.
+proc speed {arguments} {
+    set options [options [dict create -corner tt -pins $::irteb::speed::pins -build ""] $arguments]
+    set pins [dict get $options -pins]
+    if {![string is integer -strict $pins] || $pins < 1} {
+        return -code error -errorcode {IRTEB USAGE} "-pins: \"$pins\" is not a positive count"
+    }
+    set build [dict get $options -build]
+    if {$build eq ""} {
+        set build [file join $::root build speed]
+    }
+    set result [::irteb::speed::run $build [dict get $options -corner] $pins]
+    foreach name {nets pins delays decks} {
+        puts "$name = [dict get $result $name]"
+    }
+    foreach name {build_s constants_s delays_s bounds_s bounds_min_s bounds_max_s ngspice_s ngspice_wall_s} {
+        puts [format "%s = %.2f" $name [dict get $result $name]]
+    }
+    puts [format "pins_per_s = %.0f" [dict get $result pins_per_s]]
+    puts [format "ratio = %.1f" [dict get $result ratio]]
+}
+
 proc netlists {cells} {
     if {![llength $cells]} {
         usage
@@ -99,6 +128,7 @@ proc main {argv} {
     switch -- $command {
         study {study $arguments}
         netlists {netlists $arguments}
+        speed {speed $arguments}
         cases {
             if {[llength $arguments]} {
                 usage

@@ -1,5 +1,4 @@
 namespace eval ::irteb::bounds {
-    variable iterations 100     ;# bisection steps for a crossing
     variable newton_steps 60    ;# most steps of an inversion through a ramp
     variable resolution 1e-21   ;# an inversion stops when a step moves it less than this
 }
@@ -236,28 +235,15 @@ proc ::irteb::bounds::invert {kind td tr tc tsat level} {
 
 # CROSSINGS
 
-# First time at which a bound reaches level (0 < level < 1), by bisection with a fixed
-# count. Every bound is nondecreasing in t.
+# First time at which a bound reaches level (0 < level < 1): for a step the closed forms of
+# (50) to (54), for a ramp the bracketed Newton inversion that the judge uses. Every bound
+# is nondecreasing in t.
 proc ::irteb::bounds::cross {kind td tr tc tsat level} {
-    variable iterations
     if {!($level > 0 && $level < 1)} {
         return -code error -errorcode {IRTEB BOUNDS} "crossing level $level is not inside (0, 1)"
     }
     check $td $tr $tc
-    set low 0.0
-    set high [expr {$tsat + ($td + $tc) * (2.0 + log(1.0 / (1.0 - $level)))}]
-    if {[response $kind $td $tr $tc $tsat $high] < $level} {
-        return -code error -errorcode {IRTEB BOUNDS} "$kind bound does not reach $level by [expr {$high * 1e12}] ps"
-    }
-    for {set step 0} {$step < $iterations} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[response $kind $td $tr $tc $tsat $middle] >= $level} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $high
+    invert $kind $td $tr $tc $tsat $level
 }
 
 # Wire delays at the output threshold for one output: the lower delay bound comes from

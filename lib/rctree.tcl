@@ -379,6 +379,14 @@ proc ::irteb::rctree::finish {tree} {
             lset top $k [lindex $top $p]
         }
     }
+    # every node but the root from the last to the first, with its parent, for the passes
+    # of constants that take children before parents
+    set ascent {}
+    for {set k [expr {$count - 1}]} {$k > 0} {incr k -1} {
+        lappend ascent $k
+    }
+    dict set tree ascent $ascent
+    dict set tree ascent_parent [lreverse [lrange $parent 1 end]]
     dict set tree top $top
     dict set tree children $children
     dict set tree rroot $rroot
@@ -474,114 +482,137 @@ proc ::irteb::rctree::separable {tree} {
 }
 
 # TIME CONSTANTS
+# Every sum over the tree runs over the resistors u in node order as r_u C_u, with C_u the
+# capacitance below u: T_P is the sum over all u, T_D of an output the sum over its path.
+# A line loaded only at its far end then has T_D = T_P bit for bit.
 
-# T_P of the whole tree and of each root component.
+# Capacitance below every node, the node's own included
+proc ::irteb::rctree::below {tree caps} {
+    set below $caps
+    foreach k [dict get $tree ascent] p [dict get $tree ascent_parent] {
+        lset below $p [expr {[lindex $below $p] + [lindex $below $k]}]
+    }
+    return $below
+}
+
+# T_P of the whole tree, and of the root component whose first node is TOP
 proc ::irteb::rctree::tp {tree caps} {
-    set rroot [dict get $tree rroot]
     set total 0.0
-    foreach k [dict get $tree order] {
-        set total [expr {$total + [lindex $rroot $k] * [lindex $caps $k]}]
+    foreach r [lrange [dict get $tree resistance] 1 end] c [lrange [below $tree $caps] 1 end] {
+        set total [expr {$total + $r * $c}]
     }
     return $total
 }
 
 proc ::irteb::rctree::component_tp {tree caps top} {
-    set rroot [dict get $tree rroot]
-    set tops [dict get $tree top]
     set total 0.0
-    foreach k [dict get $tree order] {
-        if {$k != 0 && [lindex $tops $k] == $top} {
-            set total [expr {$total + [lindex $rroot $k] * [lindex $caps $k]}]
+    foreach r [lrange [dict get $tree resistance] 1 end] c [lrange [below $tree $caps] 1 end] \
+            t [lrange [dict get $tree top] 1 end] {
+        if {$t == $top} {
+            set total [expr {$total + $r * $c}]
         }
     }
     return $total
 }
 
-# T_Di, T_Ri and T_Pi for output node i. R_ki is the root resistance of the deepest
-# common ancestor of k and i. T_Pi follows equation (1.1) of the Standley and Wyatt memo
-# (Theorem 1) inside the root component that holds i: with w_k = R_ki C_k and
-# F(u) = sum_k w_k R(lca(k,u)), F(child) = F(parent) + r_child * (w summed over the
-# child's subtree), and each leaf l gives F(l) / R_il.
-proc ::irteb::rctree::constants {tree caps i} {
-    set parent [dict get $tree parent]
-    set rroot [dict get $tree rroot]
-    set resistance [dict get $tree resistance]
-    set order [dict get $tree order]
-    set count [llength $parent]
-
-    # path from i to the root
-    set onpath [lrepeat $count 0]
-    for {set k $i} {$k >= 0} {set k [lindex $parent $k]} {
-        lset onpath $k 1
-    }
-
-    # R_ki for every k
-    set rki [lrepeat $count 0.0]
-    foreach k [lrange $order 1 end] {
-        if {[lindex $onpath $k]} {
-            lset rki $k [lindex $rroot $k]
-        } else {
-            lset rki $k [lindex $rki [lindex $parent $k]]
-        }
-    }
-
-    # T_R takes R_ki / R_ii first: that ratio rounds to at most 1, so each of its terms, and
-    # the sum, stays at or under T_D's, and a lumped RC does not come out with T_R > T_D.
-    set rii [lindex $rroot $i]
-    set td 0.0
-    set tr 0.0
-    set weights [lrepeat $count 0.0]
-    foreach k $order {
-        set weight [expr {[lindex $rki $k] * [lindex $caps $k]}]
-        lset weights $k $weight
-        set td [expr {$td + $weight}]
-        set tr [expr {$tr + [lindex $rki $k] * ([lindex $rki $k] / $rii) * [lindex $caps $k]}]
-    }
-
-    # subtree sums of w, children before parents
-    set below $weights
-    foreach k [lreverse [lrange $order 1 end]] {
-        set p [lindex $parent $k]
-        lset below $p [expr {[lindex $below $p] + [lindex $below $k]}]
-    }
-
-    # F at every node, parents before children
-    set reach [lrepeat $count 0.0]
-    foreach k [lrange $order 1 end] {
-        lset reach $k [expr {[lindex $reach [lindex $parent $k]] + [lindex $resistance $k] * [lindex $below $k]}]
-    }
-
-    # max over the leaves of i's component
-    set tops [dict get $tree top]
-    set top [lindex $tops $i]
-    set worst 0.0
-    foreach leaf [dict get $tree leaves] {
-        if {[lindex $tops $leaf] != $top} {
-            continue
-        }
-        set sum [expr {[lindex $reach $leaf] / [lindex $rki $leaf]}]
-        if {$sum > $worst} {
-            set worst $sum
-        }
-    }
-    set tpi [expr {max($td, $worst)}]
-
-    return [dict create td $td tr $tr tpi $tpi leafmax $worst rii $rii]
-}
-
 # Every output's constants for one edge, with T_P of the whole tree and of the output's
-# component.
+# component. One pass over the tree gives, at every node k, T_D (the sum of r_u C_u over the
+# path), S_k = sum over j of R_jk^2 C_j (from its parent's, because R_jk = R_kk for j below
+# k and R_jp otherwise), so T_R = S / R_kk, and the greatest T_D of a leaf below k.
+#
+# T_Pi follows equation (1.1) of the Standley and Wyatt memo (Theorem 1) inside the root
+# component that holds the output i. With B(u) the sum of R_ki C_k over k below u,
+# F(l) = sum over the path to leaf l of r_u B(u). Below the node a where l leaves i's path,
+# R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u)
+# over the path to a. The leaves that leave at a are those under a's other children (under
+# i itself for a = i), so each node of i's path needs only the two greatest leaf T_D of its
+# children, and an output costs one walk up its path. T_Pi never exceeds T_P (Theorem 1);
+# a rounding above it is taken back to T_P, and a T_R above T_D to T_D.
 proc ::irteb::rctree::analyse {tree edge} {
     set caps [caps $tree $edge]
-    set whole [tp $tree $caps]
+    set parent [dict get $tree parent]
+    set resistance [dict get $tree resistance]
+    set rroot [dict get $tree rroot]
+    set tops [dict get $tree top]
+    set count [llength $parent]
+    set below [below $tree $caps]
+
+    # T_D and S at every node, T_P of the tree and of each root component
+    set td {0.0}
+    set squares {0.0}
+    set whole 0.0
+    set parts [lrepeat $count 0.0]
+    foreach p [lrange $parent 1 end] r [lrange $resistance 1 end] rr [lrange $rroot 1 end] \
+            c [lrange $below 1 end] t [lrange $tops 1 end] {
+        set term [expr {$r * $c}]
+        lappend td [expr {[lindex $td $p] + $term}]
+        set rp [lindex $rroot $p]
+        lappend squares [expr {[lindex $squares $p] + ($rr * $rr - $rp * $rp) * $c}]
+        set whole [expr {$whole + $term}]
+        lset parts $t [expr {[lindex $parts $t] + $term}]
+    }
+
+    # greatest leaf T_D below each node, and the two greatest over each node's children
+    set most [lrepeat $count -Inf]
+    foreach leaf [dict get $tree leaves] {
+        lset most $leaf [lindex $td $leaf]
+    }
+    set first [lrepeat $count -Inf]
+    set first_child [lrepeat $count -1]
+    set second [lrepeat $count -Inf]
+    foreach k [dict get $tree ascent] p [dict get $tree ascent_parent] {
+        set m [lindex $most $k]
+        if {$m > [lindex $most $p]} {
+            lset most $p $m
+        }
+        if {$m > [lindex $first $p]} {
+            lset second $p [lindex $first $p]
+            lset first $p $m
+            lset first_child $p $k
+        } elseif {$m > [lindex $second $p]} {
+            lset second $p $m
+        }
+    }
+
     set results {}
     foreach output [dict get $tree outputs] {
         set i [dict get $output node]
-        set values [constants $tree $caps $i]
-        dict set values tp $whole
-        dict set values tp_component [component_tp $tree $caps [component $tree $i]]
-        dict set values output $output
-        lappend results $values
+        set rii [lindex $rroot $i]
+        # the path from i up to its component's first node, and B on it
+        set path {}
+        set sums {}
+        set sum [expr {$rii * [lindex $below $i]}]
+        for {set k $i} {$k > 0} {set k [lindex $parent $k]} {
+            if {$k != $i} {
+                set sum [expr {$sum + [lindex $rroot $k] * ([lindex $below $k] - [lindex $below $next])}]
+            }
+            lappend path $k
+            lappend sums $sum
+            set next $k
+        }
+        # down the path: P and the best leaf that leaves the path at each node
+        set reach 0.0
+        set worst -Inf
+        set next -1
+        foreach k [lreverse $path] sum [lreverse $sums] child [lrange [concat [lreverse $path] -1] 1 end] {
+            set reach [expr {$reach + [lindex $resistance $k] * $sum}]
+            if {$child < 0} {
+                set leaf [lindex $most $k]
+            } elseif {[lindex $first_child $k] == $child} {
+                set leaf [lindex $second $k]
+            } else {
+                set leaf [lindex $first $k]
+            }
+            if {$leaf > -Inf} {
+                set worst [expr {max($worst, $reach / [lindex $rroot $k] + $leaf - [lindex $td $k])}]
+            }
+        }
+        set delay [lindex $td $i]
+        set tpi [expr {min(max($delay, $worst), $whole)}]
+        set tr [expr {min([lindex $squares $i] / $rii, $delay)}]
+        set top [lindex $tops $i]
+        lappend results [dict create td $delay tr $tr tpi $tpi leafmax $worst rii $rii tp $whole \
+            tp_component [lindex $parts $top] output $output]
     }
     return $results
 }

@@ -153,6 +153,21 @@ proc ::irteb::report::write {path study command} {
         }
     }
     if {[dict exists $study accuracy] && [dict exists $study sta]} {
+        # HISTOGRAMS
+        # Beside the report: one PNG a method and unit, the error file that the tables count
+        # and the tables alone in histograms.md, which `make reports` copies for the record.
+        set folder [file dirname $path]
+        set records [dict get $study sta records]
+        set pngs [::irteb::histogram::plots $folder $records [dict get $corner name]]
+        set histograms [::irteb::histogram::lines $records $pngs]
+        lappend lines "## Histograms" "" {*}$histograms
+        ::irteb::histogram::write_errors [file join $folder errors.txt] $records $command
+        ::irteb::spice::write_lines [file join $folder histograms.md] [list \
+            "# IRTEB histograms at [dict get $corner name], made by `$command`" "" \
+            "Counted from errors.txt beside this file by lib/histogram.tcl. A bound on the wrong side of the real delay is a nonlinearity finding." "" \
+            {*}$histograms]
+    }
+    if {[dict exists $study accuracy] && [dict exists $study sta]} {
         lappend lines "Not run in this study: the kit comparison."
     } elseif {[dict exists $study sta]} {
         lappend lines "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."

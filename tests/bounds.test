@@ -306,4 +306,47 @@ test bounds-cross-4 {time constants out of order fail} -body {
     ::irteb::bounds::cross lower $td $tr 2.0 0 0.5
 } -returnCodes error -match glob -result {time constants out of order*}
 
+# The crossings before the closed forms and the Newton inversion took over: bisection with a
+# fixed count of 100 halvings. Every bound is nondecreasing in t.
+proc bisect_cross {kind td tr tc tsat level} {
+    set low 0.0
+    set high [expr {$tsat + ($td + $tc) * (2.0 + log(1.0 / (1.0 - $level)))}]
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[::irteb::bounds::response $kind $td $tr $tc $tsat $middle] >= $level} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+test bounds-cross-7 {on every generated tree the closed forms and the Newton inversion meet the old bisection within 1e-6 ps} -body {
+    set tech [::irteb::tech::load tt]
+    set pins {}
+    foreach key [::irteb::loads::pins] {
+        dict set pins $key {rise 1.8e-15 fall 1.7e-15}
+    }
+    set worst 0.0
+    set count 0
+    foreach file [lsort [concat [glob [case_path seen *.net]] [glob [case_path unseen *.net]]]] {
+        set tree [::irteb::rctree::read $file $tech $pins]
+        foreach edge {rise fall} {
+            foreach values [::irteb::rctree::analyse $tree $edge] {
+                lassign [lmap key {td tr tp tpi} {dict get $values $key}] td tr tp tpi
+                foreach tsat {0 60e-12 400e-12 3e-9} {
+                    foreach {kind tc} [list upper $tpi upper $tp lower $tpi lower $tp single $td] {
+                        set new [::irteb::bounds::cross $kind $td $tr $tc $tsat 0.5]
+                        set old [bisect_cross $kind $td $tr $tc $tsat 0.5]
+                        set worst [expr {max($worst, abs($new - $old))}]
+                        incr count
+                    }
+                }
+            }
+        }
+    }
+    list [expr {$count > 5000}] [expr {$worst < 1e-18}]
+} -result {1 1}
+
 cleanupTests

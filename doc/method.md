@@ -20,7 +20,7 @@ A loop, a node that does not reach the driver, a resistance that is not positive
 
 ## Time constants
 
-R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(u) = sum w_k R(lca(k, u)) obeys F(child) = F(parent) + r_child * (sum of w over the child's subtree), so one pass down and one pass up give every leaf's sum and T_Pi costs O(n) an output. The tests compare it with form (1.2) and with a brute-force sum on every generated tree.
+R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(l) = sum w_k R(lca(k, l)) is the sum over the path to l of r_u B(u), where B(u) is the sum of w over the nodes below u. Below the node a where l leaves the path to i, R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u) over the path to a. One pass over the tree gives every node's T_D, its sum of R_ki^2 C_k (which moves from a node's parent by (R_kk^2 - R_pp^2) times the capacitance below k) and the two largest leaf T_D under each node's children; each output then costs one walk up its path (`::irteb::rctree::analyse`). Every sum runs over the resistors in node order as r_u times the capacitance below u, so a line loaded only at its end has T_D = T_Pi = T_P bit for bit. T_Pi never exceeds T_P (Theorem 1), nor T_R T_D, and a rounding past either is taken back. The tests compare T_Pi with form (1.2) and with a brute-force sum on every generated tree.
 
 A tree with more than one resistor on its root is separable (Definition 2). It is split at the root and T_Pi is taken inside the component that holds the output, while the original bound keeps the T_P of the whole tree. The study report gives the tightening of such a tree as two factors, the split and Theorem 1.
 
@@ -36,7 +36,7 @@ The normalized distance to go g of a rising step response obeys f' = -g, f(0) = 
 | upper | 0 <= t <= T_D - T_R | 1 - (T_D - t) / T |
 | upper | t >= T_D - T_R | 1 - (T_R / T) exp(-(t - T_D + T_R) / T_R) |
 
-T is T_P for the original bound and T_Pi for the tightened one, in the same code. The single-pole estimate is 1 - exp(-t / T_D) (Section V), and the Elmore delay is T_D itself. Each bound keeps its antiderivative W, so that a saturating ramp of duration T_sat moves it to (W(t) - W(t - T_sat)) / T_sat, the convolution of Section VII. A falling edge is the mirror image. Delays are read at the Liberty threshold by bisection with a fixed count; the lower delay bound comes from the upper voltage bound.
+T is T_P for the original bound and T_Pi for the tightened one, in the same code. The single-pole estimate is 1 - exp(-t / T_D) (Section V), and the Elmore delay is T_D itself. Each bound keeps its antiderivative W, so that a saturating ramp of duration T_sat moves it to (W(t) - W(t - T_sat)) / T_sat, the convolution of Section VII. A falling edge is the mirror image. Delays are read at the Liberty threshold: a step's by the closed forms of (50) to (54), a ramp's by the bracketed Newton inversion that the judge uses (Enclosure). The lower delay bound comes from the upper voltage bound. tests/bounds.test holds both within 1e-6 ps of a bisection with 100 halvings at every output of every generated tree, both edges, a step and three ramps (8,640 crossings, largest difference 4e-13 ps).
 
 ## Clock gates
 
@@ -354,6 +354,37 @@ In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of t
 sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is a measurement on the linear tree, not a bound. On this sample it lay up to 0.944 ps from the real stage's (driver_delay_error_ps at ss; 0.491 ps at tt and 0.522 ps at ff).
 
 The four SDF rows are judged in the accuracy bench, on its sample, because the leave-out needs the real stage that only that bench runs. No fault is planted for them; the PMOS fault leaves every net out of the SDF, so the bench gives no SDF figure and those rows fail with stage_excess.
+
+## Report
+
+Each study report (build/CORNER/report.md) gives per method a histogram of the signed wire-delay error against the real stage, estimate less real, over every load pin, edge and CLK slew of the study: Elmore, single-pole (typ), the original lower and upper bounds, the tightened lower and upper bounds, and OpenSTA's own wire delay with the SPEF (lib/histogram.tcl).
+
+- One table a unit has a row a bin and a column a method, in ps and in percent of the real delay. Bins are fixed per unit, so that corners and studies compare: edges at -20, -10, -5, -2, -1, -0.5, -0.2, 0, 0.2, 0.5, 1, 2, 5, 10 and 20 ps, and at -100, -50, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 50 and 100%. A bin runs from its lower edge up to, not including, its upper edge; the first and last take everything beyond.
+- gnuplot draws one PNG a method and unit beside the report (hist_METHOD_UNIT.png).
+- A summary gives each method's median and worst signed error in ps and %, and for each bound how many delays lie on the wrong side of the real one (a lower bound above it or an upper bound below it). Real cells are not the linear tree, so such a delay is a nonlinearity finding, and it shows as a bar past zero on the wrong side.
+- A method without figures (no OpenSTA run, or no real stage) stops the report rather than draw an empty histogram.
+- The report keeps T_Pi/T_P per tree, with its two factors for separable trees, and the worst enclosure margin of each band.
+- The study writes the histograms alone to histograms.md, and every counted delay to errors.txt, one line a pin, edge and slew. `make reports` copies those and the PNGs of the default study at tt into reports/tt, and tests/histogram.test counts the committed error file again and compares the tables with the committed histograms.
+
+## Speed
+
+`tclsh irteb.tcl speed` (`make speed`) draws generated nets from seed 3, in order, until they hold 10,000 load pins, and gives every pin 2 fF, since the cost of the bounds does not depend on the value (lib/speed.tcl). On one core it times the tree build (reading and cutting every net file), the time constants of every output on both edges, and every delay that the report gives (Elmore, single-pole and the four bound delays) at a 200 ps input ramp on both edges. It takes that pass three times and keeps the median, because the machine is shared and one pass took twice as long as the next in a trial. It then runs ngspice on the linear decks of the same trees at the same ramp, each deck on one core, and sums the decks' ngspice seconds. It is a benchmark: no test or bench reads its times.
+
+In the run of `tclsh irteb.tcl speed` for commit SPEED_COMMIT, 1,522 nets held 10,001 load pins:
+
+| Figure | Value |
+|---|---|
+| tree build | 1.52 s |
+| time constants | 1.44 s |
+| delays (20,002, both edges) | 1.31 s |
+| bounds_s, median of three passes | 4.26 s (4.08 to 5.52 s) |
+| pins_per_s | 2,347 |
+| ngspice_s, 134 linear decks | 337.8 s (48.3 s on eight cores) |
+| ratio | 79.3 |
+
+The goal of 10,000 pins in under 10 s of Tcl is met. The goal of 100 times the linear ngspice run is not: it stands in signoff/pending as goal:speed_ratio.
+
+Two changes made the bounds this fast. A step's crossings take the closed forms of (50) to (54), and a ramp's the bracketed Newton inversion, where each used 100 bisection steps; the time constants of all outputs come from one pass over the tree and a walk up each output's path (Time constants), where each output took five passes over the whole tree.
 
 ## Runs
 
