@@ -15,7 +15,7 @@ make study     # the default study: tests/cases/seen at tt, report in build/tt/r
 make test      # unit tests, ending with the line "N passed, N failed"
 ```
 
-`make speed` (`tclsh irteb.tcl speed`) is a benchmark: it bounds 10,000 load pins of generated nets on one core and runs ngspice on the linear decks of the same nets. In its run for commit SPEED_COMMIT the bounds took 4.26 s (median of three passes) and ngspice 337.8 s, a ratio of 79 (doc/method.md, Speed). `make reports` copies the default study's histograms and their plots into reports/tt after `make study`.
+`make speed` (`tclsh irteb.tcl speed`) is a benchmark: it bounds 10,000 load pins of generated nets on one core and runs ngspice on the linear decks of the same nets. In its run for commit ebd75f1 the bounds took 4.07 s (median of three passes) and ngspice 290.6 s, a ratio of 71 (doc/method.md, Speed). `make reports` copies the default study's histograms and their plots into reports/tt after `make study`.
 
 Each of the two commands first runs `make deps`, which installs the Debian packages that are missing (parallel, gnuplot-nox and util-linux for flock) with apt-get when run as root, and otherwise stops with one line naming them. `make study` then extracts the cells (`make netlists`). A study prints a line on stderr as each stage starts and as each of its decks ends. Other corners, CLK input slews (ps, 20% to 80%) and case folders are given as `tclsh irteb.tcl study -corner ss -slews "50 250" -cases DIR -build DIR`.
 

@@ -370,17 +370,19 @@ Each study report (build/CORNER/report.md) gives per method a histogram of the s
 
 `tclsh irteb.tcl speed` (`make speed`) draws generated nets from seed 3, in order, until they hold 10,000 load pins, and gives every pin 2 fF, since the cost of the bounds does not depend on the value (lib/speed.tcl). On one core it times the tree build (reading and cutting every net file), the time constants of every output on both edges, and every delay that the report gives (Elmore, single-pole and the four bound delays) at a 200 ps input ramp on both edges. It takes that pass three times and keeps the median, because the machine is shared and one pass took twice as long as the next in a trial. It then runs ngspice on the linear decks of the same trees at the same ramp, each deck on one core, and sums the decks' ngspice seconds. It is a benchmark: no test or bench reads its times.
 
-In the run of `tclsh irteb.tcl speed` for commit SPEED_COMMIT, 1,522 nets held 10,001 load pins:
+In the run of `tclsh irteb.tcl speed` for commit ebd75f1, 1,522 nets held 10,001 load pins:
 
 | Figure | Value |
 |---|---|
-| tree build | 1.52 s |
-| time constants | 1.44 s |
-| delays (20,002, both edges) | 1.31 s |
-| bounds_s, median of three passes | 4.26 s (4.08 to 5.52 s) |
-| pins_per_s | 2,347 |
-| ngspice_s, 134 linear decks | 337.8 s (48.3 s on eight cores) |
-| ratio | 79.3 |
+| tree build | 1.46 s |
+| time constants | 1.37 s |
+| delays (20,002, both edges) | 1.24 s |
+| bounds_s, median of three passes | 4.07 s (3.63 to 4.30 s) |
+| pins_per_s | 2,458 |
+| ngspice_s, 134 linear decks | 290.6 s (42.4 s on eight cores) |
+| ratio | 71.4 |
+
+A run of the same code before the commit gave bounds_s 4.26 s, ngspice_s 337.8 s and a ratio of 79.3, and two single passes earlier took 3.91 s and 7.68 s: the ratio moves with the machine by more than the figures' last digits.
 
 The goal of 10,000 pins in under 10 s of Tcl is met. The goal of 100 times the linear ngspice run is not: it stands in signoff/pending as goal:speed_ratio.
 
