@@ -593,7 +593,6 @@ proc ::irteb::rctree::analyse {tree edge} {
         # down the path: P and the best leaf that leaves the path at each node
         set reach 0.0
         set worst -Inf
-        set next -1
         foreach k [lreverse $path] sum [lreverse $sums] child [lrange [concat [lreverse $path] -1] 1 end] {
             set reach [expr {$reach + [lindex $resistance $k] * $sum}]
             if {$child < 0} {
