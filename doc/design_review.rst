@@ -138,7 +138,7 @@ The shared cores, the deck cuts, the coarser drive step, the single load-pin dec
 Outputs
 -------
 
-Two choices of the plan for the SPEF and the rows of the plan's second review round (Design review of the IRTEB plan, section Second round) that the outputs, the SDF and the timed paths answer. The numbers in the first column are those of that review.
+Two choices of the plan for the SPEF and the rows of the plan's second review round (Design review of the IRTEB plan, section Second round) that the outputs, the SDF, the timed paths and the study's clock gates against the kit answer. The numbers in the first column are those of that review.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +179,8 @@ Two choices of the plan for the SPEF and the rows of the plan's second review ro
      - high
      - Benches take only nets in physical units; Example 2.1 stays a unit test.
      - bench/outputs.tcl leaves example21.net out by name; tests/rctree.test and tests/enclosure.test keep it
+   * - 16
+     - The kit tables end at max_capacitance (dlclkp_2 0.2957 pF at tt). A net of 0.300 pF must be named, but its kit look-up fails outside the table and stops the report first.
+     - medium
+     - A net past the last load point gets no kit delay and is named with its total and the limit; the interpolation still fails outside its table.
+     - tests/kit.test (kit-nets-1, the hand net over_max_cap at 1.01 times max_capacitance at tt is bounded, named and given no kit delay); tests/liberty.test (a point outside the table fails)

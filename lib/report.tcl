@@ -106,6 +106,9 @@ proc ::irteb::report::write {path study command} {
     }
     lappend lines ""
 
+    # KIT
+    lappend lines {*}[::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $corner liberty]]]
+
     # TREES
     lappend lines "## Trees" ""
     lappend lines "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps." ""

@@ -18,7 +18,7 @@ proc study_of {records {drive {nets {}}}} {
     set accuracy [dict create records [list $::accuracy_record] real [dict create nets {} figures {real_escape_ps -1.0}] \
         figures [::irteb::real::figures [list $::accuracy_record] {}] drivers {}]
     dict create records $records figures $figures pincaps {} drive_pincaps {} drive $drive slews {50e-12} accuracy $accuracy \
-        tech [dict create corner {name tt} thresholds $::thresholds]
+        tech [dict create corner [dict create name tt liberty [dict get [::irteb::tech::corner tt] liberty]] thresholds $::thresholds]
 }
 
 proc report_text {study command} {
@@ -68,6 +68,8 @@ proc drive_of {pairs} {
     set nets {}
     foreach {net cell rise fall} $pairs {
         dict set nets $net driver $cell
+        dict set nets $net file [case_path hand drive_one.net]
+        dict set nets $net pincaps 1e-10 {}
         dict set nets $net inputs 1e-10 [dict create rise [dict create slew $rise delay 1e-10 tsat [expr {$rise / 0.6}]] \
             fall [dict create slew $fall delay 1e-10 tsat [expr {$fall / 0.6}]]]
     }

@@ -388,6 +388,16 @@ The goal of 10,000 pins in under 10 s of Tcl is met. The goal of 100 times the l
 
 Two changes made the bounds this fast. A step's crossings take the closed forms of (50) to (54), and a ramp's the bracketed Newton inversion, where each used 100 bisection steps; the time constants of all outputs come from one pass over the tree and a walk up each output's path (Time constants), where each output took five passes over the whole tree.
 
+## Clock gates against the kit
+
+Each study report sets the drive stage's driver delay and slew of every net, input slew and edge beside the kit Liberty's CLK to GCLK tables at the net's CLK slew and total capacitance (wire and the charge-matched pins that the drive stage puts on the clock gate). The kit puts the whole capacitance on the driver pin, so on a resistive net its delay overstates the clock gate's own, and the report gives by how much. The kit's figures are read only to compare; none enters a deck, a model or an output.
+
+- lib/liberty.tcl reads the cells of the corner's kit Liberty (sky130_fd_sc_hd__tt_025C_1v80, ss_100C_1v60 or ff_n40C_1v95), in its own units, to seconds and farads.
+- The tables are read by bilinear interpolation in input slew and load (`::irteb::liberty::bilinear`). A point outside a table is an error, never a clamp or an extrapolation.
+- The tables end at the driver's max_capacitance (dlclkp_2 0.2957 pF and sdlclkp_4 0.5328 pF at tt). A net past it gets no kit figure and is named with its total and the limit. It is still bounded, because the bounds hold for any linear tree. No generated net comes near the limit (the largest are about 176 fF on dlclkp_2 and 186 fF on sdlclkp_4), so the hand net over_max_cap, at 1.01 times the limit at tt, covers it in tests/kit.test.
+
+The kit bench, which compares our own simulations with the kit's whole grid, is not built yet (signoff/pending).
+
 ## Runs
 
 Every deck runs in its own folder under the build folder's runs/, as one ngspice process with one thread, and GNU parallel keeps a job log of each stage. A deck that fails, a measure that finds nothing or a missing output stops the study with the folder's name.
