@@ -68,6 +68,11 @@ proc ::irteb::drive::slew_to_tsat {thresholds edge slew} {
     expr {$slew * [dict get $thresholds slew_derate] / [threshold_span $thresholds $edge]}
 }
 
+# The Liberty slew of an input ramp of T_sat, the inverse of slew_to_tsat
+proc ::irteb::drive::tsat_to_slew {thresholds edge tsat} {
+    expr {$tsat * [threshold_span $thresholds $edge] / [dict get $thresholds slew_derate]}
+}
+
 proc ::irteb::drive::time_to_slew {thresholds edge time} {
     expr {$time / [dict get $thresholds slew_derate]}
 }

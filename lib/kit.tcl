@@ -20,7 +20,7 @@ proc ::irteb::kit::net_records {study liberty} {
         set parsed [::irteb::rctree::parse [dict get $record file]]
         dict for {input figures} [dict get $record inputs] {
             set tree [::irteb::rctree::build $parsed $tech [dict get $record pincaps $input]]
-            set slew [expr {$input * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+            set slew [::irteb::drive::tsat_to_slew $thresholds rise $input]
             foreach edge {rise fall} {
                 set total [::irteb::rctree::total $tree $edge]
                 set row [dict create net $net cell $cell input $input slew $slew edge $edge total $total \

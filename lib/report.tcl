@@ -93,7 +93,7 @@ proc ::irteb::report::write {path study command} {
     dict for {net record} [dict get $drive nets] {
         set driver [regsub {^sky130_fd_sc_hd__} [dict get $record driver] {}]
         dict for {input values} [dict get $record inputs] {
-            set slew [expr {$input * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+            set slew [::irteb::drive::tsat_to_slew $thresholds rise $input]
             lappend lines "| $net | $driver | [ps $slew] | [ps [dict get $values rise delay]] | [ps [dict get $values fall delay]] | [ps [dict get $values rise slew]] | [ps [dict get $values fall slew]] | [ps [dict get $values rise tsat]] | [ps [dict get $values fall tsat]] |"
         }
     }

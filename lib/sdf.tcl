@@ -221,7 +221,7 @@ proc ::irteb::sdf::read_triple {path line item scale} {
     lmap field $fields {
         if {$field eq ""} {
             string cat ""
-        } elseif {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+        } elseif {[::irteb::loads::number $field]} {
             expr {[scan $field %g] * $scale}
         } else {
             fail $path:$line "\"$field\" is not a number"
@@ -427,8 +427,7 @@ proc ::irteb::sdf::paths {session records thresholds} {
             fail $net "no load $load among the timed pins"
         }
         set pin [lindex $loads [expr {$load - 1}]]
-        set slew [::irteb::sta::label [expr {[dict get $record input] * [::irteb::drive::threshold_span $thresholds rise] \
-            / [dict get $thresholds slew_derate]}]]
+        set slew [::irteb::sta::label [::irteb::drive::tsat_to_slew $thresholds rise [dict get $record input]]]
         set edge [dict get $record edge]
         foreach kind {bounds typ} {
             if {![dict exists $session timed $slew $kind $net $pin $edge]} {
@@ -516,7 +515,7 @@ proc ::irteb::sdf::report_lines {sdf thresholds} {
     lappend lines "| Net | CLK slew (ps) | Edge | Pin | Min (ps) | Typ (ps) | Max (ps) | Real (ps) | Typ error (%) | Outside (ps) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach record [dict get $figures paths] {
-        set slew [expr {[dict get $record input] * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+        set slew [::irteb::drive::tsat_to_slew $thresholds rise [dict get $record input]]
         set real [dict get $record real_stage]
         set outside [expr {max([dict get $record min_path] - $real, $real - [dict get $record max_path])}]
         lappend lines "| [dict get $record net] | [$ps $slew] | [dict get $record edge] | [dict get $record instance]/[dict get $record pin] | [$ps [dict get $record min_path]] | [$ps [dict get $record typ_path]] | [$ps [dict get $record max_path]] | [$ps $real] | [format %.2f [expr {([dict get $record typ_path] - $real) / $real * 100.0}]] | [$ps $outside] |"

@@ -202,7 +202,7 @@ proc ::irteb::spef::read {path} {
 }
 
 proc ::irteb::spef::number {where word} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]} {
+    if {![::irteb::loads::number $word]} {
         fail $where "\"$word\" is not a number"
     }
     return [scan $word %g]

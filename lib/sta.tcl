@@ -526,7 +526,7 @@ proc ::irteb::sta::report_lines {session figures records thresholds} {
     lappend lines "| Net | CLK slew (ps) | Edge | Pin | Elmore | Single-pole | Lower, original | Lower, tightened | Upper, tightened | Upper, original | OpenSTA | Real | Error (ps) | Error (%) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach record $records {
-        set slew [expr {[dict get $record input] * [::irteb::drive::threshold_span $thresholds rise] / [dict get $thresholds slew_derate]}]
+        set slew [::irteb::drive::tsat_to_slew $thresholds rise [dict get $record input]]
         set bounds [dict get $record bounds]
         set error [expr {[dict get $record sta_wire] - [dict get $record real_wire]}]
         set row "| [dict get $record net] | [$ps $slew] | [dict get $record edge] | [dict get $record instance]/[dict get $record pin] |"

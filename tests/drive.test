@@ -22,6 +22,12 @@ test drive-slew-2 {derate and thresholds: 100 ps at 0.8 is 80 ps between 10% and
         [format %.6f [expr {[::irteb::drive::time_to_slew $other_thresholds rise 80e-12] * 1e12}]]
 } -result {100.000000 200.000000 100.000000}
 
+test drive-slew-4 {a ramp's Liberty slew: 100 ps at 20% to 80% is 60 ps, and with 10% to 90% at 0.8 it is 100 ps on the rise and 50 ps on the fall} -body {
+    list [format %.6f [expr {[::irteb::drive::tsat_to_slew $kit_thresholds rise 100e-12] * 1e12}]] \
+        [format %.6f [expr {[::irteb::drive::tsat_to_slew $other_thresholds rise 100e-12] * 1e12}]] \
+        [format %.6f [expr {[::irteb::drive::tsat_to_slew $other_thresholds fall 100e-12] * 1e12}]]
+} -result {60.000000 100.000000 50.000000}
+
 test drive-slew-3 {a slew that is not positive fails} -body {
     ::irteb::drive::slew_to_tsat $kit_thresholds rise 0
 } -returnCodes error -result {slew: slew 0 is not positive}
