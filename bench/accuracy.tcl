@@ -170,6 +170,10 @@ foreach name {typ_excess_ps stage_excess_ps} {
 }
 puts "listed_passing = [dict get $figures listed_passing]"
 puts [format "real_escape_ps = %.6f" [dict get $real figures real_escape_ps]]
+# Where the worst escapes sit, findings that no row gates
+puts [format "real_escape_level_pct = %.4f" [dict get $real figures real_escape_level_pct]]
+puts [format "real_escape_edge_ps = %.6f" [dict get $real figures real_escape_edge_ps]]
+puts [format "real_escape_edge_level_pct = %.4f" [dict get $real figures real_escape_edge_level_pct]]
 puts [format "real_delay_escape_ps = %.6f" [dict get $real figures real_delay_escape_ps]]
 puts [format "real_beyond_mv = %.3f" [dict get $real figures real_beyond_mv]]
 foreach kind {wire stage} {

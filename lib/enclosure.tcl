@@ -279,21 +279,28 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
     }
 
     # WORST DISTANCE
+    # The level of the worst sample is kept beside its distance, so that a tail can be told
+    # from an edge.
     set result [dict create floored $floored outside $outside looser $looser samples $count]
     dict for {band tc} $bands {
-        set worst -Inf
+        set worst [list -Inf -1]
         set stride [expr {max(1, $count / $seeds)}]
         for {set k 0} {$k < $count} {incr k $stride} {
-            set worst [expr {max($worst, [distance $td $tr $tc [lindex $times $k] [lindex $levels $k] $tsat])}]
+            set here [distance $td $tr $tc [lindex $times $k] [lindex $levels $k] $tsat]
+            if {$here > [lindex $worst 0]} {
+                set worst [list $here $k]
+            }
         }
         foreach span $spans {
             lassign $span first last low high
             set worst [search $td $tr $tc $tsat $times $levels $first $last $low $high $worst]
         }
-        if {$worst == -Inf} {
+        lassign $worst distance at
+        if {$distance == -Inf} {
             error "no sample of the waveform was judged against the $band band" {} {IRTEB JUDGE}
         }
-        dict set result $band $worst
+        dict set result $band $distance
+        dict set result ${band}_level [lindex $levels $at]
     }
     return $result
 }
@@ -371,17 +378,18 @@ proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low hig
 # above its level less the floor. That is tested for the whole run from its ends, then
 # for each sample against straight lines that a ramp bound cannot cross within the run
 # (as in classify), and only then against the bounds themselves. A sample that passes
-# none of these is inverted.
-proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high worst} {
+# none of these is inverted. WORST and the result are the distance and the sample's index.
+proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high best} {
     variable floor
+    lassign $best worst at
     if {$worst == Inf} {
-        return $worst
+        return $best
     }
     set start [lindex $times $first]
     set end [lindex $times $last]
     lassign [run_ends $td $tr $tc $tsat $start $end $worst] lower_start lower_end upper_start upper_end lower_slope upper_slope
     if {($low + $floor >= 1.0 || $lower_end < $low + $floor) && ($high - $floor <= 0.0 || $upper_start >= $high - $floor)} {
-        return $worst
+        return $best
     }
     for {set k $first} {$k <= $last} {incr k} {
         set time [lindex $times $k]
@@ -399,10 +407,14 @@ proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high 
             set high_side [expr {[::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $worst}]] >= $level - $floor}]
         }
         if {!($low_side && $high_side)} {
-            set worst [expr {max($worst, [distance $td $tr $tc $time $level $tsat])}]
+            set here [distance $td $tr $tc $time $level $tsat]
+            if {$here > $worst} {
+                set worst $here
+                set at $k
+            }
         }
     }
-    return $worst
+    list $worst $at
 }
 
 # Normalize one column: time after the input's origin and the share of the swing

@@ -35,136 +35,164 @@ proc ::irteb::rctree::parse {path} {
     set text [::read $handle]
     close $handle
 
-    set net ""
-    set driver {}
-    set branches {}
-    set lumps {}
-    set loads {}
-    set outputs {}
+    set parsed [dict create path $path net "" driver {} branches {} lumps {} loads {} outputs {}]
     set line 0
     foreach raw [split $text \n] {
         incr line
         set words [regexp -all -inline {\S+} [lindex [split $raw #] 0]]
-        if {![llength $words]} {
-            continue
-        }
-        set words [lassign $words keyword]
-        set count [llength $words]
-        switch -- $keyword {
-            net {
-                if {$count != 1 || $net ne ""} {
-                    fail $path $line "expected one 'net NAME' line"
-                }
-                set net [node_name $path $line [lindex $words 0]]
-            }
-            driver {
-                if {$count != 3 || [llength $driver]} {
-                    fail $path $line "expected one 'driver NODE CELL PIN' line"
-                }
-                lassign $words node cell pin
-                set driver [dict create node [node_name $path $line $node] cell $cell pin $pin line $line]
-            }
-            segment {
-                if {$count < 4 || $count > 5} {
-                    fail $path $line "expected 'segment FROM TO LAYER LENGTH_UM ?WIDTH_UM?'"
-                }
-                lassign $words from to layer length width
-                set length [number $path $line $length length]
-                if {$length <= 0} {
-                    fail $path $line "segment length $length is not positive"
-                }
-                set item [dict create kind segment from [node_name $path $line $from] to [node_name $path $line $to] \
-                    layer $layer length $length line $line]
-                if {$width ne ""} {
-                    set width [number $path $line $width width]
-                    if {$width <= 0} {
-                        fail $path $line "segment width $width is not positive"
-                    }
-                    dict set item width $width
-                }
-                lappend branches $item
-            }
-            via {
-                if {$count < 3 || $count > 4} {
-                    fail $path $line "expected 'via FROM TO CUT ?COUNT?'"
-                }
-                lassign $words from to cut cuts
-                if {$cuts eq ""} {
-                    set cuts 1
-                }
-                if {![string is integer -strict $cuts] || $cuts < 1} {
-                    fail $path $line "via count '$cuts' is not a positive integer"
-                }
-                lappend branches [dict create kind via from [node_name $path $line $from] to [node_name $path $line $to] \
-                    cut $cut count $cuts line $line]
-            }
-            resistor {
-                if {$count != 3} {
-                    fail $path $line "expected 'resistor FROM TO OHMS'"
-                }
-                lassign $words from to ohms
-                set ohms [number $path $line $ohms resistance]
-                if {$ohms <= 0} {
-                    fail $path $line "resistance $ohms is not positive"
-                }
-                lappend branches [dict create kind resistor from [node_name $path $line $from] to [node_name $path $line $to] \
-                    ohms $ohms line $line]
-            }
-            capacitor {
-                if {$count != 2} {
-                    fail $path $line "expected 'capacitor NODE FARADS'"
-                }
-                lassign $words node farads
-                set farads [number $path $line $farads capacitance]
-                if {$farads < 0} {
-                    fail $path $line "capacitance $farads is negative"
-                }
-                lappend lumps [dict create node [node_name $path $line $node] farads $farads line $line]
-            }
-            load {
-                if {$count != 4} {
-                    fail $path $line "expected 'load NODE INSTANCE CELL PIN'"
-                }
-                lassign $words node instance cell pin
-                lappend loads [dict create node [node_name $path $line $node] instance $instance cell $cell pin $pin line $line]
-            }
-            output {
-                if {$count != 1} {
-                    fail $path $line "expected 'output NODE'"
-                }
-                lappend outputs [dict create node [node_name $path $line [lindex $words 0]] line $line]
-            }
-            default {
-                fail $path $line "unknown statement '$keyword'"
-            }
+        if {[llength $words]} {
+            set parsed [statement $parsed $line $words]
         }
     }
+    check_size $parsed
+    check_complete $parsed
+    return $parsed
+}
 
-    # Count the cut tree's nodes before anything is cut, because a mistyped length would
-    # otherwise build millions of sections. A linear deck holds a rising and a falling
-    # copy of every tree, so a tree may fill half of it.
+# One statement of a net file added to the parsed dict
+proc ::irteb::rctree::statement {parsed line words} {
+    set path [dict get $parsed path]
+    set words [lassign $words keyword]
+    set count [llength $words]
+    switch -- $keyword {
+        net {
+            if {$count != 1 || [dict get $parsed net] ne ""} {
+                fail $path $line "expected one 'net NAME' line"
+            }
+            dict set parsed net [node_name $path $line [lindex $words 0]]
+        }
+        driver {
+            if {$count != 3 || [llength [dict get $parsed driver]]} {
+                fail $path $line "expected one 'driver NODE CELL PIN' line"
+            }
+            lassign $words node cell pin
+            dict set parsed driver [dict create node [node_name $path $line $node] cell $cell pin $pin line $line]
+        }
+        segment {
+            dict lappend parsed branches [segment_statement $path $line $words]
+        }
+        via {
+            dict lappend parsed branches [via_statement $path $line $words]
+        }
+        resistor {
+            if {$count != 3} {
+                fail $path $line "expected 'resistor FROM TO OHMS'"
+            }
+            lassign $words from to ohms
+            set ohms [number $path $line $ohms resistance]
+            if {$ohms <= 0} {
+                fail $path $line "resistance $ohms is not positive"
+            }
+            dict lappend parsed branches [dict create kind resistor from [node_name $path $line $from] \
+                to [node_name $path $line $to] ohms $ohms line $line]
+        }
+        capacitor {
+            if {$count != 2} {
+                fail $path $line "expected 'capacitor NODE FARADS'"
+            }
+            lassign $words node farads
+            set farads [number $path $line $farads capacitance]
+            if {$farads < 0} {
+                fail $path $line "capacitance $farads is negative"
+            }
+            dict lappend parsed lumps [dict create node [node_name $path $line $node] farads $farads line $line]
+        }
+        load {
+            dict lappend parsed loads [load_statement $path $line $words [dict get $parsed loads]]
+        }
+        output {
+            if {$count != 1} {
+                fail $path $line "expected 'output NODE'"
+            }
+            dict lappend parsed outputs [dict create node [node_name $path $line [lindex $words 0]] line $line]
+        }
+        default {
+            fail $path $line "unknown statement '$keyword'"
+        }
+    }
+    return $parsed
+}
+
+proc ::irteb::rctree::segment_statement {path line words} {
+    if {[llength $words] < 4 || [llength $words] > 5} {
+        fail $path $line "expected 'segment FROM TO LAYER LENGTH_UM ?WIDTH_UM?'"
+    }
+    lassign $words from to layer length width
+    set length [number $path $line $length length]
+    if {$length <= 0} {
+        fail $path $line "segment length $length is not positive"
+    }
+    set item [dict create kind segment from [node_name $path $line $from] to [node_name $path $line $to] \
+        layer $layer length $length line $line]
+    if {$width ne ""} {
+        set width [number $path $line $width width]
+        if {$width <= 0} {
+            fail $path $line "segment width $width is not positive"
+        }
+        dict set item width $width
+    }
+    return $item
+}
+
+proc ::irteb::rctree::via_statement {path line words} {
+    if {[llength $words] < 3 || [llength $words] > 4} {
+        fail $path $line "expected 'via FROM TO CUT ?COUNT?'"
+    }
+    lassign $words from to cut cuts
+    if {$cuts eq ""} {
+        set cuts 1
+    }
+    if {![string is integer -strict $cuts] || $cuts < 1} {
+        fail $path $line "via count '$cuts' is not a positive integer"
+    }
+    dict create kind via from [node_name $path $line $from] to [node_name $path $line $to] \
+        cut $cut count $cuts line $line
+}
+
+# A load instance may appear once in a net, because the top for OpenSTA names each
+# instance after it. The second use is refused here, before any deck runs.
+proc ::irteb::rctree::load_statement {path line words loads} {
+    if {[llength $words] != 4} {
+        fail $path $line "expected 'load NODE INSTANCE CELL PIN'"
+    }
+    lassign $words node instance cell pin
+    foreach load $loads {
+        if {[dict get $load instance] eq $instance} {
+            fail $path $line "load instance $instance is already used on line [dict get $load line]"
+        }
+    }
+    dict create node [node_name $path $line $node] instance $instance cell $cell pin $pin line $line
+}
+
+# Count the cut tree's nodes before anything is cut, because a mistyped length would
+# otherwise build millions of sections. A linear deck holds a rising and a falling copy
+# of every tree, so a tree may fill half of it.
+proc ::irteb::rctree::check_size {parsed} {
     set limit [expr {$::irteb::enclosure::batch_nodes / 2}]
     set nodes 1
-    foreach branch $branches {
+    foreach branch [dict get $parsed branches] {
         set nodes [expr {$nodes + [sections $branch]}]
         if {$nodes > $limit} {
-            fail $path [dict get $branch line] "cut into sections, the tree reaches $nodes nodes here, more than the $limit that half a linear deck holds"
+            fail [dict get $parsed path] [dict get $branch line] \
+                "cut into sections, the tree reaches $nodes nodes here, more than the $limit that half a linear deck holds"
         }
     }
+}
 
-    if {$net eq ""} {
+proc ::irteb::rctree::check_complete {parsed} {
+    set path [dict get $parsed path]
+    if {[dict get $parsed net] eq ""} {
         fail $path "" "no 'net' line"
     }
-    if {![llength $driver]} {
+    if {![llength [dict get $parsed driver]]} {
         fail $path "" "no 'driver' line"
     }
-    if {![llength $branches]} {
+    if {![llength [dict get $parsed branches]]} {
         fail $path "" "no segment, via or resistor"
     }
-    if {![llength $loads] && ![llength $outputs]} {
+    if {![llength [dict get $parsed loads]] && ![llength [dict get $parsed outputs]]} {
         fail $path "" "no load or output"
     }
-    return [dict create path $path net $net driver $driver branches $branches lumps $lumps loads $loads outputs $outputs]
 }
 
 # TREE
@@ -174,10 +202,37 @@ proc ::irteb::rctree::parse {path} {
 # pin. Each node has a parent, a branch resistance and a wire capacitance; pin
 # capacitances are kept per edge and added by caps.
 proc ::irteb::rctree::build {parsed tech pincaps} {
-    variable section_um
     set path [dict get $parsed path]
+    lassign [adjacency $parsed] adjacent first_line
+    set tree [walk $parsed $tech $adjacent]
+    set id [dict get $tree id]
+    dict for {node line} $first_line {
+        if {![dict exists $id $node]} {
+            fail $path $line "node $node does not reach the driver node [dict get $parsed driver node]"
+        }
+    }
 
-    # adjacency of the file's nodes
+    # lumped capacitors
+    set wirecap [dict get $tree wirecap]
+    foreach lump [dict get $parsed lumps] {
+        set node [dict get $lump node]
+        if {![dict exists $id $node]} {
+            fail $path [dict get $lump line] "capacitor on missing node $node"
+        }
+        set k [dict get $id $node]
+        lset wirecap $k [expr {[lindex $wirecap $k] + [dict get $lump farads]}]
+    }
+
+    lassign [place_outputs $parsed $id $pincaps] pins outputs
+    set tree [dict create path $path net [dict get $parsed net] driver [dict get $parsed driver] \
+        names [dict get $tree names] parent [dict get $tree parent] resistance [dict get $tree resistance] \
+        wirecap $wirecap pins $pins outputs $outputs]
+    return [finish $tree]
+}
+
+# Branches at each node of the file, by index, and the line where each node first appears
+proc ::irteb::rctree::adjacency {parsed} {
+    set path [dict get $parsed path]
     set adjacent [dict create]
     set first_line [dict create]
     set index 0
@@ -200,17 +255,23 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
     if {![dict exists $adjacent $root_name]} {
         fail $path [dict get $parsed driver line] "driver node $root_name has no branch"
     }
+    list $adjacent $first_line
+}
 
-    # walk from the driver; a branch that meets a node already reached closes a loop
+# Breadth-first walk from the driver, cutting each branch into its sections. A branch
+# that meets a node already reached closes a loop. Returns the node lists and the node
+# index of every file node reached (id).
+proc ::irteb::rctree::walk {parsed tech adjacent} {
+    set path [dict get $parsed path]
+    set root_name [dict get $parsed driver node]
+    set branches [dict get $parsed branches]
     set names [list $root_name]
     set parent [list -1]
     set resistance [list 0.0]
     set wirecap [list 0.0]
-    set origin [list [dict get $parsed driver line]]
     set id [dict create $root_name 0]
     set used [dict create]
     set queue [list $root_name]
-    set branches [dict get $parsed branches]
     while {[llength $queue]} {
         set queue [lassign $queue here]
         foreach index [dict get $adjacent $here] {
@@ -227,6 +288,8 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
             if {[dict exists $id $there]} {
                 fail $path $line "branch $here-$there closes a loop"
             }
+
+            # pi sections, half of each section's capacitance at either end
             lassign [branch_rc $path $branch $tech] ohms farads sections
             set ohms [expr {$ohms / $sections}]
             set farads [expr {$farads / $sections}]
@@ -242,7 +305,6 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
                 lappend parent $previous
                 lappend resistance $ohms
                 lappend wirecap 0.0
-                lappend origin $line
                 lset wirecap $previous [expr {[lindex $wirecap $previous] + 0.5 * $farads}]
                 lset wirecap $node [expr {0.5 * $farads}]
                 set previous $node
@@ -251,23 +313,12 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
             lappend queue $there
         }
     }
-    dict for {node line} $first_line {
-        if {![dict exists $id $node]} {
-            fail $path $line "node $node does not reach the driver node $root_name"
-        }
-    }
+    dict create names $names parent $parent resistance $resistance wirecap $wirecap id $id
+}
 
-    # lumped capacitors
-    foreach lump [dict get $parsed lumps] {
-        set node [dict get $lump node]
-        if {![dict exists $id $node]} {
-            fail $path [dict get $lump line] "capacitor on missing node $node"
-        }
-        set k [dict get $id $node]
-        lset wirecap $k [expr {[lindex $wirecap $k] + [dict get $lump farads]}]
-    }
-
-    # outputs: load pins first, in file order, then bare output nodes
+# Pins and outputs of the tree: load pins first, in file order, then bare output nodes
+proc ::irteb::rctree::place_outputs {parsed id pincaps} {
+    set path [dict get $parsed path]
     set outputs {}
     set pins {}
     foreach load [dict get $parsed loads] {
@@ -295,10 +346,7 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
         }
         lappend outputs [dict create node [dict get $id $node] name $node instance "" cell "" pin ""]
     }
-
-    set tree [dict create path $path net [dict get $parsed net] driver [dict get $parsed driver] \
-        names $names parent $parent resistance $resistance wirecap $wirecap pins $pins outputs $outputs]
-    return [finish $tree]
+    list $pins $outputs
 }
 
 proc ::irteb::rctree::branch_rc {path branch tech} {
@@ -526,8 +574,11 @@ proc ::irteb::rctree::component_tp {tree caps top} {
 # R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u)
 # over the path to a. The leaves that leave at a are those under a's other children (under
 # i itself for a = i), so each node of i's path needs only the two greatest leaf T_D of its
-# children, and an output costs one walk up its path. T_Pi never exceeds T_P (Theorem 1);
-# a rounding above it is taken back to T_P, and a T_R above T_D to T_D.
+# children, and an output costs one walk up its path.
+#
+# T_Pi is left as computed, even above T_P, so that tightened_looser sees any fault that
+# raises it. T_R is capped at T_D because R_ki <= R_ii makes T_R > T_D a rounding only, and a
+# lumped RC needs T_R = T_D to reach the bounds' closed form.
 proc ::irteb::rctree::analyse {tree edge} {
     set caps [caps $tree $edge]
     set parent [dict get $tree parent]
@@ -607,7 +658,7 @@ proc ::irteb::rctree::analyse {tree edge} {
             }
         }
         set delay [lindex $td $i]
-        set tpi [expr {min(max($delay, $worst), $whole)}]
+        set tpi [expr {max($delay, $worst)}]
         set tr [expr {min([lindex $squares $i] / $rii, $delay)}]
         set top [lindex $tops $i]
         lappend results [dict create td $delay tr $tr tpi $tpi leafmax $worst rii $rii tp $whole \

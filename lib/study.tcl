@@ -54,6 +54,11 @@ proc ::irteb::study::check_files {files tech} {
                 "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
         }
     }
+
+    # names of the top for OpenSTA, across files
+    if {[catch {::irteb::verilog::check_names $trees} message]} {
+        return -code error -errorcode {IRTEB NETFILE} $message
+    }
     return $trees
 }
 

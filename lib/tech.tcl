@@ -13,6 +13,22 @@ namespace eval ::irteb::tech {
 
     variable time_scale {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6 ms 1e-3 s 1.0}
     variable cap_scale {ff 1e-15 pf 1e-12}
+
+    # LIBERTY HEADER KEYS
+    variable header_keys {
+        input_threshold_pct_rise input_rise
+        input_threshold_pct_fall input_fall
+        output_threshold_pct_rise output_rise
+        output_threshold_pct_fall output_fall
+        slew_lower_threshold_pct_rise slew_lower_rise
+        slew_lower_threshold_pct_fall slew_lower_fall
+        slew_upper_threshold_pct_rise slew_upper_rise
+        slew_upper_threshold_pct_fall slew_upper_fall
+        slew_derate_from_library slew_derate
+        nom_voltage voltage
+        nom_temperature temperature
+        time_unit time_unit
+    }
 }
 
 proc ::irteb::tech::fail {where message} {
@@ -102,66 +118,21 @@ proc ::irteb::tech::lef_statement {path tokens index} {
 }
 
 proc ::irteb::tech::read_lef {path} {
-    variable routing
-    variable cuts
     set tokens [lef_tokens $path]
-    set count [llength $tokens]
     set units {}
     set layers {}
     set index 0
 
     # BLOCKS
-    while {$index < $count} {
-        lassign [lindex $tokens $index] line word
-        switch -- $word {
-            UNITS - PROPERTYDEFINITIONS {
-                set name $word
-                incr index
-            }
-            LAYER - SITE - VIA - VIARULE {
-                set name [lindex $tokens $index+1 1]
-                if {$name eq "" || $name eq ";"} {
-                    fail $path:$line "$word has no name"
-                }
-                set header $line
-                set index [expr {$index + 2}]
-                if {$word ne "LAYER"} {
-                    while {$index < $count && [lindex $tokens $index 0] == $header} {
-                        incr index
-                    }
-                }
-            }
-            END {
-                if {[lindex $tokens $index+1 1] eq "LIBRARY"} {
-                    break
-                }
-                fail $path:$line "END [lindex $tokens $index+1 1] closes no block"
-            }
-            default {
-                lassign [lef_statement $path $tokens $index] - - index
-                continue
-            }
+    while {$index < [llength $tokens]} {
+        lassign [lef_block_start $path $tokens $index] line word name index
+        if {$word eq ""} {
+            continue
         }
-
-        # Statements up to END NAME
-        set statements {}
-        set closed 0
-        while {$index < $count} {
-            if {[lindex $tokens $index 1] eq "END"} {
-                if {[lindex $tokens $index+1 1] ne $name} {
-                    fail $path:$line "$word $name has no END $name, found END [lindex $tokens $index+1 1] on line [lindex $tokens $index 0]"
-                }
-                set index [expr {$index + 2}]
-                set closed 1
-                break
-            }
-            lassign [lef_statement $path $tokens $index] start words index
-            lappend statements [list $start $words]
+        if {$word eq "END"} {
+            break
         }
-        if {!$closed} {
-            fail $path:$line "$word $name has no END $name"
-        }
-
+        lassign [lef_block_statements $path $tokens $index $line $word $name] statements index
         switch -- $word {
             UNITS {
                 set units [lef_units $path $statements]
@@ -175,47 +146,56 @@ proc ::irteb::tech::read_lef {path} {
         }
     }
 
-    # UNITS
-    foreach {kind unit} {CAPACITANCE PICOFARADS RESISTANCE OHMS} {
-        if {![dict exists $units $kind]} {
-            fail $path "UNITS gives no $kind, expected $kind $unit 1"
-        }
-        lassign [dict get $units $kind] line words
-        if {[lindex $words 0] ne $unit || [llength $words] != 2
-                || [number [lindex $words 1] $path:$line "$kind factor"] != 1.0} {
-            fail $path:$line "UNITS $kind is \"[join $words]\", expected $unit 1"
-        }
-    }
-    set farads 1e-12
+    set farads [lef_farads $path $units]
+    return [dict create layers [lef_routing $path $layers $farads] cuts [lef_cuts $path $layers]]
+}
 
-    # ROUTING LAYERS
-    set result {layers {} cuts {}}
-    foreach name $routing {
-        set layer [needed_layer $path $layers $name ROUTING]
-        foreach key {WIDTH RPERSQ CPERSQDIST EDGECAPACITANCE} {
-            if {![dict exists $layer $key]} {
-                fail $path "layer $name has no $key"
+# Opens a block or steps over a lone statement; returns {line word name next}.
+# The word is empty after a lone statement and END at END LIBRARY.
+proc ::irteb::tech::lef_block_start {path tokens index} {
+    lassign [lindex $tokens $index] line word
+    switch -- $word {
+        UNITS - PROPERTYDEFINITIONS {
+            return [list $line $word $word [expr {$index + 1}]]
+        }
+        LAYER - SITE - VIA - VIARULE {
+            set name [lindex $tokens $index+1 1]
+            if {$name eq "" || $name eq ";"} {
+                fail $path:$line "$word has no name"
             }
+            set index [expr {$index + 2}]
+            if {$word ne "LAYER"} {
+                while {$index < [llength $tokens] && [lindex $tokens $index 0] == $line} {
+                    incr index
+                }
+            }
+            return [list $line $word $name $index]
         }
-        set width [dict get $layer WIDTH]
-        set rpersq [dict get $layer RPERSQ]
-        set cpersqdist [dict get $layer CPERSQDIST]
-        set edgecap [dict get $layer EDGECAPACITANCE]
-        dict set result layers $name [dict create width $width rpersq $rpersq \
-            cpersqdist [expr {$cpersqdist * $farads}] edgecap [expr {$edgecap * $farads}] \
-            r_per_um [expr {$rpersq / $width}] \
-            c_per_um [expr {($cpersqdist * $width + 2.0 * $edgecap) * $farads}]]
+        END {
+            if {[lindex $tokens $index+1 1] eq "LIBRARY"} {
+                return [list $line END LIBRARY $index]
+            }
+            fail $path:$line "END [lindex $tokens $index+1 1] closes no block"
+        }
     }
+    lassign [lef_statement $path $tokens $index] - - index
+    return [list $line {} {} $index]
+}
 
-    # CUTS
-    foreach name $cuts {
-        set layer [needed_layer $path $layers $name CUT]
-        if {![dict exists $layer RESISTANCE]} {
-            fail $path "cut $name has no RESISTANCE"
+# Statements of a block up to END NAME; returns {statements next}.
+proc ::irteb::tech::lef_block_statements {path tokens index line word name} {
+    set statements {}
+    while {$index < [llength $tokens]} {
+        if {[lindex $tokens $index 1] eq "END"} {
+            if {[lindex $tokens $index+1 1] ne $name} {
+                fail $path:$line "$word $name has no END $name, found END [lindex $tokens $index+1 1] on line [lindex $tokens $index 0]"
+            }
+            return [list $statements [expr {$index + 2}]]
         }
-        dict set result cuts $name [dict create resistance [dict get $layer RESISTANCE]]
+        lassign [lef_statement $path $tokens $index] start words index
+        lappend statements [list $start $words]
     }
-    return $result
+    fail $path:$line "$word $name has no END $name"
 }
 
 proc ::irteb::tech::lef_units {path statements} {
@@ -287,29 +267,72 @@ proc ::irteb::tech::needed_layer {path layers name type} {
     return $layer
 }
 
+# Farads per LEF capacitance unit. Only PICOFARADS 1 and OHMS 1 are accepted.
+proc ::irteb::tech::lef_farads {path units} {
+    foreach {kind unit} {CAPACITANCE PICOFARADS RESISTANCE OHMS} {
+        if {![dict exists $units $kind]} {
+            fail $path "UNITS gives no $kind, expected $kind $unit 1"
+        }
+        lassign [dict get $units $kind] line words
+        if {[lindex $words 0] ne $unit || [llength $words] != 2
+                || [number [lindex $words 1] $path:$line "$kind factor"] != 1.0} {
+            fail $path:$line "UNITS $kind is \"[join $words]\", expected $unit 1"
+        }
+    }
+    return 1e-12
+}
+
+# Wire figures of each routing layer, with capacitance in farads.
+proc ::irteb::tech::lef_routing {path layers farads} {
+    variable routing
+    set result {}
+    foreach name $routing {
+        set layer [needed_layer $path $layers $name ROUTING]
+        foreach key {WIDTH RPERSQ CPERSQDIST EDGECAPACITANCE} {
+            if {![dict exists $layer $key]} {
+                fail $path "layer $name has no $key"
+            }
+        }
+        set width [dict get $layer WIDTH]
+        set rpersq [dict get $layer RPERSQ]
+        set cpersqdist [dict get $layer CPERSQDIST]
+        set edgecap [dict get $layer EDGECAPACITANCE]
+        dict set result $name [dict create width $width rpersq $rpersq \
+            cpersqdist [expr {$cpersqdist * $farads}] edgecap [expr {$edgecap * $farads}] \
+            r_per_um [expr {$rpersq / $width}] \
+            c_per_um [expr {($cpersqdist * $width + 2.0 * $edgecap) * $farads}]]
+    }
+    return $result
+}
+
+# Resistance of a single cut of each via layer.
+proc ::irteb::tech::lef_cuts {path layers} {
+    variable cuts
+    set result {}
+    foreach name $cuts {
+        set layer [needed_layer $path $layers $name CUT]
+        if {![dict exists $layer RESISTANCE]} {
+            fail $path "cut $name has no RESISTANCE"
+        }
+        dict set result $name [dict create resistance [dict get $layer RESISTANCE]]
+    }
+    return $result
+}
+
 # LIBERTY HEADER
 proc ::irteb::tech::read_liberty_header {path} {
-    variable time_scale
-    variable cap_scale
     if {![file isfile $path]} {
         fail $path "no such file"
     }
-    set names {
-        input_threshold_pct_rise input_rise
-        input_threshold_pct_fall input_fall
-        output_threshold_pct_rise output_rise
-        output_threshold_pct_fall output_fall
-        slew_lower_threshold_pct_rise slew_lower_rise
-        slew_lower_threshold_pct_fall slew_lower_fall
-        slew_upper_threshold_pct_rise slew_upper_rise
-        slew_upper_threshold_pct_fall slew_upper_fall
-        slew_derate_from_library slew_derate
-        nom_voltage voltage
-        nom_temperature temperature
-        time_unit time_unit
-    }
+    set found [liberty_attributes $path]
+    lassign [liberty_values $path $found] header lines
+    check_header $path $header $lines
+    return $header
+}
 
-    # Attributes of the library group
+# Attributes of the library group up to its first cell; returns a dict of
+# attribute to {line value}.
+proc ::irteb::tech::liberty_attributes {path} {
     set found {}
     set depth 0
     set comment 0
@@ -319,20 +342,7 @@ proc ::irteb::tech::read_liberty_header {path} {
     try {
         while {[gets $channel line] >= 0} {
             incr number
-            if {$comment} {
-                set close [string first */ $line]
-                if {$close < 0} {
-                    continue
-                }
-                set line [string range $line $close+2 end]
-                set comment 0
-            }
-            regsub -all {/\*.*?\*/} $line {} line
-            set open [string first /* $line]
-            if {$open >= 0} {
-                set line [string range $line 0 $open-1]
-                set comment 1
-            }
+            lassign [liberty_uncomment $line $comment] line comment
             if {[regexp {^\s*cell\s*\(} $line]} {
                 set ended 1
                 break
@@ -343,19 +353,7 @@ proc ::irteb::tech::read_liberty_header {path} {
                 }
             }
             if {$depth == 1} {
-                if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*:(.*)$} $line -> key value]
-                        && [dict exists $names $key]} {
-                    if {[dict exists $found $key]} {
-                        fail $path:$number "$key is given twice"
-                    }
-                    set value [string trim [string trimright [string trim $value] {;}]]
-                    dict set found $key [list $number [string trim $value \"]]
-                } elseif {[regexp {^\s*capacitive_load_unit\s*\((.*)\)\s*;?\s*$} $line -> value]} {
-                    if {[dict exists $found capacitive_load_unit]} {
-                        fail $path:$number "capacitive_load_unit is given twice"
-                    }
-                    dict set found capacitive_load_unit [list $number $value]
-                }
+                set found [liberty_attribute $path $number $line $found]
             }
             regsub -all {"[^"]*"} $line {} bare
             incr depth [expr {[regexp -all \{ $bare] - [regexp -all \} $bare]}]
@@ -366,11 +364,55 @@ proc ::irteb::tech::read_liberty_header {path} {
     if {!$ended} {
         fail $path "no cell group, so the library header has no end"
     }
+    return $found
+}
 
-    # Thresholds and units
+# One line without its comments; returns {text open}, where open is 1 while
+# a comment runs on into the next line.
+proc ::irteb::tech::liberty_uncomment {line comment} {
+    if {$comment} {
+        set close [string first */ $line]
+        if {$close < 0} {
+            return {{} 1}
+        }
+        set line [string range $line $close+2 end]
+    }
+    regsub -all {/\*.*?\*/} $line {} line
+    set open [string first /* $line]
+    if {$open >= 0} {
+        return [list [string range $line 0 $open-1] 1]
+    }
+    return [list $line 0]
+}
+
+# Adds a header attribute given on the line to the found dict and returns it.
+proc ::irteb::tech::liberty_attribute {path number line found} {
+    variable header_keys
+    if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*:(.*)$} $line -> key value]
+            && [dict exists $header_keys $key]} {
+        set value [string trim [string trimright [string trim $value] {;}]]
+        set value [string trim $value \"]
+    } elseif {[regexp {^\s*capacitive_load_unit\s*\((.*)\)\s*;?\s*$} $line -> value]} {
+        set key capacitive_load_unit
+    } else {
+        return $found
+    }
+    if {[dict exists $found $key]} {
+        fail $path:$number "$key is given twice"
+    }
+    dict set found $key [list $number $value]
+    return $found
+}
+
+# Thresholds and units of the header, in percent and SI units, with the line
+# of each; returns {header lines}.
+proc ::irteb::tech::liberty_values {path found} {
+    variable header_keys
+    variable time_scale
+    variable cap_scale
     set header {}
     set lines {}
-    dict for {key name} $names {
+    dict for {key name} $header_keys {
         if {![dict exists $found $key]} {
             fail $path "no $key in the library header"
         }
@@ -397,8 +439,12 @@ proc ::irteb::tech::read_liberty_header {path} {
     }
     dict set header cap_unit [expr {[number $factor $path:$line capacitive_load_unit] \
         * [dict get $cap_scale [string tolower $unit]]}]
+    return [list $header $lines]
+}
 
-    # Limits
+# Fails on a threshold outside 0 to 100 %, a lower slew threshold that is not
+# under the upper one, or a derate, supply or unit that is not positive.
+proc ::irteb::tech::check_header {path header lines} {
     foreach name {input_rise input_fall output_rise output_fall
             slew_lower_rise slew_lower_fall slew_upper_rise slew_upper_fall} {
         set value [dict get $header $name]
@@ -416,7 +462,6 @@ proc ::irteb::tech::read_liberty_header {path} {
             fail $path:[dict get $lines $name] "$name must be positive"
         }
     }
-    return $header
 }
 
 # TECHNOLOGY OF A CORNER

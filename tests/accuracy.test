@@ -191,7 +191,7 @@ test accuracy-report-1 {the report names every pin, the worst of each net and th
         }
     }
     set figures [::irteb::real::figures $records {}]
-    set path [::irteb::real::report [file join $scratch report.md] $records [dict create nets $real figures {real_escape_ps 0.8}] \
+    set path [::irteb::real::report [file join $scratch report.md] $records [dict create nets $real figures {real_escape_ps 0.8 real_escape_level_pct 99.5 real_escape_edge_ps -0.4 real_escape_edge_level_pct 30.0}] \
         [dict merge $figures {typ_excess_ps 0.0 stage_excess_ps 0.0}] {n1} "test"]
     set channel [open $path]
     set text [read $channel]
@@ -211,7 +211,7 @@ test accuracy-report-2 {a refused net is named with its reason, also when it is 
     foreach edge {rise fall} {
         dict set real n1 inputs 1e-10 $edge pins 1 [dict merge [dict get $real n1 inputs 1e-10 $edge pins 1] {pin CLK original -1e-12 tightened -1e-12 outside 0}]
     }
-    set path [::irteb::real::report [file join $scratch refused.md] $records [dict create nets $real figures {real_escape_ps -1.0}] \
+    set path [::irteb::real::report [file join $scratch refused.md] $records [dict create nets $real figures {real_escape_ps -1.0 real_escape_level_pct 50.0 real_escape_edge_ps -1.0 real_escape_edge_level_pct 50.0}] \
         [::irteb::real::figures $records {}] {n9} "test" {n9 {n9: T_sat 4292 ps is outside the probe ramps}}]
     set channel [open $path]
     set text [read $channel]
@@ -283,7 +283,7 @@ test accuracy-driver-7 {no records to take a worst of fails} -body {
 
 test accuracy-driver-8 {the report gives each net, ramp and edge with both delays and slews} -body {
     lassign [driver_pair {172e-12 150e-12 100e-12 100e-12} {85e-12 100e-12 50e-12 50e-12}] drive real
-    set lines [::irteb::real::report_lines {} [dict create nets {} figures {real_escape_ps -1.0}] \
+    set lines [::irteb::real::report_lines {} [dict create nets {} figures {real_escape_ps -1.0 real_escape_level_pct 50.0 real_escape_edge_ps -1.0 real_escape_edge_level_pct 50.0}] \
         {typ_excess_ps 0.0 stage_excess_ps 0.0 listed_passing 0} {} {} [::irteb::real::drivers $drive $real]]
     lsearch -all -inline $lines {| n1 |*}
 } -result {{| n1 | 100.000 | rise | 172.000 | 150.000 | 22.000 | 85.000 | 100.000 | -15.00 |} {| n1 | 100.000 | fall | 172.000 | 150.000 | 22.000 | 85.000 | 100.000 | -15.00 |}}

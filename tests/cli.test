@@ -70,6 +70,21 @@ test cli-7 {a driver that is not a clock gate stops on its file and line} -body 
     irteb $env(PATH) study -cases $cases -build [file join $scratch driver_build]
 } -match glob -result {1 {{irteb: *unknown_driver.net:2: sky130_fd_sc_hd__inv_1 is not a clock gate that IRTEB drives*}}}
 
+test cli-9 {a load instance named twice stops on the second line before any run folder is made} -body {
+    set cases [file join $scratch duplicate_cases]
+    file mkdir $cases
+    file copy -force [case_path bad duplicate_instance.net] $cases
+    set build [file join $scratch duplicate_build]
+    lassign [irteb $env(PATH) study -cases $cases -build $build] status lines
+    list $status $lines [file exists [file join $build runs]]
+} -match glob -result {1 {{irteb: *duplicate_instance.net:6: load instance ff1 is already used on line 5}} 0}
+
+test cli-10 {two files that name the same net stop before any run folder is made} -body {
+    set build [file join $scratch clash_build]
+    lassign [irteb $env(PATH) study -cases [case_path clash] -build $build] status lines
+    list $status $lines [file exists [file join $build runs]]
+} -match glob -result {1 {{irteb: *second.net:3: net name twin is already used by net of twin}} 0}
+
 test cli-8 {a slew that is not a number is one line} -body {
     irteb $env(PATH) study -slews {50 fast} -build [file join $scratch slews_build]
 } -result {1 {{irteb: -slews: "fast" is not a slew in ps}}}

@@ -109,14 +109,20 @@ test outputs-verilog-2 {a held pair keeps its second level, the one through the 
         [::irteb::verilog::connections CLK n {D 0 DE {1 0}}]
 } -result {1'b0 1'b1 1'b0 {.CLK(n), .D(1'b0), .DE(1'b0)}}
 
+# The study's own check of the files refuses the same names before any deck, so the
+# trees here are read one file at a time.
 test outputs-verilog-3 {two nets of one name, a name that is no identifier and a keyword each fail with the file and line} -body {
-    set twice [trees_of {hand one_segment.net} {hand one_segment.net}]
     set digit [write_text 9net.net "net 9net\ndriver drv sky130_fd_sc_hd__dlclkp_2 GCLK\nresistor drv a 10\nload a ff1 sky130_fd_sc_hd__dfrtp_2 CLK\n"]
     set keyword [write_text wire.net "net wire\ndriver drv sky130_fd_sc_hd__dlclkp_2 GCLK\nresistor drv a 10\nload a ff1 sky130_fd_sc_hd__dfrtp_2 CLK\n"]
-    lmap trees [list $twice [::irteb::study::check_files [list $digit] $::tech] [::irteb::study::check_files [list $keyword] $::tech]] {
-        list [catch {::irteb::verilog::lines $trees} message] [regexp {\.net:[0-9]+: } $message]
+    set twice [list [case_path hand one_segment.net] [case_path hand one_segment.net]]
+    set result {}
+    foreach files [list $twice [list $digit] [list $keyword]] {
+        set trees [lmap file $files {::irteb::rctree::read $file $::tech {sky130_fd_sc_hd__dfrtp_2/CLK {rise 0.0 fall 0.0}}}]
+        lappend result [list [catch {::irteb::verilog::lines $trees} message] [regexp {\.net:[0-9]+: } $message]] \
+            [list [catch {::irteb::study::check_files $files $::tech} message] [regexp {\.net:[0-9]+: } $message]]
     }
-} -result {{1 1} {1 1} {1 1}}
+    set result
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
 # SPEF
 

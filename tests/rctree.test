@@ -164,6 +164,49 @@ test rctree-line-1 {a line loaded only at its far end gives T_Pi bit-equal to T_
     set result
 } -result {1 1}
 
+# T_Pi planted 1% above T_P on the line: tests/faults/tpi_above_tp.patch on a copy of lib/,
+# judged by the copy against a waveform on the original lower bound, gives looser_ps above 0.
+proc looser_ps {library} {
+    set child [interp create]
+    try {
+        $child eval [list set library $library]
+        $child eval [list set net [case_path hand line_end_load.net]]
+        $child eval [list set pincaps $::pincaps]
+        $child eval {
+            foreach file [lsort [glob -directory $library *.tcl]] {
+                source $file
+            }
+            set tree [::irteb::rctree::read $net [::irteb::tech::load tt] $pincaps]
+            set values [lindex [::irteb::rctree::analyse $tree rise] 0]
+            set end [::irteb::enclosure::settled_time $values 0]
+            set step [expr {[dict get $values tp] / 50}]
+            set times {}
+            set levels {}
+            for {set time 0.0} {$time <= $end + $step} {set time [expr {$time + $step}]} {
+                lappend times $time
+                lappend levels [::irteb::bounds::lower [dict get $values td] [dict get $values tr] [dict get $values tp] $time]
+            }
+            set verdict [::irteb::enclosure::judge $values $times $levels]
+            set figures [::irteb::enclosure::figures [list [dict merge $verdict [dict create tsat 0 values $values]]]]
+            list [format %.6f [dict get $figures looser_ps]] [expr {[dict get $values tpi] / [dict get $values tp]}]
+        }
+    } finally {
+        interp delete $child
+    }
+}
+
+test rctree-planted-1 {a T_Pi planted 1% above T_P shows as looser_ps above 0, and the product gives 0} -setup {
+    set copy [makeDirectory planted]
+    file copy [file join $::root lib] $copy
+    exec patch -s -p1 -d $copy < [file join $::root tests faults tpi_above_tp.patch]
+} -body {
+    lassign [looser_ps [file join $copy lib]] planted ratio
+    lassign [looser_ps [file join $::root lib]] product same
+    list [expr {$planted > 0}] [format %.4f $ratio] $product $same
+} -cleanup {
+    removeDirectory planted
+} -result {1 1.0100 0.000000 1.0}
+
 test rctree-brute-generated-1 {the recurrence agrees with (1.2) and the brute-force sum on every generated tree} -body {
     set result {}
     foreach file [lsort [glob [case_path seen *.net] [case_path unseen *.net]]] {
@@ -206,6 +249,22 @@ test rctree-order-2 {T_R never rounds above T_D, so a lumped RC reaches the boun
             foreach values [::irteb::rctree::analyse $tree $edge] {
                 if {!([dict get $values tr] <= [dict get $values td] && [dict get $values td] <= [dict get $values tp])} {
                     lappend result "[file tail $file] $edge [dict get $values output name]"
+                }
+            }
+        }
+    }
+    set result
+} -result {}
+
+test rctree-order-3 {T_Pi, kept as computed, rounds at most 1e-15 above its component's T_P on every committed net} -body {
+    set result {}
+    foreach file [lsort [concat [glob [case_path hand *.net]] [glob [case_path seen *.net]] [glob [case_path unseen *.net]] [glob [case_path faults *.net]]]] {
+        set tree [::irteb::rctree::read $file $tech $pincaps]
+        foreach edge {rise fall} {
+            foreach values [::irteb::rctree::analyse $tree $edge] {
+                set above [expr {[dict get $values tpi] / [dict get $values tp_component] - 1}]
+                if {$above > 1e-15} {
+                    lappend result "[file tail $file] $edge [dict get $values output name] $above"
                 }
             }
         }
@@ -297,6 +356,7 @@ foreach {name pattern} {
     garbled_length {*garbled_length.net:3: length '1O.5' is not a number}
     unknown_statement {*unknown_statement.net:3: unknown statement 'wire'}
     unknown_pin {*unknown_pin.net:4: no measured capacitance for pin sky130_fd_sc_hd__dfrtp_2/D}
+    duplicate_instance {*duplicate_instance.net:6: load instance ff1 is already used on line 5}
     past_node_limit {*past_node_limit.net:5: cut into sections, the tree reaches 2501 nodes here, more than the 2500 that half a linear deck holds}
 } {
     test rctree-bad-$name "net file $name fails naming file and line" -body {

@@ -188,6 +188,74 @@ test real-escape-2 {a pin without its waveform fails} -body {
     ::irteb::real::escapes here $figures {v(n1_0) {{0 1} {0 0}}} $parsed [::irteb::tech::load tt] $flat_caps $loads 1.5e-9 3e-9
 } -returnCodes error -result {here: no column v(n1_1) in the waveform files}
 
+# ESCAPES ON THE EDGE
+# A single RC of 10 ps and a waveform 1 ps late until it would pass 85% of the swing and
+# 3 ps late from there, which takes it back to 1 - 0.15 exp(0.2) = 81.7%. Worked by hand:
+# the floor moves a distance by 1e-5 tau / (1 - level), at most 0.0006 ps below 82%, so the
+# whole waveform escapes by about 3 ps above 81% and its edge, between the slew thresholds,
+# by about 1 ps.
+
+proc late_wave {} {
+    set tau 10e-12
+    set times {}
+    set levels {}
+    for {set k 0} {$k <= 1500} {incr k} {
+        set time [expr {$k * 0.1e-12}]
+        set level [expr {$time <= 1e-12 ? 0.0 : 1.0 - exp(-($time - 1e-12) / $tau)}]
+        if {$level > 0.85} {
+            set level [expr {1.0 - exp(-($time - 3e-12) / $tau)}]
+        }
+        lappend times $time
+        lappend levels $level
+    }
+    list $times $levels
+}
+
+test real-slew-window-1 {each edge takes its own slew thresholds as shares of the swing travelled} -body {
+    set thresholds {slew_lower_rise 10.0 slew_upper_rise 90.0 slew_lower_fall 30.0 slew_upper_fall 60.0}
+    list [::irteb::real::slew_window $thresholds rise] [::irteb::real::slew_window $thresholds fall]
+} -result {{0.1 0.9} {0.4 0.7}}
+
+test real-edge-escape-1 {a waveform late by 1 ps on its edge and 3 ps near the top gives both escapes at their levels} -body {
+    set values [dict create td 10e-12 tr 10e-12 tp 10e-12 tpi 10e-12]
+    lassign [late_wave] times levels
+    set whole [::irteb::enclosure::judge $values $times $levels]
+    lassign [::irteb::real::edge_escape $values $times $levels 0 {0.2 0.8}] edge level
+    list [format %.2f [expr {[dict get $whole tightened] * 1e12}]] [expr {[dict get $whole tightened_level] > 0.81}] \
+        [format %.2f [expr {$edge * 1e12}]] [expr {$level >= 0.2 && $level <= 0.8}]
+} -result {3.00 1 1.00 1}
+
+test real-edge-escape-2 {a waveform with no sample between the slew thresholds fails} -body {
+    set values [dict create td 10e-12 tr 10e-12 tp 10e-12 tpi 10e-12]
+    ::irteb::real::edge_escape $values {0 1e-12 2e-12} {0.0 0.1 0.95} 0 {0.2 0.8}
+} -returnCodes error -result {no sample lies between 20.0% and 80.0% of the swing}
+
+test real-further-1 {the greater escape keeps its own level, in both orders} -body {
+    list [::irteb::real::further {2e-12 0.3} {5e-12 0.9}] [::irteb::real::further {5e-12 0.9} {2e-12 0.3}]
+} -result {{5e-12 0.9} {5e-12 0.9}}
+
+# Two pins of one net whose escapes differ, in both orders
+proc escape_nets {first second} {
+    set pins {}
+    foreach load {1 2} values [list $first $second] {
+        lassign $values tightened level edge edge_level
+        dict set pins $load [dict create tightened $tightened tightened_level $level edge_tightened $edge \
+            edge_level $edge_level beyond 0.0 delay_tightened -1e-12]
+    }
+    dict create net [dict create inputs [dict create 1e-10 [dict create rise [dict create pins $pins] \
+        fall [dict create pins [dict create 1 [dict get $pins 1]]]]]]
+}
+
+test real-escape-figures-1 {the worst escapes and their levels are taken over pins in both orders} -body {
+    set result {}
+    foreach pair {{{3e-9 0.999 1e-12 0.3} {1e-9 0.001 4e-12 0.7}} {{1e-9 0.001 4e-12 0.7} {3e-9 0.999 1e-12 0.3}}} {
+        set figures [::irteb::real::escape_figures [escape_nets {*}$pair]]
+        lappend result [format %.1f [dict get $figures real_escape_ps]] [format %.1f [dict get $figures real_escape_level_pct]] \
+            [format %.1f [dict get $figures real_escape_edge_ps]] [format %.1f [dict get $figures real_escape_edge_level_pct]]
+    }
+    set result
+} -result {3000.0 99.9 4.0 70.0 3000.0 99.9 4.0 70.0}
+
 # BATCHES
 
 proc entry {net transistors need} {

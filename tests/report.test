@@ -15,7 +15,7 @@ set accuracy_record [dict create net net_a input 1e-10 edge rise load 1 instance
 
 proc study_of {records {drive {nets {}}}} {
     set figures [dict merge [::irteb::enclosure::figures $records] {pincap_residual_pct 0.0}]
-    set accuracy [dict create records [list $::accuracy_record] real [dict create nets {} figures {real_escape_ps -1.0}] \
+    set accuracy [dict create records [list $::accuracy_record] real [dict create nets {} figures {real_escape_ps -1.0 real_escape_level_pct 50.0 real_escape_edge_ps -1.0 real_escape_edge_level_pct 50.0}] \
         figures [::irteb::real::figures [list $::accuracy_record] {}] drivers {}]
     dict create records $records figures $figures pincaps {} drive_pincaps {} drive $drive slews {50e-12} accuracy $accuracy \
         tech [dict create corner [dict create name tt liberty [dict get [::irteb::tech::corner tt] liberty]] thresholds $::thresholds]

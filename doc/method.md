@@ -20,7 +20,7 @@ A loop, a node that does not reach the driver, a resistance that is not positive
 
 ## Time constants
 
-R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(l) = sum w_k R(lca(k, l)) is the sum over the path to l of r_u B(u), where B(u) is the sum of w over the nodes below u. Below the node a where l leaves the path to i, R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u) over the path to a. One pass over the tree gives every node's T_D, its sum of R_ki^2 C_k (which moves from a node's parent by (R_kk^2 - R_pp^2) times the capacitance below k) and the two largest leaf T_D under each node's children; each output then costs one walk up its path (`::irteb::rctree::analyse`). Every sum runs over the resistors in node order as r_u times the capacitance below u, so a line loaded only at its end has T_D = T_Pi = T_P bit for bit. T_Pi never exceeds T_P (Theorem 1), nor T_R T_D, and a rounding past either is taken back. The tests compare T_Pi with form (1.2) and with a brute-force sum on every generated tree.
+R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(l) = sum w_k R(lca(k, l)) is the sum over the path to l of r_u B(u), where B(u) is the sum of w over the nodes below u. Below the node a where l leaves the path to i, R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u) over the path to a. One pass over the tree gives every node's T_D, its sum of R_ki^2 C_k (which moves from a node's parent by (R_kk^2 - R_pp^2) times the capacitance below k) and the two largest leaf T_D under each node's children; each output then costs one walk up its path (`::irteb::rctree::analyse`). Every sum runs over the resistors in node order as r_u times the capacitance below u, so a line loaded only at its end has T_D = T_Pi = T_P bit for bit. T_Pi never exceeds T_P (Theorem 1), and it is kept as computed, so that a fault which raises it past T_P shows on tightened_looser. On every committed net it rounds less than 1e-15 of its component's T_P above that (test rctree-order-3; 3.2e-16 on the hand case single_rc), far under the 1e-6 ps at which looser_ps is printed. T_R is capped at T_D. Because 0 <= R_ki <= R_ii, T_R = sum R_ki^2 C_k / R_ii is at most T_D = sum R_ki C_k, with equality when every capacitance sits where R_ki = R_ii (a lumped RC), so T_R > T_D can only be a rounding, and the bounds' closed form needs T_R <= T_D. The tests compare T_Pi with form (1.2) and with a brute-force sum on every generated tree.
 
 A tree with more than one resistor on its root is separable (Definition 2). It is split at the root and T_Pi is taken inside the component that holds the output, while the original bound keeps the T_P of the whole tree. The study report gives the tightening of such a tree as two factors, the split and Theorem 1.
 
@@ -273,7 +273,7 @@ Each study writes its nets as one SPEF file, build/CORNER/nets.spef (IEEE 1481-1
 - Internal nodes are NET:N, with N the node's index in the tree, because OpenSTA warns (1654) on any other name and drops the node. A node that carries a load pin takes the pin's name. Where several pins sit on one node (trunk_with_spur), the further pins are joined to the first by a resistor of 0 ohm.
 - Pin capacitance is not written (`*DESIGN_FLOW "PIN_CAP NONE"`), because OpenSTA adds the Liberty's.
 - The top has one module, `nets`, with one input port NET_CLK for each clock gate's CLK. Each clock gate has GATE tied high, and SCE low on sdlclkp_4, as in the drive stage. Each load cell has the held inputs of the loads stage, and its outputs are left open. A pair of held levels (DE of edfxtp_1) is tied to its second level, the one that it keeps through the measured edges.
-- Instances keep the net files' names, prefixed with the net's name (seen_01_ff1), and the clock gate takes the name of its node (seen_01_drv). A name that is not a Verilog identifier, or that is used twice, stops the study with the net file and line.
+- Instances keep the net files' names, prefixed with the net's name (seen_01_ff1), and the clock gate takes the name of its node (seen_01_drv). A name that is not a Verilog identifier, or that is used twice, stops the study with the net file and line before the first deck runs. A load instance named twice in one file is refused by the net reader at its second line, and names that clash across files (two files with one net name, for example) by the study's check of every file.
 
 ### OpenSTA session
 

@@ -9,6 +9,7 @@ Every file here belongs to the project. A net file holds one clock-gate net in t
 | hand | Example 2.1 of the Standley and Wyatt memo, a single RC, a star separable at the root, a met1 line loaded at its far end only, one load pin behind one resistor (T_D per edge by hand), two loads at the ends of resistor branches, a clock gate on two lumped branches for the drive stage's second simulation (drive_one), dlclkp_2 on two resistor branches with a real dfrtp_2 and dlxtp_1 for the real stage's (real_one), one met1 segment of 12 um to one load pin, whose SPEF and OpenSTA figures are worked by hand (one_segment), and dlclkp_2 on 1.01 times its max_capacitance at tt, past the kit's tables (over_max_cap). Every hand net but Example 2.1 is in physical units and runs in the outputs bench |
 | faults | nets that expose the max over leaves taken as a min |
 | bad | broken net files that the reader must refuse, and one net of exactly the node limit of half a linear deck (at_node_limit) that it must read |
+| clash | two nets that each read well alone but name the same net, which a study must refuse before any deck runs |
 | order | one tree with its branches listed in both orders |
 | tech | small tech LEF and Liberty files for the technology reader |
 | waves | wrdata files for the waveform reader, one written by ngspice and two broken ones |
