@@ -174,6 +174,10 @@ puts [format "real_escape_ps = %.6f" [dict get $real figures real_escape_ps]]
 puts [format "real_escape_level_pct = %.4f" [dict get $real figures real_escape_level_pct]]
 puts [format "real_escape_edge_ps = %.6f" [dict get $real figures real_escape_edge_ps]]
 puts [format "real_escape_edge_level_pct = %.4f" [dict get $real figures real_escape_edge_level_pct]]
+foreach {key what} {real_escape_at "" real_escape_edge_at " between the slew thresholds"} {
+    lassign [dict get $real figures $key] net load edge input
+    puts stderr [format "worst real-cell escape%s: %s load %s, %s, CLK T_sat %.3f ps" $what $net $load $edge [expr {$input * 1e12}]]
+}
 puts [format "real_delay_escape_ps = %.6f" [dict get $real figures real_delay_escape_ps]]
 puts [format "real_beyond_mv = %.3f" [dict get $real figures real_beyond_mv]]
 foreach kind {wire stage} {

@@ -353,10 +353,7 @@ proc ::irteb::drive::judge {where values vdd thresholds} {
 # whose measured slew lies outside the probe ramps is left out of the passes after and
 # named in refused with the reason, where it would otherwise stop the stage.
 proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0}} {
-    variable drivers
     variable passes
-    variable time_step
-    variable first_step
     set corner [dict get $tech corner]
     set thresholds [dict get $tech thresholds]
     if {![llength $slews]} {
@@ -367,8 +364,38 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0
     if {[llength $sorted] != [llength $tsats]} {
         fail $build "input slews [join $slews {, }] are given twice"
     }
+    lassign [read_nets $files $netlists] parsed counts
 
-    # NETS
+    # PASSES
+    # The first pass runs the first input ramp alone, because the clock gate's output slew
+    # hardly depends on its input ramp, and every pass after it runs them all.
+    set previous {}
+    set refused {}
+    set peak 0.0
+    set decks 0
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set inputs [expr {$pass == 1 ? [lrange $tsats 0 0] : $tsats}]
+        set entries [pass_entries $parsed $tech $loadcaps $tsats $inputs $previous $refuse refused]
+        if {![llength $entries]} {
+            fail $build "every net was refused: [join [dict values $refused] {; }]"
+        }
+        lassign [run_pass $build $pass $entries $counts $corner $thresholds $inputs $netlists] previous pass_peak pass_decks
+        set peak [expr {max($peak, $pass_peak)}]
+        incr decks $pass_decks
+    }
+
+    set residual [residual $previous $loadcaps $refuse refused]
+    dict for {net reason} $refused {
+        dict unset previous $net
+    }
+    return [dict create nets $previous inputs $tsats refused $refused \
+        figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
+}
+
+# Parsed net files, each driven from the pin of a known clock gate, and the transistor
+# count of each clock gate
+proc ::irteb::drive::read_nets {files netlists} {
+    variable drivers
     set parsed {}
     set counts {}
     foreach file $files {
@@ -386,103 +413,115 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0
         }
         lappend parsed $net
     }
+    list $parsed $counts
+}
 
-    # PASSES
-    # The first pass runs the first input ramp alone, because the clock gate's output slew
-    # hardly depends on its input ramp, and every pass after it runs them all.
+# One entry a net for a pass over INPUTS, with its tree at each input ramp. The first pass
+# takes the pin capacitances at the middle probe ramp, a later one at the slews that the
+# pass before (PREVIOUS) measured. A net whose pins cannot be taken there is added to the
+# caller's REFUSED dict when REFUSE is set, and stops the stage otherwise.
+proc ::irteb::drive::pass_entries {parsed tech loadcaps tsats inputs previous refuse refused_name} {
+    upvar 1 $refused_name refused
     set ramps [lindex [dict values $loadcaps] 0 1]
     set middle [lindex $ramps [expr {[llength $ramps] / 2}] 0]
-    set previous {}
-    set refused {}
-    set peak 0.0
-    set decks 0
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set inputs [expr {$pass == 1 ? [lrange $tsats 0 0] : $tsats}]
-        set entries {}
-        foreach net $parsed {
-            set name [dict get $net net]
-            if {[dict exists $refused $name]} {
-                continue
-            }
-            set entry [dict create net $name file [dict get $net path] driver [dict get $net driver cell] \
-                first [lindex $inputs 0] trees {} pincaps {} previous {}]
-            foreach tsat $inputs {
-                if {$pass == 1} {
-                    set caps [::irteb::loads::pincaps $loadcaps $middle $middle $name]
-                } else {
-                    set known [expr {[dict exists $previous $name inputs $tsat] ? $tsat : [lindex $tsats 0]}]
-                    set last [dict get $previous $name inputs $known]
-                    if {[catch {::irteb::loads::pincaps $loadcaps [dict get $last rise tsat] [dict get $last fall tsat] $name} caps options]} {
-                        if {!$refuse || [dict get $options -errorcode] ne {IRTEB LOADS}} {
-                            return -options $options $caps
-                        }
-                        dict set refused $name $caps
-                        break
-                    }
-                    dict set entry previous $tsat $last
+    set entries {}
+    foreach net $parsed {
+        set name [dict get $net net]
+        if {[dict exists $refused $name]} {
+            continue
+        }
+        set entry [dict create net $name file [dict get $net path] driver [dict get $net driver cell] \
+            first [lindex $inputs 0] trees {} pincaps {} previous {}]
+        foreach tsat $inputs {
+            if {![llength $previous]} {
+                set caps [::irteb::loads::pincaps $loadcaps $middle $middle $name]
+            } else {
+                set known [expr {[dict exists $previous $name inputs $tsat] ? $tsat : [lindex $tsats 0]}]
+                set last [dict get $previous $name inputs $known]
+                if {![pin_caps $loadcaps $last $name $refuse refused caps]} {
+                    break
                 }
-                dict set entry trees $tsat [::irteb::rctree::build $net $tech $caps]
-                dict set entry pincaps $tsat $caps
+                dict set entry previous $tsat $last
             }
-            if {[dict exists $refused $name]} {
-                continue
-            }
-            dict set entry total [::irteb::rctree::total [dict get $entry trees [lindex $inputs 0]] rise]
-            lappend entries $entry
+            dict set entry trees $tsat [::irteb::rctree::build $net $tech $caps]
+            dict set entry pincaps $tsat $caps
         }
-        if {![llength $entries]} {
-            fail $build "every net was refused: [join [dict values $refused] {; }]"
+        if {[dict exists $refused $name]} {
+            continue
         }
-
-        set jobs {}
-        set members {}
-        set number 0
-        foreach batch [batches $entries $counts] {
-            incr number
-            set name "drive_p${pass}_$number"
-            set step [expr {$pass == 1 ? $first_step : [pass_step $batch]}]
-            set size 0
-            foreach entry $batch {
-                incr size [dict get $counts [dict get $entry driver]]
-            }
-            lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {} \
-                cost [expr {$size * [gap $batch $inputs]}]]
-            dict set members $name $batch
-        }
-        set folders [::irteb::spice::run $build $jobs "drive pass $pass"]
-        incr decks [llength $jobs]
-
-        set current {}
-        dict for {name batch} $members {
-            set log [file join [dict get $folders $name] run.log]
-            set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
-            set found [read_log $log $inputs [llength $batch]]
-            set index 0
-            foreach entry $batch {
-                incr index
-                set net [dict get $entry net]
-                dict set current $net driver [dict get $entry driver]
-                dict set current $net file [dict get $entry file]
-                foreach tsat $inputs {
-                    set figures [judge "[dict get $folders $name]: $net" [dict get $found $index $tsat] [dict get $corner vdd] $thresholds]
-                    dict set current $net inputs $tsat $figures
-                    dict set current $net pincaps $tsat [dict get $entry pincaps $tsat]
-                }
-            }
-        }
-        set previous $current
+        dict set entry total [::irteb::rctree::total [dict get $entry trees [lindex $inputs 0]] rise]
+        lappend entries $entry
     }
+    return $entries
+}
 
-    # Largest move of a pin capacitance between what the last pass used and the value at
-    # the slew it measured
+# Pin capacitances of net NAME at the T_sat of each edge in FIGURES, into the caller's
+# CAPS. A T_sat outside the probe ramps refuses the net (0) when REFUSE is set and stops
+# the stage otherwise.
+proc ::irteb::drive::pin_caps {loadcaps figures name refuse refused_name caps_name} {
+    upvar 1 $refused_name refused $caps_name caps
+    if {[catch {::irteb::loads::pincaps $loadcaps [dict get $figures rise tsat] [dict get $figures fall tsat] $name} caps options]} {
+        if {!$refuse || [dict get $options -errorcode] ne {IRTEB LOADS}} {
+            return -options $options $caps
+        }
+        dict set refused $name $caps
+        return 0
+    }
+    return 1
+}
+
+# Decks of one pass, run and judged. Returns the nets' figures, as measure gives them,
+# the peak ngspice memory and the number of decks.
+proc ::irteb::drive::run_pass {build pass entries counts corner thresholds inputs netlists} {
+    variable first_step
+    set jobs {}
+    set members {}
+    set number 0
+    foreach batch [batches $entries $counts] {
+        set name "drive_p${pass}_[incr number]"
+        set step [expr {$pass == 1 ? $first_step : [pass_step $batch]}]
+        set size 0
+        foreach entry $batch {
+            incr size [dict get $counts [dict get $entry driver]]
+        }
+        lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {} \
+            cost [expr {$size * [gap $batch $inputs]}]]
+        dict set members $name $batch
+    }
+    set folders [::irteb::spice::run $build $jobs "drive pass $pass"]
+
+    # MEASUREMENTS
+    set current {}
+    set peak 0.0
+    dict for {name batch} $members {
+        set log [file join [dict get $folders $name] run.log]
+        set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
+        set found [read_log $log $inputs [llength $batch]]
+        set index 0
+        foreach entry $batch {
+            incr index
+            set net [dict get $entry net]
+            dict set current $net driver [dict get $entry driver]
+            dict set current $net file [dict get $entry file]
+            foreach tsat $inputs {
+                set figures [judge "[dict get $folders $name]: $net" [dict get $found $index $tsat] [dict get $corner vdd] $thresholds]
+                dict set current $net inputs $tsat $figures
+                dict set current $net pincaps $tsat [dict get $entry pincaps $tsat]
+            }
+        }
+    }
+    list $current $peak [llength $jobs]
+}
+
+# Largest move of a pin capacitance between what the last pass used and the value at
+# the slew it measured, in percent. A net whose measured slew lies outside the probe ramps
+# is refused as in pass_entries.
+proc ::irteb::drive::residual {nets loadcaps refuse refused_name} {
+    upvar 1 $refused_name refused
     set residual 0.0
-    dict for {net record} $previous {
+    dict for {net record} $nets {
         dict for {tsat figures} [dict get $record inputs] {
-            if {[catch {::irteb::loads::pincaps $loadcaps [dict get $figures rise tsat] [dict get $figures fall tsat] $net} now options]} {
-                if {!$refuse || [dict get $options -errorcode] ne {IRTEB LOADS}} {
-                    return -options $options $now
-                }
-                dict set refused $net $now
+            if {![pin_caps $loadcaps $figures $net $refuse refused now]} {
                 continue
             }
             dict for {key edges} $now {
@@ -493,9 +532,5 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0
             }
         }
     }
-    dict for {net reason} $refused {
-        dict unset previous $net
-    }
-    return [dict create nets $previous inputs $tsats refused $refused \
-        figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
+    return $residual
 }

@@ -304,25 +304,27 @@ proc ::irteb::real::collect {context folders} {
     return [dict create nets $nets inputs $tsats figures $figures]
 }
 
-# The greater of two escapes, each a distance and the level of its sample
+# The greater of two escapes, each a distance, the level of its sample and where it lies
 proc ::irteb::real::further {first second} {
     expr {[lindex $second 0] > [lindex $first 0] ? $second : $first}
 }
 
 # Worst escapes of the real waveforms over every pin, edge and input ramp: from the
 # tightened band, from it between the slew thresholds, each with the level of its sample
-# in percent of the swing, and of the wire delay from the delay bounds
+# in percent of the swing and its net, load, edge and input ramp (..._at), and of the wire
+# delay from the delay bounds
 proc ::irteb::real::escape_figures {nets} {
-    set escape {-Inf 0.0}
-    set edge_escape {-Inf 0.0}
+    set escape {-Inf 0.0 {}}
+    set edge_escape {-Inf 0.0 {}}
     set delay_escape -Inf
     set beyond 0.0
     dict for {net record} $nets {
         dict for {input figures} [dict get $record inputs] {
             foreach edge {rise fall} {
                 dict for {load values} [dict get $figures $edge pins] {
-                    set escape [further $escape [list [dict get $values tightened] [dict get $values tightened_level]]]
-                    set edge_escape [further $edge_escape [list [dict get $values edge_tightened] [dict get $values edge_level]]]
+                    set where [list $net $load $edge $input]
+                    set escape [further $escape [list [dict get $values tightened] [dict get $values tightened_level] $where]]
+                    set edge_escape [further $edge_escape [list [dict get $values edge_tightened] [dict get $values edge_level] $where]]
                     set beyond [expr {max($beyond, [dict get $values beyond])}]
                     set delay_escape [expr {max($delay_escape, [dict get $values delay_tightened])}]
                 }
@@ -331,5 +333,6 @@ proc ::irteb::real::escape_figures {nets} {
     }
     dict create real_escape_ps [expr {[lindex $escape 0] * 1e12}] real_escape_level_pct [expr {[lindex $escape 1] * 100.0}] \
         real_escape_edge_ps [expr {[lindex $edge_escape 0] * 1e12}] real_escape_edge_level_pct [expr {[lindex $edge_escape 1] * 100.0}] \
+        real_escape_at [lindex $escape 2] real_escape_edge_at [lindex $edge_escape 2] \
         real_delay_escape_ps [expr {$delay_escape * 1e12}] real_beyond_mv [expr {$beyond * 1e3}]
 }

@@ -12,6 +12,20 @@ proc ::irteb::report::nets {records} {
     return $nets
 }
 
+# A section's heading and its opening paragraph
+proc ::irteb::report::heading {title {text ""}} {
+    set lines [list "## $title" ""]
+    if {$text ne ""} {
+        lappend lines $text ""
+    }
+    return $lines
+}
+
+# Header and rule of a Markdown table
+proc ::irteb::report::table_head {columns} {
+    list "| [join $columns { | }] |" "|[string repeat ---| [llength $columns]]"
+}
+
 # Worst distance of a group of records from one band, steps or ramps; "-" when the group
 # holds none of that input.
 proc ::irteb::report::worst {group band part} {
@@ -27,18 +41,20 @@ proc ::irteb::report::worst {group band part} {
     ps $worst
 }
 
-proc ::irteb::report::write {path study command} {
-    set records [dict get $study records]
-    set figures [dict get $study figures]
-    set corner [dict get $study tech corner]
-    set drive [dict get $study drive]
-    set slews [lmap slew [dict get $study slews] {ps $slew}]
-    set lines {}
-    lappend lines "# IRTEB enclosure study, corner [dict get $corner name]" ""
-    lappend lines "Made by `$command` on [dict size [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their delay-matched capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
+# SECTIONS
 
-    lappend lines "## Figures" ""
-    lappend lines "| Figure | Step | Ramps |" "|---|---|---|"
+# Title and the paragraph that tells how the study was made
+proc ::irteb::report::title_lines {study command} {
+    set records [dict get $study records]
+    set slews [lmap slew [dict get $study slews] {ps $slew}]
+    list "# IRTEB enclosure study, corner [dict get $study tech corner name]" "" \
+        "Made by `$command` on [dict size [nets $records]] net files, with CLK input slews of [join $slews {, }] ps (20% to 80%). Waveforms are ngspice responses of the linear trees, the load pins as their delay-matched capacitances, to an ideal step and to a saturating ramp of each T_sat that the net's clock gate put out on its linear tree." ""
+}
+
+# Band distances, waveform counts and sample counts over every record
+proc ::irteb::report::figure_lines {records figures} {
+    set lines [heading Figures]
+    lappend lines {*}[table_head {Figure Step Ramps}]
     lappend lines "| worst distance outside the original band (ps) | [worst $records original step] | [worst $records original ramp] |"
     lappend lines "| worst distance outside the tightened band (ps) | [worst $records tightened step] | [worst $records tightened ramp] |"
     foreach part {step ramp} {
@@ -48,7 +64,7 @@ proc ::irteb::report::write {path study command} {
     lappend lines "| time by which the tightened band lies outside the original (ps) | $looser(step) | $looser(ramp) |"
     lappend lines "| waveforms | $count(step) | $count(ramp) |"
     lappend lines ""
-    lappend lines "| Figure | Value |" "|---|---|"
+    lappend lines {*}[table_head {Figure Value}]
     lappend lines "| least T_Pi/T_P | [format %.4f [dict get $figures tightening_min]] |"
     lappend lines "| samples judged | [dict get $figures samples] |"
     lappend lines "| samples decided by the 1e-5 floor | [dict get $figures floor_samples] |"
@@ -56,22 +72,18 @@ proc ::irteb::report::write {path study command} {
     lappend lines "| largest move of a pin capacitance between the last drive pass and its measured slew (%) | [format %.4f [dict get $figures pincap_residual_pct]] |"
     lappend lines ""
     lappend lines "A distance is negative when every sample lies inside the band, and is then the worst enclosure margin with its sign changed." ""
+    return $lines
+}
 
-    # LOAD PINS
-    lappend lines "## Load pins" ""
+# Delay-matched and charge-matched capacitance of each load pin at every probe ramp
+proc ::irteb::report::pin_lines {study} {
+    set lines [heading "Load pins"]
     foreach {key about} {
         pincaps "Delay-matched capacitance (fF), read by the trees of the bounds, at each probe ramp, given as the full-swing T_sat of the source ramp (ps)."
         drive_pincaps "Charge-matched capacitance (fF), read by the drive stage, at the same probe ramps."
     } {
-        lappend lines $about ""
-        set header "| Pin | Edge |"
-        set rule "|---|---|"
         set ramps [lmap pair [lindex [dict values [dict get $study $key]] 0 1] {lindex $pair 0}]
-        foreach ramp $ramps {
-            append header " [format %.0f [expr {$ramp * 1e12}]] |"
-            append rule "---|"
-        }
-        lappend lines $header $rule
+        lappend lines $about "" {*}[table_head [list Pin Edge {*}[lmap ramp $ramps {format %.0f [expr {$ramp * 1e12}]}]]]
         dict for {pin edges} [dict get $study $key] {
             foreach edge {rise fall} {
                 set row "| $pin | $edge |"
@@ -83,13 +95,13 @@ proc ::irteb::report::write {path study command} {
         }
         lappend lines ""
     }
+    return $lines
+}
 
-    # CLOCK GATES
-    lappend lines "## Clock gates" ""
-    lappend lines "Each clock gate on its own linear tree. Delay is CLK to the driver pin at 50%, slew is the Liberty slew at the driver pin (20% to 80%, derated), and T_sat is the saturating ramp with the same crossings." ""
-    lappend lines "| Net | Driver | Input slew (ps) | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | T_sat rise (ps) | T_sat fall (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
-    set thresholds [dict get $study tech thresholds]
+# Each clock gate on its own linear tree, then the slew range of each driver and edge
+proc ::irteb::report::gate_lines {drive thresholds} {
+    set lines [heading "Clock gates" "Each clock gate on its own linear tree. Delay is CLK to the driver pin at 50%, slew is the Liberty slew at the driver pin (20% to 80%, derated), and T_sat is the saturating ramp with the same crossings."]
+    lappend lines {*}[table_head {Net Driver {Input slew (ps)} {Delay rise (ps)} {Delay fall (ps)} {Slew rise (ps)} {Slew fall (ps)} {T_sat rise (ps)} {T_sat fall (ps)}}]
     dict for {net record} [dict get $drive nets] {
         set driver [regsub {^sky130_fd_sc_hd__} [dict get $record driver] {}]
         dict for {input values} [dict get $record inputs] {
@@ -98,22 +110,20 @@ proc ::irteb::report::write {path study command} {
         }
     }
     lappend lines ""
-    lappend lines "| Driver | Edge | Least slew (ps) | Greatest slew (ps) |" "|---|---|---|---|"
+    lappend lines {*}[table_head {Driver Edge {Least slew (ps)} {Greatest slew (ps)}}]
     dict for {cell edges} [::irteb::study::slew_ranges $drive] {
         dict for {edge range} $edges {
             lappend lines "| [regsub {^sky130_fd_sc_hd__} $cell {}] | $edge | [ps [lindex $range 0]] | [ps [lindex $range 1]] |"
         }
     }
     lappend lines ""
+    return $lines
+}
 
-    # KIT
-    lappend lines {*}[::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $corner liberty]]]
-
-    # TREES
-    lappend lines "## Trees" ""
-    lappend lines "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps." ""
-    lappend lines "| Net | Separable | Outputs | Least T_Pi/T_P | Largest T_Pi/T_P | Original, step | Tightened, step | Original, ramps | Tightened, ramps |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+# One row a net file with its T_Pi/T_P range and worst distances
+proc ::irteb::report::tree_lines {records} {
+    set lines [heading Trees "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps."]
+    lappend lines {*}[table_head {Net Separable Outputs {Least T_Pi/T_P} {Largest T_Pi/T_P} {Original, step} {Tightened, step} {Original, ramps} {Tightened, ramps}}]
     dict for {net group} [nets $records] {
         set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
         set outputs [llength [lsort -unique [lmap record $group {dict get $record output node}]]]
@@ -121,12 +131,13 @@ proc ::irteb::report::write {path study command} {
         lappend lines "| $net | $separable | $outputs | [format %.4f [tcl::mathfunc::min {*}$ratios]] | [format %.4f [tcl::mathfunc::max {*}$ratios]] | [worst $group original step] | [worst $group tightened step] | [worst $group original ramp] | [worst $group tightened ramp] |"
     }
     lappend lines ""
+    return $lines
+}
 
-    # OUTPUTS
-    lappend lines "## Outputs" ""
-    lappend lines "Time constants with the pin capacitances of the first input slew. Separable trees are split at the root; their tightening is given as T_P of the output's component over T_P of the whole tree, times T_Pi over the component's T_P (Theorem 1)." ""
-    lappend lines "| Net | Output | Edge | T_D (ps) | T_P (ps) | T_Pi/T_P | Split | Theorem 1 | Original, step (ps) | Tightened, step (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+# Time constants and step distances of each output and edge
+proc ::irteb::report::output_lines {records} {
+    set lines [heading Outputs "Time constants with the pin capacitances of the first input slew. Separable trees are split at the root; their tightening is given as T_P of the output's component over T_P of the whole tree, times T_Pi over the component's T_P (Theorem 1)."]
+    lappend lines {*}[table_head {Net Output Edge {T_D (ps)} {T_P (ps)} T_Pi/T_P Split {Theorem 1} {Original, step (ps)} {Tightened, step (ps)}}]
     foreach record $records {
         if {[dict get $record tsat] != 0} {
             continue
@@ -142,41 +153,78 @@ proc ::irteb::report::write {path study command} {
         lappend lines "| [dict get $record net] | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | [format %.4f [expr {[dict get $values tpi] / [dict get $values tp]}]] | [format %.4f $split] | [format %.4f $theorem] | [ps [dict get $record original]] | [ps [dict get $record tightened]] |"
     }
     lappend lines ""
-    if {[dict exists $study accuracy]} {
-        set accuracy [dict get $study accuracy]
-        lappend lines {*}[::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {} \
-            {} [dict get $accuracy drivers]]
-        lappend lines ""
-    }
-    if {[dict exists $study sta]} {
-        set sta [dict get $study sta]
-        lappend lines {*}[::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] $thresholds]
-        if {[dict exists $sta sdf]} {
-            lappend lines {*}[::irteb::sdf::report_lines [dict get $sta sdf] $thresholds]
-        }
-    }
-    if {[dict exists $study accuracy] && [dict exists $study sta]} {
-        # HISTOGRAMS
-        # Beside the report: one PNG a method and unit, the error file that the tables count
-        # and the tables alone in histograms.md, which `make reports` copies for the record.
-        set folder [file dirname $path]
-        set records [dict get $study sta records]
-        set pngs [::irteb::histogram::plots $folder $records [dict get $corner name]]
-        set histograms [::irteb::histogram::lines $records $pngs]
-        lappend lines "## Histograms" "" {*}$histograms
-        ::irteb::histogram::write_errors [file join $folder errors.txt] $records $command
-        ::irteb::spice::write_lines [file join $folder histograms.md] [list \
-            "# IRTEB histograms at [dict get $corner name], made by `$command`" "" \
-            "Counted from errors.txt beside this file by lib/histogram.tcl. A bound on the wrong side of the real delay is a nonlinearity finding." "" \
-            {*}$histograms]
-    }
-    if {[dict exists $study accuracy] && [dict exists $study sta]} {
-        lappend lines "Not run in this study: the kit comparison."
-    } elseif {[dict exists $study sta]} {
-        lappend lines "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."
-    } else {
-        lappend lines "Not run here: the real stage (the accuracy bench runs it), SPEF, OpenSTA, SDF and the kit comparison."
-    }
+    return $lines
+}
 
+# Accuracy sections of the real stage, none when the study ran without it
+proc ::irteb::report::accuracy_lines {study} {
+    if {![dict exists $study accuracy]} {
+        return {}
+    }
+    set accuracy [dict get $study accuracy]
+    set lines [::irteb::real::report_lines [dict get $accuracy records] [dict get $accuracy real] [dict get $accuracy figures] {} \
+        {} [dict get $accuracy drivers]]
+    lappend lines ""
+    return $lines
+}
+
+# OpenSTA sections and the SDF ones when SDF was written, none without OpenSTA
+proc ::irteb::report::sta_lines {study thresholds} {
+    if {![dict exists $study sta]} {
+        return {}
+    }
+    set sta [dict get $study sta]
+    set lines [::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] $thresholds]
+    if {[dict exists $sta sdf]} {
+        lappend lines {*}[::irteb::sdf::report_lines [dict get $sta sdf] $thresholds]
+    }
+    return $lines
+}
+
+# Histogram section, when the study has both the real stage and OpenSTA. Beside the report
+# go one PNG a method and unit, the error file that the tables count and the tables alone
+# in histograms.md, which `make reports` copies for the record.
+proc ::irteb::report::histogram_lines {path study command} {
+    if {!([dict exists $study accuracy] && [dict exists $study sta])} {
+        return {}
+    }
+    set folder [file dirname $path]
+    set name [dict get $study tech corner name]
+    set records [dict get $study sta records]
+    set pngs [::irteb::histogram::plots $folder $records $name]
+    set histograms [::irteb::histogram::lines $records $pngs]
+    ::irteb::histogram::write_errors [file join $folder errors.txt] $records $command
+    ::irteb::spice::write_lines [file join $folder histograms.md] [list \
+        "# IRTEB histograms at $name, made by `$command`" "" \
+        "Counted from errors.txt beside this file by lib/histogram.tcl. A bound on the wrong side of the real delay is a nonlinearity finding." "" \
+        {*}$histograms]
+    list "## Histograms" "" {*}$histograms
+}
+
+# Closing line on the stages that the study left out
+proc ::irteb::report::missing_line {study} {
+    if {[dict exists $study accuracy] && [dict exists $study sta]} {
+        return "Not run in this study: the kit comparison."
+    } elseif {[dict exists $study sta]} {
+        return "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."
+    }
+    return "Not run here: the real stage (the accuracy bench runs it), SPEF, OpenSTA, SDF and the kit comparison."
+}
+
+proc ::irteb::report::write {path study command} {
+    set tech [dict get $study tech]
+    set thresholds [dict get $tech thresholds]
+    set records [dict get $study records]
+    set lines [title_lines $study $command]
+    lappend lines {*}[figure_lines $records [dict get $study figures]]
+    lappend lines {*}[pin_lines $study]
+    lappend lines {*}[gate_lines [dict get $study drive] $thresholds]
+    lappend lines {*}[::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $tech corner liberty]]]
+    lappend lines {*}[tree_lines $records]
+    lappend lines {*}[output_lines $records]
+    lappend lines {*}[accuracy_lines $study]
+    lappend lines {*}[sta_lines $study $thresholds]
+    lappend lines {*}[histogram_lines $path $study $command]
+    lappend lines [missing_line $study]
     ::irteb::spice::write_lines $path $lines
 }

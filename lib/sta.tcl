@@ -100,39 +100,50 @@ proc ::irteb::sta::run {folder liberty verilog spef trees slews {sdf {}}} {
 # other line, a missing net, pin or arrival, or a number that does not read stops the study
 # with the file and line.
 proc ::irteb::sta::parse {log nets slews {sdf {}}} {
-    variable phases
     if {![file isfile $log]} {
         fail $log "no OpenSTA log"
     }
     if {![dict size $sdf]} {
         set sdf [dict create sdfs {} timed {}]
     }
-    set sdf_slews [dict keys [dict get $sdf sdfs]]
-    set timed_nets [dict get $sdf timed]
-    set lines [split [::irteb::spice::read_file $log] \n]
-    set phase ""
-    set warnings [dict create]
-    set reports [dict create]
-    set arrivals [dict create]
-    set timed [dict create]
-    set annotations [dict create]
-    set net ""
-    set slew ""
-    set kind ""
-    set pin ""
-    set block ""
-    set ended 0
-    set program ""
+    set state [dict create nets $nets slews $slews sdf_slews [dict keys [dict get $sdf sdfs]] timed_nets [dict get $sdf timed] \
+        phase "" warnings {} reports {} arrivals {} timed {} annotations {} net "" slew "" kind "" pin "" block "" ended 0 program ""]
     set line 0
-    foreach text $lines {
+    foreach text [split [::irteb::spice::read_file $log] \n] {
         incr line
         set where $log:$line
         if {[string trim $text] eq ""} {
             continue
         }
-        if {$ended} {
+        if {[dict get $state ended]} {
             fail $where "a line after the session's end: $text"
         }
+        if {![session_line state $where $text] && ![block_marker state $where $line $text]} {
+            block_line state $where $text
+        }
+    }
+    dict with state {}
+    if {!$ended} {
+        fail $log "the session did not reach its end"
+    }
+    if {$program eq ""} {
+        fail $log "no program line"
+    }
+    check_reports $log $nets $slews $reports $arrivals
+    check_sdf $log $sdf_slews $timed_nets $timed $annotations
+    set liberty [expr {[dict exists $warnings liberty] ? [dict get $warnings liberty] : {}}]
+    set ours [dict remove $warnings liberty]
+    dict create program $program warnings $ours liberty_warnings $liberty reports $reports arrivals $arrivals \
+        nets $nets slews $slews timed $timed annotations $annotations sdf $sdf
+}
+
+# A line that frames the session, into the parser's STATE: the program, a step, a warning or
+# error, a slew, an SDF file or the end. Returns 0 for any other line; before the first step
+# there is none.
+proc ::irteb::sta::session_line {state_name where text} {
+    variable phases
+    upvar 1 $state_name state
+    dict with state {
         if {[regexp {^IRTEB program (.+)$} $text -> name]} {
             if {$phase ne "" || $program ne ""} {
                 fail $where "the program line out of place"
@@ -152,18 +163,41 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             dict lappend warnings $phase [string trim "$level$code: $message"]
         } elseif {$phase eq ""} {
             fail $where "not a line of the session: $text"
-        } elseif {[regexp {^IRTEB net (\S+)$} $text -> net]} {
-            if {$phase ne "report" || ![dict exists $nets $net] || [dict exists $reports $net]} {
-                fail $where "report of net $net out of place"
-            }
-            dict set reports $net [dict create wire {} drivers {} loads {} line $line]
-            set block net
         } elseif {[regexp {^IRTEB slew (\S+)$} $text -> slew]} {
             if {$phase ne "report" || $slew ni $slews || [dict exists $arrivals $slew]} {
                 fail $where "slew $slew out of place"
             }
             dict set arrivals $slew {}
             set block ""
+        } elseif {[regexp {^IRTEB sdf (\S+) (bounds|typ)$} $text -> slew kind]} {
+            if {$phase ne "sdf" || $slew ni $sdf_slews || [dict exists $timed $slew $kind]} {
+                fail $where "SDF $kind at slew $slew out of place"
+            }
+            dict set timed $slew $kind {}
+            set block ""
+        } elseif {$text eq "IRTEB end"} {
+            if {$phase ne [expr {[llength $sdf_slews] ? "sdf" : "report"}]} {
+                fail $where "the session ended in step $phase"
+            }
+            set ended 1
+        } else {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A line that opens a block, into the parser's STATE: a net's report_net, a pin's arrivals,
+# the annotation report or a pin's timed arrivals. Returns 0 for any other line.
+proc ::irteb::sta::block_marker {state_name where line text} {
+    upvar 1 $state_name state
+    dict with state {
+        if {[regexp {^IRTEB net (\S+)$} $text -> net]} {
+            if {$phase ne "report" || ![dict exists $nets $net] || [dict exists $reports $net]} {
+                fail $where "report of net $net out of place"
+            }
+            dict set reports $net [dict create wire {} drivers {} loads {} line $line]
+            set block net
         } elseif {[regexp {^IRTEB arrival (\S+) (\S+)$} $text -> net pin]} {
             if {$phase ne "report" || $slew eq "" || ![dict exists $nets $net]} {
                 fail $where "arrival of $net $pin out of place"
@@ -177,12 +211,6 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             }
             dict set arrivals $slew $net $pin {}
             set block arrival
-        } elseif {[regexp {^IRTEB sdf (\S+) (bounds|typ)$} $text -> slew kind]} {
-            if {$phase ne "sdf" || $slew ni $sdf_slews || [dict exists $timed $slew $kind]} {
-                fail $where "SDF $kind at slew $slew out of place"
-            }
-            dict set timed $slew $kind {}
-            set block ""
         } elseif {[regexp {^IRTEB annotation (\S+)$} $text -> name]} {
             if {$phase ne "sdf" || $name ne $slew || $kind ne "bounds" || [dict exists $annotations $slew]} {
                 fail $where "annotation at slew $name out of place"
@@ -202,12 +230,19 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             }
             dict set timed $slew $kind $net $pin {}
             set block timed
-        } elseif {$text eq "IRTEB end"} {
-            if {$phase ne [expr {[llength $sdf_slews] ? "sdf" : "report"}]} {
-                fail $where "the session ended in step $phase"
-            }
-            set ended 1
-        } elseif {$block eq "arrival"} {
+        } else {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A line inside the block that block_marker opened last, into the parser's STATE: an arrival,
+# a timed arrival, a line of the annotation report or of report_net
+proc ::irteb::sta::block_line {state_name where text} {
+    upvar 1 $state_name state
+    dict with state {
+        if {$block eq "arrival"} {
             lassign [arrival_line $where $text [lindex [dict get $nets $net] 0] 0] edge least greatest
             if {[dict exists $arrivals $slew $net $pin $edge]} {
                 fail $where "a second $edge arrival of $pin"
@@ -229,14 +264,10 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             fail $where "not a line of step $phase: $text"
         }
     }
-    if {!$ended} {
-        fail $log "the session did not reach its end"
-    }
-    if {$program eq ""} {
-        fail $log "no program line"
-    }
+}
 
-    # Every net reported with its pins, every pin with both arrivals at every slew
+# Every net reported with its pins, every pin with both arrivals at every slew
+proc ::irteb::sta::check_reports {log nets slews reports arrivals} {
     dict for {net figures} $nets {
         lassign $figures port driver loads
         if {![dict exists $reports $net]} {
@@ -262,7 +293,10 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             }
         }
     }
-    # Every SDF slew annotated and counted, every timed pin with both edges of both SDF files
+}
+
+# Every SDF slew annotated and counted, every timed pin with both edges of both SDF files
+proc ::irteb::sta::check_sdf {log sdf_slews timed_nets timed annotations} {
     foreach slew $sdf_slews {
         if {![dict exists $annotations $slew]} {
             fail $log "no annotation report at slew $slew ps"
@@ -287,10 +321,6 @@ proc ::irteb::sta::parse {log nets slews {sdf {}}} {
             }
         }
     }
-    set liberty [expr {[dict exists $warnings liberty] ? [dict get $warnings liberty] : {}}]
-    set ours [dict remove $warnings liberty]
-    dict create program $program warnings $ours liberty_warnings $liberty reports $reports arrivals $arrivals \
-        nets $nets slews $slews timed $timed annotations $annotations sdf $sdf
 }
 
 # One line of report_arrival, "(CLOCK ^) r MIN:MAX f MIN:MAX", for the clock PORT. The clock

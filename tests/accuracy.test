@@ -187,7 +187,7 @@ test accuracy-report-1 {the report names every pin, the worst of each net and th
     foreach edge {rise fall} {
         foreach load {1 2} {
             dict set real n1 inputs 1e-10 $edge pins $load [dict merge [dict get $real n1 inputs 1e-10 $edge pins $load] \
-                [dict create pin CLK original -1e-12 tightened [expr {$load == 2 ? 0.8e-12 : -0.5e-12}] outside 3]]
+                [dict create pin CLK original -1e-12 tightened [expr {$load == 2 ? 0.8e-12 : -0.5e-12}] outside 3 edge_tightened [expr {$load == 2 ? 0.3e-12 : -0.6e-12}] edge_level 0.45]]
         }
     }
     set figures [::irteb::real::figures $records {}]
@@ -203,13 +203,28 @@ test accuracy-report-1 {the report names every pin, the worst of each net and th
         }
     }
     set rows
-} -result {{| n1 | 100.000 | rise | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | rise | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 100.000 | fall | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | fall | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 1.000 | 2.000 | yes |} {| n1 | ff2/CLK | -1.000 | 0.800 | 6 |} {| n1 | 1.000 | 2.000 |}}
+} -result {{| n1 | 100.000 | rise | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | rise | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 100.000 | fall | ff1/CLK | 50.000 | 52.000 | -2.000 | -3.85 | 150.000 | 160.000 | -10.000 | -6.25 |} {| n1 | 100.000 | fall | ff2/CLK | 10.000 | 13.000 | -3.000 | -23.08 | 110.000 | 108.000 | 2.000 | 1.85 |} {| n1 | 1.000 | 2.000 | yes |} {| n1 | ff2/CLK | -1.000 | 0.800 | 6 | 0.300 | 45.0 |} {| n1 | 1.000 | 2.000 |}}
+
+# One pin whose escapes between the slew thresholds differ by edge, in both orders
+proc edge_findings {rise fall} {
+    set nets {}
+    foreach edge {rise fall} values [list $rise $fall] {
+        lassign $values distance level
+        dict set nets n1 inputs 1e-10 $edge pins 1 [dict create instance ff1 pin CLK original 1e-12 tightened 2e-12 outside 4 \
+            edge_tightened $distance edge_level $level]
+    }
+    lsearch -inline -all [::irteb::real::finding_lines $nets] "| n1 |*"
+}
+
+test accuracy-report-edge-1 {a pin's worst escape between the slew thresholds keeps its level, in both orders of the edges} -body {
+    list [edge_findings {3e-12 0.25} {-1e-12 0.7}] [edge_findings {-1e-12 0.7} {3e-12 0.25}]
+} -result {{{| n1 | ff1/CLK | 1.000 | 2.000 | 8 | 3.000 | 25.0 |}} {{| n1 | ff1/CLK | 1.000 | 2.000 | 8 | 3.000 | 25.0 |}}}
 
 test accuracy-report-2 {a refused net is named with its reason, also when it is listed} -body {
     set records [::irteb::real::compare [typ_of 50e-12 150e-12] [real_of 52e-12 160e-12]]
     set real [real_of 52e-12 160e-12]
     foreach edge {rise fall} {
-        dict set real n1 inputs 1e-10 $edge pins 1 [dict merge [dict get $real n1 inputs 1e-10 $edge pins 1] {pin CLK original -1e-12 tightened -1e-12 outside 0}]
+        dict set real n1 inputs 1e-10 $edge pins 1 [dict merge [dict get $real n1 inputs 1e-10 $edge pins 1] {pin CLK original -1e-12 tightened -1e-12 outside 0 edge_tightened -1e-12 edge_level 0.5}]
     }
     set path [::irteb::real::report [file join $scratch refused.md] $records [dict create nets $real figures {real_escape_ps -1.0 real_escape_level_pct 50.0 real_escape_edge_ps -1.0 real_escape_edge_level_pct 50.0}] \
         [::irteb::real::figures $records {}] {n9} "test" {n9 {n9: T_sat 4292 ps is outside the probe ramps}}]

@@ -251,10 +251,11 @@ test real-escape-figures-1 {the worst escapes and their levels are taken over pi
     foreach pair {{{3e-9 0.999 1e-12 0.3} {1e-9 0.001 4e-12 0.7}} {{1e-9 0.001 4e-12 0.7} {3e-9 0.999 1e-12 0.3}}} {
         set figures [::irteb::real::escape_figures [escape_nets {*}$pair]]
         lappend result [format %.1f [dict get $figures real_escape_ps]] [format %.1f [dict get $figures real_escape_level_pct]] \
-            [format %.1f [dict get $figures real_escape_edge_ps]] [format %.1f [dict get $figures real_escape_edge_level_pct]]
+            [format %.1f [dict get $figures real_escape_edge_ps]] [format %.1f [dict get $figures real_escape_edge_level_pct]] \
+            [dict get $figures real_escape_at] [dict get $figures real_escape_edge_at]
     }
     set result
-} -result {3000.0 99.9 4.0 70.0 3000.0 99.9 4.0 70.0}
+} -result {3000.0 99.9 4.0 70.0 {net 1 rise 1e-10} {net 2 rise 1e-10} 3000.0 99.9 4.0 70.0 {net 2 rise 1e-10} {net 1 rise 1e-10}}
 
 # BATCHES
 

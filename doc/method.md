@@ -108,6 +108,15 @@ Each load pin's waveform is judged against the ramp bounds of its linear tree (`
 
 - The real pins are pulled past the rails by the cells' coupling, by up to 61 mV at tt on the accuracy sample. No bound leaves the rails, so such a sample would lie infinitely far outside the band. Levels are therefore held to the rails for the judge, and the largest excursion is reported apart (`real_beyond_mv`).
 - The clock gate's output is not a saturating ramp. It approaches the rail with a tail of several hundred ps, and the load pins follow it, while the band closes on the rail within about 12 T_P of the ramp's end. `real_escape_ps` is therefore large (3.3 ns at tt, set by the long net unseen_07) and says more about the driver's tail than about the tree.
+- To tell the tail from the edge, the stage keeps the level of each pin's worst sample and judges the samples between the Liberty slew thresholds (20% to 80% of the swing) apart (`::irteb::real::edge_escape`). The accuracy bench prints both levels and the edge figure (`real_escape_level_pct`, `real_escape_edge_ps`, `real_escape_edge_level_pct`), names the pin of each on stderr, and the report's findings table gives every pin's edge distance with its level. These are findings and gate nothing. The CI sign-off of commit c035b0e gave:
+
+| Corner | real_escape_ps | at level (%) | real_escape_edge_ps | at level (%) |
+|---|---|---|---|---|
+| tt | 3,323.6 | 99.9989 | 60.8 | 55.8 |
+| ss | 4,535.4 | 99.9989 | 82.8 | 58.1 |
+| ff | 2,842.4 | 99.9989 | 49.1 | 52.8 |
+
+- The level puts the worst escape of every corner in the tail. The edge figure comes from the driver's shape at mid-swing. In the real stage's waveforms of unseen_07 at tt (`tclsh irteb.tcl study -corner tt` on unseen_01 to unseen_08, which gave the same 60.8 ps, at the 250 ps input slew), the clock gate's output crossed 50% 69 ps before the midpoint of its own 20% and 80% crossings, with a rise T_sat of 1.59 ns, and its load pins ran ahead of the band by up to 60.8 ps near 56% of the swing. The wire delays, which start at the driver's own 50% crossing, stay inside the delay bounds (next item), so the edge figure says how far the clock gate's output is from a saturating ramp, not how far the tree is from its bounds.
 - The stage also holds each wire delay to the delay bounds at the same T_sat (`real_delay_escape_ps`). On the accuracy sample every real wire delay lies inside the tightened delay bounds, by at least 0.14 ps (ff) to 0.37 ps (ss).
 
 ## Accuracy
@@ -125,6 +134,7 @@ The typ column is the single-pole estimate, held to the specification's transist
 | listed_passing | listed nets of the sample that meet both limits at every pin, edge and slew | max 0 |
 | typ_refused | nets of the sample for which the product gave no typ figure | max 0 |
 | real_escape | largest real-cell distance outside the tightened band | stretch |
+| real_escape_edge | the same over the samples between the slew thresholds | stretch |
 
 The accuracy bench reads the signoff netlist on two paths. The product splits it into one file a cell, passes each through lib/netlist.tcl into the bench's own folder, and runs the loads stage, the drive stage and the bounds on what that writes. The reference is the real stage with the signoff netlist included as it is. A fault in what the product reads therefore shows as a difference between the two. The drive stage's figures set only how long the reference waits after each edge.
 
