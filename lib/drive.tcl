@@ -392,22 +392,28 @@ proc ::irteb::drive::measure {build tech loadcaps files slews netlists {refuse 0
         figures [dict create ngspice_peak_mb $peak decks $decks pincap_residual_pct $residual]]
 }
 
+# A net file's driver must be a clock gate that the stage drives, from its output pin
+proc ::irteb::drive::check_driver {file parsed} {
+    variable drivers
+    set cell [dict get $parsed driver cell]
+    set where $file:[dict get $parsed driver line]
+    if {![dict exists $drivers $cell]} {
+        fail $where "$cell is not a clock gate that IRTEB drives ([join [dict keys $drivers] {, }])"
+    }
+    if {[dict get $parsed driver pin] ne [dict get $drivers $cell pin]} {
+        fail $where "$cell drives from [dict get $drivers $cell pin], not [dict get $parsed driver pin]"
+    }
+}
+
 # Parsed net files, each driven from the pin of a known clock gate, and the transistor
 # count of each clock gate
 proc ::irteb::drive::read_nets {files netlists} {
-    variable drivers
     set parsed {}
     set counts {}
     foreach file $files {
         set net [::irteb::rctree::parse $file]
+        check_driver $file $net
         set cell [dict get $net driver cell]
-        set pin [dict get $net driver pin]
-        if {![dict exists $drivers $cell]} {
-            fail $file:[dict get $net driver line] "$cell is not a clock gate that IRTEB drives ([join [dict keys $drivers] {, }])"
-        }
-        if {$pin ne [dict get $drivers $cell pin]} {
-            fail $file:[dict get $net driver line] "$cell drives from [dict get $drivers $cell pin], not $pin"
-        }
         if {![dict exists $counts $cell]} {
             dict set counts $cell [::irteb::netlist::transistors [file join $netlists $cell.spice] $cell]
         }

@@ -146,7 +146,7 @@ proc ::irteb::real::prepare {build tech loadcaps files slews netlists {drive {}}
     foreach file $files {
         set parsed [::irteb::rctree::parse $file]
         set net [dict get $parsed net]
-        check_driver $file $parsed
+        ::irteb::drive::check_driver $file $parsed
         if {[dict exists $parsed_nets $net]} {
             fail $file "net $net is also in [dict get $parsed_nets $net path]"
         }
@@ -173,17 +173,6 @@ proc ::irteb::real::prepare {build tech loadcaps files slews netlists {drive {}}
     }
     dict create jobs $jobs decks $decks tsats $tsats corner $corner thresholds $thresholds \
         parsed_nets $parsed_nets tech $tech loadcaps $loadcaps started $started
-}
-
-proc ::irteb::real::check_driver {file parsed} {
-    set cell [dict get $parsed driver cell]
-    set line [dict get $parsed driver line]
-    if {![dict exists $::irteb::drive::drivers $cell]} {
-        fail $file:$line "$cell is not a clock gate that IRTEB drives ([join [dict keys $::irteb::drive::drivers] {, }])"
-    }
-    if {[dict get $parsed driver pin] ne [dict get $::irteb::drive::drivers $cell pin]} {
-        fail $file:$line "$cell drives from [dict get $::irteb::drive::drivers $cell pin], not [dict get $parsed driver pin]"
-    }
 }
 
 # One net of the stage: its tree with the wire alone, its load pins, the netlist of every

@@ -32,7 +32,6 @@ proc ::irteb::study::case_files {folders} {
 # since these hold the wire alone.
 proc ::irteb::study::check_files {files tech} {
     set known [::irteb::loads::pins]
-    set drivers [dict keys $::irteb::drive::drivers]
     set stand_in [dict create]
     set trees {}
     foreach key $known {
@@ -48,10 +47,8 @@ proc ::irteb::study::check_files {files tech} {
             }
         }
         lappend trees [::irteb::rctree::build $parsed $tech $stand_in]
-        set driver [dict get $parsed driver]
-        if {[dict get $driver cell] ni $drivers} {
-            return -code error -errorcode {IRTEB NETFILE} \
-                "$file:[dict get $driver line]: [dict get $driver cell] is not a clock gate that IRTEB drives ([join $drivers {, }])"
+        if {[catch {::irteb::drive::check_driver $file $parsed} message]} {
+            return -code error -errorcode {IRTEB NETFILE} $message
         }
     }
 

@@ -264,5 +264,15 @@ test drive-refuse-1 {ngspice: a net whose slew leaves the probe ramps stops the 
         [string match {*pin_edges*} [dict get $stage refused pin_edges]]
 } -result {1 {IRTEB LOADS} pin_edges drive_one 1}
 
+# DRIVER CHECK
+
+test drive-check-1 {a driver named by a pin other than the clock gate's output stops the study's file check with its line} -body {
+    ::irteb::study::check_files [list [case_path bad wrong_driver_pin.net]] [::irteb::tech::load tt]
+} -returnCodes error -match glob -result {*wrong_driver_pin.net:3: sky130_fd_sc_hd__dlclkp_2 drives from GCLK, not CLK}
+
+test drive-check-2 {a driver that is no clock gate fails the stage's own check with its line} -body {
+    ::irteb::drive::check_driver [case_path bad unknown_driver.net] [::irteb::rctree::parse [case_path bad unknown_driver.net]]
+} -returnCodes error -match glob -result {*unknown_driver.net:2: sky130_fd_sc_hd__inv_1 is not a clock gate that IRTEB drives (sky130_fd_sc_hd__dlclkp_2, sky130_fd_sc_hd__sdlclkp_4)}
+
 file delete -force $scratch
 cleanupTests
