@@ -378,7 +378,7 @@ proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low hig
 # above its level less the floor. That is tested for the whole run from its ends, then
 # for each sample against straight lines that a ramp bound cannot cross within the run
 # (as in classify), and only then against the bounds themselves. A sample that passes
-# none of these is inverted. WORST and the result are the distance and the sample's index.
+# none of these is inverted. BEST and the result are the worst distance and its sample's index.
 proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high best} {
     variable floor
     lassign $best worst at

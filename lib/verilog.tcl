@@ -58,7 +58,7 @@ proc ::irteb::verilog::check_names {trees} {
             if {[dict exists $seen $name]} {
                 fail $path:$line "$what name $name is already used by [dict get $seen $name]"
             }
-            dict set seen $name "$what of [dict get $tree net]"
+            dict set seen $name "the $what of [dict get $tree net] in $path"
         }
     }
 }

@@ -83,7 +83,7 @@ test cli-10 {two files that name the same net stop before any run folder is made
     set build [file join $scratch clash_build]
     lassign [irteb $env(PATH) study -cases [case_path clash] -build $build] status lines
     list $status $lines [file exists [file join $build runs]]
-} -match glob -result {1 {{irteb: *second.net:3: net name twin is already used by net of twin}} 0}
+} -match glob -result {1 {{irteb: *second.net:3: net name twin is already used by the net of twin in */first.net}} 0}
 
 test cli-8 {a slew that is not a number is one line} -body {
     irteb $env(PATH) study -slews {50 fast} -build [file join $scratch slews_build]
