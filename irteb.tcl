@@ -77,6 +77,9 @@ proc study {arguments} {
     dict for {slew paths} [dict get $sdf files] {
         puts "sdf = [lindex $paths 0]"
     }
+    if {![dict get $sdf iopath]} {
+        puts "sdf: no IOPATH, because [dict get $sdf corner] is marked unlike the kit; the timed paths take the kit's gate delay plus our wire delay"
+    }
     set sdf_figures [dict get $sdf figures]
     if {[dict size $sdf_figures]} {
         foreach name {sdf_error_ps sdf_file_error_ps path_error_pct path_outside_ps} {

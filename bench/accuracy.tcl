@@ -146,10 +146,15 @@ if {[catch {
     # OPENSTA
     # OpenSTA's own wire delay on the sample's SPEF against the real stage, a figure only
     # The SDF of the sample leaves out every net that misses by this run's own real stage,
-    # listed or not, and its timed paths are judged over every net that it holds.
-    set sta [::irteb::study::outputs $env(SIGNOFF_DIR) $tech $accepted $slews $records $typ]
+    # listed or not, and its timed paths are judged over every net that it holds. This SDF
+    # holds the measured IOPATH at every corner; the delivered one, which has none at a
+    # corner marked unlike the kit, is timed beside it in a session of its own.
+    set sta [::irteb::study::outputs $env(SIGNOFF_DIR) $tech $accepted $slews $records $typ measured]
+    set delivered [::irteb::study::delivered $env(SIGNOFF_DIR) $tech $accepted $slews $records $typ $sta]
+    set joint [::irteb::sdf::joint [list [dict get $sta sdf] $delivered]]
     set sta_lines [concat [::irteb::sta::report_lines [dict get $sta session] [dict get $sta figures] [dict get $sta records] \
-        [dict get $tech thresholds]] [::irteb::sdf::report_lines [dict get $sta sdf] [dict get $tech thresholds]]]
+        [dict get $tech thresholds]] [::irteb::sdf::report_lines [dict get $sta sdf] [dict get $tech thresholds]] \
+        [::irteb::sdf::report_lines $delivered [dict get $tech thresholds]]]
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
         "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers $sta_lines
 
@@ -202,35 +207,52 @@ foreach unit {ps pct} {
     puts stderr [format "worst OpenSTA wire-delay error in %s: %s %s/%s, %s, CLK T_sat %s ps" $unit [dict get $record net] \
         [dict get $record instance] [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
 }
-puts "sta_warnings = [dict get $sta figures sta_warnings]"
+# The OpenSTA warnings of both sessions, the one with the measured IOPATH and the delivered
+puts "sta_warnings = [dict get $joint sta_warnings]"
 ::irteb::sta::tell [dict get $sta session]
+if {[dict exists $delivered session]} {
+    ::irteb::sta::tell [dict get $delivered session] "OpenSTA, delivered SDF"
+}
 
 # SDF and timed paths. With every net left out there is nothing to judge, and the rows'
-# figures are not printed, so those rows fail.
+# figures are not printed, so those rows fail. Read-back and annotation are taken over both
+# SDFs, path_error on the one with the measured IOPATH only. The delivered SDF's timed paths
+# are a finding that no row reads.
 set sdf [dict get $sta sdf]
 dict for {net excess} [dict get $sdf left_out] {
     puts stderr [format "left out of the SDF: %s by %.3f ps" $net [expr {$excess * 1e12}]]
 }
 puts "sdf_nets = [llength [dict get $sdf nets]]"
 puts "sdf_left_out = [dict size [dict get $sdf left_out]]"
-set sdf_figures [dict get $sdf figures]
-if {[dict size $sdf_figures]} {
-    puts [format "sdf_error_ps = %.6f" [dict get $sdf_figures sdf_error_ps]]
-    puts stderr "largest read-back difference: [dict get $sdf_figures readback_at]"
-    puts [format "sdf_file_error_ps = %.6f" [dict get $sdf_figures sdf_file_error_ps]]
-    puts "sdf_unannotated = [llength [dict get $sdf_figures unannotated]]"
-    foreach arc [dict get $sdf_figures unannotated] {
+if {![dict get $delivered iopath]} {
+    puts stderr "delivered SDF: no IOPATH, corner [dict get $corner name] is marked unlike the kit"
+}
+set joint_figures [dict get $joint figures]
+if {[dict size $joint_figures]} {
+    puts [format "sdf_error_ps = %.6f" [dict get $joint_figures sdf_error_ps]]
+    puts stderr "largest read-back difference: [dict get $joint_figures readback_at]"
+    puts [format "sdf_file_error_ps = %.6f" [dict get $joint_figures sdf_file_error_ps]]
+    puts "sdf_unannotated = [llength [dict get $joint_figures unannotated]]"
+    foreach arc [dict get $joint_figures unannotated] {
         puts stderr "not annotated: $arc"
-    }
-    puts [format "path_error_pct = %.6f" [dict get $sdf_figures path_error_pct]]
-    puts [format "path_outside_ps = %.6f" [dict get $sdf_figures path_outside_ps]]
-    foreach {name key} {path_error error_at path_outside outside_at} {
-        set record [dict get $sdf_figures $key]
-        puts stderr [format "worst %s: %s %s/%s, %s, CLK T_sat %s ps" $name [dict get $record net] [dict get $record instance] \
-            [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
     }
 } else {
     puts stderr "no net is in the SDF: sdf_error_ps, sdf_unannotated, path_error_pct and path_outside_ps are not given"
+}
+foreach {prefix timed} [list "" [dict get $sdf figures] delivered_ [dict get $delivered figures]] {
+    if {![dict size $timed]} {
+        continue
+    }
+    puts [format "%spath_error_pct = %.6f" $prefix [dict get $timed path_error_pct]]
+    puts [format "%spath_outside_ps = %.6f" $prefix [dict get $timed path_outside_ps]]
+    foreach {name key} {path_error error_at path_outside outside_at} {
+        set record [dict get $timed $key]
+        puts stderr [format "worst %s%s: %s %s/%s, %s, CLK T_sat %s ps" $prefix $name [dict get $record net] [dict get $record instance] \
+            [dict get $record pin] [dict get $record edge] [::irteb::real::ps [dict get $record input]]]
+    }
+}
+if {[dict size [dict get $sdf figures]] && ![dict size [dict get $delivered figures]]} {
+    puts stderr "the delivered SDF holds no arc: delivered_path_error_pct and delivered_path_outside_ps are not given"
 }
 dict for {net value} [dict get $figures misses] {
     puts stderr [format "miss: %s/%s by %.3f ps%s" $net [dict get $corner name] [expr {$value * 1e12}] \

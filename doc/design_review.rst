@@ -73,7 +73,7 @@ The table keeps the result. The last column names the test file or the signoff r
 Second review
 -------------
 
-A later review of the plan found two more faults. Nothing was simulated for them. Row 12 is mended by the SDF writer; row 13 concerns the kit comparison, which is not built yet, and stands in signoff/pending until it lands.
+A later review of the plan found two more faults. Nothing was simulated for them. Row 12 is mended by the SDF writer and row 13 by the kit bench.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ A later review of the plan found two more faults. Nothing was simulated for them
      - A single kit median pooled over driver delay, output slew and pin capacitance can pass with every driver slew 30% off, because 40 of the 72 errors sit at 5% and set the median.
      - high
      - Built with the kit comparison. Delay, output slew and pin capacitance get their own median in each corner, and kit_median_error_pct is the largest of them.
-     - later issue (not built yet, listed in signoff/pending)
+     - spec row kit_median_error of the kit bench; tests/kit_grid.test (kit-figures-pooled, one kind at 30% where the pooled median is 5%; kit-figures-unmarked, an unmarked corner at 10.1%)
 
 Review of the CI repair
 -----------------------
@@ -184,3 +184,28 @@ Two choices of the plan for the SPEF and the rows of the plan's second review ro
      - medium
      - A net past the last load point gets no kit delay and is named with its total and the limit; the interpolation still fails outside its table.
      - tests/kit.test (kit-nets-1, the hand net over_max_cap at 1.01 times max_capacitance at tt is bounded, named and given no kit delay); tests/liberty.test (a point outside the table fails)
+
+Fourth review
+-------------
+
+The plan's fourth review round (Design review of the IRTEB plan, section Fourth round) marked the ss and ff corners unlike the kit and priced the second ring. Two of its rows are answered by the kit bench and the delivered SDF. The numbers in the first column are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At ss the delivered SDF kept the IOPATH measured on libs.tech/combined (383 ps rising at 224 ps and 17.8 fF) while OpenSTA timed every other cell from the kit's ss table (434.5 ps), so gated branches arrived 51 to 77 ps early. path_error cannot see it, because the real stage runs on the same models.
+     - medium
+     - At a corner that the locked limits mark unlike the kit, the delivered SDF leaves the clock gates' IOPATH out, and the corner stands in signoff/pending as kit:CORNER with its medians. The accuracy bench keeps its own SDF with the IOPATH for path_error and times the delivered SDF beside it as a finding.
+     - tests/sdf.test (sdf-delivered-1, the delivered SDF at ss and ff holds no IOPATH and at tt it does; sdf-delivered-3, at ss the delivered SDF is timed from the kit's gate delay in a session of its own); tests/kit.test (kit-mark-1); the accuracy bench's sdf_error, sdf_unannotated and sdf_sta_warnings on both SDFs at every corner, with delivered_path_error_pct printed
+   * - 21
+     - The second ring was not priced. The kit grid on both model sets at ss and ff takes about 1,300 CPU s, Magic would extract the same DEF 12 times, and the accuracy real stage grows by half.
+     - medium
+     - libs.tech/ngspice runs on one row of the grid only; each issue that adds a bench measures .ci/run on a fresh clone and under ``taskset -c 0,1``, inside 25 minutes and 5,000 CPU s.
+     - bench/kit.tcl (the libs.tech/ngspice decks hold the middle row, 7 of 49 points); the CI times and CPU seconds in the closing note of the issue that landed the kit bench

@@ -37,9 +37,14 @@ proc ::irteb::kit::net_records {study liberty} {
     return $records
 }
 
-proc ::irteb::kit::net_lines {records} {
+# The report section of RECORDS. MARK is the reason for which the locked limits mark the
+# corner unlike the kit, or "" for a corner that they do not mark.
+proc ::irteb::kit::net_lines {records {mark ""}} {
     set ps ::irteb::real::ps
     set lines [list "## Clock gates against the kit" ""]
+    if {$mark ne ""} {
+        lappend lines "The locked limits mark this corner unlike the kit: $mark. The kit's tables of this corner are therefore not the reference for our clock-gate figures, and the delivered SDF leaves the clock gates' IOPATH out, so that OpenSTA times each clock gate from the kit's table like every other cell of a design. The distance from the table is given below all the same, and at this corner it holds the difference of the models as well as that of the lumped load." ""
+    }
     lappend lines "The drive stage's driver delay and slew on each net's linear tree beside the kit's table at the CLK slew and the net's total capacitance (wire and the charge-matched pins), by bilinear interpolation. The kit puts the whole capacitance on the driver pin, so on a resistive net its delay overstates the clock gate's own by the amount shown; the figures only compare and enter no output." ""
     lappend lines "| Net | Driver | CLK slew (ps) | Edge | Total (fF) | Delay (ps) | Kit delay (ps) | Kit less ours (ps) | Kit less ours (%) | Slew (ps) | Kit slew (ps) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"

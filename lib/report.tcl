@@ -204,11 +204,11 @@ proc ::irteb::report::histogram_lines {path study command} {
 # Closing line on the stages that the study left out
 proc ::irteb::report::missing_line {study} {
     if {[dict exists $study accuracy] && [dict exists $study sta]} {
-        return "Not run in this study: the kit comparison."
+        return "Not run in this study: the kit bench, which compares the clock gates on the kit's whole grid and the load pins with the kit Liberty (signoff runs it)."
     } elseif {[dict exists $study sta]} {
-        return "Not run here: the real stage (the accuracy bench runs it), SDF and the kit comparison."
+        return "Not run here: the real stage (the accuracy bench runs it), SDF and the kit bench."
     }
-    return "Not run here: the real stage (the accuracy bench runs it), SPEF, OpenSTA, SDF and the kit comparison."
+    return "Not run here: the real stage (the accuracy bench runs it), SPEF, OpenSTA, SDF and the kit bench."
 }
 
 proc ::irteb::report::write {path study command} {
@@ -219,7 +219,8 @@ proc ::irteb::report::write {path study command} {
     lappend lines {*}[figure_lines $records [dict get $study figures]]
     lappend lines {*}[pin_lines $study]
     lappend lines {*}[gate_lines [dict get $study drive] $thresholds]
-    lappend lines {*}[::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $tech corner liberty]]]
+    lappend lines {*}[::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $tech corner liberty]] \
+        [::irteb::limits::unlike_kit [dict get $tech corner name]]]
     lappend lines {*}[tree_lines $records]
     lappend lines {*}[output_lines $records]
     lappend lines {*}[accuracy_lines $study]

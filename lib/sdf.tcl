@@ -35,9 +35,9 @@ proc ::irteb::sdf::triple {least typical greatest} {
 # Arcs of one input ramp: KEY -> {rise {MIN TYP MAX} fall {MIN TYP MAX}} in seconds, KEY
 # "INTERCONNECT FROM TO" or "IOPATH INSTANCE CLK GCLK". Per load pin the triple is the lower
 # delay bound, the single-pole estimate and the tightened upper delay bound; per clock gate
-# the driver delay in all three. KIND typ puts the single-pole estimate in all three fields.
-# TYP is the dict of ::irteb::real::typ, WRITTEN the nets to write.
-proc ::irteb::sdf::arcs {trees typ input written kind} {
+# the driver delay in all three, unless IOPATH is 0. KIND typ puts the single-pole estimate
+# in all three fields. TYP is the dict of ::irteb::real::typ, WRITTEN the nets to write.
+proc ::irteb::sdf::arcs {trees typ input written kind {iopath 1}} {
     set arcs [dict create]
     foreach tree $trees {
         set net [dict get $tree net]
@@ -49,9 +49,11 @@ proc ::irteb::sdf::arcs {trees typ input written kind} {
         }
         set driver [::irteb::verilog::driver_instance $tree]
         set gate [dict get $::irteb::drive::drivers [dict get $tree driver cell]]
-        set iopath [list IOPATH $driver [dict get $gate clock] [dict get $gate pin]]
-        foreach edge {rise fall} {
-            dict set arcs $iopath $edge [lrepeat 3 [dict get $typ $net $input $edge delay]]
+        if {$iopath} {
+            set key [list IOPATH $driver [dict get $gate clock] [dict get $gate pin]]
+            foreach edge {rise fall} {
+                dict set arcs $key $edge [lrepeat 3 [dict get $typ $net $input $edge delay]]
+            }
         }
         set load 0
         foreach output [::irteb::verilog::loads $tree] {
@@ -112,12 +114,12 @@ proc ::irteb::sdf::lines {arcs cells} {
 }
 
 # The SDF of one input ramp in PATH. Returns the arcs written.
-proc ::irteb::sdf::write {path trees typ input written kind} {
+proc ::irteb::sdf::write {path trees typ input written kind {iopath 1}} {
     set cells [dict create]
     foreach tree $trees {
         dict set cells [::irteb::verilog::driver_instance $tree] [dict get $tree driver cell]
     }
-    set arcs [arcs $trees $typ $input $written $kind]
+    set arcs [arcs $trees $typ $input $written $kind $iopath]
     ::irteb::spice::write_lines $path [lines $arcs $cells]
     return $arcs
 }
@@ -379,34 +381,105 @@ proc ::irteb::sdf::file_error {path arcs} {
 
 # ANNOTATION AND TIMED PATHS
 
-# Arcs of the written nets that OpenSTA reports as not annotated, at every SDF slew: the
-# CLK to GCLK arc of each written clock gate and the GCLK to load-pin arc of each written
-# net. The top's input nets and the load cells' own arcs are not ours to annotate. Returns
+# Arcs that the SDF writes and that OpenSTA reports as not annotated, at every SDF slew.
+# ARCS are SLEW -> KIND -> arcs as ::irteb::sdf::write returned them; the bounds' arcs are the
+# ones read when OpenSTA reports. The top's input nets, the load cells' own arcs and the
+# CLK to GCLK arc of a clock gate whose IOPATH is not written are not counted. Returns
 # {SLEW FROM TO} for each.
-proc ::irteb::sdf::unannotated {session trees written} {
-    set ours [dict create]
-    foreach tree $trees {
-        if {[dict get $tree net] ni $written} {
-            continue
-        }
-        set driver [::irteb::verilog::driver_instance $tree]
-        set gate [dict get $::irteb::drive::drivers [dict get $tree driver cell]]
-        dict set ours [list $driver/[dict get $gate clock] $driver/[dict get $gate pin]] 1
-        foreach output [::irteb::verilog::loads $tree] {
-            dict set ours [list $driver/[dict get $gate pin] \
-                [::irteb::verilog::load_instance $tree $output]/[dict get $output pin]] 1
-        }
-    }
+proc ::irteb::sdf::unannotated {session arcs} {
     set result {}
-    dict for {slew annotation} [dict get $session annotations] {
-        foreach arc [dict get $annotation arcs] {
+    dict for {slew kinds} $arcs {
+        set label [::irteb::sta::label $slew]
+        if {![dict exists $session annotations $label]} {
+            fail sdf "no annotation report at slew $label ps"
+        }
+        if {![dict exists $kinds bounds]} {
+            fail sdf "no arcs of the bounds' SDF at slew $label ps"
+        }
+        set ours [dict create]
+        set timed_gates [dict create]
+        set drivers [dict create]
+        dict for {key edges} [dict get $kinds bounds] {
+            switch -- [lindex $key 0] {
+                IOPATH {
+                    lassign $key - instance from to
+                    dict set ours [list $instance/$from $instance/$to] 1
+                    dict set timed_gates $instance/$to 1
+                }
+                INTERCONNECT {
+                    dict set ours [lrange $key 1 2] 1
+                    dict set drivers [lindex $key 1] 1
+                }
+                default {
+                    fail sdf "unknown arc $key at slew $label ps"
+                }
+            }
+        }
+
+        # driver pins that OpenSTA must time from the kit's table
+        set open [dict filter $drivers script {pin flag} {expr {![dict exists $timed_gates $pin]}}]
+        foreach arc [dict get $session annotations $label arcs] {
             lassign $arc kind from to
             if {[dict exists $ours [list $from $to]]} {
-                lappend result [list $slew $from $to]
+                lappend result [list $label $from $to]
             }
+            dict unset open $to
+        }
+
+        # OpenSTA keeps an IOPATH from an earlier read_sdf of the same session, and the timed
+        # paths would then carry our driver delay instead of the kit's.
+        if {[dict size $open]} {
+            fail sdf "the SDF at slew $label ps writes no IOPATH to [lindex [dict keys $open] 0], yet OpenSTA reports every arc into it annotated"
         }
     }
     return $result
+}
+
+# Read-back, file and annotation figures of several SDFs taken together, so that a fault in
+# any one of them shows: the largest read-back and file differences with the SDF that gave
+# them, every arc not annotated with its SDF, and the sum of the sessions' OpenSTA warnings.
+# SETS are SDF dicts as ::irteb::study::outputs and ::irteb::study::delivered return them;
+# one without figures adds its warnings only. Returns sta_warnings and figures, the latter
+# empty when no SDF was judged.
+proc ::irteb::sdf::joint {sets} {
+    if {![llength $sets]} {
+        fail sdf "no SDF to take figures of"
+    }
+    set warnings 0
+    set readback -1.0
+    set written -1.0
+    set unannotated {}
+    set judged 0
+    foreach sdf $sets {
+        foreach key {kind sta_warnings figures} {
+            if {![dict exists $sdf $key]} {
+                fail sdf "an SDF without its $key"
+            }
+        }
+        set kind [dict get $sdf kind]
+        if {![string is integer -strict [dict get $sdf sta_warnings]]} {
+            fail sdf "$kind SDF: \"[dict get $sdf sta_warnings]\" is not a count of warnings"
+        }
+        incr warnings [dict get $sdf sta_warnings]
+        set figures [dict get $sdf figures]
+        if {![dict size $figures]} {
+            continue
+        }
+        incr judged
+        if {[dict get $figures sdf_error_ps] > $readback} {
+            set readback [dict get $figures sdf_error_ps]
+            set readback_at "$kind SDF: [dict get $figures readback_at]"
+        }
+        set written [expr {max($written, [dict get $figures sdf_file_error_ps])}]
+        foreach arc [dict get $figures unannotated] {
+            lappend unannotated [list $kind {*}$arc]
+        }
+    }
+    if {!$judged} {
+        return [dict create sta_warnings $warnings figures {}]
+    }
+    dict create sta_warnings $warnings figures [dict create sdf_error_ps $readback readback_at $readback_at \
+        sdf_file_error_ps $written unannotated $unannotated]
 }
 
 # Timed paths of every accuracy record whose net the SDF holds: OpenSTA's min and max
@@ -473,48 +546,100 @@ proc ::irteb::sdf::path_figures {paths} {
 }
 
 # REPORT
-# The SDF section of a study or of the accuracy bench.
+
+# Heading and opening paragraph of an SDF section: which SDF it is, with or without the
+# clock gates' IOPATH, and why.
+proc ::irteb::sdf::kind_lines {sdf} {
+    set corner [dict get $sdf corner]
+    set reason [dict get $sdf unlike_kit]
+    set interconnect "One SDF file a CLK input slew, TIMESCALE 1ps. Each load pin has an INTERCONNECT from the clock gate's GCLK with a rise and a fall triple: min is the tightened lower delay bound (from the upper voltage bound), typ the single-pole estimate and max the tightened upper delay bound, each at the driver T_sat that the drive stage measured with ngspice on libs.tech/combined for that net, edge and slew. The bounds hold for the linear tree; typ is an estimate."
+    set measured "Each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay in all three fields, a measurement and not a bound."
+    if {[dict get $sdf kind] eq "measured"} {
+        set lines [list "## SDF with the measured IOPATH" ""]
+        set text "This is the accuracy bench's own SDF. $measured It holds the IOPATH at every corner, because the real stage runs on the same models as the drive stage and can judge only a path made of our own arcs (path_error)."
+        if {$reason ne ""} {
+            append text " The locked limits mark corner $corner unlike the kit, so the delivered SDF of this corner leaves the IOPATH out (section SDF)."
+        } else {
+            append text " At corner $corner the delivered SDF holds the same IOPATH."
+        }
+    } elseif {[dict get $sdf iopath]} {
+        set lines [list "## SDF" ""]
+        set text "This is the delivered SDF. The locked limits do not mark corner $corner unlike the kit, so each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay in all three fields, a measurement and not a bound."
+    } else {
+        set lines [list "## SDF" ""]
+        set text "This is the delivered SDF, and it holds no IOPATH. The locked limits mark corner $corner unlike the kit: $reason. The kit's tables of this corner are therefore not the reference for the clock gates, and OpenSTA times each clock gate from the kit Liberty's table with the SPEF load, like every other cell of a design. A driver delay measured on libs.tech/combined would time the gated branches on other models than the rest of the design. The INTERCONNECT triples stay, and their driver T_sat still comes from ngspice on libs.tech/combined."
+    }
+    lappend lines "$interconnect $text OpenSTA keeps only the min and max of a triple and ignores typ, so the read-back compares min and max, and our own reading of the written files checks every field. A second file a slew, with typ in all three fields, gives OpenSTA's typ arrival." ""
+    return $lines
+}
+
+# Nets left out of the SDF, with their largest excess
+proc ::irteb::sdf::left_out_lines {sdf} {
+    set lines [list "### Nets left out" ""]
+    if {![dict size [dict get $sdf left_out]]} {
+        lappend lines "None: every net meets the limit in this run." ""
+        return $lines
+    }
+    if {[dict get $sdf iopath]} {
+        lappend lines "These nets miss the limit at some pin, edge or slew by this run's own real stage (wire or stage delay), so they are not in the SDF, INTERCONNECT and IOPATH alike." ""
+    } else {
+        lappend lines "These nets miss the limit at some pin, edge or slew by this run's own real stage (wire or stage delay), so their INTERCONNECT entries are not in the SDF." ""
+    }
+    lappend lines "| Net | Largest excess over the limit (ps) |" "|---|---|"
+    dict for {net excess} [dict get $sdf left_out] {
+        lappend lines "| $net | [::irteb::real::ps $excess] |"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# The SDF section of a study or of the accuracy bench
 proc ::irteb::sdf::report_lines {sdf thresholds} {
     set ps ::irteb::real::ps
-    set lines [list "## SDF" ""]
-    lappend lines "One SDF file a CLK input slew, TIMESCALE 1ps. Each load pin has an INTERCONNECT from the clock gate's GCLK with a rise and a fall triple: min is the tightened lower delay bound (from the upper voltage bound), typ the single-pole estimate and max the tightened upper delay bound, each at the driver T_sat that the drive stage measured for that net, edge and slew. The bounds hold for the linear tree; typ is an estimate. Each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay in all three fields, a measurement and not a bound. OpenSTA keeps only the min and max of a triple and ignores typ, so the read-back compares min and max, and our own reading of the written files checks every field. A second file a slew, with typ in all three fields, gives OpenSTA's typ arrival." ""
+    set lines [kind_lines $sdf]
     lappend lines "| CLK slew (ps) | Bounds | Typ in all fields |" "|---|---|---|"
     dict for {slew paths} [dict get $sdf files] {
         lappend lines "| [$ps $slew] | [file tail [lindex $paths 0]] | [file tail [lindex $paths 1]] |"
     }
     lappend lines ""
-    lappend lines "### Nets left out" ""
-    if {[dict size [dict get $sdf left_out]]} {
-        lappend lines "These nets miss the limit at some pin, edge or slew by this run's own real stage (wire or stage delay), so they are not in the SDF, INTERCONNECT and IOPATH alike." ""
-        lappend lines "| Net | Largest excess over the limit (ps) |" "|---|---|"
-        dict for {net excess} [dict get $sdf left_out] {
-            lappend lines "| $net | [$ps $excess] |"
-        }
-    } else {
-        lappend lines "None: every net meets the limit in this run."
-    }
-    lappend lines ""
+    lappend lines {*}[left_out_lines $sdf]
     set figures [dict get $sdf figures]
     if {![dict size $figures]} {
-        lappend lines "No net is in the SDF, so there is no read-back, annotation or timed path to judge."
+        if {[llength [dict get $sdf nets]]} {
+            lappend lines "The written nets have no load pin and this SDF holds no IOPATH, so no SDF file is written and there is no read-back, annotation or timed path to judge."
+        } else {
+            lappend lines "No net is in the SDF, so there is no read-back, annotation or timed path to judge."
+        }
         return $lines
     }
+    set arcs [expr {[dict get $sdf iopath] ? "CLK to GCLK and GCLK to load-pin arcs" : "GCLK to load-pin arcs"}]
     lappend lines "### Read-back and annotation" ""
     lappend lines "| Figure | Value |" "|---|---|"
     lappend lines "| largest difference of a written min or max from OpenSTA's read-back (ps) | [format %.6f [dict get $figures sdf_error_ps]] ([dict get $figures readback_at]) |"
     lappend lines "| largest difference of a written field from the figures it was written from, our own reading (ps) | [format %.6f [dict get $figures sdf_file_error_ps]] |"
-    lappend lines "| CLK to GCLK and GCLK to load-pin arcs of the written nets not annotated | [llength [dict get $figures unannotated]] |"
+    lappend lines "| $arcs that this SDF writes and OpenSTA did not annotate | [llength [dict get $figures unannotated]] |"
     lappend lines "| largest error of the typ arrival against the real stage delay (%) | [format %.3f [dict get $figures path_error_pct]] |"
     lappend lines "| largest time by which the real stage delay lies outside \[min, max\] (ps) | [format %.3f [dict get $figures path_outside_ps]] |"
     lappend lines ""
     foreach arc [dict get $figures unannotated] {
         lappend lines "- not annotated at [lindex $arc 0] ps: [lindex $arc 1] -> [lindex $arc 2]"
     }
-    lappend lines "### Timed paths" ""
-    lappend lines "OpenSTA's arrival at each load pin from its clock gate's CLK port with the SDF annotated, min and max from the bounds' file and typ from the typ file, beside the real stage delay from CLK to the pin. Outside is the time by which the real stage delay lies outside \[min, max\], negative inside." ""
+    lappend lines {*}[path_lines $sdf $thresholds]
+    return $lines
+}
+
+# Timed paths of an SDF section, one row a pin, edge and slew
+proc ::irteb::sdf::path_lines {sdf thresholds} {
+    set ps ::irteb::real::ps
+    set lines [list "### Timed paths" ""]
+    if {[dict get $sdf iopath]} {
+        lappend lines "OpenSTA's arrival at each load pin from its clock gate's CLK port with the SDF annotated, the IOPATH plus the INTERCONNECT, min and max from the bounds' file and typ from the typ file, beside the real stage delay from CLK to the pin. Outside is the time by which the real stage delay lies outside \[min, max\], negative inside." ""
+    } else {
+        lappend lines "OpenSTA's arrival at each load pin from its clock gate's CLK port with the SDF annotated, min and max from the bounds' file and typ from the typ file, beside the real stage delay from CLK to the pin. With no IOPATH the clock gate's delay is OpenSTA's own from the kit Liberty's table, so each arrival is the kit's gate delay of this corner plus our INTERCONNECT, and its error against the real stage is a finding that judges no arc of ours alone. Outside is the time by which the real stage delay lies outside \[min, max\], negative inside." ""
+    }
     lappend lines "| Net | CLK slew (ps) | Edge | Pin | Min (ps) | Typ (ps) | Max (ps) | Real (ps) | Typ error (%) | Outside (ps) |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
-    foreach record [dict get $figures paths] {
+    foreach record [dict get $sdf figures paths] {
         set slew [::irteb::drive::tsat_to_slew $thresholds rise [dict get $record input]]
         set real [dict get $record real_stage]
         set outside [expr {max([dict get $record min_path] - $real, $real - [dict get $record max_path])}]

@@ -420,13 +420,14 @@ proc ::irteb::sta::warnings {session} {
     return $texts
 }
 
-# Every warning of the session on stderr, the kit Liberty's marked as such
-proc ::irteb::sta::tell {session} {
+# Every warning of the session on stderr, the kit Liberty's marked as such. LABEL names the
+# session where a run has more than one.
+proc ::irteb::sta::tell {session {label OpenSTA}} {
     foreach text [warnings $session] {
-        puts stderr "OpenSTA: $text"
+        puts stderr "$label: $text"
     }
     foreach text [dict get $session liberty_warnings] {
-        puts stderr "OpenSTA, kit Liberty: $text"
+        puts stderr "$label, kit Liberty: $text"
     }
 }
 

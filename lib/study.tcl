@@ -148,57 +148,119 @@ proc ::irteb::study::run {build corner files netlists {slews {}}} {
 # The SPEF and the top of the nets, the SDF of each input slew when a real stage ran, and
 # OpenSTA's session on them. RECORDS are the accuracy records and TYP the typ figures of
 # ::irteb::real::typ, both empty when no real stage ran. A net that misses the limit by
-# these records is left out of the SDF. Returns the session, its figures, OpenSTA's wire
-# delays beside the records, and with an SDF its figures and timed paths.
-proc ::irteb::study::outputs {build tech files slews records {typ {}}} {
+# these records is left out of the SDF. KIND is the SDF's kind (sdf_kind). Returns the
+# session, its figures, OpenSTA's wire delays beside the records, and with an SDF its
+# files, figures and timed paths.
+proc ::irteb::study::outputs {build tech files slews records {typ {}} {kind delivered}} {
     set trees [check_files $files $tech]
     set written [::irteb::sta::outputs $build $trees]
     set thresholds [dict get $tech thresholds]
     set result [dict create spef [dict get $written spef] verilog [dict get $written verilog]]
-    set sdf {}
+    set inputs {}
     if {[llength $records]} {
+        set sdf [sdf_kind [dict get $tech corner name] $kind]
         set left [::irteb::sdf::left_out $records]
-        set nets {}
-        foreach tree $trees {
-            if {![dict exists $left [dict get $tree net]]} {
-                lappend nets [dict get $tree net]
-            }
-        }
-        set files [dict create]
-        set arcs [dict create]
-        # OpenSTA refuses an SDF without a cell, so with every net left out none is written.
-        foreach slew [expr {[llength $nets] ? $slews : {}}] {
-            set input [::irteb::drive::slew_to_tsat $thresholds rise $slew]
-            set name nets_[format %g [expr {$slew * 1e12}]]ps
-            set paths [list [file join $build $name.sdf] [file join $build ${name}_typ.sdf] \
-                [file join $build sta ${name}_back.sdf]]
-            foreach kind {bounds typ} path [lrange $paths 0 1] {
-                dict set arcs $slew $kind [::irteb::sdf::write $path $trees $typ $input $nets $kind]
-            }
-            dict set files $slew $paths
-        }
-        if {[llength $nets]} {
-            set sdf [::irteb::sta::sdf_inputs $files $trees $nets]
-        }
-        dict set result sdf [dict create left_out $left nets $nets files $files arcs $arcs]
+        dict set sdf left_out $left
+        dict set sdf nets [lmap tree $trees {
+            if {[dict exists $left [dict get $tree net]]} continue
+            dict get $tree net
+        }]
+        set sdf [sdf_files $build $trees $typ $slews $thresholds $sdf]
+        set inputs [sdf_inputs $sdf $trees]
     }
     set session [::irteb::sta::run [file join $build sta] [dict get $tech corner liberty] [dict get $written verilog] \
-        [dict get $written spef] $trees $slews $sdf]
+        [dict get $written spef] $trees $slews $inputs]
     set wires [::irteb::sta::wire_delays $session $thresholds $slews]
     dict set result session $session
     dict set result figures [::irteb::sta::figures $session $trees [dict get $written spef]]
     dict set result records [::irteb::sta::join_records $records $wires]
-    if {[dict exists $result sdf]} {
-        dict set result sdf figures [sdf_figures [dict get $result sdf] $session $trees $records $thresholds]
+    if {[llength $records]} {
+        dict set sdf sta_warnings [dict get $result figures sta_warnings]
+        dict set sdf figures [sdf_figures $sdf $session $records $thresholds]
+        dict set result sdf $sdf
     }
     return $result
 }
 
+# The delivered SDF beside the accuracy bench's own, for the nets that OUTPUTS (the result
+# of outputs) wrote: the files in BUILD/delivered and an OpenSTA session of their own in
+# BUILD/delivered/sta, on the same top and SPEF. OpenSTA keeps every annotation across
+# read_sdf, so an SDF without IOPATH read after one with it would still time the clock gates
+# from our driver delay. Returns the SDF as outputs gives it, with its session.
+proc ::irteb::study::delivered {build tech files slews records typ outputs} {
+    if {![dict exists $outputs sdf]} {
+        return -code error -errorcode {IRTEB SDF} "$build: no SDF was written beside which to deliver one"
+    }
+    set trees [check_files $files $tech]
+    set thresholds [dict get $tech thresholds]
+    set folder [file join $build delivered]
+    set sdf [sdf_kind [dict get $tech corner name] delivered]
+    foreach key {left_out nets} {
+        dict set sdf $key [dict get $outputs sdf $key]
+    }
+    set sdf [sdf_files $folder $trees $typ $slews $thresholds $sdf]
+    if {![dict size [dict get $sdf files]]} {
+        return [dict merge $sdf {sta_warnings 0 figures {}}]
+    }
+    set session [::irteb::sta::run [file join $folder sta] [dict get $tech corner liberty] [dict get $outputs verilog] \
+        [dict get $outputs spef] $trees $slews [sdf_inputs $sdf $trees]]
+    dict set sdf session $session
+    dict set sdf sta_warnings [llength [::irteb::sta::warnings $session]]
+    dict set sdf figures [sdf_figures $sdf $session $records $thresholds]
+    return $sdf
+}
+
+# Whether an SDF of KIND holds the clock gates' IOPATH at CORNER, with the corner's mark in
+# the locked limits (or in the limits file LIMITS). The accuracy bench's own SDF (measured)
+# holds it at every corner. The delivered SDF leaves it out at a corner marked unlike the
+# kit, so that OpenSTA times each clock gate from the kit's table like every other cell of a
+# design. Returns kind, corner, unlike_kit (the reason or "") and iopath.
+proc ::irteb::study::sdf_kind {corner kind {limits {}}} {
+    if {$kind ni {delivered measured}} {
+        return -code error -errorcode {IRTEB SDF} "\"$kind\" is not a kind of SDF, expected delivered or measured"
+    }
+    set reason [::irteb::limits::unlike_kit $corner $limits]
+    dict create kind $kind corner $corner unlike_kit $reason iopath [expr {$kind eq "measured" || $reason eq ""}]
+}
+
+# The files of SDF (from sdf_kind, with its nets) in FOLDER, a pair a CLK slew, with
+# OpenSTA's write-back due in FOLDER/sta. OpenSTA refuses an SDF without a cell, so no file
+# is written when the nets give no arc: every net left out, or no IOPATH and no load pin.
+# Returns SDF with its files and the arcs written, SLEW -> bounds|typ -> arcs.
+proc ::irteb::study::sdf_files {folder trees typ slews thresholds sdf} {
+    set nets [dict get $sdf nets]
+    set iopath [dict get $sdf iopath]
+    set files [dict create]
+    set arcs [dict create]
+    set first [::irteb::drive::slew_to_tsat $thresholds rise [lindex $slews 0]]
+    if {[llength $nets] && [dict size [::irteb::sdf::arcs $trees $typ $first $nets bounds $iopath]]} {
+        foreach slew $slews {
+            set input [::irteb::drive::slew_to_tsat $thresholds rise $slew]
+            set name nets_[format %g [expr {$slew * 1e12}]]ps
+            set paths [list [file join $folder $name.sdf] [file join $folder ${name}_typ.sdf] \
+                [file join $folder sta ${name}_back.sdf]]
+            foreach kind {bounds typ} path [lrange $paths 0 1] {
+                dict set arcs $slew $kind [::irteb::sdf::write $path $trees $typ $input $nets $kind $iopath]
+            }
+            dict set files $slew $paths
+        }
+    }
+    dict merge $sdf [dict create files $files arcs $arcs]
+}
+
+# The SDF part of a session on SDF's files, none without files
+proc ::irteb::study::sdf_inputs {sdf trees} {
+    if {![dict size [dict get $sdf files]]} {
+        return {}
+    }
+    ::irteb::sta::sdf_inputs [dict get $sdf files] $trees [dict get $sdf nets]
+}
+
 # Figures of the SDF files of a study: OpenSTA's read-back of min and max, our own reading
-# of every field written, the arcs of the written nets that OpenSTA left unannotated, and
-# the timed paths. With no net written there is nothing to judge, and no figure is given.
-proc ::irteb::study::sdf_figures {sdf session trees records thresholds} {
-    if {![llength [dict get $sdf nets]]} {
+# of every field written, the arcs written that OpenSTA left unannotated, and the timed
+# paths. With no file written there is nothing to judge, and no figure is given.
+proc ::irteb::study::sdf_figures {sdf session records thresholds} {
+    if {![dict size [dict get $sdf files]]} {
         return {}
     }
     set readback -1.0
@@ -216,7 +278,7 @@ proc ::irteb::study::sdf_figures {sdf session trees records thresholds} {
     }
     set paths [::irteb::sdf::paths $session $records $thresholds]
     dict merge [dict create sdf_error_ps $readback readback_at $readback_at sdf_file_error_ps $written \
-        unannotated [::irteb::sdf::unannotated $session $trees [dict get $sdf nets]] paths $paths] \
+        unannotated [::irteb::sdf::unannotated $session [dict get $sdf arcs]] paths $paths] \
         [::irteb::sdf::path_figures $paths]
 }
 

@@ -56,10 +56,14 @@ foreach slew $slews {
 }
 # With the SDF of each input slew: the annotation, OpenSTA's own SDF written back, and the
 # timed paths, min and max from the bounds' SDF and typ from the SDF with typ in all fields.
+# read_sdf keeps every annotation of an earlier file, so all files of one session must write
+# the same arcs. An SDF without IOPATH gets a session of its own (::irteb::study::delivered).
 if {[llength $sdfs]} {
     puts "IRTEB phase sdf"
     foreach {slew files} $sdfs {
         lassign $files bounds typical back
+        # Without an IOPATH the clock gate is timed from the kit's table at this slew.
+        set_input_transition $slew [get_ports $ports]
         foreach {kind file} [list bounds $bounds typ $typical] {
             puts "IRTEB sdf $slew $kind"
             read_sdf $file

@@ -34,4 +34,29 @@ test kit-nets-2 {a net within the table gets the kit's delay by interpolation, a
     list [format %.3f [expr {[dict get $rise total] * 1e15}]] [expr {abs([dict get $rise kit_delay] - $expected) < 1e-18}]
 } -result {45.000 1}
 
+# CORNER MARK
+
+# The kit section of the drive_one net at CORNER, by the mark that the locked limits give it
+proc kit_section {corner} {
+    set tech [::irteb::tech::load $corner]
+    set input [::irteb::drive::slew_to_tsat [dict get $tech thresholds] rise 50e-12]
+    set study [dict create tech $tech drive [dict create nets [dict create drive_one [dict create \
+        driver sky130_fd_sc_hd__dlclkp_2 file [case_path hand drive_one.net] pincaps [dict create $input {}] \
+        inputs [dict create $input {rise {delay 1.5e-10 slew 6e-11 tsat 1e-10} fall {delay 1.6e-10 slew 4e-11 tsat 7e-11}}]]]]]
+    ::irteb::kit::net_lines [::irteb::kit::net_records $study [dict get $tech corner liberty]] [::irteb::limits::unlike_kit $corner]
+}
+
+test kit-mark-1 {at ss and ff the section says that the kit's tables are not the reference and that the delivered SDF has no IOPATH, and keeps its table} -body {
+    lmap corner {tt ss ff} {
+        set lines [kit_section $corner]
+        list [llength [lsearch -all $lines "The locked limits mark this corner unlike the kit: *The kit's tables of this corner are therefore not the reference for our clock-gate figures, and the delivered SDF leaves the clock gates' IOPATH out*"]] \
+            [llength [lsearch -all $lines {| drive_one | dlclkp_2 |*}]]
+    }
+} -result {{0 2} {1 2} {1 2}}
+
+test kit-mark-2 {the section gives the reason of the mark} -body {
+    set lines [kit_section ss]
+    string first [::irteb::limits::unlike_kit ss] [lindex $lines 2]
+} -result 51
+
 cleanupTests

@@ -13,12 +13,12 @@ set thresholds {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.
 set accuracy_record [dict create net net_a input 1e-10 edge rise load 1 instance ff1 cell sky130_fd_sc_hd__dfrtp_2 pin CLK \
     typ_wire 101e-12 real_wire 100e-12 wire_excess -4e-12 typ_stage 297e-12 real_stage 300e-12 stage_excess -12e-12]
 
-proc study_of {records {drive {nets {}}}} {
+proc study_of {records {drive {nets {}}} {corner tt}} {
     set figures [dict merge [::irteb::enclosure::figures $records] {pincap_residual_pct 0.0}]
     set accuracy [dict create records [list $::accuracy_record] real [dict create nets {} figures {real_escape_ps -1.0 real_escape_level_pct 50.0 real_escape_edge_ps -1.0 real_escape_edge_level_pct 50.0}] \
         figures [::irteb::real::figures [list $::accuracy_record] {}] drivers {}]
     dict create records $records figures $figures pincaps {} drive_pincaps {} drive $drive slews {50e-12} accuracy $accuracy \
-        tech [dict create corner [dict create name tt liberty [dict get [::irteb::tech::corner tt] liberty]] thresholds $::thresholds]
+        tech [dict create corner [dict create name $corner liberty [dict get [::irteb::tech::corner $corner] liberty]] thresholds $::thresholds]
 }
 
 proc report_text {study command} {
@@ -86,5 +86,14 @@ test report-slews-2 {the report's clock-gate table gives each net's slews and T_
     set text [report_text [study_of [list [record net_a rise 0.5 -2e-12 -0.3e-12]] [drive_of {net_a sky130_fd_sc_hd__dlclkp_2 6e-11 3e-11}]] "study"]
     regexp -line {^\| net_a \| dlclkp_2 \| 60.000 \| 100.000 \| 100.000 \| 60.000 \| 30.000 \| 100.000 \| 50.000 \|$} $text
 } -result 1
+
+# CORNER MARK
+
+test report-mark-1 {the kit section of an ss report says that the kit's tables are not the reference, that of a tt report does not} -body {
+    lmap corner {tt ss} {
+        set text [report_text [study_of [list [record net_a rise 0.5 -2e-12 -0.3e-12]] {nets {}} $corner] "study"]
+        regexp {## Clock gates against the kit\n\nThe locked limits mark this corner unlike the kit: [^\n]*not the reference for our clock-gate figures} $text
+    }
+} -result {0 1}
 
 cleanupTests

@@ -2,7 +2,9 @@
 
 IRTEB (Interconnect RC Tree Edge Bounds) puts guaranteed delay bounds on the clock-gate nets of sky130_fd_sc_hd. A net is an RC tree built from the metal resistance and capacitance of the kit's technology LEF, loaded by the measured capacitance of each load pin: the tree takes the capacitance that matches the pin's own 50% delay, and the clock gate's simulation the one that matches the charge the pin draws up to that point. For every load pin we compute the Elmore delay, the single-pole estimate and the lower and upper step-response bounds of Rubinstein, Penfield and Horowitz, once with the original time constant T_P and once with the tightened T_Pi of Standley and Wyatt (Theorem 1). The bounds are held against ngspice on every generated tree. A bound is a guarantee for the linear tree; the single-pole figure is an estimate.
 
-Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog top (nets.v), has OpenSTA read them with the corner's kit Liberty, and sets OpenSTA's own wire delay of every load pin beside Elmore, the single-pole estimate, the four bound delays and the real stage in build/CORNER/report.md. OpenSTA's figure is neither a bound nor ours: it is the tool's estimate with the kit's pin capacitance. The study then writes one SDF a CLK slew (build/CORNER/nets_SLEWps.sdf) whose INTERCONNECT triples hold the tightened lower delay bound as min, the single-pole estimate as typ and the tightened upper delay bound as max, guaranteed for the linear tree, and whose IOPATH holds the clock gate's measured delay. A net that misses the accuracy limit in the study is left out and named in the report. OpenSTA times every path from CLK to a load pin with it, and the report sets those arrivals beside the real stage.
+Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog top (nets.v), has OpenSTA read them with the corner's kit Liberty, and sets OpenSTA's own wire delay of every load pin beside Elmore, the single-pole estimate, the four bound delays and the real stage in build/CORNER/report.md. OpenSTA's figure is neither a bound nor ours: it is the tool's estimate with the kit's pin capacitance. The study then writes one SDF a CLK slew (build/CORNER/nets_SLEWps.sdf) whose INTERCONNECT triples hold the tightened lower delay bound as min, the single-pole estimate as typ and the tightened upper delay bound as max, guaranteed for the linear tree. At tt each clock gate also has an IOPATH with its measured delay. The locked limits mark ss and ff unlike the kit, because our ngspice models run 11 to 18% away from the kit's clock-gate tables there (medians of delay and output slew in the kit bench), so at those corners the SDF has no IOPATH and OpenSTA times each clock gate from the kit's table like every other cell of the design. A net that misses the accuracy limit in the study is left out and named in the report. OpenSTA times every path from CLK to a load pin with it, and the report sets those arrivals beside the real stage. The accuracy bench writes its own SDF with the measured IOPATH at every corner, because the real stage can judge only a path made of our own arcs, and times the delivered SDF beside it as a finding.
+
+Under `signoff run`, the kit bench (bench/kit.tcl) simulates both clock gates on the kit's own 7 by 7 grid of CLK slew and lumped load, and compares delay, output slew and the load pins' capacitances with the corner's kit Liberty. Each kind gets its own median error in each corner, held to 10%. At ss and ff delay and slew are printed and not judged.
 
 The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
 

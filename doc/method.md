@@ -332,26 +332,39 @@ In the default study at tt (`tclsh irteb.tcl study`) OpenSTA's wire delay was sh
 A study that ran the real stage, and the accuracy bench, write one SDF 3.0 file a CLK input slew, build/CORNER/nets_SLEWps.sdf (TIMESCALE 1ps, DIVIDER /), for the same top (lib/sdf.tcl).
 
 - Each load pin has an INTERCONNECT from INSTANCE/GCLK to the pin, with a rise and a fall triple. min is the tightened lower delay bound (from the upper voltage bound with T_Pi), typ the single-pole estimate and max the tightened upper delay bound (from the lower voltage bound with T_Pi), each at the driver T_sat that the drive stage measured for that net, edge and input slew. The original bounds are not written; they stand in the report. min and max hold for the linear tree; typ is an estimate.
-- Each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay for rise and fall, the same value in all three fields, because it is a measurement and not a bound.
+- At a corner that the locked limits do not mark unlike the kit (tt), each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay for rise and fall, the same value in all three fields, because it is a measurement and not a bound. At a marked corner (ss and ff) the delivered SDF has none (below).
 - Values are written in ps with six decimals.
 - A net is left out of the corner's SDF, INTERCONNECT and IOPATH alike, when by the run's own real-stage errors its single-pole wire delay or its typ stage delay misses the limit at any pin, edge or input slew, whether or not signoff/pending lists it. The report names it with its largest excess. OpenSTA refuses an SDF without a cell, so when every net is left out no SDF is written and no SDF figure is given.
 - A second file a slew, nets_SLEWps_typ.sdf, holds the single-pole estimate in all three fields of each INTERCONNECT, for the typ arrival.
 
+The kit's Liberty tables of ss and ff are not the reference for the clock gates, because libs.tech/combined, which the drive stage simulates, runs 11 to 18% away from them there (medians of delay and output slew, Clock gates against the kit). An IOPATH measured on those models would time the gated branches on other models than every other cell of a design, and at ss it put them 51 to 77 ps early against branches timed from the kit's ss table (Design review of the IRTEB plan, fourth round, row 20). At a marked corner the delivered SDF, the one that a study writes, therefore leaves the IOPATH out, and OpenSTA times each clock gate from the kit's table with the SPEF load. The INTERCONNECT triples stay, and the report says that their driver T_sat comes from ngspice on libs.tech/combined.
+
+The accuracy bench writes two sets of files:
+
+| Set | Folder | IOPATH | Judged by |
+|---|---|---|---|
+| the bench's own SDF | the bench's folder | measured, at every corner | path_error, sdf_error, sdf_unannotated, sdf_sta_warnings |
+| the delivered SDF | delivered/ | as a study writes it | sdf_error, sdf_unannotated, sdf_sta_warnings; its timed paths are a finding |
+
+The own SDF keeps the IOPATH because the real stage runs on the same models as the drive stage and can judge only a path made of our own arcs. OpenSTA keeps every annotation across read_sdf, so an SDF without IOPATH read after one with it would still time the clock gates from our driver delay. The delivered files therefore have an OpenSTA session of their own (delivered/sta) on the same top and SPEF. At tt the two sets hold the same arcs. Without an IOPATH the kit's gate delay depends on the CLK slew, so the session sets each slew's transition on the CLK ports again before it reads that slew's files.
+
 The OpenSTA session reads each slew's SDF after the SPEF, reports the annotation (`report_annotated_delay -report_unannotated`) and writes back what it holds (`write_sdf -digits 7`, in ns). OpenSTA keeps only the min and max of a triple, and its own write-back gives typ as their mean, so the read-back compares min and max: our own reader parses OpenSTA's file and the largest difference from what we wrote is sdf_error_ps. The same reader reads our own files and compares every field, typ included, with the figures that they were written from (sdf_file_error_ps, a figure). The report says that OpenSTA ignores typ.
 
-Only the arcs that we annotate are counted as unannotated: the CLK to GCLK arc of each written clock gate and the GCLK to load-pin arc of each written net. The top's input nets and the load cells' own arcs are not ours. The parser checks that the listed arcs add up to the report's own count.
+Only the arcs that a file writes are counted as unannotated: the GCLK to load-pin arc of each written net, and the CLK to GCLK arc of each written clock gate where the file holds its IOPATH. The top's input nets and the load cells' own arcs are not ours. Where a file writes no IOPATH, OpenSTA must report the clock gate's CLK to GCLK arc as not annotated, because otherwise an earlier file of the session has left its IOPATH, and the check fails. The parser checks that the listed arcs add up to the report's own count.
 
 ### Timed paths
 
-With a slew's SDF annotated, OpenSTA's min and max arrival at each load pin, less the arrival at its clock gate's CLK port on the same edge, is the IOPATH plus the INTERCONNECT. With the typ file it is the typ arrival, the driver delay plus the single-pole estimate. Each is set beside the real stage delay from CLK to that pin.
+With a slew's SDF annotated, OpenSTA's min and max arrival at each load pin, less the arrival at its clock gate's CLK port on the same edge, is the IOPATH plus the INTERCONNECT. With the typ file it is the typ arrival, the driver delay plus the single-pole estimate. Each is set beside the real stage delay from CLK to that pin. In the delivered SDF of a marked corner the clock gate's part is OpenSTA's own delay from the kit's table, so each arrival is the kit's gate delay plus our wire delay.
+
+path_error and path_outside are taken on the accuracy bench's own SDF. The bench prints the same two figures of the delivered SDF as delivered_path_error_pct and delivered_path_outside_ps, with their worst pins on stderr. No row reads them. The read-back, annotation and warning rows hold on both sets: sdf_error_ps and sdf_file_error_ps are the larger of the two, and sdf_unannotated and sta_warnings the sums over both SDFs and both sessions.
 
 | Row | Figure | Limit |
 |---|---|---|
-| sdf_error | largest difference between a written min or max and OpenSTA's read-back | max 0.001 ps |
-| sdf_unannotated | CLK to GCLK and GCLK to load-pin arcs of the written nets that OpenSTA reports as not annotated | max 0 |
-| sdf_sta_warnings | warnings and errors of OpenSTA in the accuracy bench's session, which reads the SDF files too | max 0 |
-| path_error | largest error of the typ arrival against the real stage delay, over every pin, edge and slew of every net that the SDF holds, listed or not | max 10% |
-| path_outside | largest time by which the real stage delay lies outside [min, max], negative when it lies inside everywhere | stretch: real cells are not the linear tree, so this is a finding |
+| sdf_error | largest difference between a written min or max and OpenSTA's read-back, over both SDFs | max 0.001 ps |
+| sdf_unannotated | arcs that either SDF writes (GCLK to load pin, and CLK to GCLK where it holds the IOPATH) that OpenSTA reports as not annotated | max 0 |
+| sdf_sta_warnings | warnings and errors of OpenSTA in the accuracy bench's two sessions, which read the SDF files too | max 0 |
+| path_error | largest error of the typ arrival with the bench's own SDF against the real stage delay, over every pin, edge and slew of every net that the SDF holds, listed or not | max 10% |
+| path_outside | largest time by which the real stage delay lies outside [min, max] with the bench's own SDF, negative when it lies inside everywhere | stretch: real cells are not the linear tree, so this is a finding |
 
 In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of the accuracy sample was left out at any corner, and each SDF held 60 INTERCONNECT entries and 8 IOPATH entries:
 
@@ -362,6 +375,16 @@ In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of t
 | ff | 0.000050 ps | 0 | 0.253% (unseen_04 lat1/GATE, rise, 50 ps) | +0.265 ps (unseen_05 ff2/CLK, rise, 250 ps) |
 
 sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is a measurement on the linear tree, not a bound. On this sample it lay up to 0.944 ps from the real stage's (driver_delay_error_ps at ss; 0.491 ps at tt and 0.522 ps at ff).
+
+With the delivered SDF beside its own, the accuracy bench (`signoff sim signoff/irteb.toml accuracy --corner CORNER`) gave the figures above for its own SDF at every corner, and over both SDFs sdf_error_ps 0.000050 ps, sdf_unannotated 0 and sta_warnings 0. The delivered SDF gave these findings, with the typ arrival less the real stage delay in percent of it over every pin, edge and slew:
+
+| Corner | IOPATH | delivered_path_error | delivered_path_outside | Typ arrival less real |
+|---|---|---|---|---|
+| tt | measured | 0.130% | -0.195 ps | as with the own SDF |
+| ss | none | 28.086% (unseen_02 ff2/CLK, fall, 50 ps) | +150.014 ps (unseen_07 ff1/CLK, fall, 250 ps) | +11.1% to +28.1% |
+| ff | none | 19.080% (unseen_07 ff1/CLK, rise, 50 ps) | +122.923 ps (unseen_07 lat3/GATE, rise, 250 ps) | -19.1% to -2.8% |
+
+At ss every delivered arrival came after the real stage delay and at ff before it, because the kit's tables are slower than libs.tech/combined at ss and faster at ff. The largest distances are on the long net unseen_07. No row reads them.
 
 The four SDF rows are judged in the accuracy bench, on its sample, because the leave-out needs the real stage that only that bench runs. No fault is planted for them; the PMOS fault leaves every net out of the SDF, so the bench gives no SDF figure and those rows fail with stage_excess.
 
@@ -406,7 +429,37 @@ Each study report sets the drive stage's driver delay and slew of every net, inp
 - The tables are read by bilinear interpolation in input slew and load (`::irteb::liberty::bilinear`). A point outside a table is an error, never a clamp or an extrapolation.
 - The tables end at the driver's max_capacitance (dlclkp_2 0.2957 pF and sdlclkp_4 0.5328 pF at tt). A net past it gets no kit figure and is named with its total and the limit. It is still bounded, because the bounds hold for any linear tree. No generated net comes near the limit (the largest are about 176 fF on dlclkp_2 and 186 fF on sdlclkp_4), so the hand net over_max_cap, at 1.01 times the limit at tt, covers it in tests/kit.test.
 
-The kit bench, which compares our own simulations with the kit's whole grid, is not built yet (signoff/pending).
+At ss and ff, which the locked limits mark unlike the kit, the section says that the kit's tables of that corner are not the reference for our clock-gate figures and that the delivered SDF leaves the clock gates' IOPATH out (Outputs, SDF).
+
+### Kit bench
+
+bench/kit.tcl compares our own ngspice runs of the clock gates and the load pins with the corner's kit Liberty on the kit's own grid. It runs under signoff at every corner, on $SIGNOFF_NETLIST and $SIGNOFF_HEADER (libs.tech/combined).
+
+- Each clock gate is simulated CLK to GCLK with a lumped capacitor at every point of its 7 by 7 grid (index_1 the CLK slew, index_2 the load), in one ngspice session per clock gate and model set that loops over the points with `alterparam` and `reset` (decks/kit_grid.sp). GATE is high and SCE low, and CLK rises, settles and falls in one transient as in the drive stage. The input is a saturating ramp whose Liberty slew is the index_1 value, by the corner's thresholds.
+- Each point has its own window and step, sized from the kit's own figures at that point: after each CLK edge the gap is the input ramp, 1.5 times the larger delay, 5 output transitions and 0.1 ns. The step (tstep and tmax) is the shorter of the input T_sat and the output transition over 50, from 0.1 ps to 20 ps. GCLK must be within 1% of the rail before the falling edge and at the end, or the bench stops. In a trial at ff a step four times finer moved no delay or slew by more than 0.07%, on 50 points of the two clock gates.
+- No deck stopped on a time step too small with these steps, at any corner on libs.tech/combined or on the libs.tech/ngspice rows at ss and ff. The ramp therefore keeps its sharp corners and no rounded start is used. A deck that does stop fails the bench with its run folder, because the log check treats the message as an error.
+- Delay is measured from CLK at the input threshold to GCLK at the output threshold, and output slew between the slew thresholds, for both edges. Each error is taken against the table entry at the same point, in percent of the kit's figure.
+- The pin capacitances are those of the product's loads stage (build/netlists), rise and fall, at every probe ramp whose slew lies inside the load cell's clock-arc index range, against rise_capacitance and fall_capacitance. Both sets are compared: the delay-matched one that the trees read and the charge-matched one that the drive stage puts on the clock gate. At tt and ff the 3.2 ns probe ramp lies past the 1.5 ns index and is left out.
+- Medians of the absolute error are taken apart for delay, output slew, delay-matched and charge-matched capacitance, each over both clock gates or all four load pins, both edges and every point of the corner. kit_median_error_pct is the largest median that the corner judges, held to the specification's 10% for extracted netlists.
+
+At a corner that the locked limits mark `unlike_kit` (ss and ff), delay and slew are printed and not judged, and the corner judges the pin capacitances alone. The middle row of the grid (the fourth input slew, all seven loads) is run again on the kit's libs.tech/ngspice section of that corner, and its medians are printed beside those of libs.tech/combined on the same row. kit_unlike_stale counts a marked corner whose delay and slew medians on libs.tech/combined both meet 10%, so a mark that no longer holds fails CI. Each marked corner stands in signoff/pending as `kit:CORNER` with its medians.
+
+In the run of `signoff sim signoff/irteb.toml kit` on the commit that added the bench:
+
+| Corner | Delay | Slew | Pin cap, delay-matched | Pin cap, charge-matched | kit_median_error_pct |
+|---|---|---|---|---|---|
+| tt | 2.07% | 3.38% | 4.64% | 8.52% | 8.52 |
+| ss (not judged) | 17.77% | 16.92% | 3.99% | 6.24% | 6.24 |
+| ff (not judged) | 11.40% | 11.00% | 6.60% | 9.59% | 9.59 |
+
+| Corner | Middle row, libs.tech/combined delay and slew | Middle row, libs.tech/ngspice delay and slew |
+|---|---|---|
+| ss | 17.54%, 17.90% | 5.23%, 9.63% |
+| ff | 9.15%, 10.92% | 8.40%, 13.91% |
+
+The worst delay point at every corner is sdlclkp_4 rising at the smallest load (0.5 fF) and the largest CLK slew, where the delay is short beside the input ramp: 7.4% at tt (304 ps against the kit's 283 ps), 32.3% at ss (801 ps against 1,184 ps) and 244% at ff (140 ps against 41 ps at a 1.5 ns slew). The worst slew point at tt is sdlclkp_4 falling (8.1%). The delay-matched capacitance is worst on dlxtp_1 GATE rising at the slowest probe ramp inside the index (52% at tt, 108% at ff), while the charge-matched capacitance stays within 11.6% at tt and 13.2% at ff at every point. Signed, our delay medians are 14.4% (dlclkp_2) and 19.1% (sdlclkp_4) short of the kit's at ss and 10.0% and 11.9% long at ff.
+
+The kit comparison does not bear on the drive stage's driver slew, which runs up to 18.4% short of the real stage's on the rising edge at ff (Pin model of the drive stage). Both of those are our own runs of the same clock gate on the same models, and they differ only in the load pins, linear in the drive stage and real in the real stage. The kit bench measures the models against the tables on a lumped load. At ff our rising output slew runs 13.3% longer than the kit's (median over both clock gates and the whole grid), so the shift between the models and the tables is of the other sign, and it would move both stages alike.
 
 ## Runs
 
