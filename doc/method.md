@@ -376,7 +376,7 @@ In the CI run of `signoff run signoff/irteb.toml` at commit 70cc56b, no net of t
 
 sdf_error is the rounding of `write_sdf -digits 7` in ns (5e-5 ps), and our own reading gave every written field back exactly. The typ arrival equals the typ stage delay, so path_error equals the accuracy bench's worst stage error in percent. At ss and ff the real stage delay of one pin lay up to 0.475 ps past the max arrival: the max is the drive stage's driver delay plus the tightened upper wire bound, and the driver delay is a measurement on the linear tree, not a bound. On this sample it lay up to 0.944 ps from the real stage's (driver_delay_error_ps at ss; 0.491 ps at tt and 0.522 ps at ff).
 
-With the delivered SDF beside its own, the accuracy bench (`signoff sim signoff/irteb.toml accuracy --corner CORNER`) gave the figures above for its own SDF at every corner, and over both SDFs sdf_error_ps 0.000050 ps, sdf_unannotated 0 and sta_warnings 0. The delivered SDF gave these findings, with the typ arrival less the real stage delay in percent of it over every pin, edge and slew:
+With the delivered SDF beside its own, the accuracy bench gave the figures above for its own SDF at every corner in the CI run at commit b26327c, and over both SDFs sdf_error_ps 0.000050 ps, sdf_unannotated 0 and sta_warnings 0. The delivered SDF gave these findings, with the typ arrival less the real stage delay in percent of it over every pin, edge and slew:
 
 | Corner | IOPATH | delivered_path_error | delivered_path_outside | Typ arrival less real |
 |---|---|---|---|---|
@@ -444,7 +444,7 @@ bench/kit.tcl compares our own ngspice runs of the clock gates and the load pins
 
 At a corner that the locked limits mark `unlike_kit` (ss and ff), delay and slew are printed and not judged, and the corner judges the pin capacitances alone. The middle row of the grid (the fourth input slew, all seven loads) is run again on the kit's libs.tech/ngspice section of that corner, and its medians are printed beside those of libs.tech/combined on the same row. kit_unlike_stale counts a marked corner whose delay and slew medians on libs.tech/combined both meet 10%, so a mark that no longer holds fails CI. Each marked corner stands in signoff/pending as `kit:CORNER` with its medians.
 
-In the run of `signoff sim signoff/irteb.toml kit` on the commit that added the bench:
+In the CI run of `signoff run signoff/irteb.toml` at commit b26327c (the same figures as `signoff sim signoff/irteb.toml kit` on that tree):
 
 | Corner | Delay | Slew | Pin cap, delay-matched | Pin cap, charge-matched | kit_median_error_pct |
 |---|---|---|---|---|---|
@@ -472,5 +472,5 @@ Every deck runs in its own folder under the build folder's runs/, as one ngspice
 - A study prints a line on stderr when a stage starts, when each of its decks ends (with the count of the stage's decks and the time so far) and when the judge starts and ends.
 - A study runs the real stage's decks beside the linear decks and the judge, because neither needs the other's results. The loads bench runs its reference deck beside the product's loads stage for the same reason.
 - Every deck with devices includes $SIGNOFF_HEADER under signoff. Elsewhere its header is the corner's section of the kit's combined library written out, with each file that the section includes named by its full path, because ngspice took 9 s to find a section through `.lib` and 0.5 s to read the same files. An inverter's delay came out equal both ways (tests/spice.test).
-- With IRTEB_SHARED naming a folder, a deck is keyed by its text, the text of every file that it includes outside the kit (comment lines left out, because lib/netlist.tcl names its source in one), the ngspice start-up file less its search path, and the ngspice program's path, size and time. A deck whose key has run under that folder takes that run's results and marks its folder `reused`, and a second deck with the same key waits for the first. .ci/run sets a new folder for its sign-off run and removes it at the end, so the loads stage that three benches run on the same netlists, and the decks of a fault copy that the fault does not change, simulate once. The benches' figures are computed from those results as from their own.
+- With IRTEB_SHARED naming a folder, a deck is keyed by its text, the text of every file that it includes outside the kit (comment lines left out, because lib/netlist.tcl names its source in one), the ngspice start-up file less its search path, and the ngspice program's path, size and time. A deck whose key has run under that folder takes that run's results and marks its folder `reused`, and a second deck with the same key waits for the first. .ci/run sets a new folder for its sign-off run and removes it at the end, so the loads stage that four benches run on the same netlists, and the decks of a fault copy that the fault does not change, simulate once. The benches' figures are computed from those results as from their own.
 
