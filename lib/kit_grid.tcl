@@ -7,9 +7,9 @@ namespace eval ::irteb::kit {
     # Each point gets its own window and step from the kit's own figures at that point:
     # after each CLK edge, the input ramp, the larger of the two delays by gap_delays and
     # the larger output transition by gap_transitions, plus the margin. An exponential
-    # tail is within 1% of the rail 2.8 transitions after its 50% point, so the gap
-    # leaves room for models 70% slower than the tables. The deck checks that GCLK has
-    # settled before each edge, so a gap that is too short stops the bench.
+    # tail is within 1% of the rail 2.8 transitions after its 50% point, so the gap holds
+    # the tables' own edge with room to spare. The deck checks that GCLK has settled
+    # before each edge, so a gap that is too short for our models stops the bench.
     variable rise_at 0.2e-9
     variable gap_delays 1.5
     variable gap_transitions 5.0
@@ -20,6 +20,10 @@ namespace eval ::irteb::kit {
     variable longest_step 20e-12
 }
 
+proc ::irteb::kit::fail {message} {
+    return -code error -errorcode {IRTEB KIT} $message
+}
+
 # GRID
 # The points of the kit's own grid of one clock gate's CLK to GCLK arc, in table order,
 # as {row COLUMN slew S load C}. The four tables must share one grid.
@@ -28,11 +32,11 @@ proc ::irteb::kit::grid_points {tables where} {
     set first [dict get $tables cell_rise]
     foreach name $kit_tables {
         if {![dict exists $tables $name]} {
-            return -code error -errorcode {IRTEB KIT} "$where: no $name table"
+            fail "$where: no $name table"
         }
         foreach axis {index_1 index_2} {
             if {[dict get $tables $name $axis] ne [dict get $first $axis]} {
-                return -code error -errorcode {IRTEB KIT} "$where: $name has another $axis than cell_rise"
+                fail "$where: $name has another $axis than cell_rise"
             }
         }
     }
@@ -70,9 +74,7 @@ proc ::irteb::kit::window {point tables thresholds} {
     variable ramp_steps
     variable shortest_step
     variable longest_step
-    set slew [dict get $point slew]
-    set load [dict get $point load]
-    set tsat [::irteb::drive::slew_to_tsat $thresholds rise $slew]
+    set tsat [::irteb::drive::slew_to_tsat $thresholds rise [dict get $point slew]]
     set delay [expr {max([kit_value $tables cell_rise $point], [kit_value $tables cell_fall $point])}]
     set transition [expr {max([kit_value $tables rise_transition $point], [kit_value $tables fall_transition $point])}]
     set quickest [expr {min([kit_value $tables rise_transition $point], [kit_value $tables fall_transition $point])}]
@@ -131,16 +133,16 @@ proc ::irteb::kit::read_grid {log count} {
         set where $log:$number
         set index [lindex $words 1]
         if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
-            return -code error -errorcode {IRTEB KIT} "$where: point $index is not one of the deck's $count"
+            fail "$where: point $index is not one of the deck's $count"
         }
         if {[dict exists $found $index]} {
-            return -code error -errorcode {IRTEB KIT} "$where: point $index is printed twice"
+            fail "$where: point $index is printed twice"
         }
         dict set found $index [::irteb::spice::named_values $where [lrange $words 2 end] $expected "at point $index"]
     }
     for {set index 0} {$index < $count} {incr index} {
         if {![dict exists $found $index]} {
-            return -code error -errorcode {IRTEB KIT} "$log: no measurement of point $index"
+            fail "$log: no measurement of point $index"
         }
     }
     return $found
@@ -158,11 +160,11 @@ proc ::irteb::kit::grid_records {cell model points values tables thresholds vdd 
         set figures [dict get $values $index]
         foreach name {delay_rise slew_rise delay_fall slew_fall} {
             if {!([dict get $figures $name] > 0)} {
-                return -code error -errorcode {IRTEB KIT} "$where: point $index, $name is [dict get $figures $name], not positive"
+                fail "$where: point $index, $name is [dict get $figures $name], not positive"
             }
         }
         if {[dict get $figures high_rise] < (1.0 - $settled) * $vdd || [dict get $figures low_fall] > $settled * $vdd} {
-            return -code error -errorcode {IRTEB KIT} "$where: point $index, GCLK is at [dict get $figures high_rise] V before the falling CLK edge and [dict get $figures low_fall] V at the end, not settled within $settled of the rails"
+            fail "$where: point $index, GCLK is at [dict get $figures high_rise] V before the falling CLK edge and [dict get $figures low_fall] V at the end, not settled within $settled of the rails"
         }
         foreach edge {rise fall} {
             set delay [dict get $figures delay_$edge]
@@ -181,7 +183,7 @@ proc ::irteb::kit::grid_records {cell model points values tables thresholds vdd 
 
 proc ::irteb::kit::error_pct {ours kit} {
     if {!($kit > 0)} {
-        return -code error -errorcode {IRTEB KIT} "kit figure $kit is not positive"
+        fail "kit figure $kit is not positive"
     }
     expr {abs($ours - $kit) / $kit * 100.0}
 }
@@ -210,7 +212,7 @@ proc ::irteb::kit::pin_records {caps kind liberty thresholds} {
         }
     }
     if {![llength $records]} {
-        return -code error -errorcode {IRTEB KIT} "no probe ramp of the $kind capacitances lies inside a load cell's clock-arc index"
+        fail "no probe ramp of the $kind capacitances lies inside a load cell's clock-arc index"
     }
     return $records
 }
@@ -218,7 +220,7 @@ proc ::irteb::kit::pin_records {caps kind liberty thresholds} {
 # MEDIANS
 proc ::irteb::kit::median {values} {
     if {![llength $values]} {
-        return -code error -errorcode {IRTEB KIT} "a median of no values"
+        fail "a median of no values"
     }
     set sorted [lsort -real $values]
     set count [llength $sorted]
@@ -250,7 +252,7 @@ proc ::irteb::kit::medians {grid pins} {
 
 proc ::irteb::kit::summary {records key} {
     if {![llength $records]} {
-        return -code error -errorcode {IRTEB KIT} "no records of $key"
+        fail "no records of $key"
     }
     set worst -1.0
     foreach record $records {
@@ -274,7 +276,7 @@ proc ::irteb::kit::figures {medians marked} {
     set largest -1.0
     foreach kind $judged {
         if {![dict exists $medians $kind median]} {
-            return -code error -errorcode {IRTEB KIT} "no $kind median"
+            fail "no $kind median"
         }
         set largest [expr {max($largest, [dict get $medians $kind median])}]
     }
