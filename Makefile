@@ -7,10 +7,12 @@ CELLS = sky130_fd_sc_hd__dlclkp_2 \
 
 # Debian packages that the product runs, as COMMAND:PACKAGE
 PACKAGES = parallel:parallel gnuplot:gnuplot-nox flock:util-linux
+# Tcl packages that the tests load, as PACKAGE:DEBIAN_PACKAGE
+TCL_PACKAGES = math::linearalgebra:tcllib
 # Tools of the machine that no Debian package here provides
 TOOLS = tclsh ngspice sta signoff
 
-.PHONY: study test speed reports netlists signoff deps
+.PHONY: study test speed mesh-speed reports netlists signoff deps
 
 study: deps netlists
 	tclsh irteb.tcl study
@@ -21,6 +23,10 @@ test: deps netlists
 # The bounds on 10,000 load pins against ngspice on the same trees: a benchmark, not a test
 speed: deps
 	tclsh irteb.tcl speed
+
+# The time constants of a 400-node mesh with 16 pins: a benchmark, not a test
+mesh-speed: deps
+	tclsh irteb.tcl mesh-speed
 
 # The committed copy of the default study's histograms: run `make study` first
 reports:
@@ -42,6 +48,9 @@ deps:
 	missing=""; \
 	for pair in $(PACKAGES); do \
 	    command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	for pair in $(TCL_PACKAGES); do \
+	    echo "if {[catch {package require $${pair%:*}}]} {exit 1}" | tclsh >/dev/null 2>&1 || missing="$$missing $${pair##*:}"; \
 	done; \
 	if [ -n "$$missing" ]; then \
 	    if [ "$$(id -u)" -ne 0 ] || ! command -v apt-get >/dev/null; then \

@@ -7,7 +7,8 @@ proc usage {} {
     puts stderr "usage: tclsh irteb.tcl study ?-corner tt|ss|ff? ?-cases DIR? ?-slews {PS ...}? ?-build DIR?
        tclsh irteb.tcl netlists CELL ...
        tclsh irteb.tcl cases
-       tclsh irteb.tcl speed ?-corner tt|ss|ff? ?-pins N? ?-build DIR?"
+       tclsh irteb.tcl speed ?-corner tt|ss|ff? ?-pins N? ?-build DIR?
+       tclsh irteb.tcl mesh-speed ?-corner tt|ss|ff? ?-build DIR?"
     exit 2
 }
 
@@ -116,6 +117,19 @@ proc speed {arguments} {
     puts [format "ratio = %.1f" [dict get $result ratio]]
 }
 
+# The time constants of a 400-node mesh with 16 pins (Method, section Meshes). A benchmark:
+# its times are printed, never judged.
+proc mesh_speed {arguments} {
+    set options [options [dict create -corner tt -build [file join $::root build mesh_speed]] $arguments]
+    set result [::irteb::speed::mesh [dict get $options -build] [dict get $options -corner]]
+    foreach name {nodes links pins} {
+        puts "$name = [dict get $result $name]"
+    }
+    foreach name {build_s constants_s constants_min_s constants_max_s} {
+        puts [format "%s = %.3f" $name [dict get $result $name]]
+    }
+}
+
 proc netlists {cells} {
     if {![llength $cells]} {
         usage
@@ -132,6 +146,7 @@ proc main {argv} {
         study {study $arguments}
         netlists {netlists $arguments}
         speed {speed $arguments}
+        mesh-speed {mesh_speed $arguments}
         cases {
             if {[llength $arguments]} {
                 usage

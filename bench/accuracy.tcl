@@ -10,8 +10,9 @@ set started [clock milliseconds]
 # Unseen nets only, taken in file order. At tt on one core a real-stage deck of 444
 # transistors over 3.1 ns took 23 s for both default slews, and the eight nets below
 # (1,900 transistors in four decks) took 168 s in the real stage and 251 s in the whole
-# bench, so eight nets keep it near five minutes a corner.
-set sample {unseen_01 unseen_02 unseen_03 unseen_04 unseen_05 unseen_06 unseen_07 unseen_08}
+# bench, so eight nets keep it near five minutes a corner. One unseen mesh, a ring with
+# four loops and ten load pins, joins them.
+set sample {unseen_01 unseen_02 unseen_03 unseen_04 unseen_05 unseen_06 unseen_07 unseen_08 unseen_mesh_01}
 set cells {
     sky130_fd_sc_hd__dlclkp_2
     sky130_fd_sc_hd__sdlclkp_4

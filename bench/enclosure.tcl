@@ -22,7 +22,7 @@ foreach name {escape_ps escape_original_ps escape_tightened_ps escape_step_ps es
     puts [format "%s = %.6f" $name [dict get $figures $name]]
 }
 puts [format "tightening_min = %.6f" [dict get $figures tightening_min]]
-foreach name {floor_samples outside_samples samples waveforms step_waveforms ramp_waveforms} {
+foreach name {floor_samples outside_samples samples waveforms step_waveforms ramp_waveforms mesh_outputs mesh_waveforms} {
     puts "$name = [dict get $figures $name]"
 }
 dict for {cell edges} [::irteb::study::slew_ranges [dict get $study drive]] {

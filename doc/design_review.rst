@@ -188,7 +188,7 @@ Two choices of the plan for the SPEF and the rows of the plan's second review ro
 Fourth review
 -------------
 
-The plan's fourth review round (Design review of the IRTEB plan, section Fourth round) marked the ss and ff corners unlike the kit and priced the second ring. Two of its rows are answered by the kit bench and the delivered SDF. The numbers in the first column are those of that review.
+The plan's fourth review round (Design review of the IRTEB plan, section Fourth round) marked the ss and ff corners unlike the kit and priced the second ring. Rows 20 and 21 are answered by the kit bench and the delivered SDF, and row 18 by the meshes. The numbers in the first column are those of that review.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,11 @@ The plan's fourth review round (Design review of the IRTEB plan, section Fourth 
      - Severity
      - Fix
      - Covered by
+   * - 18
+     - The hand square (four equal R fed at A, loads at B, C and D) stops the outputs bench, because the SPEF resistance check walks *RES as a tree. OpenSTA's pi-Elmore reduction silently opens the loop, giving 6RC against 1.5RC for the mesh, and no warning, capacitance or resistance row sees it.
+     - high
+     - spef_res_error of a mesh takes R_ii from the written file's own conductance matrix. OpenSTA's SPEF-only wire delay stands beside T_D at every mesh pin, and the report says that OpenSTA opens loops.
+     - tests/outputs.test (outputs-mesh-sta-1 pins OpenSTA's 34.2, 65.9 and 55.2 ps against T_D of 17.805, 17.805 and 23.740 ps on square_loads, rising at tt; outputs-mesh-spef-2 and outputs-mesh-res-1 take R_ii from the file's G; outputs-mesh-report-1); tests/mesh.test (the hand square's R, T_D and T_P by hand); the outputs bench on the six generated meshes and the two hand squares at tt, ss and ff, with mesh_sta_wire_error_pct printed
    * - 20
      - At ss the delivered SDF kept the IOPATH measured on libs.tech/combined (383 ps rising at 224 ps and 17.8 fF) while OpenSTA timed every other cell from the kit's ss table (434.5 ps), so gated branches arrived 51 to 77 ps early. path_error cannot see it, because the real stage runs on the same models.
      - medium

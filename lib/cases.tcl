@@ -12,12 +12,16 @@ namespace eval ::irteb::cases {
     variable limits {
         short {nodes 200 wire 90000}
         long {nodes 500 wire 215000}
+        mesh {nodes 400 wire 150000}
     }                                           ;# nodes after cutting, wire in hundredths of um
     variable section 500                        ;# hundredths of um
     variable shapes {line fanout deep stubs chain}
     variable long_period 8                      ;# index modulo and remainder of the long nets
     variable long_phase 6
     variable sets {seen 1 16 unseen 2 16}       ;# prefix seed count
+    variable mesh_sets {seen 11 3 unseen 12 3}  ;# prefix seed count
+    variable mesh_shapes {ring grid quarter}
+    variable mesh_max_loads 16
     variable command {tclsh irteb.tcl cases}
     variable state 0
 }
@@ -66,6 +70,7 @@ proc ::irteb::cases::start {} {
     variable load_count 0
     variable wire_length 0
     variable inner_nodes 0
+    variable loops 0
 }
 
 proc ::irteb::cases::new_node {layer} {
@@ -270,6 +275,251 @@ proc ::irteb::cases::shape_long {from budget} {
     return $count
 }
 
+# LOOPS
+# A segment or via between two nodes already placed closes a loop.
+
+proc ::irteb::cases::close_segment {from to length} {
+    variable node_layer
+    variable layers
+    variable wires
+    variable wire_length
+    variable inner_nodes
+    variable section
+    variable loops
+    set layer [dict get $node_layer $from]
+    if {[dict get $node_layer $to] != $layer} {
+        error "segment $from-$to would join [lindex $layers $layer] to [lindex $layers [dict get $node_layer $to]]"
+    }
+    lappend wires [format "segment %s %s %s %d.%02d" $from $to [lindex $layers $layer] \
+        [expr {$length / 100}] [expr {$length % 100}]]
+    incr wire_length $length
+    incr inner_nodes [expr {($length + $section - 1) / $section - 1}]
+    incr loops
+}
+
+proc ::irteb::cases::close_via {from to} {
+    variable node_layer
+    variable cuts
+    variable wires
+    variable loops
+    set low [expr {min([dict get $node_layer $from], [dict get $node_layer $to])}]
+    if {abs([dict get $node_layer $from] - [dict get $node_layer $to]) != 1} {
+        error "via $from-$to would not cross exactly one cut"
+    }
+    lappend wires "via $from $to [lindex $cuts $low]"
+    incr loops
+}
+
+# Marks a free spot from LOW to HIGH um on a line of stops (a dict from the position in
+# hundredths of um to its kind) with KIND, and returns the position.
+proc ::irteb::cases::place {stops_name low high kind} {
+    upvar 1 $stops_name stops
+    while 1 {
+        set spot [expr {100 * [pick $low $high]}]
+        if {![dict exists $stops $spot]} {
+            dict set stops $spot $kind
+            return $spot
+        }
+    }
+}
+
+# A met1 stub of 0.5 to 10 um from a ring or strap node to one pin
+proc ::irteb::cases::tap {node} {
+    pin [segment [climb $node 1] [pick 50 1000]]
+}
+
+# Lays a straight strap both ways from NODE at position AT through its STOPS (see place).
+# Returns the strap's node at each crossing, keyed by the crossing's name.
+proc ::irteb::cases::lay_strap {node at stops} {
+    set crossings [dict create]
+    set spots [lsort -integer [dict keys $stops]]
+    set ahead [lmap spot $spots {expr {$spot > $at ? $spot : [continue]}}]
+    set behind [lreverse [lmap spot $spots {expr {$spot < $at ? $spot : [continue]}}]]
+    foreach way [list $ahead $behind] {
+        set here $node
+        set laid $at
+        foreach spot $way {
+            set here [segment $here [expr {abs($spot - $laid)}]]
+            set laid $spot
+            set kind [dict get $stops $spot]
+            switch -- [lindex $kind 0] {
+                cross {dict set crossings [lindex $kind 1] $here}
+                tap {tap $here}
+            }
+        }
+    }
+    return $crossings
+}
+
+# MESHES
+# Each mesh grows from a node and places between six and BUDGET loads. The loop count
+# goes into the file's shape line.
+
+# A rectangle with met3 across and met2 up the sides, fed from met4 at one point of its
+# bottom side. One to three met2 bridges join the bottom and top sides, so the ring
+# holds two to four loops. A bridge keeps a fifth of the width clear of either corner and
+# a tenth of it clear of the other bridges.
+proc ::irteb::cases::mesh_ring {from budget} {
+    set width [expr {100 * [pick 60 160]}]
+    set height [expr {100 * [pick 40 120]}]
+    set perimeter [expr {2 * ($width + $height)}]
+    set top [expr {2 * $width + $height}]
+    set stops [dict create 0 corner $width corner [expr {$width + $height}] corner $top corner]
+
+    # feed, bridges and taps
+    set feed [place stops 1 [expr {$width / 100 - 1}] feed]
+    set bridges [pick 1 3]
+    set placed {}
+    while {[llength $placed] < $bridges} {
+        set spot [expr {100 * [pick [expr {$width / 500}] [expr {4 * $width / 500}]]}]
+        set near [lmap other $placed {expr {abs($other - $spot) < $width / 10 ? 1 : [continue]}}]
+        if {![llength $near] && ![dict exists $stops $spot] && ![dict exists $stops [expr {$top - $spot}]]} {
+            dict set stops $spot [list bridge [llength $placed] bottom]
+            dict set stops [expr {$top - $spot}] [list bridge [llength $placed] top]
+            lappend placed $spot
+        }
+    }
+    set count [pick [expr {min(6, $budget)}] $budget]
+    for {set load 0} {$load < $count} {incr load} {
+        place stops 1 [expr {$perimeter / 100 - 1}] tap
+    }
+
+    # round the ring from the feed and back to it
+    set node [climb [wire $from 4 [pick 2000 12000]] 3]
+    set start $node
+    set layer 3
+    set spots [lsort -integer [dict keys $stops]]
+    set at [lsearch -exact $spots $feed]
+    set laid $feed
+    set ends [dict create]
+    foreach spot [concat [lrange $spots [expr {$at + 1}] end] [lrange $spots 0 [expr {$at - 1}]]] {
+        set node [segment $node [expr {($spot - $laid + $perimeter) % $perimeter}]]
+        set laid $spot
+        set kind [dict get $stops $spot]
+        switch -- [lindex $kind 0] {
+            corner {
+                set layer [expr {5 - $layer}]       ;# met3 and met2 take turns
+                set node [climb $node $layer]
+            }
+            tap {tap $node}
+            bridge {dict set ends [lrange $kind 1 2] $node}
+        }
+    }
+    close_segment $node $start [expr {($feed - $laid + $perimeter) % $perimeter}]
+
+    # bridges
+    for {set bridge 0} {$bridge < $bridges} {incr bridge} {
+        set up [segment [climb [dict get $ends [list $bridge bottom]] 2] $height]
+        close_via $up [dict get $ends [list $bridge top]]
+    }
+    return $count
+}
+
+# Three or four met2 straps up and two or three met3 straps across, with a via2 at every
+# crossing, so the grid holds two to six loops. Each strap runs 2 to 15 um past its outer
+# crossings. Met4 feeds one met3 strap, and the taps are placed on any strap.
+proc ::irteb::cases::mesh_grid {from budget} {
+    set columns [pick 3 4]
+    set rows [pick 2 3]
+    set xs {0}
+    for {set column 1} {$column < $columns} {incr column} {
+        lappend xs [expr {[lindex $xs end] + 100 * [pick 20 50]}]
+    }
+    set ys {0}
+    for {set row 1} {$row < $rows} {incr row} {
+        lappend ys [expr {[lindex $ys end] + 100 * [pick 20 50]}]
+    }
+
+    # stops of every strap, the met3 rows first
+    set straps {}
+    foreach {count crossings} [list $rows $xs $columns $ys] {
+        for {set strap 0} {$strap < $count} {incr strap} {
+            set stops [dict create]
+            set index 0
+            foreach spot $crossings {
+                dict set stops $spot [list cross $index]
+                incr index
+            }
+            set low [expr {-[pick 2 15]}]
+            set high [expr {[lindex $crossings end] / 100 + [pick 2 15]}]
+            dict set stops [expr {100 * $low}] end
+            dict set stops [expr {100 * $high}] end
+            lappend straps [list $stops [expr {$low + 1}] [expr {$high - 1}]]
+        }
+    }
+    set feed_row [pick 0 [expr {$rows - 1}]]
+    lassign [lindex $straps $feed_row] stops low high
+    set feed [place stops $low $high feed]
+    lset straps $feed_row 0 $stops
+    set count [pick [expr {min(6, $budget)}] $budget]
+    for {set load 0} {$load < $count} {incr load} {
+        set strap [pick 0 [expr {$rows + $columns - 1}]]
+        lassign [lindex $straps $strap] stops low high
+        place stops $low $high tap
+        lset straps $strap 0 $stops
+    }
+
+    # the fed row, every column from it, then the other rows
+    set node [climb [wire $from 4 [pick 2000 12000]] 3]
+    set across [lay_strap $node $feed [lindex $straps $feed_row 0]]
+    set up [dict create]
+    for {set column 0} {$column < $columns} {incr column} {
+        set node [climb [dict get $across $column] 2]
+        dict set up $column [lay_strap $node [lindex $ys $feed_row] [lindex $straps [expr {$rows + $column}] 0]]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$row == $feed_row} {
+            continue
+        }
+        set node [climb [dict get $up 0 $row] 3]
+        dict for {column crossing} [lay_strap $node 0 [lindex $straps $row 0]] {
+            close_via $crossing [dict get $up $column $row]
+        }
+    }
+    return $count
+}
+
+# Binary branching in the manner of deep branching, met4 at the root down to met1. One
+# strap on the layer of the first or second level joins a node of one half of the tree to
+# a node of the other, which closes exactly one loop.
+proc ::irteb::cases::mesh_quarter {from budget} {
+    variable branch_ends {}
+    set count [pick [expr {min(6, $budget)}] $budget]
+    quarter_branch $from $count 0 {}
+    set ends [dict create]
+    foreach end $branch_ends {
+        lassign $end level half node
+        if {$level in {1 2}} {
+            dict lappend ends [list $level $half] $node
+        }
+    }
+    set levels {1}
+    if {[dict exists $ends {2 0}] && [dict exists $ends {2 1}]} {
+        lappend levels 2
+    }
+    set level [choose $levels]
+    set longest [lindex {20000 9000 4000} $level]
+    close_segment [choose [dict get $ends [list $level 0]]] [choose [dict get $ends [list $level 1]]] \
+        [pick [expr {$longest / 2}] [expr {2 * $longest}]]
+    return $count
+}
+
+proc ::irteb::cases::quarter_branch {from count level half} {
+    variable branch_ends
+    set depth [expr {min($level, 4)}]
+    set longest [lindex {20000 9000 4000 1500 800} $depth]
+    set node [wire $from [lindex {4 3 2 1 1} $depth] [pick [expr {$longest / 3}] $longest]]
+    lappend branch_ends [list $level $half $node]
+    if {$count == 1} {
+        return [pin $node]
+    }
+    set first [pick 1 [expr {$count - 1}]]
+    foreach part [list $first [expr {$count - $first}]] side {0 1} {
+        quarter_branch $node $part [expr {$level + 1}] [expr {$level == 0 ? $side : $half}]
+    }
+    return $count
+}
+
 # NETS
 
 proc ::irteb::cases::describe {shape} {
@@ -329,13 +579,8 @@ proc ::irteb::cases::build_net {path index} {
         [expr {[dict get $limits $class wire] / 100}] um in 1000 draws" {} {IRTEB CASES}
 }
 
-proc ::irteb::cases::generate {seed count folder prefix args} {
-    variable drivers
-    variable wires
-    variable pins
-    set command "::irteb::cases::generate $seed $count $folder $prefix"
-
-    # arguments
+# Checks the arguments of generate and generate_meshes and returns the command for the header.
+proc ::irteb::cases::arguments {seed count folder prefix options command} {
     if {![string is entier -strict $seed] || $seed < 0 || $seed > 0xFFFFFFFFFFFFFFFF} {
         error "$folder: seed '$seed' is not an integer from 0 to 2^64-1" {} {IRTEB CASES}
     }
@@ -345,10 +590,10 @@ proc ::irteb::cases::generate {seed count folder prefix args} {
     if {![regexp {^[A-Za-z0-9_]+$} $prefix]} {
         error "$folder: prefix '$prefix' is not a word of letters, digits and _" {} {IRTEB CASES}
     }
-    if {[llength $args] % 2} {
-        error "$folder: option '[lindex $args end]' has no value" {} {IRTEB CASES}
+    if {[llength $options] % 2} {
+        error "$folder: option '[lindex $options end]' has no value" {} {IRTEB CASES}
     }
-    foreach {option value} $args {
+    foreach {option value} $options {
         switch -- $option {
             -command {
                 if {[string match *\n* $value] || [string trim $value] eq ""} {
@@ -361,6 +606,23 @@ proc ::irteb::cases::generate {seed count folder prefix args} {
             }
         }
     }
+    return $command
+}
+
+proc ::irteb::cases::write_net {path text} {
+    set handle [open $path w]
+    fconfigure $handle -translation lf -encoding ascii
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc ::irteb::cases::generate {seed count folder prefix args} {
+    variable drivers
+    variable wires
+    variable pins
+    set command [arguments $seed $count $folder $prefix $args \
+        "::irteb::cases::generate $seed $count $folder $prefix"]
 
     # nets
     file mkdir $folder
@@ -378,31 +640,100 @@ proc ::irteb::cases::generate {seed count folder prefix args} {
         set text "# written by lib/cases.tcl from seed $seed (net [expr {$index + 1}] of $count),\
             regenerate with $command\n# $shape\nnet $name\ndriver drv $driver GCLK\n"
         append text [join $wires \n] \n [join $pins \n] \n
-        set handle [open $path w]
-        fconfigure $handle -translation lf -encoding ascii
-        puts -nonewline $handle $text
-        close $handle
-        lappend written $path
+        lappend written [write_net $path $text]
+    }
+    return $written
+}
+
+# MESH NETS
+
+proc ::irteb::cases::describe_mesh {shape} {
+    return [dict get {
+        ring {ring fed at one point with stubs to the pins}
+        grid {grid of met2 and met3 straps with met1 taps to the pins}
+        quarter {H-tree quarter with one shorting strap}
+    } $shape]
+}
+
+# Shapes take turns by index. A draw that breaks the mesh limits is thrown away and drawn
+# again from where the generator stands.
+proc ::irteb::cases::build_mesh {path index} {
+    variable mesh_shapes
+    variable mesh_max_loads
+    variable limits
+    variable node_count
+    variable inner_nodes
+    variable wire_length
+    set shape [lindex $mesh_shapes [expr {$index % [llength $mesh_shapes]}]]
+    for {set attempt 1} {$attempt <= 1000} {incr attempt} {
+        start
+        mesh_$shape [segment drv [pick 30 120]] $mesh_max_loads
+        if {[fits mesh [expr {$node_count + 1 + $inner_nodes}] $wire_length]} {
+            return $shape
+        }
+    }
+    error "$path: no mesh within [dict get $limits mesh nodes] nodes and\
+        [expr {[dict get $limits mesh wire] / 100}] um in 1000 draws" {} {IRTEB CASES}
+}
+
+# Writes PREFIX_mesh_01.net and on, which never clash with the trees of generate. Every
+# other mesh takes the clock gate that the one before it did not, so that a set of two
+# or more holds both.
+proc ::irteb::cases::generate_meshes {seed count folder prefix args} {
+    variable drivers
+    variable wires
+    variable pins
+    variable loops
+    set command [arguments $seed $count $folder $prefix $args \
+        "::irteb::cases::generate_meshes $seed $count $folder $prefix"]
+
+    file mkdir $folder
+    seed $seed
+    set written {}
+    set driver ""
+    for {set index 0} {$index < $count} {incr index} {
+        set name [format %s_mesh_%02d $prefix [expr {$index + 1}]]
+        set path [file join $folder $name.net]
+        if {$index % 2} {
+            set driver [lindex [lsearch -all -inline -not -exact $drivers $driver] 0]
+        } else {
+            set driver [choose $drivers]
+        }
+        set shape [build_mesh $path $index]
+        set text "# written by lib/cases.tcl from seed $seed (mesh [expr {$index + 1}] of $count),\
+            regenerate with $command\n# mesh, [describe_mesh $shape], $loops\
+            [expr {$loops == 1 ? "loop" : "loops"}]\nnet $name\ndriver drv $driver GCLK\n"
+        append text [join $wires \n] \n [join $pins \n] \n
+        lappend written [write_net $path $text]
     }
     return $written
 }
 
 # Rewrites the seen and unseen sets under ROOT (the project folder or a copy of its
-# layout). Old nets of a set are removed first, so a shorter set leaves no strays.
+# layout). Old nets of a set, trees and meshes alike, are removed first, so a shorter set
+# leaves no strays.
 proc ::irteb::cases::regenerate {root} {
     variable sets
+    variable mesh_sets
     variable command
     if {![file isdirectory $root]} {
         error "$root: no such folder" {} {IRTEB CASES}
     }
     set written {}
-    foreach {prefix seed count} $sets {
+    foreach {prefix seed count} [concat $sets $mesh_sets] {
         set folder [file join $root tests cases $prefix]
         set old [glob -nocomplain -directory $folder ${prefix}_*.net]
         if {[llength $old]} {
             file delete {*}$old
         }
-        lappend written {*}[generate $seed $count $folder $prefix -command $command]
+    }
+    foreach {prefix seed count} $sets {
+        lappend written {*}[generate $seed $count [file join $root tests cases $prefix] $prefix \
+            -command $command]
+    }
+    foreach {prefix seed count} $mesh_sets {
+        lappend written {*}[generate_meshes $seed $count [file join $root tests cases $prefix] $prefix \
+            -command $command]
     }
     return $written
 }

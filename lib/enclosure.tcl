@@ -221,7 +221,12 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
     variable seeds
     set td [dict get $values td]
     set tr [dict get $values tr]
-    set bands [dict create original [dict get $values tp] tightened [dict get $values tpi]]
+    # A mesh has the original band alone, and its tightened figures are the original ones.
+    set mesh [expr {[dict exists $values mesh] && [dict get $values mesh]}]
+    set bands [dict create original [dict get $values tp]]
+    if {!$mesh} {
+        dict set bands tightened [dict get $values tpi]
+    }
     dict for {band tc} $bands {
         ::irteb::bounds::check $td $tr $tc
     }
@@ -267,6 +272,9 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
 
         # Tightened values outside the original ones, converted to a time. A bound is at
         # most 1, so a value that rounds to 1 or above has no crossing time and is left.
+        if {$mesh} {
+            continue
+        }
         lassign $edges low_original high_original low_tightened high_tightened
         if {$low_tightened < $low_original && $low_original < 1.0} {
             set reach [::irteb::bounds::invert lower $td $tr [dict get $bands tightened] $tsat $low_original]
@@ -301,6 +309,10 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
         }
         dict set result $band $distance
         dict set result ${band}_level [lindex $levels $at]
+    }
+    if {$mesh} {
+        dict set result tightened [dict get $result original]
+        dict set result tightened_level [dict get $result original_level]
     }
     return $result
 }
@@ -511,25 +523,35 @@ proc ::irteb::enclosure::figures {records} {
     set floored 0
     set outside 0
     set samples 0
+    set meshes [dict create]
+    set mesh_waveforms 0
     foreach record $records {
         set worst [expr {max([dict get $record original], [dict get $record tightened])}]
         set escape_original [expr {max($escape_original, [dict get $record original])}]
-        set escape_tightened [expr {max($escape_tightened, [dict get $record tightened])}]
         set escape [expr {max($escape, $worst)}]
-        set looser [expr {max($looser, [dict get $record looser])}]
         set part [expr {[dict get $record tsat] == 0 ? "step" : "ramp"}]
         dict set parts $part escape [expr {max([dict get $parts $part escape], $worst)}]
-        dict set parts $part looser [expr {max([dict get $parts $part looser], [dict get $record looser])}]
         dict set parts $part count [expr {[dict get $parts $part count] + 1}]
-        set tightening [expr {min($tightening, [dict get $record values tpi] / [dict get $record values tp])}]
         incr floored [dict get $record floored]
         incr outside [dict get $record outside]
         incr samples [dict get $record samples]
+
+        # a mesh is judged against the original band alone
+        if {[dict exists $record values mesh]} {
+            dict set meshes [list [dict get $record net] [dict get $record values output node]] 1
+            incr mesh_waveforms
+            continue
+        }
+        set escape_tightened [expr {max($escape_tightened, [dict get $record tightened])}]
+        set looser [expr {max($looser, [dict get $record looser])}]
+        dict set parts $part looser [expr {max([dict get $parts $part looser], [dict get $record looser])}]
+        set tightening [expr {min($tightening, [dict get $record values tpi] / [dict get $record values tp])}]
     }
     set result [dict create escape_ps [expr {$escape * 1e12}] escape_original_ps [expr {$escape_original * 1e12}] \
         escape_tightened_ps [expr {$escape_tightened * 1e12}] \
         looser_ps [expr {$looser * 1e12}] tightening_min $tightening \
-        floor_samples $floored outside_samples $outside samples $samples waveforms [llength $records]]
+        floor_samples $floored outside_samples $outside samples $samples waveforms [llength $records] \
+        mesh_outputs [dict size $meshes] mesh_waveforms $mesh_waveforms]
     foreach part {step ramp} {
         dict set result ${part}_waveforms [dict get $parts $part count]
         if {[dict get $parts $part count]} {

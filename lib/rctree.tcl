@@ -226,7 +226,7 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
     lassign [place_outputs $parsed $id $pincaps] pins outputs
     set tree [dict create path $path net [dict get $parsed net] driver [dict get $parsed driver] \
         names [dict get $tree names] parent [dict get $tree parent] resistance [dict get $tree resistance] \
-        wirecap $wirecap pins $pins outputs $outputs]
+        wirecap $wirecap pins $pins outputs $outputs lines [dict get $tree lines] links [dict get $tree links]]
     return [finish $tree]
 }
 
@@ -258,9 +258,12 @@ proc ::irteb::rctree::adjacency {parsed} {
     list $adjacent $first_line
 }
 
-# Breadth-first walk from the driver, cutting each branch into its sections. A branch
-# that meets a node already reached closes a loop. Returns the node lists and the node
-# index of every file node reached (id).
+# Breadth-first walk from the driver, cutting each branch into its sections. The first
+# branch to reach a node makes it a node of the spanning tree. A branch that meets a node
+# already reached closes a loop: its sections but the last hang from the node where the
+# walk stands, and its last section is a link, a resistor between two nodes of the tree.
+# A net with a link is a mesh. Returns the node lists, the links as {A B OHMS LINE}, the
+# file line that made each node (lines) and the node index of every file node reached (id).
 proc ::irteb::rctree::walk {parsed tech adjacent} {
     set path [dict get $parsed path]
     set root_name [dict get $parsed driver node]
@@ -269,6 +272,8 @@ proc ::irteb::rctree::walk {parsed tech adjacent} {
     set parent [list -1]
     set resistance [list 0.0]
     set wirecap [list 0.0]
+    set lines [list [dict get $parsed driver line]]
+    set links {}
     set id [dict create $root_name 0]
     set used [dict create]
     set queue [list $root_name]
@@ -285,9 +290,8 @@ proc ::irteb::rctree::walk {parsed tech adjacent} {
             if {$there eq $here} {
                 set there [dict get $branch from]
             }
-            if {[dict exists $id $there]} {
-                fail $path $line "branch $here-$there closes a loop"
-            }
+            set closes [dict exists $id $there]
+            set stem [expr {$closes ? "${here}_${there}_L${line}" : "${here}_${there}"}]
 
             # pi sections, half of each section's capacitance at either end
             lassign [branch_rc $path $branch $tech] ohms farads sections
@@ -295,25 +299,30 @@ proc ::irteb::rctree::walk {parsed tech adjacent} {
             set farads [expr {$farads / $sections}]
             set previous [dict get $id $here]
             for {set section 1} {$section <= $sections} {incr section} {
-                if {$section == $sections} {
-                    set name $there
-                } else {
-                    set name "${here}_${there}_$section"
+                lset wirecap $previous [expr {[lindex $wirecap $previous] + 0.5 * $farads}]
+                if {$closes && $section == $sections} {
+                    set node [dict get $id $there]
+                    lappend links [list $previous $node $ohms $line]
+                    lset wirecap $node [expr {[lindex $wirecap $node] + 0.5 * $farads}]
+                    break
                 }
+                set name [expr {$section == $sections ? $there : "${stem}_$section"}]
                 set node [llength $names]
                 lappend names $name
                 lappend parent $previous
                 lappend resistance $ohms
-                lappend wirecap 0.0
-                lset wirecap $previous [expr {[lindex $wirecap $previous] + 0.5 * $farads}]
-                lset wirecap $node [expr {0.5 * $farads}]
+                lappend wirecap [expr {0.5 * $farads}]
+                lappend lines $line
                 set previous $node
             }
-            dict set id $there $previous
-            lappend queue $there
+            if {!$closes} {
+                dict set id $there $previous
+                lappend queue $there
+            }
         }
     }
-    dict create names $names parent $parent resistance $resistance wirecap $wirecap id $id
+    dict create names $names parent $parent resistance $resistance wirecap $wirecap lines $lines \
+        links $links id $id
 }
 
 # Pins and outputs of the tree: load pins first, in file order, then bare output nodes
@@ -480,6 +489,11 @@ proc ::irteb::rctree::spice_lines {tree edge prefix {pin_params 0}} {
     for {set k 1} {$k < [llength $parent]} {incr k} {
         lappend lines "r${prefix}_$k ${prefix}_[lindex $parent $k] ${prefix}_$k [spice_value [lindex $resistance $k]]"
     }
+    set index 0
+    foreach link [links $tree] {
+        lassign $link a b ohms
+        lappend lines "r${prefix}_l[incr index] ${prefix}_$a ${prefix}_$b [spice_value $ohms]"
+    }
     for {set k 1} {$k < [llength $caps]} {incr k} {
         if {[lindex $caps $k] > 0} {
             lappend lines "c${prefix}_$k ${prefix}_$k 0 [spice_value [lindex $caps $k]]"
@@ -518,6 +532,20 @@ proc ::irteb::rctree::total {tree edge} {
     return $total
 }
 
+# The links of a mesh, resistors {A B OHMS LINE} that close loops over the spanning tree of
+# parent and resistance; none for a tree.
+proc ::irteb::rctree::links {tree} {
+    if {[dict exists $tree links]} {
+        return [dict get $tree links]
+    }
+    return {}
+}
+
+# A net whose resistors close a loop
+proc ::irteb::rctree::mesh {tree} {
+    expr {[llength [links $tree]] > 0}
+}
+
 # Index of the root's child whose subtree holds node i.
 proc ::irteb::rctree::component {tree i} {
     lindex [dict get $tree top] $i
@@ -526,7 +554,7 @@ proc ::irteb::rctree::component {tree i} {
 # Components at the root (Definition 2): a tree with more than one resistor on the root
 # is separable into one nonseparable tree per resistor.
 proc ::irteb::rctree::separable {tree} {
-    expr {[llength [lindex [dict get $tree children] 0]] > 1}
+    expr {![mesh $tree] && [llength [lindex [dict get $tree children] 0]] > 1}
 }
 
 # TIME CONSTANTS
@@ -580,6 +608,9 @@ proc ::irteb::rctree::component_tp {tree caps top} {
 # raises it. T_R is capped at T_D because R_ki <= R_ii makes T_R > T_D a rounding only, and a
 # lumped RC needs T_R = T_D to reach the bounds' closed form.
 proc ::irteb::rctree::analyse {tree edge} {
+    if {[mesh $tree]} {
+        return [::irteb::mesh::analyse $tree $edge]
+    }
     set caps [caps $tree $edge]
     set parent [dict get $tree parent]
     set resistance [dict get $tree resistance]

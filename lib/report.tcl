@@ -65,13 +65,14 @@ proc ::irteb::report::figure_lines {records figures} {
     lappend lines "| waveforms | $count(step) | $count(ramp) |"
     lappend lines ""
     lappend lines {*}[table_head {Figure Value}]
-    lappend lines "| least T_Pi/T_P | [format %.4f [dict get $figures tightening_min]] |"
+    lappend lines "| least T_Pi/T_P over the trees | [format %.4f [dict get $figures tightening_min]] |"
+    lappend lines "| outputs of meshes, judged with the original band alone | [dict get $figures mesh_outputs] |"
     lappend lines "| samples judged | [dict get $figures samples] |"
     lappend lines "| samples decided by the 1e-5 floor | [dict get $figures floor_samples] |"
     lappend lines "| samples outside the band widened by 0.5 ps | [dict get $figures outside_samples] |"
     lappend lines "| largest move of a pin capacitance between the last drive pass and its measured slew (%) | [format %.4f [dict get $figures pincap_residual_pct]] |"
     lappend lines ""
-    lappend lines "A distance is negative when every sample lies inside the band, and is then the worst enclosure margin with its sign changed." ""
+    lappend lines "A distance is negative when every sample lies inside the band, and is then the worst enclosure margin with its sign changed. The tightened band and the time by which it lies outside the original one are taken over the trees, because a mesh has no tightened band." ""
     return $lines
 }
 
@@ -122,11 +123,15 @@ proc ::irteb::report::gate_lines {drive thresholds} {
 
 # One row a net file with its T_Pi/T_P range and worst distances
 proc ::irteb::report::tree_lines {records} {
-    set lines [heading Trees "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps."]
+    set lines [heading Trees "One row a net file, over its outputs, both edges and every input. Distances are the worst of each band, in ps. A net shown as a mesh has resistor loops, and its R_ki come from the inverse of its conductance matrix. Theorem 1 of the Standley and Wyatt memo is proved for trees, so a mesh gets T_P and the original bounds only, and the SDF's min and max of a mesh net are the original bounds."]
     lappend lines {*}[table_head {Net Separable Outputs {Least T_Pi/T_P} {Largest T_Pi/T_P} {Original, step} {Tightened, step} {Original, ramps} {Tightened, ramps}}]
     dict for {net group} [nets $records] {
-        set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
         set outputs [llength [lsort -unique [lmap record $group {dict get $record output node}]]]
+        if {[dict exists [lindex $group 0] values mesh]} {
+            lappend lines "| $net | mesh | $outputs | - | - | [worst $group original step] | - | [worst $group original ramp] | - |"
+            continue
+        }
+        set ratios [lmap record $group {expr {[dict get $record values tpi] / [dict get $record values tp]}}]
         set separable [expr {[dict get [lindex $group 0] separable] ? "yes" : "no"}]
         lappend lines "| $net | $separable | $outputs | [format %.4f [tcl::mathfunc::min {*}$ratios]] | [format %.4f [tcl::mathfunc::max {*}$ratios]] | [worst $group original step] | [worst $group tightened step] | [worst $group original ramp] | [worst $group tightened ramp] |"
     }
@@ -147,6 +152,10 @@ proc ::irteb::report::output_lines {records} {
         set label [dict get $output name]
         if {[dict get $output instance] ne ""} {
             set label "[dict get $output instance]/[dict get $output pin]"
+        }
+        if {[dict exists $values mesh]} {
+            lappend lines "| [dict get $record net] | $label | [dict get $record edge] | [ps [dict get $values td]] | [ps [dict get $values tp]] | - | - | - | [ps [dict get $record original]] | - |"
+            continue
         }
         set split [expr {[dict get $values tp_component] / [dict get $values tp]}]
         set theorem [expr {[dict get $values tpi] / [dict get $values tp_component]}]

@@ -552,7 +552,7 @@ proc ::irteb::sdf::path_figures {paths} {
 proc ::irteb::sdf::kind_lines {sdf} {
     set corner [dict get $sdf corner]
     set reason [dict get $sdf unlike_kit]
-    set interconnect "One SDF file a CLK input slew, TIMESCALE 1ps. Each load pin has an INTERCONNECT from the clock gate's GCLK with a rise and a fall triple: min is the tightened lower delay bound (from the upper voltage bound), typ the single-pole estimate and max the tightened upper delay bound, each at the driver T_sat that the drive stage measured with ngspice on libs.tech/combined for that net, edge and slew. The bounds hold for the linear tree; typ is an estimate."
+    set interconnect "One SDF file a CLK input slew, TIMESCALE 1ps. Each load pin has an INTERCONNECT from the clock gate's GCLK with a rise and a fall triple: min is the tightened lower delay bound (from the upper voltage bound), typ the single-pole estimate and max the tightened upper delay bound, each at the driver T_sat that the drive stage measured with ngspice on libs.tech/combined for that net, edge and slew. The bounds hold for the linear tree; typ is an estimate. A mesh has no tightened bound, because Theorem 1 of the Standley and Wyatt memo is proved for trees, so the min and max of a mesh net are its original delay bounds (from T_P)."
     set measured "Each clock gate has an IOPATH CLK GCLK with the drive stage's driver delay in all three fields, a measurement and not a bound."
     if {[dict get $sdf kind] eq "measured"} {
         set lines [list "## SDF with the measured IOPATH" ""]

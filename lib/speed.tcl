@@ -132,3 +132,62 @@ proc ::irteb::speed::run {build corner {want {}}} {
         ngspice_s [dict get $spice ngspice_s] ngspice_wall_s [dict get $spice wall_s] decks [dict get $spice decks] \
         ratio [expr {[dict get $spice ngspice_s] / [dict get $bounds bounds_s]}]
 }
+
+# MESH
+# A strap grid of SIDE by SIDE nodes 4 um apart on met2, driven at one corner, with a load
+# pin at each point of a 4 by 4 spread: 400 nodes and 16 pins for SIDE 20, every segment
+# one pi section.
+proc ::irteb::speed::mesh_file {path {side 20}} {
+    set lines [list "net mesh_speed" "driver n_0_0 sky130_fd_sc_hd__dlclkp_2 GCLK"]
+    for {set row 0} {$row < $side} {incr row} {
+        for {set column 0} {$column < $side} {incr column} {
+            if {$row + 1 < $side} {
+                lappend lines "segment n_${row}_$column n_[expr {$row + 1}]_$column met2 4.0"
+            }
+            if {$column + 1 < $side} {
+                lappend lines "segment n_${row}_$column n_${row}_[expr {$column + 1}] met2 4.0"
+            }
+        }
+    }
+    set pins [lmap key [::irteb::loads::pins] {split $key /}]
+    set index 0
+    set spread [expr {$side / 4}]
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < 4} {incr column} {
+            lassign [lindex $pins [expr {$index % [llength $pins]}]] cell pin
+            set node n_[expr {$spread * $row + $spread - 1}]_[expr {$spread * $column + $spread - 1}]
+            lappend lines "load $node u[incr index] $cell $pin"
+        }
+    }
+    ::irteb::spice::write_lines $path $lines
+}
+
+# Time constants of the grid on one core, both edges, REPEATS times: the factor of G with
+# the diagonal of R, T_D of every node and one column of R a pin. The build from the file is
+# timed apart. Returns the median and range of the constants' seconds.
+proc ::irteb::speed::mesh {build corner} {
+    variable repeats
+    variable pin_cap
+    set tech [::irteb::tech::load $corner]
+    file mkdir $build
+    set path [mesh_file [file join $build mesh_speed.net]]
+    set pincaps [dict create]
+    foreach key [::irteb::loads::pins] {
+        dict set pincaps $key [dict create rise $pin_cap fall $pin_cap]
+    }
+    set started [clock microseconds]
+    set tree [::irteb::rctree::read $path $tech $pincaps]
+    set build_s [expr {([clock microseconds] - $started) * 1e-6}]
+    set times {}
+    for {set pass 0} {$pass < $repeats} {incr pass} {
+        set started [clock microseconds]
+        foreach edge {rise fall} {
+            ::irteb::rctree::analyse $tree $edge
+        }
+        lappend times [expr {([clock microseconds] - $started) * 1e-6}]
+    }
+    set times [lsort -real $times]
+    dict create nodes [llength [dict get $tree parent]] links [llength [dict get $tree links]] \
+        pins [llength [dict get $tree pins]] build_s $build_s constants_s [lindex $times [expr {[llength $times] / 2}]] \
+        constants_min_s [lindex $times 0] constants_max_s [lindex $times end]
+}

@@ -58,7 +58,8 @@ proc ::irteb::spef::wire_total {tree} {
 }
 
 # One *D_NET: the tree's grounded wire capacitances and its section and via resistances,
-# so that the SPEF holds the circuit of the bounds less the pin capacitances.
+# the links of a mesh among them, so that the SPEF holds the circuit of the bounds less the
+# pin capacitances.
 proc ::irteb::spef::net_lines {tree} {
     lassign [nodes $tree] names joins
     set net [dict get $tree net]
@@ -79,6 +80,10 @@ proc ::irteb::spef::net_lines {tree} {
     foreach parent [lrange [dict get $tree parent] 1 end] ohms [lrange [dict get $tree resistance] 1 end] \
             name [lrange $names 1 end] {
         lappend lines "[incr index] [lindex $names $parent] $name [res_value $ohms]"
+    }
+    foreach link [::irteb::rctree::links $tree] {
+        lassign $link a b ohms
+        lappend lines "[incr index] [lindex $names $a] [lindex $names $b] [res_value $ohms]"
     }
     foreach join $joins {
         lappend lines "[incr index] [lindex $join 0] [lindex $join 1] [res_value 0.0]"
@@ -208,28 +213,31 @@ proc ::irteb::spef::number {where word} {
     return [scan $word %g]
 }
 
-# Resistance along the *RES path of one read net from its driver pin to every other pin:
-# PIN -> ohms. The resistors must form a tree that reaches every pin.
+# Resistance of one read net from its driver pin to every load pin: PIN -> ohms. Every node
+# of *RES must reach the driver pin. Where the resistors form a tree this is the sum along
+# the path, and where they close a loop it is R_ii of the file's own conductance matrix.
 proc ::irteb::spef::pin_resistances {where net} {
+    set root [driver_pin $where $net]
     set adjacent [dict create]
+    set first [dict create]         ;# the first *RES line of every node
     foreach resistor [dict get $net res] {
         lassign $resistor a b ohms line
         if {$a eq $b} {
             fail $where:$line "resistor from $a to itself"
         }
+        if {$ohms < 0} {
+            fail $where:$line "negative resistance from $a to $b"
+        }
+        foreach node [list $a $b] {
+            if {![dict exists $first $node]} {
+                dict set first $node $line
+            }
+        }
         dict lappend adjacent $a [list $b $ohms]
         dict lappend adjacent $b [list $a $ohms]
     }
-    set drivers {}
-    dict for {pin direction} [dict get $net pins] {
-        if {$direction eq "O"} {
-            lappend drivers $pin
-        }
-    }
-    if {[llength $drivers] != 1} {
-        fail $where "[llength $drivers] driver pins, not one"
-    }
-    set root [lindex $drivers 0]
+
+    # walk from the driver pin
     set distance [dict create $root 0.0]
     set queue [list $root]
     while {[llength $queue]} {
@@ -239,17 +247,21 @@ proc ::irteb::spef::pin_resistances {where net} {
         }
         foreach pair [dict get $adjacent $here] {
             lassign $pair there ohms
-            set through [expr {[dict get $distance $here] + $ohms}]
-            if {[dict exists $distance $there]} {
-                # the resistor back to the node that reached here is the only one allowed
-                continue
+            if {![dict exists $distance $there]} {
+                dict set distance $there [expr {[dict get $distance $here] + $ohms}]
+                lappend queue $there
             }
-            dict set distance $there $through
-            lappend queue $there
         }
     }
+    dict for {node line} $first {
+        if {![dict exists $distance $node]} {
+            fail $where:$line "node $node has no resistor path to the driver pin $root"
+        }
+    }
+
+    # a tree keeps its path sums
     if {[llength [dict get $net res]] != [dict size $distance] - 1} {
-        fail $where "the resistors do not form one tree from $root: [llength [dict get $net res]] resistors reach [dict size $distance] nodes"
+        set distance [loop_resistances $where $net $root]
     }
     set result [dict create]
     dict for {pin direction} [dict get $net pins] {
@@ -263,8 +275,108 @@ proc ::irteb::spef::pin_resistances {where net} {
     return $result
 }
 
+proc ::irteb::spef::driver_pin {where net} {
+    set drivers {}
+    dict for {pin direction} [dict get $net pins] {
+        if {$direction eq "O"} {
+            lappend drivers $pin
+        }
+    }
+    if {[llength $drivers] != 1} {
+        fail $where "[llength $drivers] driver pins, not one"
+    }
+    lindex $drivers 0
+}
+
+# R_ii of every node of a read net whose *RES closes a loop: NODE -> ohms, from G over every
+# node but the driver pin ROOT. A resistor of 0 ohm merges its two nodes first, and one that
+# both ends of a merged node hold carries no current and is dropped. The graph is handed to
+# the mesh factor as a spanning tree from the driver pin with the other resistors as links.
+proc ::irteb::spef::loop_resistances {where net root} {
+    set merged [dict create]
+    foreach resistor [dict get $net res] {
+        lassign $resistor a b ohms
+        if {$ohms == 0} {
+            set a [merged_node $merged $a]
+            set b [merged_node $merged $b]
+            if {$a ne $b} {
+                # the driver pin stays the name of its own merged node
+                if {$a eq $root} {
+                    dict set merged $b $a
+                } else {
+                    dict set merged $a $b
+                }
+            }
+        }
+    }
+    set adjacent [dict create]
+    set resistors {}
+    foreach resistor [dict get $net res] {
+        lassign $resistor a b ohms line
+        set a [merged_node $merged $a]
+        set b [merged_node $merged $b]
+        if {$ohms > 0 && $a ne $b} {
+            set index [llength $resistors]
+            lappend resistors [list $a $b $ohms $line]
+            dict lappend adjacent $a $index
+            dict lappend adjacent $b $index
+        }
+    }
+
+    # spanning tree from the driver pin
+    set index [dict create $root 0]
+    set graph [dict create path $where names [list $root] parent {-1} resistance {0.0} \
+        lines [list [dict get $net line]] links {}]
+    set used [dict create]
+    set queue [list $root]
+    while {[llength $queue]} {
+        set queue [lassign $queue here]
+        if {![dict exists $adjacent $here]} {
+            continue
+        }
+        foreach number [dict get $adjacent $here] {
+            lassign [lindex $resistors $number] a b ohms line
+            set there [expr {$a eq $here ? $b : $a}]
+            if {![dict exists $index $there]} {
+                dict set index $there [llength [dict get $graph names]]
+                dict lappend graph names $there
+                dict lappend graph parent [dict get $index $here]
+                dict lappend graph resistance $ohms
+                dict lappend graph lines $line
+                dict set used $number 1
+                lappend queue $there
+            }
+        }
+    }
+    set number 0
+    foreach resistor $resistors {
+        if {![dict exists $used $number]} {
+            lassign $resistor a b ohms line
+            dict lappend graph links [list [dict get $index $a] [dict get $index $b] $ohms $line]
+        }
+        incr number
+    }
+    dict set graph order [dict values $index]
+
+    set diagonal [dict get [::irteb::mesh::factor $graph] diagonal]
+    set result [dict create $root 0.0]
+    foreach resistor [dict get $net res] {
+        foreach node [lrange $resistor 0 1] {
+            dict set result $node [lindex $diagonal [dict get $index [merged_node $merged $node]]]
+        }
+    }
+    return $result
+}
+
+proc ::irteb::spef::merged_node {merged node} {
+    while {[dict exists $merged $node]} {
+        set node [dict get $merged $node]
+    }
+    return $node
+}
+
 # Largest relative difference, in percent, between the resistance from the driver to a load
-# pin along the written file's *RES path and the tree's own R_ii, over every load pin of the
+# pin in the written file's *RES network and the tree's own R_ii, over every load pin of the
 # trees. Returns the percentage, the net and the pin.
 proc ::irteb::spef::res_error {path trees} {
     set read [read $path]
@@ -280,13 +392,17 @@ proc ::irteb::spef::res_error {path trees} {
         if {[dict size $resistances] != [llength $loads]} {
             fail $path "net $net has [dict size $resistances] load pins, the tree [llength $loads]"
         }
+        set rii [dict create]
+        foreach result [::irteb::rctree::analyse $tree rise] {
+            dict set rii [dict get $result output node] [dict get $result rii]
+        }
         foreach output $loads {
             set pin [::irteb::verilog::load_instance $tree $output]:[dict get $output pin]
             if {![dict exists $resistances $pin]} {
                 fail $path "net $net: no load pin $pin"
             }
-            set rii [lindex [dict get $tree rroot] [dict get $output node]]
-            set error [expr {abs([dict get $resistances $pin] - $rii) / $rii * 100.0}]
+            set expected [dict get $rii [dict get $output node]]
+            set error [expr {abs([dict get $resistances $pin] - $expected) / $expected * 100.0}]
             if {$error > $worst} {
                 set worst $error
                 set at [list $net $pin]

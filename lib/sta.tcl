@@ -91,7 +91,8 @@ proc ::irteb::sta::run {folder liberty verilog spef trees slews {sdf {}}} {
         }
         fail $log "OpenSTA stopped: [lindex $errors 0]"
     }
-    parse $log [pins $trees] [lmap slew $slews {label $slew}] $sdf
+    set session [parse $log [pins $trees] [lmap slew $slews {label $slew}] $sdf]
+    dict set session liberty [file normalize $liberty]
 }
 
 # PARSER
@@ -493,13 +494,79 @@ proc ::irteb::sta::join_records {records wires} {
     }
 }
 
+# MESHES
+# OpenSTA's pi-Elmore reduction walks each net from its driver pin and drops every resistor
+# that meets a node already reached, with no warning. A mesh is timed on the spanning tree
+# that the order of its *RES lines gives, so OpenSTA's wire delay of a mesh pin is set beside
+# our T_D and never judged.
+
+# OpenSTA's wire delay of every load pin of a mesh from the SPEF alone (the arrivals before
+# any SDF) beside the pin's T_D, per edge and input slew. T_D takes the kit Liberty's pin
+# capacitance of each edge, as OpenSTA does. Returns one record a pin, edge and slew: net,
+# pin, edge, slew (label in ps), td and sta in seconds, error_pct.
+proc ::irteb::sta::mesh_delays {session trees} {
+    set liberty [dict get $session liberty]
+    set records {}
+    set kit [dict create]
+    foreach tree $trees {
+        set loads [::irteb::verilog::loads $tree]
+        if {![::irteb::rctree::mesh $tree] || ![llength $loads]} {
+            continue
+        }
+        set net [dict get $tree net]
+        if {![dict exists $session nets $net]} {
+            fail $net "OpenSTA did not time this net"
+        }
+
+        # pin capacitance of the kit Liberty
+        set pins {}
+        foreach output $loads {
+            set key [dict get $output cell]/[dict get $output pin]
+            if {![dict exists $kit $key]} {
+                dict set kit $key [::irteb::liberty::pin_caps $liberty [dict get $output cell] [dict get $output pin]]
+            }
+            lappend pins [list [dict get $output node] [dict get $kit $key rise_capacitance] [dict get $kit $key fall_capacitance]]
+        }
+        dict set tree pins $pins
+
+        lassign [dict get $session nets $net] port driver names
+        foreach edge {rise fall} {
+            set delays [lrange [::irteb::rctree::analyse $tree $edge] 0 [llength $loads]-1]
+            foreach label [dict get $session slews] {
+                set arrivals [dict get $session arrivals $label $net]
+                set start [dict get $arrivals $driver $edge]
+                foreach pin $names result $delays {
+                    set td [dict get $result td]
+                    set wire [expr {[dict get $arrivals $pin $edge] - $start}]
+                    lappend records [dict create net $net pin $pin edge $edge slew $label td $td sta $wire \
+                        error_pct [expr {($wire - $td) / $td * 100.0}]]
+                }
+            }
+        }
+    }
+    return $records
+}
+
+# The mesh record of largest relative difference, or none without a mesh pin
+proc ::irteb::sta::mesh_worst {records} {
+    set worst {}
+    foreach record $records {
+        if {![llength $worst] || abs([dict get $record error_pct]) > abs([dict get $worst error_pct])} {
+            set worst $record
+        }
+    }
+    return $worst
+}
+
 # Figures of one session on the written SPEF of TREES: OpenSTA's warnings, the kit Liberty's
-# apart, and the largest capacitance and resistance differences.
+# apart, the largest capacitance and resistance differences and OpenSTA's wire delays of the
+# mesh pins.
 proc ::irteb::sta::figures {session trees spef} {
     lassign [cap_error $session $trees] cap cap_net
     lassign [::irteb::spef::res_error $spef $trees] res res_net res_pin
     dict create sta_warnings [llength [warnings $session]] liberty_warnings [llength [dict get $session liberty_warnings]] \
-        spef_cap_error_pct $cap cap_net $cap_net spef_res_error_pct $res res_net $res_net res_pin $res_pin
+        spef_cap_error_pct $cap cap_net $cap_net spef_res_error_pct $res res_net $res_net res_pin $res_pin \
+        meshes [mesh_delays $session $trees]
 }
 
 # Load-pin capacitances that OpenSTA added from the kit Liberty, CELL/PIN -> {least greatest}
@@ -527,6 +594,11 @@ proc ::irteb::sta::report_lines {session figures records thresholds} {
     lappend lines "| warnings of the kit Liberty | [dict get $figures liberty_warnings] |"
     lappend lines "| largest difference of OpenSTA's wire capacitance from the tree's (%) | [format %.6f [dict get $figures spef_cap_error_pct]] ([dict get $figures cap_net]) |"
     lappend lines "| largest difference of the SPEF's driver-to-pin resistance from the tree's R_ii (%) | [format %.6f [dict get $figures spef_res_error_pct]] ([dict get $figures res_net] [dict get $figures res_pin]) |"
+    set meshes [expr {[dict exists $figures meshes] ? [dict get $figures meshes] : {}}]
+    if {[llength $meshes]} {
+        set worst [mesh_worst $meshes]
+        lappend lines "| largest difference of OpenSTA's wire delay on a mesh from T_D (%) | [format %.2f [dict get $worst error_pct]] ([dict get $worst net] [dict get $worst pin], [dict get $worst edge]) |"
+    }
     if {[llength $records]} {
         foreach unit {ps pct} {
             lassign [::irteb::real::worst $records wire $unit sta] - record signed
@@ -548,6 +620,7 @@ proc ::irteb::sta::report_lines {session figures records thresholds} {
         lappend lines "| $pin | [format %.4f [expr {[lindex $values 0] * 1e15}]] | [format %.4f [expr {[lindex $values 1] * 1e15}]] |"
     }
     lappend lines ""
+    lappend lines {*}[mesh_lines $meshes]
     if {![llength $records]} {
         lappend lines "No real stage ran, so OpenSTA's wire delays are not set beside ngspice here."
         return $lines
@@ -566,6 +639,21 @@ proc ::irteb::sta::report_lines {session figures records thresholds} {
         }
         append row " [$ps [dict get $record sta_wire]] | [$ps [dict get $record real_wire]] | [$ps $error] | [format %.2f [expr {$error / [dict get $record real_wire] * 100.0}]] |"
         lappend lines $row
+    }
+    lappend lines ""
+    return $lines
+}
+
+# The meshes' part of the OpenSTA section, none without a mesh pin
+proc ::irteb::sta::mesh_lines {meshes} {
+    if {![llength $meshes]} {
+        return {}
+    }
+    set lines [list "### Meshes" ""]
+    lappend lines "OpenSTA reduces each net to a pi model with Elmore wire delays by a walk from the driver pin, and this walk opens each loop of a mesh into a spanning tree without a warning. OpenSTA's wire delay on a mesh therefore depends on the order of the *RES lines and can be far from T_D. The table gives OpenSTA's wire delay from the SPEF alone, before any SDF is read, beside T_D with the kit Liberty's pin capacitance, as OpenSTA takes it. Timed paths with the SDF annotated take the wire delay from the SDF and do not depend on the order of the *RES lines." ""
+    lappend lines "| Net | CLK slew (ps) | Edge | Pin | T_D (ps) | OpenSTA (ps) | Difference (%) |" "|---|---|---|---|---|---|---|"
+    foreach record $meshes {
+        lappend lines "| [dict get $record net] | [format %.3f [dict get $record slew]] | [dict get $record edge] | [dict get $record pin] | [format %.3f [expr {[dict get $record td] * 1e12}]] | [format %.3f [expr {[dict get $record sta] * 1e12}]] | [format %.2f [dict get $record error_pct]] |"
     }
     lappend lines ""
     return $lines

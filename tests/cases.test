@@ -13,6 +13,11 @@ set load_pins {
     sky130_fd_sc_hd__edfxtp_1/CLK sky130_fd_sc_hd__sdfxtp_1/CLK
 }
 set long_title "# taps off a trunk of 0.6 to 2 mm"
+set mesh_shapes {
+    ring {ring fed at one point with stubs to the pins}
+    grid {grid of met2 and met3 straps with met1 taps to the pins}
+    quarter {H-tree quarter with one shorting strap}
+}
 
 proc slurp {path} {
     set handle [open $path rb]
@@ -30,6 +35,19 @@ proc write_text {path text} {
 
 proc net_files {folder} {
     lsort [glob -nocomplain -directory $folder *.net]
+}
+
+# Trees of a generated set are PREFIX_NN.net and meshes PREFIX_mesh_NN.net.
+proc tree_files {folder} {
+    lmap path [net_files $folder] {
+        expr {[regexp {_[0-9]+\.net$} $path] && ![string match *_mesh_* [file tail $path]] ? $path : [continue]}
+    }
+}
+
+proc mesh_files {folder} {
+    lmap path [net_files $folder] {
+        expr {[string match *_mesh_* [file tail $path]] ? $path : [continue]}
+    }
 }
 
 # Folders hold the same file names with byte-equal contents; returns the differences.
@@ -51,11 +69,27 @@ proc compare_folders {expected actual} {
 # Line check of a net file, independent of lib/rctree.tcl. Raises an error naming the
 # file and line on anything out of place, and returns the figures the tests need.
 # GENERATED also asks for the generator's header and its 0.01 um lengths. A generated
-# net whose second line is the long shape's title counts as long.
+# net whose second line is the long shape's title counts as long. A generated net whose
+# second line reads "# mesh, SHAPE, N loops" must close exactly N loops; any other net
+# must close none.
 proc check_net {path {generated 1}} {
     set lines [split [slurp $path] \n]
     if {$generated && ![string match "# written by lib/cases.tcl from seed *" [lindex $lines 0]]} {
         error "$path:1: no generator header"
+    }
+    set mesh ""
+    set intended 0
+    if {$generated && [string match "# mesh*" [lindex $lines 1]]} {
+        set title ""
+        regexp {^# mesh, (.+), ([0-9]+) loops?$} [lindex $lines 1] - title intended
+        dict for {shape words} $::mesh_shapes {
+            if {$words eq $title} {
+                set mesh $shape
+            }
+        }
+        if {$mesh eq "" || $intended < 1} {
+            error "$path:2: mesh line is not '# mesh, SHAPE, N loops' with a known shape and N of 1 or more"
+        }
     }
     set net ""
     set driver ""
@@ -189,8 +223,12 @@ proc check_net {path {generated 1}} {
     if {[dict size $reached] != [dict size $adjacent]} {
         error "$path: a node does not reach the driver"
     }
-    if {[llength $edges] != [dict size $adjacent] - 1} {
+    set loops [expr {[llength $edges] - [dict size $adjacent] + 1}]
+    if {$mesh eq "" && $loops} {
         error "$path: the branches close a loop"
+    }
+    if {$loops != $intended} {
+        error "$path: the branches close $loops of the $intended loops that the mesh line gives"
     }
     foreach node [concat [lmap load $loads {lindex $load 0}] $outputs [lmap lump $capacitors {lindex $lump 0}]] {
         if {![dict exists $adjacent $node]} {
@@ -273,16 +311,38 @@ proc check_net {path {generated 1}} {
         load_pins [lmap load $loads {lindex $load 2}] outputs $outputs long $long trunk $trunk \
         segments [llength $segments] resistors $resistors capacitors $capacitors \
         wire $wire layers [lsort $layers] longest_li1 $longest_li1 root_branches $root_branches \
-        inner_loads $inner_loads leaves $leaves depth [dict get $reached]]
+        inner_loads $inner_loads leaves $leaves depth [dict get $reached] mesh $mesh loops $loops]
 }
 
-# Every check_net figure of the generated nets of one set, keyed by file name.
+# Every check_net figure of the generated trees of one set, keyed by file name.
 proc set_figures {name} {
     set figures [dict create]
-    foreach path [net_files [case_path $name]] {
+    foreach path [tree_files [case_path $name]] {
         dict set figures [file tail $path] [check_net $path]
     }
     return $figures
+}
+
+proc mesh_figures {name} {
+    set figures [dict create]
+    foreach path [mesh_files [case_path $name]] {
+        dict set figures [file tail $path] [check_net $path]
+    }
+    return $figures
+}
+
+# A mesh holds at most 400 nodes, 1500 um of wire and 16 loads, and at least one loop.
+proc mesh_limit_misses {figures} {
+    set misses {}
+    dict for {name figure} $figures {
+        dict with figure {
+            if {$nodes > 400 || $wire > 1500.0 || $loads < 1 || $loads > 16 || $segments < 1
+                    || $longest_li1 > 2.0 || $loops < 1} {
+                lappend misses $name
+            }
+        }
+    }
+    return $misses
 }
 
 # A long net has its own node and wire limits, and its trunk is 500 to 2000 um on
@@ -381,14 +441,15 @@ test cases-generate-5 {a longer set starts with the nets of a shorter one} -body
     set same
 } -result {1 1 1}
 
-test cases-regenerate-1 {committed seen and unseen sets equal the generator's output} -body {
+test cases-regenerate-1 {committed seen and unseen sets, trees and meshes, equal the generator's output} -body {
     set copy [file join $scratch root]
     file mkdir $copy
     ::irteb::cases::regenerate $copy
     list [compare_folders [case_path seen] [file join $copy tests cases seen]] \
         [compare_folders [case_path unseen] [file join $copy tests cases unseen]] \
-        [llength [net_files [case_path seen]]] [llength [net_files [case_path unseen]]]
-} -result {{} {} 16 16}
+        [llength [tree_files [case_path seen]]] [llength [tree_files [case_path unseen]]] \
+        [llength [mesh_files [case_path seen]]] [llength [mesh_files [case_path unseen]]]
+} -result {{} {} 16 16 3 3}
 
 test cases-regenerate-2 {regenerate removes a stray net of a set} -body {
     set copy [file join $scratch root2]
@@ -396,6 +457,75 @@ test cases-regenerate-2 {regenerate removes a stray net of a set} -body {
     write_text [file join $copy tests cases seen seen_17.net] "net seen_17\n"
     ::irteb::cases::regenerate $copy
     file exists [file join $copy tests cases seen seen_17.net]
+} -result 0
+
+test cases-regenerate-3 {regenerate removes a stray mesh and writes trees and meshes again} -body {
+    set copy [file join $scratch root3]
+    file mkdir [file join $copy tests cases unseen]
+    write_text [file join $copy tests cases unseen unseen_mesh_04.net] "net unseen_mesh_04\n"
+    ::irteb::cases::regenerate $copy
+    set folder [file join $copy tests cases unseen]
+    list [file exists [file join $folder unseen_mesh_04.net]] [llength [tree_files $folder]] [llength [mesh_files $folder]]
+} -result {0 16 3}
+
+test cases-regenerate-4 {net names are unique across the seen and unseen sets} -body {
+    set names [lmap path [concat [net_files [case_path seen]] [net_files [case_path unseen]]] {
+        lindex [regexp -inline -line {^net (\S+)$} [slurp $path]] 1
+    }]
+    list [llength $names] [llength [lsort -unique $names]]
+} -result {38 38}
+
+# MESH GENERATOR
+
+test cases-mesh-generate-1 {same seed twice gives byte-equal meshes named PREFIX_mesh_NN} -body {
+    ::irteb::cases::generate_meshes 7 3 [file join $scratch ma] net -command {tclsh irteb.tcl cases}
+    ::irteb::cases::generate_meshes 7 3 [file join $scratch mb] net -command {tclsh irteb.tcl cases}
+    list [lmap path [net_files [file join $scratch ma]] {file tail $path}] \
+        [compare_folders [file join $scratch ma] [file join $scratch mb]]
+} -result {{net_mesh_01.net net_mesh_02.net net_mesh_03.net} {}}
+
+test cases-mesh-generate-2 {shapes take turns, and every second mesh takes the other clock gate} -body {
+    set shapes {}
+    set drivers {}
+    foreach path [::irteb::cases::generate_meshes 5 6 [file join $scratch mc] net] {
+        set figure [check_net $path]
+        lappend shapes [dict get $figure mesh]
+        lappend drivers [dict get $figure driver_cell]
+    }
+    list $shapes [lmap {first second} $drivers {expr {$first ne $second}}]
+} -result {{ring grid quarter ring grid quarter} {1 1 1}}
+
+test cases-mesh-generate-3 {header names the seed, the mesh and the command, and the shape line the loops} -body {
+    ::irteb::cases::generate_meshes 3 1 [file join $scratch md] demo -command {tclsh irteb.tcl cases}
+    lrange [split [slurp [file join $scratch md demo_mesh_01.net]] \n] 0 1
+} -match glob -result {{# written by lib/cases.tcl from seed 3 (mesh 1 of 1), regenerate with tclsh irteb.tcl cases} {# mesh, ring fed at one point with stubs to the pins, * loops}}
+
+test cases-mesh-generate-4 {trees and meshes of one prefix share a folder and leave each other alone} -body {
+    set folder [file join $scratch me]
+    ::irteb::cases::generate 3 2 $folder demo
+    set before [slurp [file join $folder demo_01.net]]
+    ::irteb::cases::generate_meshes 3 2 $folder demo
+    list [lmap path [net_files $folder] {file tail $path}] [expr {[slurp [file join $folder demo_01.net]] eq $before}] \
+        [llength [tree_files $folder]] [llength [mesh_files $folder]]
+} -result {{demo_01.net demo_02.net demo_mesh_01.net demo_mesh_02.net} 1 2 2}
+
+foreach {name call message} {
+    seed {one 1} {*seed 'one' is not an integer*}
+    count {1 0} {*count '0' is not a positive integer}
+    prefix {1 1 {my net}} {*prefix 'my net'*}
+    option {1 1 bad -seed 4} {*unknown option '-seed'}
+    value {1 1 bad -command} {*option '-command' has no value}
+} {
+    if {[llength $call] == 2} {
+        lappend call bad
+    }
+    test cases-mesh-arguments-$name "garbled mesh arguments fail ($name)" -body {
+        ::irteb::cases::generate_meshes {*}[linsert $call 2 [file join $scratch mesh_bad]]
+    } -returnCodes error -match glob -result $message
+}
+
+test cases-mesh-arguments-written {nothing is written for a garbled mesh call} -body {
+    file exists [file join $scratch mesh_bad]
 } -result 0
 
 # GARBLED ARGUMENTS
@@ -560,6 +690,59 @@ test cases-check-10 {slowest T_D is the larger of two unequal pins, in either or
     }
 } -result {{9.000 9.000} {9.000 9.000}}
 
+# A mesh of one loop, a triangle a-b-c fed at a: 5 um sides and a closing side of LENGTH,
+# so 1985.00 um make 3 + 397 = 400 nodes and 1985.01 um make 401.
+proc triangle {name title length} {
+    write_text [file join $::scratch $name.net] [join [list \
+        {# written by lib/cases.tcl from seed 1} $title "net $name" \
+        {driver drv sky130_fd_sc_hd__dlclkp_2 GCLK} {segment drv a met2 5.00} {segment a b met2 5.00} \
+        {segment b c met2 5.00} "segment c a met2 $length" {load b ff1 sky130_fd_sc_hd__dfrtp_2 CLK}] \n]
+}
+
+test cases-check-11 {a mesh line that names one loop passes a net of one loop} -body {
+    set figure [check_net [triangle check11 "# mesh, ring fed at one point with stubs to the pins, 1 loop" 10.00]]
+    list [dict get $figure mesh] [dict get $figure loops] [dict get $figure nodes]
+} -result {ring 1 5}
+
+test cases-check-12 {a mesh line that names more loops than the net closes is refused} -body {
+    check_net [triangle check12 "# mesh, grid of met2 and met3 straps with met1 taps to the pins, 2 loops" 10.00]
+} -returnCodes error -match glob -result {*check12.net: the branches close 1 of the 2 loops that the mesh line gives}
+
+foreach {name title} {
+    shape {# mesh, star of met1 spokes, 1 loop}
+    zero {# mesh, H-tree quarter with one shorting strap, 0 loops}
+    garbled {# mesh H-tree quarter with one shorting strap}
+} {
+    test cases-check-13-$name "a garbled mesh line is refused ($name)" -body {
+        check_net [triangle check13 $title 10.00]
+    } -returnCodes error -match glob -result {*check13.net:2: mesh line is not*}
+}
+
+test cases-check-14 {1985.00 um closing a mesh loop is 400 nodes and 1985.01 um is 401, as the reader counts} -body {
+    set stand_in [dict create sky130_fd_sc_hd__dfrtp_2/CLK {rise 2e-15 fall 2e-15}]
+    set result {}
+    foreach length {1985.00 1985.01} {
+        set path [triangle check14 "# mesh, ring fed at one point with stubs to the pins, 1 loop" $length]
+        set tree [::irteb::rctree::read $path [::irteb::tech::load tt] $stand_in]
+        lappend result [dict get [check_net $path] nodes] [llength [dict get $tree names]]
+    }
+    set result
+} -result {400 400 401 401}
+
+test cases-check-15 {mesh limits pass 400 nodes, 1500 um and 16 loads, and flag one step past} -body {
+    set base {nodes 400 wire 1500.0 loads 16 segments 1 longest_li1 2.0 loops 1}
+    set figures [dict create \
+        a $base \
+        b [dict replace $base loads 1] \
+        c [dict replace $base nodes 401] \
+        d [dict replace $base wire 1500.01] \
+        e [dict replace $base loads 17] \
+        f [dict replace $base loads 0] \
+        g [dict replace $base longest_li1 2.01] \
+        h [dict replace $base loops 0]]
+    mesh_limit_misses $figures
+} -result {c d e f g h}
+
 # GENERATOR LIMITS
 
 test cases-limit-1 {the generator takes a net at each limit and refuses one step past} -body {
@@ -611,6 +794,48 @@ test cases-limit-3 {no long net within 100 nodes stops the generator on that net
 } -cleanup {
     set ::irteb::cases::limits $saved
 } -returnCodes error -match glob -result {*net_07.net: no net within 100 nodes and 2150 um in 1000 draws}
+
+test cases-mesh-limit-1 {the generator takes a mesh of 400 nodes and 1500 um and refuses one step past} -body {
+    list [::irteb::cases::fits mesh 400 150000] [::irteb::cases::fits mesh 401 150000] \
+        [::irteb::cases::fits mesh 400 150001]
+} -result {1 0 0}
+
+# Mesh 1 of seed 11 is seen_mesh_01, drawn as for limit-2 above.
+foreach figure {nodes wire} {
+    test cases-mesh-limit-2-$figure "a mesh one step past the $figure limit is drawn again" -setup {
+        set saved $::irteb::cases::limits
+    } -body {
+        set folder [file join $scratch mesh_limit_$figure]
+        ::irteb::cases::generate_meshes 11 1 [file join $folder free] net
+        set before [check_net [file join $folder free net_mesh_01.net]]
+        set value [dict get $before $figure]
+        if {$figure eq "wire"} {
+            set value [expr {round($value * 100)}]
+        }
+        set result {}
+        foreach {name limit} [list at $value under [expr {$value - 1}]] {
+            dict set ::irteb::cases::limits mesh $figure $limit
+            ::irteb::cases::generate_meshes 11 1 [file join $folder $name] net
+            set after [check_net [file join $folder $name net_mesh_01.net]]
+            set within [expr {($figure eq "wire" ? round([dict get $after wire] * 100) : [dict get $after nodes]) <= $limit}]
+            set same [expr {[lrange [split [slurp [file join $folder free net_mesh_01.net]] \n] 1 end]
+                eq [lrange [split [slurp [file join $folder $name net_mesh_01.net]] \n] 1 end]}]
+            lappend result $same $within [dict get $after mesh]
+        }
+        set result
+    } -cleanup {
+        set ::irteb::cases::limits $saved
+    } -result {1 1 ring 0 1 ring}
+}
+
+test cases-mesh-limit-3 {no mesh within 50 nodes stops the generator on that mesh} -setup {
+    set saved $::irteb::cases::limits
+} -body {
+    dict set ::irteb::cases::limits mesh nodes 50
+    ::irteb::cases::generate_meshes 11 1 [file join $scratch mesh_limit_none] net
+} -cleanup {
+    set ::irteb::cases::limits $saved
+} -returnCodes error -match glob -result {*net_mesh_01.net: no mesh within 50 nodes and 1500 um in 1000 draws}
 
 # GENERATED SETS
 
@@ -706,6 +931,102 @@ foreach set_name {seen unseen} {
                         lappend misses "$name $edge [format %.2f [expr {$td * 1e12}]] ps"
                     }
                 }
+            }
+        }
+        set misses
+    } -result {}
+}
+
+# GENERATED MESHES
+
+# The net file with every loop-closing statement the reader names opened at its far node.
+# An opened segment keeps its wire, hanging from its first node, so only the loop goes.
+proc open_loops {path tree} {
+    set lines [split [slurp $path] \n]
+    foreach link [dict get $tree links] {
+        set number [lindex $link 3]
+        set words [regexp -all -inline {\S+} [lindex $lines $number-1]]
+        if {[lindex $words 0] eq "segment"} {
+            lset lines $number-1 [join [lreplace $words 2 2 open_$number]]
+        } else {
+            lset lines $number-1 ""
+        }
+    }
+    write_text [file join $::scratch open_[file tail $path]] [join $lines \n]
+}
+
+foreach set_name {seen unseen} {
+    test cases-$set_name-mesh-1 "$set_name meshes pass the line check, one of each shape, with the loops of their shape" -body {
+        set shapes {}
+        dict for {name figure} [mesh_figures $set_name] {
+            set loops [dict get $figure loops]
+            lappend shapes [list [dict get $figure mesh] [expr {[dict get $figure mesh] eq "quarter" ? $loops == 1 : $loops >= 2}]]
+        }
+        lsort $shapes
+    } -result {{grid 1} {quarter 1} {ring 1}}
+
+    test cases-$set_name-mesh-2 "every $set_name mesh is within the mesh limits, with its pins on leaves" -body {
+        set figures [mesh_figures $set_name]
+        set inner [dict keys [dict filter $figures script {name figure} {expr {[dict get $figure inner_loads] > 0}}]]
+        list [mesh_limit_misses $figures] $inner
+    } -result {{} {}}
+
+    test cases-$set_name-mesh-3 "$set_name meshes hold both clock gates and all four load pins" -body {
+        set drivers {}
+        set pins {}
+        dict for {name figure} [mesh_figures $set_name] {
+            lappend drivers [dict get $figure driver_cell]
+            lappend pins {*}[dict get $figure load_pins]
+        }
+        list [lsort -unique $drivers] [lsort -unique $pins]
+    } -result [list $driver_cells [lsort $load_pins]]
+
+    test cases-$set_name-mesh-4 "every $set_name mesh is read at tt as a mesh with the nodes, pins and loops of the line check" -body {
+        set misses {}
+        set stand_in [dict create]
+        foreach key $load_pins {
+            dict set stand_in $key {rise 2e-15 fall 2e-15}
+        }
+        dict for {name figure} [mesh_figures $set_name] {
+            set tree [::irteb::rctree::read [case_path $set_name $name] $tech $stand_in]
+            if {![::irteb::rctree::mesh $tree] || [llength [dict get $tree names]] != [dict get $figure nodes]
+                    || [llength [dict get $tree outputs]] != [dict get $figure loads]
+                    || [llength [dict get $tree links]] != [dict get $figure loops]} {
+                lappend misses $name
+            }
+        }
+        set misses
+    } -result {}
+
+    test cases-$set_name-mesh-5 "the slowest pin of every $set_name mesh lies between 2 and 50 ps at tt" -body {
+        set misses {}
+        dict for {name figure} [mesh_figures $set_name] {
+            foreach td [slowest_td [case_path $set_name $name] $tech] edge {rise fall} {
+                if {!($td >= 2e-12 && $td <= 50e-12)} {
+                    lappend misses "$name $edge [format %.2f [expr {$td * 1e12}]] ps"
+                }
+            }
+        }
+        set misses
+    } -result {}
+
+    # A loop of negligible resistance, or one that no load current passes, would leave every
+    # T_D within rounding once it is opened.
+    test cases-$set_name-mesh-6 "opening the loops of every $set_name mesh moves the T_D of a pin by 1% or more" -body {
+        set misses {}
+        set stand_in [dict create]
+        foreach key $load_pins {
+            dict set stand_in $key {rise 2e-15 fall 2e-15}
+        }
+        dict for {name figure} [mesh_figures $set_name] {
+            set tree [::irteb::rctree::read [case_path $set_name $name] $tech $stand_in]
+            set opened [::irteb::rctree::read [open_loops [case_path $set_name $name] $tree] $tech $stand_in]
+            set moved 0.0
+            foreach closed [::irteb::rctree::analyse $tree rise] open [::irteb::rctree::analyse $opened rise] {
+                set moved [expr {max($moved, abs([dict get $open td] / [dict get $closed td] - 1))}]
+            }
+            if {[::irteb::rctree::mesh $opened] || $moved < 0.01} {
+                lappend misses "$name [format %.2f [expr {100 * $moved}]] %"
             }
         }
         set misses

@@ -30,10 +30,10 @@ test cli-1 {an unknown corner is one line and a non-zero exit} -body {
 test cli-2 {a folder with one broken net stops on that file before any run folder is made} -body {
     set cases [file join $scratch broken_cases]
     file mkdir $cases
-    file copy -force [case_path seen seen_01.net] [case_path bad loop.net] $cases
+    file copy -force [case_path seen seen_01.net] [case_path bad island_loop.net] $cases
     set build [file join $scratch broken_build]
     lassign [irteb $env(PATH) study -cases $cases -build $build] status lines
-    list $status [llength $lines] [string match "irteb: *loop.net:4: branch b-c closes a loop" [lindex $lines 0]] \
+    list $status [llength $lines] [string match "irteb: *island_loop.net:4: node c does not reach the driver node a" [lindex $lines 0]] \
         [file exists [file join $build runs]]
 } -result {1 1 1 0}
 

@@ -128,6 +128,37 @@ test enclosure-figures-1 {the worst escape and least tightening are taken in bot
     list [expr {$one eq $two}] [format %.3f [dict get $one escape_ps]] [dict get $one tightening_min] [dict get $one floor_samples]
 } -result {1 0.200 0.5 1}
 
+test enclosure-figures-3 {a mesh record counts toward the escape but not toward looser or tightening, and its outputs are counted} -body {
+    set tree [dict create original -1e-12 tightened -0.5e-12 looser 0.0 values {tp 2.0 tpi 1.5} floored 0 outside 0 samples 10 tsat 0 net a]
+    set mesh [dict create original 0.3e-12 tightened 0.3e-12 looser 0.4e-12 values {tp 2.0 tpi 1.0 mesh 1 output {node 4}} \
+        floored 0 outside 1 samples 10 tsat 0 net m]
+    set again [dict set mesh tsat 20e-12]
+    set one [::irteb::enclosure::figures [list $tree $mesh $again]]
+    set two [::irteb::enclosure::figures [list $again $mesh $tree]]
+    list [expr {$one eq $two}] [format %.3f [dict get $one escape_ps]] [format %.3f [dict get $one escape_tightened_ps]] \
+        [dict get $one tightening_min] [format %.3f [dict get $one looser_ps]] [dict get $one mesh_outputs] [dict get $one mesh_waveforms]
+} -result {1 0.300 -0.500 0.75 0.000 1 2}
+
+test enclosure-mesh-1 {a mesh waveform is judged against the original band alone, whatever tpi holds} -body {
+    set times {}
+    for {set n 0} {$n < 200} {incr n} {lappend times [expr {$n * 0.1e-12}]}
+    set levels [lmap t $times {::irteb::bounds::lower 2e-12 1e-12 5e-12 $t}]
+    set verdict [::irteb::enclosure::judge_samples [dict create td 2e-12 tr 1e-12 tp 5e-12 tpi 6e-12 mesh 1] $times $levels]
+    list [dict get $verdict looser] [expr {[dict get $verdict tightened] == [dict get $verdict original]}]
+} -result {0.0 1}
+
+test enclosure-mesh-2 {ngspice: the hand square behind a step and a ramp lies inside its original band} -body {
+    set build [file join [temporaryDirectory] mesh_build]
+    file delete -force $build
+    set tree [::irteb::rctree::read [case_path hand square.net] {} {}]
+    set entries [list [::irteb::enclosure::entry 1 square $tree step 0 0] [::irteb::enclosure::entry 2 square $tree ramp 30e-12 60e-12]]
+    set figures [dict get [::irteb::enclosure::run_entries $build $entries] figures]
+    list [dict get $figures mesh_outputs] [dict get $figures mesh_waveforms] [dict get $figures outside_samples] \
+        [expr {[dict get $figures escape_ps] < 0}]
+} -cleanup {
+    file delete -force $build
+} -result {3 12 0 1}
+
 test enclosure-figures-2 {no waveform is an error, not a pass} -body {
     ::irteb::enclosure::figures {}
 } -returnCodes error -result {no waveform was judged}

@@ -179,16 +179,130 @@ test outputs-spef-read-1 {a garbled number, an unknown line, a missing unit and 
     }
 } -result {{1 1} {1 1} {1 1} {1 1}}
 
-test outputs-spef-read-2 {resistors that leave a pin unreached or close a loop fail} -body {
+# A resistor of 1 ohm from one_segment:1 to the pin closes a loop over the last two sections
+# (7.142858 ohm): R_ii = 3.571429 + 7.142858 * 1.0 / 8.142858 = 4.448622 ohm.
+test outputs-spef-read-2 {resistors that leave a pin unreached fail, and a loop that they close is solved from G} -body {
     set good [read_text [::irteb::spef::write [file join $::scratch good.spef] [trees_of {hand one_segment.net}]]]
     set cut [write_text cut.spef [string map {{3 one_segment:2 one_segment_ff1:CLK 3.571429} {}} $good]]
     set loop [write_text loop.spef [string map {{*END} {4 one_segment:1 one_segment_ff1:CLK 1.0
 *END}} $good]]
     lmap path [list $cut $loop] {
         set read [::irteb::spef::read $path]
-        list [catch {::irteb::spef::pin_resistances $path [dict get $read nets one_segment]} message] $message
+        list [catch {::irteb::spef::pin_resistances $path [dict get $read nets one_segment]} message] \
+            [expr {[string is double -strict [lindex $message end]] ? [format %.6f [lindex $message end]] : $message}]
     }
-} -match glob -result {{1 {*no resistor path from one_segment_drv:GCLK to one_segment_ff1:CLK}} {1 {*do not form one tree*}}}
+} -match glob -result {{1 {*no resistor path from one_segment_drv:GCLK to one_segment_ff1:CLK}} {0 4.448622}}
+
+# MESHES
+# square_loads: the square of square.net, R = 1 kohm a side fed at a, with a dfrtp_2 CLK pin
+# beside the 10 fF at each of b, c and d. With the driver pin held, R_bb = R_cc = 3R/4 = 750
+# ohm, R_bc = R/4, R_bd = R_cd = R/2 and R_dd = R = 1000 ohm. With C = 10 fF plus the pin,
+#   T_D(b) = T_D(c) = (3/4 + 1/4 + 1/2) RC = 1.5RC and T_D(d) = (1/2 + 1/2 + 1) RC = 2RC
+# and with the kit Liberty's dfrtp_2 CLK at tt (1.87 fF rise, 1.721 fF fall)
+#   rise: C = 11.870 fF, T_D = 17.8050 ps at b and c, 23.7400 ps at d
+#   fall: C = 11.721 fF, T_D = 17.5815 ps at b and c, 23.4420 ps at d
+
+set ::square_caps {sky130_fd_sc_hd__dfrtp_2/CLK {rise 1.87e-15 fall 1.721e-15}}
+
+test outputs-mesh-td-1 {T_D of the square's three pins as worked by hand} -body {
+    set tree [::irteb::rctree::read [case_path hand square_loads.net] $::tech $::square_caps]
+    lmap edge {rise fall} {
+        lmap result [::irteb::rctree::analyse $tree $edge] {format %.4f [expr {[dict get $result td] * 1e12}]}
+    }
+} -result {{17.8050 17.8050 23.7400} {17.5815 17.5815 23.4420}}
+
+test outputs-mesh-spef-1 {the square's link is a fourth *RES line between the pins of c and d} -body {
+    set tree [lindex [trees_of {hand square_loads.net}] 0]
+    set lines [::irteb::spef::net_lines $tree]
+    join [lrange $lines [lsearch -exact $lines *RES] end] \n
+} -result [join {
+    {*RES}
+    {1 square_loads_a:GCLK square_loads_ffb:CLK 1000.000000}
+    {2 square_loads_a:GCLK square_loads_ffc:CLK 1000.000000}
+    {3 square_loads_ffb:CLK square_loads_ffd:CLK 1000.000000}
+    {4 square_loads_ffc:CLK square_loads_ffd:CLK 1000.000000}
+    {*END}
+    {}
+} \n]
+
+test outputs-mesh-spef-2 {the square's SPEF reads back to its total, and each pin to its R_ii by hand} -body {
+    set trees [trees_of {hand square_loads.net}]
+    set path [::irteb::spef::write [file join $::scratch square.spef] $trees]
+    set net [dict get [::irteb::spef::read $path] nets square_loads]
+    list [format %.6f [expr {[dict get $net total] * 1e15}]] [llength [dict get $net res]] \
+        [dict map {pin ohms} [::irteb::spef::pin_resistances $path $net] {format %.6f $ohms}] \
+        [format %.6f [lindex [::irteb::spef::res_error $path $trees] 0]]
+} -result {30.000000 4 {square_loads_ffb:CLK 750.000000 square_loads_ffc:CLK 750.000000 square_loads_ffd:CLK 1000.000000} 0.000000}
+
+# A second pin at d is joined to ffd by 0 ohm, which merges the two nodes before G is built.
+# A second resistor of R from a to b halves that side: with a-b at R/2 and the driver held,
+#   R_bb = (R/2 || 3R) = 3R/7, R_cc = (R || 5R/2) = 5R/7, R_dd = (3R/2 || 2R) = 6R/7
+proc square_twin {} {
+    set text [string map {square_loads square_twin} [read_text [case_path hand square_loads.net]]]
+    write_text square_twin.net "${text}load d ffe sky130_fd_sc_hd__dfrtp_2 CLK\n"
+}
+
+test outputs-mesh-res-1 {a join puts a second pin on d at R_dd, and a parallel resistor adds its conductance} -body {
+    set trees [::irteb::study::check_files [list [square_twin]] $::tech]
+    set path [::irteb::spef::write [file join $::scratch twin.spef] $trees]
+    set joins [lsearch -all -inline [::irteb::spef::net_lines [lindex $trees 0]] {* 0.000000}]
+    set before [dict get [::irteb::spef::read $path] nets square_twin]
+    set parallel [write_text parallel.spef [string map {{*END} {6 square_twin_a:GCLK square_twin_ffb:CLK 1000.0
+*END}} [read_text $path]]]
+    set after [dict get [::irteb::spef::read $parallel] nets square_twin]
+    list $joins [format %.6f [lindex [::irteb::spef::res_error $path $trees] 0]] \
+        [dict map {pin ohms} [::irteb::spef::pin_resistances $path $before] {format %.3f $ohms}] \
+        [dict map {pin ohms} [::irteb::spef::pin_resistances $parallel $after] {format %.3f [expr {$ohms / 1000.0 * 7}]}]
+} -result {{{5 square_twin_ffd:CLK square_twin_ffe:CLK 0.000000}} 0.000000 {square_twin_ffb:CLK 750.000 square_twin_ffc:CLK 750.000 square_twin_ffd:CLK 1000.000 square_twin_ffe:CLK 1000.000} {square_twin_ffb:CLK 3.000 square_twin_ffc:CLK 5.000 square_twin_ffd:CLK 6.000 square_twin_ffe:CLK 6.000}}
+
+test outputs-mesh-res-2 {a loop of *RES nodes that does not reach the driver pin and a resistor to itself fail with the file and line, and a missing link is caught} -body {
+    set trees [trees_of {hand square_loads.net}]
+    set good [read_text [::irteb::spef::write [file join $::scratch square.spef] $trees]]
+    set island [write_text island.spef [string map {{*END} {5 square_loads:x1 square_loads:x2 10.0
+6 square_loads:x2 square_loads:x3 10.0
+7 square_loads:x3 square_loads:x1 10.0
+*END}} $good]]
+    set self [write_text self.spef [string map {{4 square_loads_ffc:CLK square_loads_ffd:CLK} {4 square_loads_ffd:CLK square_loads_ffd:CLK}} $good]]
+    set result [lmap path [list $island $self] {
+        set net [dict get [::irteb::spef::read $path] nets square_loads]
+        list [catch {::irteb::spef::pin_resistances $path $net} message] [regsub {^.*/} $message {}]
+    }]
+    # without the link the square is the tree a-b-d, a-c, so R_dd is 2R where the mesh has R
+    set open [write_text open.spef [string map {{4 square_loads_ffc:CLK square_loads_ffd:CLK 1000.000000} {}} $good]]
+    lassign [::irteb::spef::res_error $open $trees] value net pin
+    lappend result [list [format %.3f $value] $net $pin]
+} -result {{1 {island.spef:34: node square_loads:x1 has no resistor path to the driver pin square_loads_a:GCLK}} {1 {self.spef:33: resistor from square_loads_ffd:CLK to itself}} {100.000 square_loads square_loads_ffd:CLK}}
+
+# OpenSTA reduces the square to a pi model by a walk from the driver pin along the *RES lines
+# in file order: a-b, then b-d, then d-c, where a-c meets a node already reached and is
+# dropped with no warning. It times the opened chain a-b-d-c, whose Elmore delays are
+# 3RC at b, 5RC at d and 6RC at c, where the mesh has 1.5RC, 2RC and 1.5RC. With
+# dmp_ceff_elmore a wire delay is the delay of a single pole at that Elmore driven by the
+# clock gate's ramp, a few percent below the Elmore delay itself (rise, RC = 11.87 ps:
+# 35.61, 59.35 and 71.22 ps). The figures below are OpenSTA 3.1.0's at a CLK slew of 50 ps.
+test outputs-mesh-sta-1 {OpenSTA reads the mesh with no warning and times the chain that opening the loop leaves} -body {
+    set trees [concat [trees_of {hand square_loads.net}] [::irteb::study::check_files [list [square_twin]] $::tech]]
+    set written [::irteb::sta::outputs [file join $::scratch mesh] $trees]
+    set session [::irteb::sta::run [file join $::scratch mesh sta] [dict get $::tech corner liberty] \
+        [dict get $written verilog] [dict get $written spef] $trees {50e-12}]
+    set figures [::irteb::sta::figures $session $trees [dict get $written spef]]
+    set square [lsearch -all -inline -index 1 -exact [dict get $figures meshes] square_loads]
+    set delays [lmap record $square {
+        list [dict get $record edge] [lindex [split [dict get $record pin] _/] end-1] \
+            [format %.4f [expr {[dict get $record td] * 1e12}]] [format %.1f [expr {[dict get $record sta] * 1e12}]]
+    }]
+    set worst [::irteb::sta::mesh_worst $square]
+    list [dict get $figures sta_warnings] [dict get $figures liberty_warnings] \
+        [format %.6f [dict get $figures spef_res_error_pct]] [lmap value [dict get $session reports square_loads wire] {format %.4f [expr {$value * 1e15}]}] \
+        $delays [dict get $worst pin] [dict get $worst edge] [format %.1f [dict get $worst error_pct]]
+} -result {0 0 0.000000 {30.0000 30.0000} {{rise ffb 17.8050 34.2} {rise ffc 17.8050 65.9} {rise ffd 23.7400 55.2} {fall ffb 17.5815 32.1} {fall ffc 17.5815 62.6} {fall ffd 23.4420 52.6}} square_loads_ffc/CLK rise 270.0}
+
+test outputs-mesh-report-1 {the OpenSTA section sets each mesh pin's wire delay beside T_D and says that the loop is opened} -body {
+    set record [dict create net square_loads pin square_loads_ffc/CLK edge rise slew 50.000000 td 17.805e-12 sta 65.875e-12 error_pct 269.98]
+    set lines [::irteb::sta::mesh_lines [list $record]]
+    list [lindex $lines 0] [string match "*opens each loop of a mesh into a spanning tree*order of the \\*RES lines*SDF annotated*do not depend*" [lindex $lines 2]] \
+        [lindex $lines end-1] [::irteb::sta::mesh_lines {}]
+} -result {{### Meshes} 1 {| square_loads | 50.000 | rise | square_loads_ffc/CLK | 17.805 | 65.875 | 269.98 |} {}}
 
 # OPENSTA LOG
 # A log as sta/wire_delay.tcl prints it, for one net a with a driver and one load, built

@@ -209,7 +209,7 @@ test rctree-planted-1 {a T_Pi planted 1% above T_P shows as looser_ps above 0, a
 
 test rctree-brute-generated-1 {the recurrence agrees with (1.2) and the brute-force sum on every generated tree} -body {
     set result {}
-    foreach file [lsort [glob [case_path seen *.net] [case_path unseen *.net]]] {
+    foreach file [generated_files tree] {
         set tree [::irteb::rctree::read $file $tech $pincaps]
         foreach edge {rise fall} {
             set caps [::irteb::rctree::caps $tree $edge]
@@ -346,10 +346,30 @@ test rctree-total-1 {the total capacitance of an edge is wire plus pins} -body {
     list [format %.3f [expr {[::irteb::rctree::total $tree rise] * 1e15}]] [format %.3f [expr {[::irteb::rctree::total $tree fall] * 1e15}]]
 } -result {7.000 5.000}
 
+# LOOPS
+
+test rctree-loop-1 {a branch to a node already reached closes a loop: a link, and the net is a mesh} -body {
+    set tree [::irteb::rctree::read [case_path hand square.net] {} $pincaps]
+    lassign [lindex [dict get $tree links] 0] a b ohms line
+    list [::irteb::rctree::mesh $tree] [llength [dict get $tree links]] [lindex [dict get $tree names] $a] \
+        [lindex [dict get $tree names] $b] $ohms $line [::irteb::rctree::separable $tree] \
+        [::irteb::rctree::mesh [::irteb::rctree::read [case_path hand branch_loads.net] {} $pincaps]]
+} -result {1 1 c d 1000.0 9 0 0}
+
+test rctree-loop-2 {a resistor that closes a loop is a link between two nodes of the tree, and a card of its own} -body {
+    set parsed [dict create path ring.net net ring driver {node a cell sky130_fd_sc_hd__dlclkp_2 pin GCLK line 2} \
+        branches [list [dict create kind resistor from a to b ohms 100.0 line 3] [dict create kind resistor from a to c ohms 100.0 line 4] \
+            [dict create kind resistor from b to c ohms 30.0 line 5]] \
+        lumps {} loads {} outputs [list [dict create node c line 6]]]
+    set tree [::irteb::rctree::build $parsed {} {}]
+    set lines [::irteb::rctree::spice_lines $tree rise x]
+    list [dict get $tree links] [lindex $lines end]
+} -result {{{1 2 30.0 5}} {rx_l1 x_1 x_2 3.000000000000e+01}}
+
 # BAD NET FILES
 
 foreach {name pattern} {
-    loop {*loop.net:4: branch b-c closes a loop}
+    island_loop {*island_loop.net:4: node c does not reach the driver node a}
     unreachable {*unreachable.net:4: node c does not reach*}
     zero_resistance {*zero_resistance.net:3: resistance 0.0 is not positive}
     load_missing_node {*load_missing_node.net:5: load on missing node c}

@@ -16,13 +16,25 @@ A net file gives the driver node, the wire segments with their layer and length,
 | `load NODE INSTANCE CELL PIN` | load pin |
 | `output NODE` | output without a load pin |
 
-A loop, a node that does not reach the driver, a resistance that is not positive, an unknown layer and a load on a missing node are errors that name the file and line.
+Any segment, via or resistor may join two nodes that are already joined, and so close a loop. A net whose resistors close a loop is a mesh (Meshes). Parallel statements between the same two nodes are allowed. A node that does not reach the driver, a resistance that is not positive, an unknown layer and a load on a missing node are errors that name the file and line.
 
 ## Time constants
 
 R_ki is the resistance shared by the paths from the root to k and to i. For an output i we compute T_Di = sum R_ki C_k, T_Ri = sum R_ki^2 C_k / R_ii and T_P = sum R_kk C_k, as in Rubinstein, Penfield and Horowitz. The tightened constant is equation (1.1) of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt, Theorem 1), T_Pi = max(T_Di, max over leaves l of sum R_ki R_kl C_k / R_il). With w_k = R_ki C_k, the numerator F(l) = sum w_k R(lca(k, l)) is the sum over the path to l of r_u B(u), where B(u) is the sum of w over the nodes below u. Below the node a where l leaves the path to i, R_ki = R_aa, so F(l) / R_il = P(a) / R_aa + T_D(l) - T_D(a), with P(a) the sum of r_u B(u) over the path to a. One pass over the tree gives every node's T_D, its sum of R_ki^2 C_k (which moves from a node's parent by (R_kk^2 - R_pp^2) times the capacitance below k) and the two largest leaf T_D under each node's children; each output then costs one walk up its path (`::irteb::rctree::analyse`). Every sum runs over the resistors in node order as r_u times the capacitance below u, so a line loaded only at its end has T_D = T_Pi = T_P bit for bit. T_Pi never exceeds T_P (Theorem 1), and it is kept as computed, so that a fault which raises it past T_P shows on tightened_looser. On every committed net it rounds less than 1e-15 of its component's T_P above that (test rctree-order-3; 3.2e-16 on the hand case single_rc), far under the 1e-6 ps at which looser_ps is printed. T_R is capped at T_D. Because 0 <= R_ki <= R_ii, T_R = sum R_ki^2 C_k / R_ii is at most T_D = sum R_ki C_k, with equality when every capacitance sits where R_ki = R_ii (a lumped RC), so T_R > T_D can only be a rounding, and the bounds' closed form needs T_R <= T_D. The tests compare T_Pi with form (1.2) and with a brute-force sum on every generated tree.
 
 A tree with more than one resistor on its root is separable (Definition 2). It is split at the root and T_Pi is taken inside the component that holds the output, while the original bound keeps the T_P of the whole tree. The study report gives the tightening of such a tree as two factors, the split and Theorem 1.
+
+## Meshes
+
+A clock mesh has resistor loops, so R_ki is no longer the resistance of a shared path. We take R from the conductance matrix instead: G over every node but the driver pin, which the driver holds, and R = G^-1. Fact 1 of "Signal Delay in Leaky RC Mesh Models for Bipolar Interconnect" (O'Brien and Wyatt, Section VI) gives 0 <= R_ki <= min(R_ii, R_kk), so the state constraints of Step bounds and their bounds hold as for a tree, and T_R <= T_D <= T_P.
+
+- The reader walks the net breadth first from the driver. The first branch to reach a node puts it in a spanning tree. A branch that meets a node already reached is cut into its pi sections like any other, and its last section becomes a link, a resistor between two nodes of the tree. The SPICE decks and the SPEF carry the links beside the tree's resistors.
+- lib/mesh.tcl builds G from the same 5 um pi sections, orders the nodes by reverse Cuthill-McKee and factors G once as L D L^T over its envelope. One solve G y = C gives T_D at every node. One solve per output node gives column i of R, and with it T_Ri = sum R_ki^2 C_k / R_ii. T_P = sum R_kk C_k needs the diagonal of R, which comes from the same factor by the Takahashi equations, whose entries stay inside the envelope. A pivot below 1e-12 of its diagonal entry stops the net with the file and line of the node, because G is then singular (a floating island).
+- A mesh gets the original bound only, with T_P. Theorem 1 of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt) is proved for trees, so T_Pi is not computed for a mesh. The SDF's min and max of a mesh net are its original delay bounds. The report marks each mesh and says so. tightened_looser and tightening are taken over the trees, and the enclosure bench prints how many mesh outputs it judged with the original band alone (mesh_outputs).
+
+The tests hold the mesh code to the tree code on every generated tree (T_D, T_R and T_P within 1e-11 relative; the largest difference was 6.1e-13), to a dense inverse of G (tcllib math::linearalgebra) on small random meshes, and to a hand square worked out by hand: four resistors R fed at one corner a, C at each of the other corners b, c and d, with R = (R/4) [3 1 2; 1 3 2; 2 2 4] over b, c and d, so T_D is 1.5RC at b and c and 2RC at d, and T_P = 2.5RC. Fact 1 is checked on every column of R of every generated mesh, and a node order that widens the factor more than twice gives the same figures. As a second simulation, the area above the linear ngspice step response of the hand square (1 kohm, 10 fF) at d and at b equals T_D within 0.1% (tests/mesh.test).
+
+`tclsh irteb.tcl mesh-speed` (`make mesh-speed`) times the constants of a 400-node mesh with 16 pins on one core: a 20 by 20 met2 grid at a 4 um pitch, 361 links, both edges, the median of three passes.
 
 ## Step bounds
 
@@ -79,6 +91,7 @@ Every sample is judged against both bands:
 - A waveform whose last sample comes before its output's original lower bound is within 1e-5 of the rail is refused, because the floor would otherwise pass a tail that was never simulated. This check reads the floor, not the deck's own stop level.
 - The distance of a sample from the unshifted band is the time from the sample to the point where the upper bound first reaches its level less the floor, or from the point where the lower bound reaches its level plus the floor. `escape_ps` is the largest distance outside either band, negative when every sample is inside. The bench also prints it for steps and ramps apart.
 - `looser_ps` compares the two bands at the same times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
+- A mesh has the original band alone (Meshes). Its waveforms count toward `escape_ps` and `escape_original_ps`, and `escape_tightened_ps`, `looser_ps` and `tightening_min` are taken over the trees. The bench prints how many mesh outputs and waveforms it judged (`mesh_outputs`, `mesh_waveforms`).
 
 Judging is exact but does not evaluate the bounds at every sample. Samples are taken in blocks of 32. Both bounds are nondecreasing in time, so a block whose levels lie between the lower bound at its last time and the upper bound at its first time (each shifted by 0.5 ps) is inside at every sample. Within a block a ramp bound cannot rise faster than its step bound's rise across the block over T_sat, which gives each sample a straight line that it may be held to. Only the samples that neither test settles are compared with the bounds themselves. The worst distance is found by branch and bound with the same tests: a sample is inverted only when it could lie farther out than the worst found so far. A step inverts by the closed forms of (50) to (54). A ramp inverts by Newton steps on a bracket that the step response and the step response delayed by T_sat give. tests/enclosure.test holds the block judge to a plain loop over every sample. Tightened and original values are compared at each block's shifted end times.
 
@@ -138,7 +151,7 @@ The typ column is the single-pole estimate, held to the specification's transist
 
 The accuracy bench reads the signoff netlist on two paths. The product splits it into one file a cell, passes each through lib/netlist.tcl into the bench's own folder, and runs the loads stage, the drive stage and the bounds on what that writes. The reference is the real stage with the signoff netlist included as it is. A fault in what the product reads therefore shows as a difference between the two. The drive stage's figures set only how long the reference waits after each edge.
 
-- The CI sample is the first eight unseen nets (unseen_01 to unseen_08), at both default input slews and every corner. They hold both clock gates, all four load pins and the long net unseen_07, 1,900 transistors in four real-stage decks. The bench refuses a sample with fewer nets, drivers or pins. At tt on one core the whole bench took 251 s, of which the loads stage took 42 s, the drive stage 39 s and the real stage 168 s.
+- The CI sample is the first eight unseen trees (unseen_01 to unseen_08) and the unseen ring mesh unseen_mesh_01 (four loops, ten load pins), at both default input slews and every corner. They hold both clock gates, all four load pins and the long net unseen_07. The eight trees held 1,900 transistors in four real-stage decks. The bench refuses a sample with fewer nets, drivers or pins. At tt on one core the whole bench took 251 s, of which the loads stage took 42 s, the drive stage 39 s and the real stage 168 s.
 - The product may refuse a net, for example when its driver slew lies outside the probe ramps. The bench then runs the drive stage on each net alone, names the refused nets in `typ_refused` (max 0) and in its report, and judges the others as usual.
 - A net that misses at any pin, edge or slew stands in signoff/pending as `nets:NAME/CORNER`, with its measured error, until it is mended at its cause. The bench reads those rows for its corner. A listed net is left out of typ_excess and stage_excess, and counts in listed_passing once it meets both limits. A listed net that is not in the sample fails the bench, because it could never be judged, and so does a sample whose nets are all listed.
 - The bench writes accuracy.md into its folder, with every pin's typ and real delays and errors, the worst excess of each net, the nonlinearity findings and the listed nets.
@@ -281,6 +294,7 @@ Each study writes its nets as one SPEF file, build/CORNER/nets.spef (IEEE 1481-1
 - Each net is one `*D_NET` whose total is the tree's wire capacitance. `*CONN` names the clock gate's GCLK as `*I INSTANCE:GCLK O` and each load pin as `*I INSTANCE:PIN I`.
 - `*CAP` holds each node's grounded wire capacitance and `*RES` each pi section, via and resistor of the tree that the bounds use, so the SPEF and the bounds describe one circuit. Values are written in fF and ohm with six decimals.
 - Internal nodes are NET:N, with N the node's index in the tree, because OpenSTA warns (1654) on any other name and drops the node. A node that carries a load pin takes the pin's name. Where several pins sit on one node (trunk_with_spur), the further pins are joined to the first by a resistor of 0 ohm.
+- A mesh is written as it stands: its links follow the tree's resistors in `*RES`, so the network closes its loops in the file too.
 - Pin capacitance is not written (`*DESIGN_FLOW "PIN_CAP NONE"`), because OpenSTA adds the Liberty's.
 - The top has one module, `nets`, with one input port NET_CLK for each clock gate's CLK. Each clock gate has GATE tied high, and SCE low on sdlclkp_4, as in the drive stage. Each load cell has the held inputs of the loads stage, and its outputs are left open. A pair of held levels (DE of edfxtp_1) is tied to its second level, the one that it keeps through the measured edges.
 - Instances keep the net files' names, prefixed with the net's name (seen_01_ff1), and the clock gate takes the name of its node (seen_01_drv). A name that is not a Verilog identifier, or that is used twice, stops the study with the net file and line before the first deck runs. A load instance named twice in one file is refused by the net reader at its second line, and names that clash across files (two files with one net name, for example) by the study's check of every file.
@@ -299,13 +313,17 @@ OpenSTA added the kit Liberty's rise_capacitance on the rising edge and fall_cap
 
 ### Outputs bench
 
-bench/outputs.tcl runs the tech and tree stages at every corner on every generated net (seen and unseen), the fault cases and the hand nets in physical units: 42 nets and 234 load pins. It writes the SPEF and the top and runs one OpenSTA session on them. It runs no ngspice: the SPEF holds wire R and C only, and OpenSTA takes the pin capacitance from the kit Liberty. Example 2.1 of the Standley and Wyatt memo (1 ohm and 1/6 F a node) stays a unit test and is left out by name, because its farads would mean nothing to OpenSTA.
+bench/outputs.tcl runs the tech and tree stages at every corner on every generated net (seen and unseen), the fault cases and the hand nets in physical units: 51 nets (eight of them meshes) and 298 load pins. It writes the SPEF and the top and runs one OpenSTA session on them. It runs no ngspice: the SPEF holds wire R and C only, and OpenSTA takes the pin capacitance from the kit Liberty. Example 2.1 of the Standley and Wyatt memo (1 ohm and 1/6 F a node) stays a unit test and is left out by name, because its farads would mean nothing to OpenSTA.
 
 | Row | Figure | Limit |
 |---|---|---|
 | sta_warnings | warnings and errors of OpenSTA reading the top and the SPEF, linking and timing them; the kit Liberty's are printed apart as liberty_warnings | max 0 |
 | spef_cap_error | largest difference between OpenSTA's wire capacitance of a net (report_net) and the tree's own total, over all nets | max 0.1% |
-| spef_res_error | largest difference between the resistance from the driver pin to a load pin along the written SPEF's *RES path, in our own reading of the file, and the tree's R_ii | max 0.1% |
+| spef_res_error | largest difference between the resistance from the driver pin to a load pin in the written SPEF, in our own reading of the file, and the tree's R_ii | max 0.1% |
+
+Our reader takes that resistance along the `*RES` path where the resistors form a tree. Where they close a loop it builds G from the file's own `*RES` over every node but the driver pin, with each 0 ohm join merging its two nodes and parallel resistors adding, and takes R_ii from the mesh factor's diagonal. A `*RES` node with no path to the driver pin stops the check with the file and line.
+
+OpenSTA reads a mesh's SPEF with no warning, but its reduction of each net to a pi model with Elmore wire delays walks from the driver pin and drops every resistor that meets a node already reached. It thus opens each loop into a spanning tree without a word, and its wire delay on a mesh depends on the order of the `*RES` lines. On the hand square with a dfrtp_2 CLK pin at b, c and d (square_loads, 1 kohm and 10 fF), `*RES` lists a-b, a-c, b-d and c-d. OpenSTA's walk goes a-b, b-d and d-c, and the resistor a-c then meets a node already reached, so OpenSTA times the chain a-b-d-c: at the 50 ps CLK slew it gave 34.194, 65.875 and 55.224 ps rising at b, c and d, against T_D of 17.805, 17.805 and 23.740 ps with the kit's rise capacitance (1.5RC, 1.5RC and 2RC), where the chain's Elmore delays are 3RC, 6RC and 5RC. Deleting the line a-c from the file gave the same arrivals (tests/outputs.test pins both sets of numbers). The outputs bench prints OpenSTA's SPEF-only wire delay at every mesh pin beside T_D on stderr and the largest relative difference as mesh_sta_wire_error_pct, a figure that no row reads, and every study report sets the two side by side (section OpenSTA, Meshes). Timed paths with the SDF annotated take the wire delay from the SDF and do not depend on it.
 
 In the CI run of `signoff run signoff/irteb.toml` at commit d845b0d, OpenSTA printed no warning at tt, ss or ff, and the kit Liberty none. spef_cap_error was 8.2e-5%, 8.5e-5% and 8.5e-5%, the 32-bit floats of OpenSTA's sum, and spef_res_error 1.7e-5%, 1.6e-5% and 2.0e-5%, the six decimals of the written resistances. The bench took 1.5, 1.3 and 1.1 s.
 

@@ -4,11 +4,11 @@ Every file here belongs to the project. A net file holds one clock-gate net in t
 
 | Folder | Holds |
 |---|---|
-| seen | 16 generated nets (seed 1) that developers look at and may tune on |
-| unseen | 16 generated nets (seed 2) for the accuracy figures, which are only run |
-| hand | Example 2.1 of the Standley and Wyatt memo, a single RC, a star separable at the root, a met1 line loaded at its far end only, one load pin behind one resistor (T_D per edge by hand), two loads at the ends of resistor branches, a clock gate on two lumped branches for the drive stage's second simulation (drive_one), dlclkp_2 on two resistor branches with a real dfrtp_2 and dlxtp_1 for the real stage's (real_one), one met1 segment of 12 um to one load pin, whose SPEF and OpenSTA figures are worked by hand (one_segment), and dlclkp_2 on 1.01 times its max_capacitance at tt, past the kit's tables (over_max_cap). Every hand net but Example 2.1 is in physical units and runs in the outputs bench |
+| seen | 16 generated trees (seed 1) and 3 generated meshes (seed 11) that developers look at and may tune on |
+| unseen | 16 generated trees (seed 2) and 3 generated meshes (seed 12) for the accuracy figures, which are only run |
+| hand | Example 2.1 of the Standley and Wyatt memo, a single RC, a star separable at the root, a met1 line loaded at its far end only, one load pin behind one resistor (T_D per edge by hand), two loads at the ends of resistor branches, a clock gate on two lumped branches for the drive stage's second simulation (drive_one), dlclkp_2 on two resistor branches with a real dfrtp_2 and dlxtp_1 for the real stage's (real_one), one met1 segment of 12 um to one load pin, whose SPEF and OpenSTA figures are worked by hand (one_segment), dlclkp_2 on 1.01 times its max_capacitance at tt, past the kit's tables (over_max_cap), and a square of four 1 kohm resistors fed at one corner with 10 fF at the other three, whose R, T_D and T_P are worked by hand, with bare outputs (square) and with a dfrtp_2 CLK pin at each loaded corner (square_loads). Every hand net but Example 2.1 is in physical units and runs in the outputs bench |
 | faults | nets that expose the max over leaves taken as a min |
-| bad | broken net files that the reader must refuse, and one net of exactly the node limit of half a linear deck (at_node_limit) that it must read |
+| bad | broken net files that the reader must refuse (island_loop holds a loop that does not reach the driver), and one net of exactly the node limit of half a linear deck (at_node_limit) that it must read |
 | clash | two nets that each read well alone but name the same net, which a study must refuse before any deck runs |
 | order | one tree with its branches listed in both orders |
 | tech | small tech LEF and Liberty files for the technology reader |
@@ -36,10 +36,23 @@ The limits below count nodes once each segment is cut into pi sections of at mos
 | Nets | Nodes | Total wire |
 |---|---|---|
 | long shape | 500 | 2150 um |
-| every other shape | 200 | 900 um |
+| every other tree shape | 200 | 900 um |
+| mesh | 400 | 1500 um |
 
 The first line of each file gives the seed and the command that writes it again, and the second line names the shape.
 
-Both sets are rewritten by `tclsh irteb.tcl cases`. tests/cases.test checks that the committed files equal the generator's output, so a change in the generator must be committed together with the new files.
+### Meshes
+
+A mesh is a net whose segments and vias close loops, where a statement joins two nodes that are already connected. Each set holds three meshes (seen_mesh_01 to seen_mesh_03 and unseen_mesh_01 to unseen_mesh_03). They are drawn from seeds of their own, so a change to the meshes never changes a tree. The shapes take turns by index:
+
+- a ring fed at one point, a rectangle with met3 across and met2 up the sides, fed from met4 on its bottom side and joined by one to three met2 bridges from the bottom side to the top, with a met1 stub from the ring to every pin (two to four loops)
+- a strap grid of three or four met2 straps crossing two or three met3 straps, with a via2 at every crossing and met4 feeding one met3 strap, where every pin hangs from a met1 tap below a strap (two to six loops)
+- an H-tree quarter, binary branching from met4 down to met1, with one shorting strap on the first or second level that joins the two halves of the tree (exactly one loop)
+
+A mesh has 6 to 16 loads, and every pin sits at the end of its stub. Layers, vias, li1 stubs and load pins are drawn as for the trees. The first mesh of a set draws its clock gate and the second takes the other one, so the meshes of every set hold both. The second line of a mesh file reads "# mesh, SHAPE, N loops", and the line check in tests/cases.test counts the loops against it.
+
+The loops carry load current. If every loop-closing statement is opened at one end, with its wire kept, the T_D of at least one pin moves by 1% or more at tt. With every load pin at 2 fF, the slowest pin of a mesh lies between 2 and 50 ps at tt, and on the seen set between 4.0 and 9.9 ps.
+
+Both sets, trees and meshes alike, are rewritten by `tclsh irteb.tcl cases`. The old files of a set are removed first. tests/cases.test checks that the committed files equal the generator's output, so a change in the generator must be committed together with the new files.
 
 Nothing in the product is chosen by looking at the unseen set.
