@@ -34,7 +34,7 @@ A clock mesh has resistor loops, so R_ki is no longer the resistance of a shared
 
 The tests hold the mesh code to the tree code on every generated tree (T_D, T_R and T_P within 1e-11 relative; the largest difference was 6.1e-13), to a dense inverse of G (tcllib math::linearalgebra) on small random meshes, and to a hand square worked out by hand: four resistors R fed at one corner a, C at each of the other corners b, c and d, with R = (R/4) [3 1 2; 1 3 2; 2 2 4] over b, c and d, so T_D is 1.5RC at b and c and 2RC at d, and T_P = 2.5RC. Fact 1 is checked on every column of R of every generated mesh, and a node order that widens the factor more than twice gives the same figures. As a second simulation, the area above the linear ngspice step response of the hand square (1 kohm, 10 fF) at d and at b equals T_D within 0.1% (tests/mesh.test).
 
-`tclsh irteb.tcl mesh-speed` (`make mesh-speed`) times the constants of a 400-node mesh with 16 pins on one core: a 20 by 20 met2 grid at a 4 um pitch, 361 links, both edges, the median of three passes.
+`tclsh irteb.tcl mesh-speed` (`make mesh-speed`) times the constants of a 400-node mesh with 16 pins on one core: a 20 by 20 met2 grid at a 4 um pitch, 361 links, both edges, the median of three passes. In its run at commit 4b975a4 the constants took 0.345 s (0.341 to 0.383 s over the passes) and reading and cutting the file 0.043 s, where the goal is 2 s. It is a benchmark: no test or bench reads its times.
 
 ## Step bounds
 
