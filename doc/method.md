@@ -34,6 +34,8 @@ A clock mesh has resistor loops, so R_ki is no longer the resistance of a shared
 
 The tests hold the mesh code to the tree code on every generated tree (T_D, T_R and T_P within 1e-11 relative; the largest difference was 6.1e-13), to a dense inverse of G (tcllib math::linearalgebra) on small random meshes, and to a hand square worked out by hand: four resistors R fed at one corner a, C at each of the other corners b, c and d, with R = (R/4) [3 1 2; 1 3 2; 2 2 4] over b, c and d, so T_D is 1.5RC at b and c and 2RC at d, and T_P = 2.5RC. Fact 1 is checked on every column of R of every generated mesh, and a node order that widens the factor more than twice gives the same figures. As a second simulation, the area above the linear ngspice step response of the hand square (1 kohm, 10 fF) at d and at b equals T_D within 0.1% (tests/mesh.test).
 
+In the CI run of `signoff run signoff/irteb.toml` at commit 104de5f, the enclosure bench judged the six generated meshes (61 outputs, 366 waveforms a corner) against their original bands, and every sample lay inside. The worst distance, negative inside, was -0.009 ps at tt, -0.015 ps at ss and -0.005 ps at ff, each on unseen_mesh_01 behind the step. In the accuracy bench of the same run the mesh unseen_mesh_01 met the limits like every other net. Its largest typ wire error against the real stage was -0.108 ps (-1.23%) at tt, -0.040 ps (-0.32%) at ss and -0.098 ps (-1.66%) at ff, and its largest typ stage error 0.369 ps (0.09%), 0.075 ps (0.02%) and 0.100 ps (0.04%).
+
 `tclsh irteb.tcl mesh-speed` (`make mesh-speed`) times the constants of a 400-node mesh with 16 pins on one core: a 20 by 20 met2 grid at a 4 um pitch, 361 links, both edges, the median of three passes. In its run at commit 4b975a4 the constants took 0.345 s (0.341 to 0.383 s over the passes) and reading and cutting the file 0.043 s, where the goal is 2 s. It is a benchmark: no test or bench reads its times.
 
 ## Step bounds
@@ -323,7 +325,7 @@ bench/outputs.tcl runs the tech and tree stages at every corner on every generat
 
 Our reader takes that resistance along the `*RES` path where the resistors form a tree. Where they close a loop it builds G from the file's own `*RES` over every node but the driver pin, with each 0 ohm join merging its two nodes and parallel resistors adding, and takes R_ii from the mesh factor's diagonal. A `*RES` node with no path to the driver pin stops the check with the file and line.
 
-OpenSTA reads a mesh's SPEF with no warning, but its reduction of each net to a pi model with Elmore wire delays walks from the driver pin and drops every resistor that meets a node already reached. It thus opens each loop into a spanning tree without a word, and its wire delay on a mesh depends on the order of the `*RES` lines. On the hand square with a dfrtp_2 CLK pin at b, c and d (square_loads, 1 kohm and 10 fF), `*RES` lists a-b, a-c, b-d and c-d. OpenSTA's walk goes a-b, b-d and d-c, and the resistor a-c then meets a node already reached, so OpenSTA times the chain a-b-d-c: at the 50 ps CLK slew it gave 34.194, 65.875 and 55.224 ps rising at b, c and d, against T_D of 17.805, 17.805 and 23.740 ps with the kit's rise capacitance (1.5RC, 1.5RC and 2RC), where the chain's Elmore delays are 3RC, 6RC and 5RC. Deleting the line a-c from the file gave the same arrivals (tests/outputs.test pins both sets of numbers). The outputs bench prints OpenSTA's SPEF-only wire delay at every mesh pin beside T_D on stderr and the largest relative difference as mesh_sta_wire_error_pct, a figure that no row reads, and every study report sets the two side by side (section OpenSTA, Meshes). Timed paths with the SDF annotated take the wire delay from the SDF and do not depend on it.
+OpenSTA reads a mesh's SPEF with no warning, but its reduction of each net to a pi model with Elmore wire delays walks from the driver pin and drops every resistor that meets a node already reached. It thus opens each loop into a spanning tree without a word, and its wire delay on a mesh depends on the order of the `*RES` lines. On the hand square with a dfrtp_2 CLK pin at b, c and d (square_loads, 1 kohm and 10 fF), `*RES` lists a-b, a-c, b-d and c-d. OpenSTA's walk goes a-b, b-d and d-c, and the resistor a-c then meets a node already reached, so OpenSTA times the chain a-b-d-c: at the 50 ps CLK slew it gave 34.194, 65.875 and 55.224 ps rising at b, c and d, against T_D of 17.805, 17.805 and 23.740 ps with the kit's rise capacitance (1.5RC, 1.5RC and 2RC), where the chain's Elmore delays are 3RC, 6RC and 5RC. Deleting the line a-c from the file gave the same arrivals (tests/outputs.test pins both sets of numbers). The outputs bench prints OpenSTA's SPEF-only wire delay at every mesh pin beside T_D on stderr and the largest relative difference as mesh_sta_wire_error_pct, a figure that no row reads, and every study report sets the two side by side (section OpenSTA, Meshes). In the CI run at commit 104de5f, OpenSTA's wire delay on the generated meshes lay between -0.46% and +81.96% of T_D at tt, -0.36% and +67.05% at ss, and -0.27% and +100.22% at ff, the largest each time at seen_mesh_01 lat8/GATE rising. On the hand square it was 270.0%, 281.3% and 274.1% at ffc/CLK. Timed paths with the SDF annotated take the wire delay from the SDF and do not depend on it.
 
 In the CI run of `signoff run signoff/irteb.toml` at commit d845b0d, OpenSTA printed no warning at tt, ss or ff, and the kit Liberty none. spef_cap_error was 8.2e-5%, 8.5e-5% and 8.5e-5%, the 32-bit floats of OpenSTA's sum, and spef_res_error 1.7e-5%, 1.6e-5% and 2.0e-5%, the six decimals of the written resistances. The bench took 1.5, 1.3 and 1.1 s.
 
