@@ -227,8 +227,8 @@ proc ::irteb::mesh::selected_diagonal {factor count} {
     return $diagonal
 }
 
-# Solve G x = b for b given by node (the driver node's entry is ignored); x by node, 0 at
-# the driver node.
+# Solve G x = b for b given by node; x by node, 0 at the driver node. The driver node's
+# entry of b is ignored, because the driver holds that node and G has no row for it.
 proc ::irteb::mesh::solve {factor values} {
     set first [dict get $factor first]
     set lower [dict get $factor lower]
