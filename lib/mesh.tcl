@@ -265,11 +265,13 @@ proc ::irteb::mesh::column {factor count i} {
     solve $factor $unit
 }
 
-# Every output's constants for one edge, in the form of ::irteb::rctree::analyse. A mesh
-# gets the original bound only: Theorem 1 of the Standley and Wyatt memo is proved for
+# Every output's constants for one edge, in the form of ::irteb::rctree::analyse, from the
+# given factor, or else the one that the net reader kept. A mesh gets the original bound only: Theorem 1 of the Standley and Wyatt memo is proved for
 # trees, so T_Pi is not computed and tpi and tp_component are T_P of the whole net.
 proc ::irteb::mesh::analyse {tree edge {factor {}}} {
-    if {![llength $factor]} {
+    if {![llength $factor] && [dict exists $tree factor]} {
+        set factor [dict get $tree factor]
+    } elseif {![llength $factor]} {
         set factor [factor $tree]
     }
     set caps [::irteb::rctree::caps $tree $edge]

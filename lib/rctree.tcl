@@ -227,7 +227,14 @@ proc ::irteb::rctree::build {parsed tech pincaps} {
     set tree [dict create path $path net [dict get $parsed net] driver [dict get $parsed driver] \
         names [dict get $tree names] parent [dict get $tree parent] resistance [dict get $tree resistance] \
         wirecap $wirecap pins $pins outputs $outputs lines [dict get $tree lines] links [dict get $tree links]]
-    return [finish $tree]
+    set tree [finish $tree]
+
+    # A mesh's factor of G serves every edge and pin capacitance, and a singular G stops the
+    # net here, before any deck is written.
+    if {[mesh $tree]} {
+        dict set tree factor [::irteb::mesh::factor $tree]
+    }
+    return $tree
 }
 
 # Branches at each node of the file, by index, and the line where each node first appears

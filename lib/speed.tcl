@@ -163,8 +163,8 @@ proc ::irteb::speed::mesh_file {path {side 20}} {
 }
 
 # Time constants of the grid on one core, both edges, REPEATS times: the factor of G with
-# the diagonal of R, T_D of every node and one column of R a pin. The build from the file is
-# timed apart. Returns the median and range of the constants' seconds.
+# the diagonal of R, T_D of every node and one column of R a pin. The build from the file,
+# which factors G once as well, is timed apart. Returns the median and range of the constants' seconds.
 proc ::irteb::speed::mesh {build corner} {
     variable repeats
     variable pin_cap
@@ -181,8 +181,9 @@ proc ::irteb::speed::mesh {build corner} {
     set times {}
     for {set pass 0} {$pass < $repeats} {incr pass} {
         set started [clock microseconds]
+        set factor [::irteb::mesh::factor $tree]
         foreach edge {rise fall} {
-            ::irteb::rctree::analyse $tree $edge
+            ::irteb::mesh::analyse $tree $edge $factor
         }
         lappend times [expr {([clock microseconds] - $started) * 1e-6}]
     }

@@ -29,7 +29,7 @@ A tree with more than one resistor on its root is separable (Definition 2). It i
 A clock mesh has resistor loops, so R_ki is no longer the resistance of a shared path. We take R from the conductance matrix instead: G over every node but the driver pin, which the driver holds, and R = G^-1. Fact 1 of "Signal Delay in Leaky RC Mesh Models for Bipolar Interconnect" (O'Brien and Wyatt, Section VI) gives 0 <= R_ki <= min(R_ii, R_kk), so the state constraints of Step bounds and their bounds hold as for a tree, and T_R <= T_D <= T_P.
 
 - The reader walks the net breadth first from the driver. The first branch to reach a node puts it in a spanning tree. A branch that meets a node already reached is cut into its pi sections like any other, and its last section becomes a link, a resistor between two nodes of the tree. The SPICE decks and the SPEF carry the links beside the tree's resistors.
-- lib/mesh.tcl builds G from the same 5 um pi sections, orders the nodes by reverse Cuthill-McKee and factors G once as L D L^T over its envelope. One solve G y = C gives T_D at every node. One solve per output node gives column i of R, and with it T_Ri = sum R_ki^2 C_k / R_ii. T_P = sum R_kk C_k needs the diagonal of R, which comes from the same factor by the Takahashi equations, whose entries stay inside the envelope. A pivot below 1e-12 of its diagonal entry stops the net with the file and line of the node, because G is then singular (a floating island).
+- lib/mesh.tcl builds G from the same 5 um pi sections, orders the nodes by reverse Cuthill-McKee and factors G once as L D L^T over its envelope. One solve G y = C gives T_D at every node. One solve per output node gives column i of R, and with it T_Ri = sum R_ki^2 C_k / R_ii. T_P = sum R_kk C_k needs the diagonal of R, which comes from the same factor by the Takahashi equations, whose entries stay inside the envelope. The net reader factors G once and keeps the factor, so both edges and every set of pin capacitances reuse it. A pivot below 1e-12 of its diagonal entry stops the net with the file and line of the node when the file is read, because G is then singular (a floating island).
 - A mesh gets the original bound only, with T_P. Theorem 1 of "Improved Signal Delay Bounds for RC Tree Networks" (Standley and Wyatt) is proved for trees, so T_Pi is not computed for a mesh. The SDF's min and max of a mesh net are its original delay bounds. The report marks each mesh and says so. tightened_looser and tightening are taken over the trees, and the enclosure bench prints how many mesh outputs it judged with the original band alone (mesh_outputs).
 
 The tests hold the mesh code to the tree code on every generated tree (T_D, T_R and T_P within 1e-11 relative; the largest difference was 6.1e-13), to a dense inverse of G (tcllib math::linearalgebra) on small random meshes, and to a hand square worked out by hand: four resistors R fed at one corner a, C at each of the other corners b, c and d, with R = (R/4) [3 1 2; 1 3 2; 2 2 4] over b, c and d, so T_D is 1.5RC at b and c and 2RC at d, and T_P = 2.5RC. Fact 1 is checked on every column of R of every generated mesh, and a node order that widens the factor more than twice gives the same figures. As a second simulation, the area above the linear ngspice step response of the hand square (1 kohm, 10 fF) at d and at b equals T_D within 0.1% (tests/mesh.test).
