@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] setup.tcl]
 
 # HELPERS
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] irteb_cases_[pid]]
+set scratch [file join [temporaryDirectory] cases]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] setup.tcl]
 # HELPERS
 set cell sky130_fd_sc_hd__dfrtp_2
 set fixture [file join $::root tests fixtures extracted]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irteb-netlist-[pid]]
+set scratch [file join [temporaryDirectory] netlist]
 file delete -force $scratch
 file mkdir $scratch
 

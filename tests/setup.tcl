@@ -7,6 +7,22 @@ foreach library [glob -nocomplain -directory [file join $::root lib] *.tcl] {
 }
 set ::irteb::spice::quiet 1
 
+# SCRATCH
+# Each test file works in its own folder under the run's folder, which all.tcl makes in TMPDIR
+# and removes at the end, so two runs in one checkout never share one. A file run alone makes
+# a run folder of its own and removes it at cleanupTests. An option is read before the
+# configure call, because a configure with a value before any read drops the file's own
+# command-line options.
+::tcltest::temporaryDirectory
+if {![info exists ::testrun::folder]} {
+    namespace eval ::testrun {}
+    set ::testrun::folder [exec mktemp -d [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] irteb-tests-XXXXXXXX]]
+    proc ::tcltest::cleanupTestsHook {} {
+        file delete -force $::testrun::folder
+    }
+}
+::tcltest::configure -tmpdir [file join $::testrun::folder [file rootname [file tail [dict get [info frame -1] file]]]]
+
 proc case_path {args} {
     file join $::root tests cases {*}$args
 }

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] setup.tcl]
 
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irteb-spice-[pid]]
+set scratch [file join [temporaryDirectory] spice]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 # HELPERS
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] irteb-tech-[pid]]
+set scratch [file join [temporaryDirectory] tech]
 file delete -force $scratch
 file mkdir $scratch
 
