@@ -4,14 +4,16 @@
 
 * CLOCK
 * CLK is held low, ramped up, left to settle and ramped down in one transient, as in the
-* drive stage, so the latch is open with GATE high when the falling edge comes.
-.param tclk=@FIRST_TSAT@ gap=@FIRST_GAP@ cload=@FIRST_LOAD@
+* drive stage, so the latch is open with GATE high when the falling edge comes. The ramp
+* is a unit PWL scaled by the supply, so that each point can set its corners and its load
+* with alter, and the deck is not parsed again at every point as with reset.
 Vsupply supply 0 {vdd}
-Vclk clk 0 pwl(0 0 @RISE_AT@ 0 {@RISE_AT@+tclk} {vdd} {@RISE_AT@+tclk+gap} {vdd} {@RISE_AT@+2*tclk+gap} 0)
+Vramp ramp 0 pwl(@FIRST_RAMP@)
+Eclk clk 0 ramp 0 {vdd}
 
 * CLOCK GATE
 @INSTANCE@
-Cload gclk 0 {cload}
+Cload gclk 0 @FIRST_LOAD@
 
 .control
 save v(clk) v(supply) v(gclk)

@@ -4,18 +4,23 @@ namespace eval ::irteb::kit {
     variable kit_tables {cell_rise cell_fall rise_transition fall_transition}
 
     # GRID TRANSIENT
-    # Each point gets its own window and step from the kit's own figures at that point:
-    # after each CLK edge, the input ramp, the larger of the two delays by gap_delays and
-    # the larger output transition by gap_transitions, plus the margin. An exponential
-    # tail is within 1% of the rail 2.8 transitions after its 50% point, so the gap holds
-    # the tables' own edge with room to spare. The deck checks that GCLK has settled
-    # before each edge, so a gap that is too short for our models stops the bench.
+    # Each point gets its own window and step from the kit's own figures at that point.
+    # After each CLK ramp the gap holds the larger of the two delays by gap_delays and the
+    # larger output transition by gap_transitions, plus the margin. The delay counts from
+    # the middle of the ramp, so half a ramp is spare as well. The deck checks that GCLK
+    # has settled before each edge, so a gap that is too short for our models stops the
+    # bench.
     variable rise_at 0.2e-9
     variable gap_delays 1.5
-    variable gap_transitions 5.0
+    variable gap_transitions 4.0
     variable gap_margin 0.1e-9
     variable settled 0.01           ;# share of the swing left at the end of a gap
-    variable ramp_steps 50          ;# steps over the shorter of input T_sat and output transition
+
+    # A transient has one tmax, so the step is held through the settling tail as well. It
+    # is sized to the measured edges alone: the CLK ramp, where a coarse step moves the
+    # delay, and the quicker output transition, where it moves the slew.
+    variable input_steps 8          ;# steps over the input T_sat
+    variable edge_steps 50          ;# steps over the quicker output transition
     variable shortest_step 0.1e-12
     variable longest_step 20e-12
 }
@@ -71,25 +76,43 @@ proc ::irteb::kit::window {point tables thresholds} {
     variable gap_delays
     variable gap_transitions
     variable gap_margin
-    variable ramp_steps
+    variable input_steps
+    variable edge_steps
     variable shortest_step
     variable longest_step
     set tsat [::irteb::drive::slew_to_tsat $thresholds rise [dict get $point slew]]
     set delay [expr {max([kit_value $tables cell_rise $point], [kit_value $tables cell_fall $point])}]
     set transition [expr {max([kit_value $tables rise_transition $point], [kit_value $tables fall_transition $point])}]
     set quickest [expr {min([kit_value $tables rise_transition $point], [kit_value $tables fall_transition $point])}]
-    set gap [expr {$tsat + $gap_delays * $delay + $gap_transitions * $transition + $gap_margin}]
-    set step [expr {min($longest_step, max($shortest_step, min($tsat, $quickest) / $ramp_steps))}]
+    set gap [expr {$gap_delays * $delay + $gap_transitions * $transition + $gap_margin}]
+    set step [expr {min($tsat / $input_steps, $quickest / $edge_steps)}]
+    set step [expr {min($longest_step, max($shortest_step, $step))}]
     dict create tsat $tsat gap $gap stop [expr {$rise_at + 2.0 * ($tsat + $gap)}] step $step
 }
 
+# Corners of the unit CLK ramp of a window, as time and level pairs. The times carry ten
+# digits, because the falling ramp starts some nanoseconds in and must keep its T_sat.
+proc ::irteb::kit::ramp {window} {
+    variable rise_at
+    set tsat [dict get $window tsat]
+    set high [expr {$rise_at + $tsat}]
+    set fall [expr {$high + [dict get $window gap]}]
+    join [lmap {time level} [list 0 0 $rise_at 0 $high 1 $fall 1 [expr {$fall + $tsat}] 0] {
+        list [format %.9e $time] $level
+    }]
+}
+
 proc ::irteb::kit::kit_value {tables name point} {
-    lindex [dict get $tables $name values] [dict get $point row] [dict get $point column]
+    set value [lindex [dict get $tables $name values] [dict get $point row] [dict get $point column]]
+    if {![string is double -strict $value] || !($value > 0)} {
+        fail "$name at row [dict get $point row], column [dict get $point column] is \"$value\", not a positive number"
+    }
+    return $value
 }
 
 # DECK
-# One session a clock gate and model set, looping over POINTS with alterparam, so that
-# the models load once. Each run echoes its index among POINTS.
+# One session a clock gate and model set, looping over POINTS with alter, so that the
+# deck and its models are parsed once. Each run echoes its index among POINTS.
 proc ::irteb::kit::grid_deck {cell header netlist points tables thresholds} {
     variable rise_at
     set spice ::irteb::drive::spice_value
@@ -100,8 +123,7 @@ proc ::irteb::kit::grid_deck {cell header netlist points tables thresholds} {
         set step [$spice [dict get $window step]]
         set fall_at [expr {$rise_at + [dict get $window tsat] + [dict get $window gap]}]
         lappend runs "* point $index: slew [$spice [dict get $point slew]], load [$spice [dict get $point load]]" \
-            "alterparam tclk=[$spice [dict get $window tsat]]" "alterparam gap=[$spice [dict get $window gap]]" \
-            "alterparam cload=[$spice [dict get $point load]]" reset \
+            "alter cload = [$spice [dict get $point load]]" "alter @vramp\[pwl\] = \[ [ramp $window] \]" \
             "tran $step [$spice [dict get $window stop]] 0 $step" \
             {*}[::irteb::drive::thresholds_lines $thresholds] \
             "meas tran dr trig v(clk) val=\$&vin_rise rise=1 targ v(gclk) val=\$&vout_rise rise=1" \
@@ -117,8 +139,7 @@ proc ::irteb::kit::grid_deck {cell header netlist points tables thresholds} {
     set first [window [lindex $points 0] $tables $thresholds]
     ::irteb::spice::template kit_grid [dict create \
         CELL $cell HEADER $header NETLIST $netlist \
-        FIRST_TSAT [$spice [dict get $first tsat]] FIRST_GAP [$spice [dict get $first gap]] \
-        FIRST_LOAD [$spice [dict get [lindex $points 0] load]] RISE_AT [$spice $rise_at] \
+        FIRST_RAMP [ramp $first] FIRST_LOAD [$spice [dict get [lindex $points 0] load]] \
         INSTANCE [string map {dut_0 gclk} [::irteb::drive::instance $cell dut $netlist]] \
         RUNS [join $runs \n]]
 }

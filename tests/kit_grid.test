@@ -48,25 +48,62 @@ test kit-grid-3 {a missing table fails} -body {
 
 # WINDOW
 # Point (1, 1): T_sat 100 ps / 0.6, larger delay 290 ps, transitions 70 and 95 ps. The gap
-# is T_sat + 1.5 * 290 + 5 * 95 + 100 ps, the step the shorter of T_sat and 70 ps over 50.
+# is 1.5 * 290 + 4 * 95 + 100 ps, the step the shorter of T_sat over 8 and 70 ps over 50.
 
 test kit-window-1 {a point's window by hand} -body {
     set point [lindex [::irteb::kit::grid_points [small_tables] here] 3]
     set window [::irteb::kit::window $point [small_tables] $thresholds]
     lmap name {tsat gap stop step} {format %.4f [expr {[dict get $window $name] * 1e12}]}
-} -result {166.6667 1176.6667 2886.6667 1.4000}
+} -result {166.6667 915.0000 2363.3333 1.4000}
 
-test kit-window-2 {the step stays within its least and greatest} -body {
-    set tables [small_tables]
-    dict set tables rise_transition values {{1e-15 6.0e-11} {4.0e-11 7.0e-9}}
-    dict set tables fall_transition values {{1e-15 9.0e-11} {5.5e-11 9.5e-9}}
-    dict set tables cell_rise index_1 {1e-11 1e-8}
-    foreach name {cell_fall rise_transition fall_transition} {
-        dict set tables $name index_1 {1e-11 1e-8}
+# One point with a CLK slew, delays and transitions in ps
+proc one_point {slew delay_rise delay_fall rise fall} {
+    set index [list index_1 [list [expr {$slew * 1e-12}]] index_2 {1e-14}]
+    set tables {}
+    foreach {name value} [list cell_rise $delay_rise cell_fall $delay_fall rise_transition $rise fall_transition $fall] {
+        dict set tables $name [dict merge $index [list values [list [list [expr {$value * 1e-12}]]]]]
     }
-    set points [::irteb::kit::grid_points $tables here]
-    lmap index {0 3} {format %.3f [expr {[dict get [::irteb::kit::window [lindex $points $index] $tables $thresholds] step] * 1e12}]}
-} -result {0.100 20.000}
+    return $tables
+}
+
+proc window_of {args} {
+    set tables [one_point {*}$args]
+    ::irteb::kit::window [lindex [::irteb::kit::grid_points $tables here] 0] $tables $::thresholds
+}
+
+proc step_of {args} {
+    format %.4f [expr {[dict get [window_of {*}$args] step] * 1e12}]
+}
+
+# A 12 ps slew is a T_sat of 20 ps, 2.5 ps over 8; a transition of 125 ps over 50 is the same.
+test kit-window-terms {the step follows the input ramp or the quicker edge, whichever is shorter, either edge quicker} -body {
+    list [step_of 12 100 100 123.75 300] [step_of 12 100 100 300 123.75] \
+        [step_of 12 100 100 126.25 300] [step_of 12 100 100 300 126.25]
+} -result {2.4750 2.4750 2.5000 2.5000}
+
+test kit-window-bounds {steps just past the least and greatest are held to them, steps just inside are not} -body {
+    list [step_of 1000 100 100 4.95 4.95] [step_of 1000 100 100 5.05 5.05] \
+        [step_of 1000 100 100 1010 1010] [step_of 1000 100 100 990 990] \
+        [step_of 97 100 100 5000 5000] [step_of 95 100 100 5000 5000]
+} -result {0.1000 0.1010 20.0000 19.8000 20.0000 19.7917}
+
+test kit-window-gap {the gap takes the larger delay and the larger transition, either edge larger} -body {
+    lmap case {{100 200 30 50} {200 100 50 30}} {
+        format %.1f [expr {[dict get [window_of 10 {*}$case] gap] * 1e12}]
+    }
+} -result {600.0 600.0}
+
+test kit-window-ramp {the corners of a window's unit CLK ramp by hand} -body {
+    ::irteb::kit::ramp {tsat 1e-10 gap 1e-9}
+} -result {0.000000000e+00 0 2.000000000e-10 0 3.000000000e-10 1 1.300000000e-09 1 1.400000000e-09 0}
+
+foreach {name value} {missing {} garbled 1.2x-10 zero 0.0} {
+    test kit-window-$name "a $name kit figure fails" -body {
+        set tables [one_point 10 100 100 30 50]
+        dict set tables fall_transition values [list [list $value]]
+        ::irteb::kit::window [lindex [::irteb::kit::grid_points $tables here] 0] $tables $thresholds
+    } -returnCodes error -result "fall_transition at row 0, column 0 is \"$value\", not a positive number"
+}
 
 # LOG
 
