@@ -10,29 +10,36 @@ namespace eval ::irteb::drive {
     variable default_slews {50e-12 250e-12}    ;# CLK input slews, 20% to 80%
 
     # TRANSIENT
-    variable rise_at 0.2e-9
-    # A 2 ps step moved delay and slew by under 0.05% against 1 ps in a trial on four nets
-    # at tt, 5 ps moved the fastest fall slew by 0.4% and 20 ps by 5%. The first pass only
-    # picks the pin capacitances for the second, and a few percent of slew moves those by
-    # a fraction of a percent, so it takes a 10 ps step. Later passes take a step of
-    # ramp_steps to the shortest output ramp of the batch that the pass before measured,
-    # within time_step and longest_step, because the slow nets with the long transients
-    # need no 2 ps step (Method, section Clock gates).
-    variable time_step 2e-12        ;# tstep and tmax, shortest
+    variable rise_at 20e-12
+    # Later passes hold tstep and tmax at ramp_steps to the shortest output ramp of the
+    # batch that the pass before measured, within time_step and longest_step. ngspice's
+    # meas reads a crossing off the straight line between two time points, and its own
+    # truncation-error control, even tightened, moved a slew by more than 0.1% on about
+    # as many points as this step takes (Method, section Clock gates).
+    variable time_step 1e-12        ;# shortest
     variable longest_step 5e-12
     variable ramp_steps 40
-    variable first_step 10e-12
+    # The first pass only picks the pin capacitances for the second, and has no measured
+    # ramp to size a step on, so ngspice sizes its steps from the truncation error up to
+    # first_longest. The default chgtol of 1e-14 C is more than the charge of a whole
+    # femtofarad pin at the rail, and left that control idle on these nets.
+    variable first_step 10e-12      ;# tstep
+    variable first_longest 100e-12  ;# tmax
+    variable first_options {chgtol=1e-18}
 
     # GAP AFTER EACH CLK EDGE
-    # First pass: the slowest input ramp plus 1 ns plus five time constants of the net's
-    # total capacitance behind this resistance, twice the output resistance of dlclkp_2 at
-    # ss in a trial run. Later passes: the slowest input ramp plus the driver delay plus
-    # two and a half output ramps that the pass before measured (an exponential tail is
-    # within 1% after 4.6 time constants, and T_sat is 2.3 of them), plus the margin. The
-    # deck checks that every driver pin has settled, so a gap that is too short stops the
-    # stage.
+    # Every input ramp of a deck gets its own gap: the ramp itself plus, on the first pass,
+    # 1 ns and five time constants of the net's total capacitance behind settle_ohms (twice
+    # the output resistance of dlclkp_2 at ss in a trial run), and on later passes the
+    # driver delay and settle_ramps output ramps that the pass before measured plus
+    # window_margin. An exponential tail is within 1% after 4.6 time constants, and T_sat
+    # is 2.3 of them. Batches are cut on the gap of the slowest ramp with settle_margin
+    # instead. The deck checks that every driver pin has settled, so a gap that is too
+    # short stops the stage.
     variable settle_ohms 10e3
-    variable settle_margin 0.2e-9
+    variable settle_margin 0.2e-9   ;# batches only
+    variable settle_ramps 2.5
+    variable window_margin 50e-12
     variable settled 0.01           ;# share of the swing left at the end of a gap
 
     # A deck of 17 nets (850 transistors) over a 1.9 ns gap took 87 s at ff, three times
@@ -123,16 +130,36 @@ proc ::irteb::drive::gap {batch tsats} {
     expr {$gap + [tcl::mathfunc::max {*}$tsats]}
 }
 
+# Gap after each CLK edge at every input ramp of TSATS, in their order
+proc ::irteb::drive::windows {batch tsats} {
+    variable settle_ohms
+    variable settle_ramps
+    variable window_margin
+    set need 0.0
+    foreach entry $batch {
+        set previous [dict get $entry previous]
+        if {![dict size $previous]} {
+            set need [expr {max($need, 1e-9 + 5.0 * $settle_ohms * [dict get $entry total])}]
+            continue
+        }
+        dict for {tsat last} $previous {
+            set need [expr {max($need, max([dict get $last rise delay], [dict get $last fall delay])
+                + $settle_ramps * max([dict get $last rise tsat], [dict get $last fall tsat]) + $window_margin)}]
+        }
+    }
+    lmap tsat $tsats {expr {$tsat + $need}}
+}
+
 # One deck a batch of nets, each placed twice: a rising copy with the rise pin
 # capacitances and a falling copy with the fall ones. A net's trees differ between input
 # ramps in their pin capacitances only, so the deck loads the models once and alters
-# those for each input ramp before its transient.
-proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-12}} {
+# those and the falling CLK edge for each input ramp before its transient. TIMING holds
+# tstep, tmax and the options line of every transient.
+proc ::irteb::drive::deck {corner thresholds batch tsats netlists timing} {
     variable rise_at
 
-    set gap [gap $batch $tsats]
-    set fall_at [expr {$rise_at + $gap}]
-    set stop [expr {$fall_at + $gap}]
+    set gaps [windows $batch $tsats]
+    set tstep [dict get $timing tstep]
 
     set includes {}
     set circuits {}
@@ -160,11 +187,11 @@ proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-
         lappend measures \
             "meas tran dr$index trig v(clk) val=\$&vin_rise rise=1 targ $r val=\$&vout_rise rise=1" \
             "meas tran sr$index trig $r val=\$&vlow_rise rise=1 targ $r val=\$&vhigh_rise rise=1" \
-            "meas tran hr$index find $r at=[spice_value $fall_at]" \
-            "meas tran hf$index find $f at=[spice_value $fall_at]" \
+            "meas tran hr$index find $r at=@FALL_AT@" \
+            "meas tran hf$index find $f at=@FALL_AT@" \
             "meas tran df$index trig v(clk) val=\$&vin_fall fall=1 targ $f val=\$&vout_fall fall=1" \
             "meas tran sf$index trig $f val=\$&vhigh_fall fall=1 targ $f val=\$&vlow_fall fall=1" \
-            "meas tran lf$index find $f at=[spice_value [expr {$stop - 2.0 * $time_step}]]" \
+            "meas tran lf$index find $f at=@END@" \
             "echo \"drive @RUN@ $index delay_rise \$&dr$index slew_rise \$&sr$index high_rise \$&hr$index high_fall \$&hf$index delay_fall \$&df$index slew_fall \$&sf$index low_fall \$&lf$index\""
     }
 
@@ -172,10 +199,12 @@ proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-
     set runs {}
     # Each run echoes its own position in the list, because ngspice prints a number back
     # with 6 digits and a T_sat would not match itself.
-    foreach tsat $tsats {
+    foreach tsat $tsats gap $gaps {
         set value [spice_value $tsat]
         set run [llength [lsearch -all $runs reset]]
-        lappend runs "alterparam tclk=$value"
+        set fall_at [expr {$rise_at + $gap}]
+        set stop [expr {$fall_at + $gap}]
+        lappend runs "alterparam tclk=$value" "alterparam tfall=[spice_value $fall_at]"
         set index 0
         foreach entry $batch {
             incr index
@@ -186,15 +215,17 @@ proc ::irteb::drive::deck {corner thresholds batch tsats netlists {time_step 2e-
                 }
             }
         }
-        lappend runs reset "tran [spice_value $time_step] [spice_value $stop] 0 [spice_value $time_step]" \
-            {*}[thresholds_lines $thresholds] {*}[string map [list @RUN@ $run] $measures] "destroy all"
+        set times [list @RUN@ $run @FALL_AT@ [spice_value $fall_at] @END@ [spice_value [expr {$stop - 2.0 * $tstep}]]]
+        lappend runs reset "tran [spice_value $tstep] [spice_value $stop] 0 [spice_value [dict get $timing tmax]]" \
+            {*}[thresholds_lines $thresholds] {*}[string map $times $measures] "destroy all"
     }
 
     ::irteb::spice::template drive [dict create \
         HEADER [::irteb::spice::header $corner] \
         NETLISTS [join $includes \n] \
         FIRST_TSAT [spice_value [lindex $tsats 0]] \
-        RISE_AT [spice_value $rise_at] FALL_AT [spice_value $fall_at] \
+        RISE_AT [spice_value $rise_at] FALL_AT [spice_value [expr {$rise_at + [lindex $gaps 0]}]] \
+        OPTIONS [dict get $timing options] \
         CIRCUITS [join $circuits \n] \
         SAVES [join $saves] \
         RUNS [join $runs \n]]
@@ -210,6 +241,18 @@ proc ::irteb::drive::thresholds_lines {thresholds} {
         }
     }
     return $lines
+}
+
+# Transient settings of one batch's deck on a pass
+proc ::irteb::drive::timing {pass batch} {
+    variable first_step
+    variable first_longest
+    variable first_options
+    if {$pass == 1} {
+        return [dict create tstep $first_step tmax $first_longest options ".options $first_options"]
+    }
+    set step [pass_step $batch]
+    dict create tstep $step tmax $step options ""
 }
 
 # Step of a later pass: the shortest output T_sat of the batch, either edge and every
@@ -235,7 +278,8 @@ proc ::irteb::drive::pass_step {batch} {
 # Cut the nets into batches of at most batch_transistors driver transistors, batch_nodes
 # linear nodes and batch_work transistor seconds, in order of the gap that each needs, and
 # start a new batch where a net needs more than gap_spread times the batch's first, so
-# that one slow net does not lengthen the transient of many fast ones.
+# that one slow net does not lengthen the transient of many fast ones. A net larger than a
+# batch runs in a deck of its own.
 proc ::irteb::drive::batches {entries counts} {
     variable batch_transistors
     variable batch_work
@@ -253,9 +297,6 @@ proc ::irteb::drive::batches {entries counts} {
         }
         set size [expr {2 * [dict get $counts [dict get $entry driver]]}]
         set linear [expr {2 * [llength [dict get $entry trees [dict get $entry first] parent]]}]
-        if {$size > $batch_transistors || $linear > $batch_nodes} {
-            fail [dict get $entry net] "$size transistors and $linear linear nodes do not fit one batch"
-        }
         if {[llength $current] && ($transistors + $size > $batch_transistors || $nodes + $linear > $batch_nodes
                 || $need > $gap_spread * $shortest || ($transistors + $size) * $need > $batch_work)} {
             set shortest $need
@@ -479,18 +520,16 @@ proc ::irteb::drive::pin_caps {loadcaps figures name refuse refused_name caps_na
 # Decks of one pass, run and judged. Returns the nets' figures, as measure gives them,
 # the peak ngspice memory and the number of decks.
 proc ::irteb::drive::run_pass {build pass entries counts corner thresholds inputs netlists} {
-    variable first_step
     set jobs {}
     set members {}
     set number 0
     foreach batch [batches $entries $counts] {
         set name "drive_p${pass}_[incr number]"
-        set step [expr {$pass == 1 ? $first_step : [pass_step $batch]}]
         set size 0
         foreach entry $batch {
             incr size [dict get $counts [dict get $entry driver]]
         }
-        lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists $step] outputs {} \
+        lappend jobs [dict create name $name deck [deck $corner $thresholds $batch $inputs $netlists [timing $pass $batch]] outputs {} \
             cost [expr {$size * [gap $batch $inputs]}]]
         dict set members $name $batch
     }

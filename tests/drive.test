@@ -124,6 +124,86 @@ test drive-gap-2 {after a pass the gap comes from the measured delays and ramps,
         [format %.1f [expr {[::irteb::drive::gap [list $second $first] {1e-10}] * 1e12}]]
 } -result {1250.0 1250.0}
 
+# WINDOWS AND STEPS
+
+proc measured {rise_delay rise_tsat fall_delay fall_tsat} {
+    dict create rise [dict create delay $rise_delay tsat $rise_tsat] fall [dict create delay $fall_delay tsat $fall_tsat]
+}
+
+test drive-window-1 {the first pass gives every input ramp its own gap after the slowest net, in either order} -body {
+    set fast [dict create total 10e-15 previous {}]
+    set slow [dict create total 50e-15 previous {}]
+    # 1 ns + 5 * 10 kohm * 50 fF = 3.5 ns, plus each ramp
+    list [lmap gap [::irteb::drive::windows [list $fast $slow] {1e-10 4e-10}] {format %.1f [expr {$gap * 1e12}]}] \
+        [lmap gap [::irteb::drive::windows [list $slow $fast] {1e-10 4e-10}] {format %.1f [expr {$gap * 1e12}]}]
+} -result {{3600.0 3900.0} {3600.0 3900.0}}
+
+test drive-window-2 {later gaps take the greatest delay and output ramp over nets, edges and measured ramps, in either order} -body {
+    # first: 200 + 2.5 * 300 + 50 on its second ramp; second: 400 + 2.5 * 100 + 50 on the rise
+    set first [dict create total 1e-12 previous [dict create 1e-10 [measured 1e-10 1e-10 1e-10 1e-10] 2e-10 [measured 1e-10 1e-10 2e-10 3e-10]]]
+    set turned [dict create total 1e-12 previous [dict create 2e-10 [dict get $first previous 2e-10] 1e-10 [dict get $first previous 1e-10]]]
+    set second [dict create total 1e-12 previous [dict create 1e-10 [measured 4e-10 1e-10 1e-10 0.5e-10]]]
+    set result {}
+    foreach batch [list [list $first $second] [list $second $turned]] {
+        lappend result [lmap gap [::irteb::drive::windows $batch {1e-10 2e-10}] {format %.1f [expr {$gap * 1e12}]}]
+    }
+    set result
+} -result {{1100.0 1200.0} {1100.0 1200.0}}
+
+test drive-window-3 {a net whose measured figures lack an edge fails} -body {
+    ::irteb::drive::windows [list [dict create total 1e-12 previous [dict create 1e-10 {rise {delay 1e-10 tsat 1e-10}}]]] {1e-10}
+} -returnCodes error -match glob -result {*fall*}
+
+proc stepped {args} {
+    set batch {}
+    foreach figures $args {
+        lappend batch [dict create net n[llength $batch] previous $figures]
+    }
+    format %.4f [expr {[::irteb::drive::pass_step $batch] * 1e12}]
+}
+
+test drive-step-1 {a later step is the shortest output ramp over 40, and 1 ps and 5 ps bound it just past each end} -body {
+    list [stepped [dict create 1e-10 [measured 1e-10 120e-12 1e-10 100e-12]]] \
+        [stepped [dict create 1e-10 [measured 1e-10 39.6e-12 1e-10 60e-12]]] \
+        [stepped [dict create 1e-10 [measured 1e-10 40.4e-12 1e-10 60e-12]]] \
+        [stepped [dict create 1e-10 [measured 1e-10 300e-12 1e-10 199.6e-12]]] \
+        [stepped [dict create 1e-10 [measured 1e-10 300e-12 1e-10 200.4e-12]]]
+} -result {2.5000 1.0000 1.0100 4.9900 5.0000}
+
+test drive-step-2 {the step follows the least output ramp over nets, edges and input ramps, in either order} -body {
+    set fast_fall [dict create 1e-10 [measured 1e-10 120e-12 1e-10 80e-12]]
+    set fast_rise [dict create 1e-10 [measured 1e-10 100e-12 1e-10 160e-12]]
+    set late [dict create 1e-10 [measured 1e-10 120e-12 1e-10 160e-12] 2e-10 [measured 1e-10 120e-12 1e-10 60e-12]]
+    list [stepped $fast_fall $fast_rise] [stepped $fast_rise $fast_fall] \
+        [stepped [dict get $fast_rise]] [stepped $late] [stepped [dict create 2e-10 [dict get $late 2e-10] 1e-10 [dict get $late 1e-10]]]
+} -result {2.0000 2.0000 2.5000 1.5000 1.5000}
+
+test drive-step-3 {a later pass without a measured ramp has no step and fails} -body {
+    ::irteb::drive::pass_step [list [dict create net lone previous {}]]
+} -returnCodes error -result {lone: no output ramp from the pass before, so no step}
+
+test drive-timing-1 {the first pass leaves its steps to the truncation error up to 100 ps, a later one holds its step} -body {
+    set batch [list [dict create net n previous [dict create 1e-10 [measured 1e-10 120e-12 1e-10 80e-12]]]]
+    list [::irteb::drive::timing 1 $batch] [::irteb::drive::timing 2 $batch]
+} -result {{tstep 10e-12 tmax 100e-12 options {.options chgtol=1e-18}} {tstep 2e-12 tmax 2e-12 options {}}}
+
+test drive-deck-1 {each input ramp gets its own falling edge, stop and settling times in the deck} -body {
+    set tech [::irteb::tech::load tt]
+    set file [case_path hand drive_one.net]
+    set netlists [file join $::root build netlists]
+    lassign [::irteb::drive::read_nets [list $file] $netlists] parsed
+    set refused {}
+    set entry [lindex [::irteb::drive::pass_entries $parsed $tech {} {1e-10 3e-10} {1e-10 3e-10} {} 0 refused] 0]
+    dict set entry previous [dict create 1e-10 [measured 1e-10 100e-12 1e-10 80e-12]]
+    # gap 100 + 2.5 * 100 + 50 = 400 ps plus the ramp, step 80 ps / 40: falls at 20 + 500 and 20 + 700 ps
+    set text [::irteb::drive::deck [dict get $tech corner] [dict get $tech thresholds] [list $entry] {1e-10 3e-10} $netlists \
+        [::irteb::drive::timing 2 [list $entry]]]
+    set first [::irteb::drive::deck [dict get $tech corner] [dict get $tech thresholds] [list $entry] {1e-10 3e-10} $netlists \
+        [::irteb::drive::timing 1 [list $entry]]]
+    list [regexp -all -inline -line {^(?:alterparam t\S+|tran .*|\.options.*)$} $text] \
+        [regexp -all -inline {at=\S+} $text] [regexp -all -inline -line {^(?:tran .*|\.options.*)$} $first]
+} -result {{{alterparam tclk=1.000000e-10} {alterparam tfall=5.200000e-10} {tran 2.000000e-12 1.020000e-09 0 2.000000e-12} {alterparam tclk=3.000000e-10} {alterparam tfall=7.200000e-10} {tran 2.000000e-12 1.420000e-09 0 2.000000e-12}} {at=5.200000e-10 at=5.200000e-10 at=1.016000e-09 at=7.200000e-10 at=7.200000e-10 at=1.416000e-09} {{.options chgtol=1e-18} {tran 1.000000e-11 1.020000e-09 0 1.000000e-10} {tran 1.000000e-11 1.420000e-09 0 1.000000e-10}}}
+
 test drive-batch-1 {batches hold at most 1000 driver transistors, smallest nets first} -body {
     set tree [dict create parent {-1 0}]
     set entries {}
@@ -137,10 +217,19 @@ test drive-batch-1 {batches hold at most 1000 driver transistors, smallest nets 
     lmap batch $batches {lmap entry $batch {dict get $entry net}}
 } -result {{b d} {c a}}
 
-test drive-batch-2 {a net that does not fit one batch fails} -body {
-    set tree [dict create parent {-1 0}]
-    ::irteb::drive::batches [list [dict create net big total 1e-15 driver cell first 0 trees [dict create 0 $tree] previous {}]] {cell 501}
-} -returnCodes error -result {big: 1002 transistors and 4 linear nodes do not fit one batch}
+test drive-batch-2 {a net over the node limit gets a batch of its own, in both orders beside small nets} -body {
+    set small [dict create parent {-1 0}]
+    set wide [dict create parent [lrepeat 2501 0]]
+    set entries {}
+    foreach net {a big b} tree [list $small $wide $small] total {1e-15 2e-15 3e-15} {
+        lappend entries [dict create net $net total $total driver cell first 0 trees [dict create 0 $tree] previous {}]
+    }
+    set result {}
+    foreach order [list $entries [lreverse $entries]] {
+        lappend result [lmap batch [::irteb::drive::batches $order {cell 25}] {lmap entry $batch {dict get $entry net}}]
+    }
+    set result
+} -result {{a big b} {a big b}}
 
 test drive-batch-3 {a net that needs more than 1.5 times the gap of its batch's first starts a new batch} -body {
     set tree [dict create parent {-1 0}]
