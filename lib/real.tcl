@@ -1,7 +1,17 @@
 namespace eval ::irteb::real {
     # TRANSIENT
+    # Each run of a deck takes one step (tstep and tmax): its CLK ramp over input_steps or
+    # the shortest output ramp of the deck's nets over output_steps, whichever is shorter,
+    # kept within time_step and longest_step. The output ramps are the drive stage's T_sat
+    # of each net at every input slew and edge, so a deck of slow nets is not held at the
+    # step of the fastest net of the study. A net without them holds its deck at time_step.
+    # The judged tails set longest_step, because the worst real-cell escape is read a few
+    # microvolts from the rail and moved by up to 9 ps at steps of 8 ps and more.
     variable rise_at 0.2e-9
-    variable time_step 2e-12        ;# tstep and tmax, as the drive stage
+    variable time_step 2e-12        ;# shortest step
+    variable longest_step 4e-12
+    variable input_steps 10
+    variable output_steps 40
     variable switch_time 20e-12     ;# edge of a held input that changes while CLK is high
 
     # GAP AFTER EACH CLK EDGE
@@ -28,6 +38,15 @@ namespace eval ::irteb::real {
     variable batch_nodes 5000
     variable batch_work 1.0e-6      ;# transistor seconds
     variable deck_cost 200e-9       ;# transistor seconds
+
+    # MEMORY
+    # Peak memory of a real-stage deck is about the base plus a share a transistor (Method,
+    # section Real stage). The ceiling lies above the largest net that a clock gate's
+    # max_capacitance allows with its wire, sdlclkp_4 at ff on about 120 flip-flops (4,200
+    # transistors, 2.3 GB), so that only a net no clock gate should drive is refused.
+    variable memory_base_mb 32.0
+    variable memory_per_transistor_mb 0.53
+    variable memory_ceiling_mb 3000.0
     variable columns 40             ;# vectors per wrdata file
 
     # TRANSISTOR-LEVEL LIMIT
@@ -152,7 +171,9 @@ proc ::irteb::real::prepare {build tech loadcaps files slews netlists {drive {}}
         }
         dict set parsed_nets $net $parsed
         set entry [net_entry $file $parsed $tech $netlists counts]
-        dict set entry need [net_need $parsed $tech $loadcaps [expr {[dict exists $drive $net] ? [dict get $drive $net] : {}}] $middle]
+        set figures [expr {[dict exists $drive $net] ? [dict get $drive $net] : {}}]
+        dict set entry ramp [shortest_ramp $net $figures]
+        dict set entry need [net_need $parsed $tech $loadcaps $figures $middle]
         lappend entries $entry
     }
 
@@ -235,6 +256,28 @@ proc ::irteb::real::net_need {parsed tech loadcaps drive middle} {
         }
     }
     return $need
+}
+
+# Shortest output T_sat of a net over every input slew and edge of the drive stage's
+# figures DRIVE, or an empty string without them
+proc ::irteb::real::shortest_ramp {net drive} {
+    if {![llength $drive]} {
+        return ""
+    }
+    set shortest Inf
+    dict for {input figures} [dict get $drive inputs] {
+        foreach edge {rise fall} {
+            set tsat [expr {[dict exists $figures $edge tsat] ? [dict get $figures $edge tsat] : ""}]
+            if {![string is double -strict $tsat] || !($tsat > 0) || $tsat == Inf} {
+                fail $net "the drive stage's $edge T_sat at input ramp $input is \"$tsat\", not a positive time"
+            }
+            set shortest [expr {min($shortest, $tsat)}]
+        }
+    }
+    if {$shortest == Inf} {
+        fail $net "no input ramp in the drive stage's figures"
+    }
+    return $shortest
 }
 
 # Figures of the real stage from the run folders of its decks

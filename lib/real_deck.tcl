@@ -26,7 +26,8 @@ proc ::irteb::real::deck {corner thresholds batch tsats} {
     foreach entry $batch {
         set parts [net_parts $parts $entry [incr index] $times]
     }
-    lassign [run_lines $thresholds $tsats [dict get $parts vectors] [dict get $parts measures] [dict get $times stop]] runs outputs
+    set steps [lmap tsat $tsats {run_step $batch $tsat}]
+    lassign [run_lines $thresholds $tsats [dict get $parts vectors] [dict get $parts measures] [dict get $times stop] $steps] runs outputs
 
     set text [::irteb::spice::template real [dict create \
         HEADER [::irteb::spice::header $corner] \
@@ -37,7 +38,24 @@ proc ::irteb::real::deck {corner thresholds batch tsats} {
         CIRCUITS [join [dict get $parts circuits] \n] \
         SAVES [join [dict get $parts vectors]] \
         RUNS [join $runs \n]]]
-    return [dict create text $text outputs $outputs fall_at [dict get $times fall_at] stop [dict get $times stop]]
+    return [dict create text $text outputs $outputs fall_at [dict get $times fall_at] stop [dict get $times stop] steps $steps]
+}
+
+# Step of one run: its CLK ramp TSAT over input_steps or the shortest output ramp of the
+# batch over output_steps, whichever is shorter, kept within time_step and longest_step
+proc ::irteb::real::run_step {batch tsat} {
+    variable time_step
+    variable longest_step
+    variable input_steps
+    variable output_steps
+    set step [expr {$tsat / $input_steps}]
+    foreach entry $batch {
+        if {![dict exists $entry ramp] || [dict get $entry ramp] eq ""} {
+            return $time_step
+        }
+        set step [expr {min($step, [dict get $entry ramp] / $output_steps)}]
+    }
+    expr {min($longest_step, max($time_step, $step))}
 }
 
 # Append a value to the list under KEY of PARTS unless it is there already
@@ -124,17 +142,17 @@ proc ::irteb::real::hold_sources {cell switch_at} {
     return $lines
 }
 
-# Control lines of every input ramp, each writing its vectors, and the wrdata files of each
-proc ::irteb::real::run_lines {thresholds tsats vectors measures stop} {
-    variable time_step
+# Control lines of every input ramp, each with its own step from STEPS and writing its
+# vectors, and the wrdata files of each
+proc ::irteb::real::run_lines {thresholds tsats vectors measures stop steps} {
     variable columns
     set runs {}
     set outputs {}
     set run 0
-    foreach tsat $tsats {
+    foreach tsat $tsats step $steps {
         incr run
         lappend runs "alterparam tclk=[spice_value $tsat]" reset \
-            "tran [spice_value $time_step] [spice_value $stop] 0 [spice_value $time_step]" \
+            "tran [spice_value $step] [spice_value $stop] 0 [spice_value $step]" \
             {*}[::irteb::drive::thresholds_lines $thresholds] {*}[string map [list @RUN@ $run] $measures]
         set files {}
         for {set first 0} {$first < [llength $vectors]} {incr first $columns} {
@@ -161,23 +179,40 @@ proc ::irteb::real::settle_need {tree edge delay tsat} {
     expr {$settle_share * ($delay + $longest) + $settle_margin}
 }
 
+# Memory of a deck with this many transistors, in MB
+proc ::irteb::real::memory_mb {transistors} {
+    variable memory_base_mb
+    variable memory_per_transistor_mb
+    expr {$memory_base_mb + $memory_per_transistor_mb * $transistors}
+}
+
 # Cut the nets, in order of the time that they need, into batches of at most
 # batch_transistors transistors, batch_nodes tree nodes and, with more than one net,
 # batch_work transistor seconds. The cut minimizes the sum over batches of transistors
 # times the batch's longest need plus deck_cost, so that a slow net does not hold many
-# fast ones.
+# fast ones. A net larger than a batch runs in a deck of its own. A net whose deck
+# would pass memory_ceiling_mb is refused before any deck is written.
 proc ::irteb::real::batches {entries} {
     variable batch_transistors
     variable batch_nodes
     variable batch_work
     variable deck_cost
+    variable memory_ceiling_mb
     set sorted [lsort -real -index 1 [lmap entry $entries {list $entry [dict get $entry need]}]]
-    set entries [lmap pair $sorted {lindex $pair 0}]
-    foreach entry $entries {
+    set entries {}
+    set alone {}
+    foreach pair $sorted {
+        set entry [lindex $pair 0]
         set size [dict get $entry transistors]
-        set linear [llength [dict get $entry tree parent]]
-        if {$size > $batch_transistors || $linear > $batch_nodes} {
-            fail [dict get $entry net] "$size transistors and $linear tree nodes do not fit one batch"
+        set estimate [memory_mb $size]
+        if {$estimate > $memory_ceiling_mb} {
+            fail [dict get $entry net] [format "%d transistors need about %.0f MB in one deck, past the ceiling of %.0f MB" \
+                $size $estimate $memory_ceiling_mb]
+        }
+        if {$size > $batch_transistors || [llength [dict get $entry tree parent]] > $batch_nodes} {
+            lappend alone [list $entry]
+        } else {
+            lappend entries $entry
         }
     }
 
@@ -212,5 +247,5 @@ proc ::irteb::real::batches {entries} {
     for {set k $count} {$k > 0} {set k [lindex $start $k]} {
         set batches [linsert $batches 0 [lrange $entries [lindex $start $k] $k-1]]
     }
-    return $batches
+    concat $batches $alone
 }

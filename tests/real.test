@@ -294,9 +294,25 @@ test real-batch-4 {nets past batch_work together take a deck each, and one net p
     set result
 } -result {{{a b} huge} {a b huge}}
 
-test real-batch-3 {a net that does not fit one batch fails} -body {
-    ::irteb::real::batches [list [entry big 1001 1e-9]]
-} -returnCodes error -result {big: 1001 transistors and 3 tree nodes do not fit one batch}
+test real-batch-3 {a net over the transistor limit gets a batch of its own, in both orders beside small nets} -body {
+    set entries [list [entry small1 100 1e-9] [entry big 1001 1e-9] [entry small2 100 1e-9]]
+    set result {}
+    foreach order [list $entries [lreverse $entries]] {
+        lappend result [lsort [lmap batch [::irteb::real::batches $order] {lsort [lmap item $batch {dict get $item net}]}]]
+    }
+    set result
+} -result {{big {small1 small2}} {big {small1 small2}}}
+
+test real-batch-5 {a net over the node limit gets a batch of its own} -body {
+    set wide [dict create net wide transistors 50 need 1e-9 tree [dict create parent [lrepeat 5001 0]]]
+    lsort [lmap batch [::irteb::real::batches [list [entry small 50 1e-9] $wide]] {lsort [lmap item $batch {dict get $item net}]}]
+} -result {small wide}
+
+test real-batch-6 {a net whose deck would pass the memory ceiling is refused by name before any deck} -body {
+    # 32 + 0.53 * 5600 = 3,000 MB, and one transistor more passes the ceiling
+    set inside [llength [::irteb::real::batches [list [entry comb 5600 1e-9]]]]
+    list $inside [catch {::irteb::real::batches [list [entry small 100 1e-9] [entry comb 5601 1e-9]]} message] $message
+} -result {1 1 {comb: 5601 transistors need about 3001 MB in one deck, past the ceiling of 3000 MB}}
 
 # DECK
 
@@ -333,6 +349,66 @@ test real-deck-2 {a held pair of levels is one switching source while CLK is hig
     # the gap is 1.1 ns, so CLK is high from 0.3 to 1.3 ns and DE falls at 0.75 ns
     list [regexp -all -inline -line {^Vhold.*$} $text] [regexp -all -line {^xn1_l\d .* hold_10 } $text]
 } -result {{{Vhold_10 hold_10 0 pwl(0 {vdd} {7.500000e-10+tclk} {vdd} {7.700000e-10+tclk} 0)}} 2}
+
+# STEP
+
+proc ramped {net ramp} {
+    dict create net $net ramp $ramp
+}
+
+proc steps_ps {batch tsats} {
+    lmap tsat $tsats {format %.4f [expr {[::irteb::real::run_step $batch $tsat] * 1e12}]}
+}
+
+test real-step-1 {a run's step is its CLK ramp over 10 or the output ramp over 40, kept within 2 ps and 4 ps} -body {
+    list [steps_ps [list [ramped a 79.9e-12]] 1e-9] [steps_ps [list [ramped a 80.1e-12]] 1e-9] \
+        [steps_ps [list [ramped a 1e-9]] {39e-12 41e-12}] [steps_ps [list [ramped a 159e-12]] 1e-9] \
+        [steps_ps [list [ramped a 161e-12]] 1e-9] [steps_ps [list [ramped a 1e-9]] 19.9e-12] \
+        [steps_ps [list [ramped a 100e-12]] 30e-12] [steps_ps [list [ramped a 140e-12]] 40e-12]
+} -result {2.0000 2.0025 {3.9000 4.0000} 3.9750 4.0000 2.0000 2.5000 3.5000}
+
+test real-step-2 {the shortest output ramp of a batch sets its step, in both orders} -body {
+    set batch [list [ramped slow 140e-12] [ramped fast 120e-12]]
+    list [steps_ps $batch 1e-9] [steps_ps [lreverse $batch] 1e-9]
+} -result {3.0000 3.0000}
+
+test real-step-3 {a net without the drive stage's figures holds its batch at 2 ps, first or last} -body {
+    set batch [list [ramped slow 140e-12] [ramped none ""] [dict create net bare]]
+    list [steps_ps $batch 1e-9] [steps_ps [lreverse $batch] 1e-9] [steps_ps [lrange $batch 0 0] 1e-9]
+} -result {2.0000 2.0000 3.5000}
+
+test real-ramp-1 {a net's shortest output ramp is taken over edges and input ramps, in both orders} -body {
+    set first {rise {tsat 300e-12} fall {tsat 100e-12}}
+    set second {rise {tsat 90e-12} fall {tsat 200e-12}}
+    list [::irteb::real::shortest_ramp n [dict create inputs [dict create 1e-10 $first 5e-10 $second]]] \
+        [::irteb::real::shortest_ramp n [dict create inputs [dict create 1e-10 $second 5e-10 $first]]] \
+        [::irteb::real::shortest_ramp n [dict create inputs [dict create 1e-10 {rise {tsat 1e-10} fall {tsat 2e-10}}]]] \
+        [::irteb::real::shortest_ramp n [dict create inputs [dict create 1e-10 {rise {tsat 2e-10} fall {tsat 1e-10}}]]] \
+        [::irteb::real::shortest_ramp n {}]
+} -result {9e-11 9e-11 1e-10 1e-10 {}}
+
+foreach {name inputs pattern} {
+    missing {1e-10 {rise {tsat 1e-10} fall {delay 2e-10}}} {n: the drive stage's fall T_sat at input ramp 1e-10 is "", not a positive time}
+    garbled {1e-10 {rise {tsat 1x-10} fall {tsat 2e-10}}} {n: the drive stage's rise T_sat at input ramp 1e-10 is "1x-10", not a positive time}
+    zero {1e-10 {rise {tsat 0.0} fall {tsat 2e-10}}} {n: the drive stage's rise T_sat at input ramp 1e-10 is "0.0", not a positive time}
+    none {} {n: no input ramp in the drive stage's figures}
+} {
+    test real-ramp-$name "a $name output ramp of the drive stage fails with the net" -body {
+        ::irteb::real::shortest_ramp n [dict create inputs $inputs]
+    } -returnCodes error -result $pattern
+}
+
+test real-deck-3 {each input ramp of a deck runs with its own step} -body {
+    set tech [::irteb::tech::load tt]
+    set parsed [::irteb::rctree::parse [case_path hand real_one.net]]
+    set zero {sky130_fd_sc_hd__dfrtp_2/CLK {rise 0.0 fall 0.0} sky130_fd_sc_hd__dlxtp_1/GATE {rise 0.0 fall 0.0}}
+    set tree [::irteb::rctree::build $parsed $tech $zero]
+    set sources [::irteb::real::sources [file join $::root build netlists] {sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1}]
+    set entry [dict create net real_one driver sky130_fd_sc_hd__dlclkp_2 tree $tree loads [lrange [dict get $tree outputs] 0 1] \
+        sources $sources need 1e-9 transistors 70 ramp 140e-12]
+    set deck [::irteb::real::deck [dict get $tech corner] $kit_thresholds [list $entry] {30e-12 500e-12}]
+    regexp -all -inline -line {^tran .*$} [dict get $deck text]
+} -result {{tran 3.000000e-12 3.200000e-09 0 3.000000e-12} {tran 3.500000e-12 3.200000e-09 0 3.500000e-12}}
 
 # SECOND SIMULATION
 # The test's own deck puts dlclkp_2 on the two branches of real_one with the real
