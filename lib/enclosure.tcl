@@ -90,37 +90,48 @@ proc ::irteb::enclosure::decks {entries tag} {
     variable step_at
     variable max_step
 
-    set timed [lsort -real -index 0 [lmap entry $entries {list [stop_time $entry] $entry}]]
-    set batches {}
-    set current {}
-    set nodes 0
-    set step $max_step
-    foreach pair $timed {
-        lassign $pair stop entry
-        set size [expr {2 * [llength [dict get $entry tree parent]]}]
-        if {$size > $batch_nodes} {
-            error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes" {} {IRTEB NETFILE}
-        }
-        set entry_step [step_of $entry]
-        set work [expr {($nodes + $size) * 1.2 * $stop / min($step, $entry_step)}]
-        if {[llength $current] && ($nodes + $size > $batch_nodes || $work > $batch_work)} {
-            lappend batches $current
-            set current {}
-            set nodes 0
-            set step $max_step
-        }
-        lappend current $entry
-        incr nodes $size
-        set step [expr {min($step, $entry_step)}]
+    # Steps and ramps are batched apart, so that a bench that runs the steps alone writes
+    # the same step decks and, under IRTEB_SHARED, takes their runs.
+    set parts [dict create step {} ramp {}]
+    foreach entry $entries {
+        set part [expr {[dict get $entry tsat rise] == 0 && [dict get $entry tsat fall] == 0 ? "step" : "ramp"}]
+        dict lappend parts $part $entry
     }
-    if {[llength $current]} {
-        lappend batches $current
+    set batches {}
+    dict for {part chosen} $parts {
+        set timed [lsort -real -index 0 [lmap entry $chosen {list [stop_time $entry] $entry}]]
+        set current {}
+        set nodes 0
+        set step $max_step
+        foreach pair $timed {
+            lassign $pair stop entry
+            set size [expr {2 * [llength [dict get $entry tree parent]]}]
+            if {$size > $batch_nodes} {
+                error "[dict get $entry tree path]: $size linear nodes do not fit one deck of $batch_nodes" {} {IRTEB NETFILE}
+            }
+            set entry_step [step_of $entry]
+            set work [expr {($nodes + $size) * 1.2 * $stop / min($step, $entry_step)}]
+            if {[llength $current] && ($nodes + $size > $batch_nodes || $work > $batch_work)} {
+                lappend batches [list $part $current]
+                set current {}
+                set nodes 0
+                set step $max_step
+            }
+            lappend current $entry
+            incr nodes $size
+            set step [expr {min($step, $entry_step)}]
+        }
+        if {[llength $current]} {
+            lappend batches [list $part $current]
+        }
     }
 
     set jobs {}
-    set number 0
-    foreach batch $batches {
-        incr number
+    set numbers [dict create step 0 ramp 0]
+    foreach pair $batches {
+        lassign $pair part batch
+        dict incr numbers $part
+        set number [dict get $numbers $part]
         set circuits {}
         set vectors {}
         set waves {}
@@ -156,7 +167,7 @@ proc ::irteb::enclosure::decks {entries tag} {
         set text [::irteb::spice::template linear [dict create \
             CIRCUITS [join $circuits \n] \
             TMAX [spice_value $step] STOP [spice_value [expr {$step_at + 1.2 * $stop}]] WRITES [join $writes \n]]]
-        lappend jobs [dict create name "${tag}_$number" deck $text outputs $outputs waves $waves \
+        lappend jobs [dict create name "${tag}_${part}_$number" deck $text outputs $outputs waves $waves \
             cost [expr {$nodes_in_deck * $stop / $step}]]
     }
     return $jobs
@@ -206,104 +217,38 @@ proc ::irteb::enclosure::judge {values times levels {tsat 0}} {
 # Samples are taken in blocks. Both bounds are nondecreasing in time, so a block whose
 # lowest level is at or above the lower bound at its last time less the shift, and whose
 # highest level is at or below the upper bound at its first time plus the shift, lies
-# inside the widened band at every sample. Any other block is tested sample by sample.
-# The worst distance is found by branch and bound on the same order: with D the worst
-# distance found so far, a block cannot hold a worse sample when the lower bound at its
-# last time less D is below its lowest level plus the floor and the upper bound at its
-# first time plus D is at or above its highest level less the floor. Only samples that
-# fail this test are inverted. Every figure is therefore the one that testing and
-# inverting every sample would give. Tightened and original values are compared at the
-# block's shifted end times.
+# inside the widened band at every sample. Any other block goes to classify. The worst
+# distance is found by branch and bound on the same order (worst, search). Every figure
+# is the one that testing and inverting every sample would give. Tightened and original
+# values are compared at each block's shifted end times (looser).
 proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
-    variable shift
-    variable floor
-    variable block
-    variable seeds
     set td [dict get $values td]
     set tr [dict get $values tr]
-    # A mesh has the original band alone, and its tightened figures are the original ones.
-    set mesh [expr {[dict exists $values mesh] && [dict get $values mesh]}]
-    set bands [dict create original [dict get $values tp]]
-    if {!$mesh} {
-        dict set bands tightened [dict get $values tpi]
-    }
-    dict for {band tc} $bands {
-        ::irteb::bounds::check $td $tr $tc
-    }
-    set count [llength $times]
-
-    # BLOCKS
-    set spans {}
-    for {set first 0} {$first < $count} {incr first $block} {
-        set last [expr {min($first + $block, $count) - 1}]
-        set low Inf
-        set high -Inf
-        foreach level [lrange $levels $first $last] {
-            if {$level < $low} {
-                set low $level
-            }
-            if {$level > $high} {
-                set high $level
-            }
-        }
-        lappend spans [list $first $last $low $high]
-    }
+    set bands [bands $values]
+    set spans [blocks $levels]
 
     # WIDENED BAND
     set floored 0
     set outside 0
+    set edges {}
+    dict for {band tc} $bands {
+        dict set edges $band [block_edges $td $tr $tc $tsat $times $spans]
+        lassign [band_counts $td $tr $tc $tsat $times $levels $spans [dict get $edges $band]] more_floored more_outside
+        incr floored $more_floored
+        incr outside $more_outside
+    }
+    set mesh [expr {![dict exists $bands tightened]}]
     set looser 0.0
-    foreach span $spans {
-        lassign $span first last low high
-        set early [expr {[lindex $times $last] - $shift}]
-        set late [expr {[lindex $times $first] + $shift}]
-        set edges {}
-        dict for {band tc} $bands {
-            set lower [::irteb::bounds::response lower $td $tr $tc $tsat $early]
-            set upper [::irteb::bounds::response upper $td $tr $tc $tsat $late]
-            lappend edges $lower $upper
-            if {$low >= $lower && $high <= $upper} {
-                continue
-            }
-            lassign [classify $td $tr $tc $tsat $times $levels $first $last $low $high] more_floored more_outside
-            incr floored $more_floored
-            incr outside $more_outside
-        }
-
-        # Tightened values outside the original ones, converted to a time. A bound is at
-        # most 1, so a value that rounds to 1 or above has no crossing time and is left.
-        if {$mesh} {
-            continue
-        }
-        lassign $edges low_original high_original low_tightened high_tightened
-        if {$low_tightened < $low_original && $low_original < 1.0} {
-            set reach [::irteb::bounds::invert lower $td $tr [dict get $bands tightened] $tsat $low_original]
-            set looser [expr {max($looser, $reach - $early)}]
-        }
-        if {$high_tightened > $high_original && $high_tightened < 1.0} {
-            set reach [::irteb::bounds::invert upper $td $tr [dict get $bands original] $tsat $high_tightened]
-            set looser [expr {max($looser, $reach - $late)}]
-        }
+    if {!$mesh} {
+        set looser [looser $td $tr $bands $tsat $times $spans $edges]
     }
 
     # WORST DISTANCE
     # The level of the worst sample is kept beside its distance, so that a tail can be told
     # from an edge.
-    set result [dict create floored $floored outside $outside looser $looser samples $count]
+    set result [dict create floored $floored outside $outside looser $looser samples [llength $times]]
     dict for {band tc} $bands {
-        set worst [list -Inf -1]
-        set stride [expr {max(1, $count / $seeds)}]
-        for {set k 0} {$k < $count} {incr k $stride} {
-            set here [distance $td $tr $tc [lindex $times $k] [lindex $levels $k] $tsat]
-            if {$here > [lindex $worst 0]} {
-                set worst [list $here $k]
-            }
-        }
-        foreach span $spans {
-            lassign $span first last low high
-            set worst [search $td $tr $tc $tsat $times $levels $first $last $low $high $worst]
-        }
-        lassign $worst distance at
+        lassign [worst $td $tr $tc $tsat $times $levels $spans] distance at
         if {$distance == -Inf} {
             error "no sample of the waveform was judged against the $band band" {} {IRTEB JUDGE}
         }
@@ -317,59 +262,178 @@ proc ::irteb::enclosure::judge_samples {values times levels {tsat 0}} {
     return $result
 }
 
-# The lower bound at a run's start and end times less offset, the upper bound at them plus
-# offset, and the steepest slope of each ramp bound over those times (0 for a step, which
-# has no such limit and is never held to a line).
-proc ::irteb::enclosure::run_ends {td tr tc tsat start end offset} {
-    set ends [list \
-        [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $offset}]] \
-        [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $offset}]] \
-        [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $offset}]] \
-        [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $offset}]]]
-    if {$tsat > 0} {
-        lappend ends [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $offset}]]
-            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $offset - $tsat}]]) / $tsat}]
-        lappend ends [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $offset}]]
-            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $offset - $tsat}]]) / $tsat}]
-    } else {
-        lappend ends 0.0 0.0
+# Time constant of each band after its order is checked. A mesh has the original band
+# alone, and its tightened figures are the original ones.
+proc ::irteb::enclosure::bands {values} {
+    set td [dict get $values td]
+    set tr [dict get $values tr]
+    set bands [dict create original [dict get $values tp]]
+    if {!([dict exists $values mesh] && [dict get $values mesh])} {
+        dict set bands tightened [dict get $values tpi]
     }
-    return $ends
+    dict for {band tc} $bands {
+        ::irteb::bounds::check $td $tr $tc
+    }
+    return $bands
 }
 
-# Floored and outside samples among samples first to last against one band. A run whose
-# every sample lies below the lower bound by less than the floor and inside the upper one
-# (or the mirror of that) is decided from the bounds at its two ends, because both bounds
-# are nondecreasing. Otherwise a ramp bound is held to a straight line from one end of
-# the run: the ramp bound's slope is (step(t) - step(t - tsat)) / tsat, so over the run it
-# is at most the step bound's rise across the run's ends, over tsat. A sample on the
-# right side of that line is inside on that side; only the others are tested against the
-# bound itself.
-proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low high} {
+# First and last index, lowest and highest level of each block of samples
+proc ::irteb::enclosure::blocks {levels} {
+    variable block
+    set count [llength $levels]
+    set spans {}
+    for {set first 0} {$first < $count} {incr first $block} {
+        set last [expr {min($first + $block, $count) - 1}]
+        set sorted [lsort -real [lrange $levels $first $last]]
+        lappend spans [list $first $last [lindex $sorted 0] [lindex $sorted end]]
+    }
+    return $spans
+}
+
+# The lower bound at each block's last time less the shift and the upper bound at its
+# first time plus the shift
+proc ::irteb::enclosure::block_edges {td tr tc tsat times spans} {
+    variable shift
+    lmap span $spans {
+        lassign $span first last
+        list [::irteb::bounds::response lower $td $tr $tc $tsat [expr {[lindex $times $last] - $shift}]] \
+            [::irteb::bounds::response upper $td $tr $tc $tsat [expr {[lindex $times $first] + $shift}]]
+    }
+}
+
+# Floored and outside samples against one band. A block inside the band at its ends is
+# passed, and every other block goes to classify.
+proc ::irteb::enclosure::band_counts {td tr tc tsat times levels spans edges} {
+    set floored 0
+    set outside 0
+    foreach span $spans edge $edges {
+        lassign $span first last low high
+        lassign $edge lower upper
+        if {$low >= $lower && $high <= $upper} {
+            continue
+        }
+        lassign [classify $td $tr $tc $tsat $times $levels $first $last $low $high $edge] more_floored more_outside
+        incr floored $more_floored
+        incr outside $more_outside
+    }
+    list $floored $outside
+}
+
+# Whether every sample of a run lies below the lower bound by less than the floor and
+# inside the upper one, or the mirror of that, given each bound at the run's start and
+# end (lower_start lower_end upper_start upper_end, shifted) and its lowest and highest
+# level. Both bounds are nondecreasing, so the bounds at the run's two ends decide it.
+proc ::irteb::enclosure::floored_run {ends low high} {
+    variable floor
+    lassign $ends lower_start lower_end upper_start upper_end
+    set lower_inside [expr {$low >= $lower_end}]
+    set upper_inside [expr {$high <= $upper_start}]
+    set below_floored [expr {$high < $lower_start && $low >= $lower_end - $floor}]
+    set above_floored [expr {$low > $upper_end && $high <= $upper_start + $floor}]
+    expr {($below_floored && $upper_inside) || ($above_floored && $lower_inside)}
+}
+
+# Greatest time by which the tightened band lies outside the original one at the blocks'
+# shifted end times. A bound is at most 1, so a value that rounds to 1 or above has no
+# crossing time and is left.
+proc ::irteb::enclosure::looser {td tr bands tsat times spans edges} {
+    variable shift
+    set original [dict get $bands original]
+    set tightened [dict get $bands tightened]
+    set looser 0.0
+    foreach span $spans old [dict get $edges original] new [dict get $edges tightened] {
+        lassign $span first last
+        lassign $old low_original high_original
+        lassign $new low_tightened high_tightened
+        if {$low_tightened < $low_original && $low_original < 1.0} {
+            set reach [::irteb::bounds::invert lower $td $tr $tightened $tsat $low_original]
+            set looser [expr {max($looser, $reach - ([lindex $times $last] - $shift))}]
+        }
+        if {$high_tightened > $high_original && $high_tightened < 1.0} {
+            set reach [::irteb::bounds::invert upper $td $tr $original $tsat $high_tightened]
+            set looser [expr {max($looser, $reach - ([lindex $times $first] + $shift))}]
+        }
+    }
+    return $looser
+}
+
+# Worst distance from one band and the index of its sample: a few seeds spread over the
+# waveform first, so that the search starts from a fair bound, then every block in order.
+proc ::irteb::enclosure::worst {td tr tc tsat times levels spans} {
+    variable seeds
+    set count [llength $times]
+    set best [list -Inf -1]
+    set stride [expr {max(1, $count / $seeds)}]
+    for {set k 0} {$k < $count} {incr k $stride} {
+        set here [distance $td $tr $tc [lindex $times $k] [lindex $levels $k] $tsat]
+        if {$here > [lindex $best 0]} {
+            set best [list $here $k]
+        }
+    }
+    foreach span $spans {
+        set best [search $td $tr $tc $tsat $times $levels {*}$span $best $stride]
+    }
+    return $best
+}
+
+# The steepest slope of each ramp bound over a run from start to end, the lower bound's
+# taken at those times less offset and the upper bound's at them plus offset: a ramp
+# bound's slope is (step(t) - step(t - tsat)) / tsat, so over the run it is at most the
+# step bound's rise from the run's start less tsat to its end, over tsat. A step has no
+# such limit, is given 0 and is never held to a line.
+proc ::irteb::enclosure::slopes {td tr tc tsat start end offset} {
+    if {$tsat == 0} {
+        return {0.0 0.0}
+    }
+    list [expr {([::irteb::bounds::lower $td $tr $tc [expr {$end - $offset}]]
+            - [::irteb::bounds::lower $td $tr $tc [expr {$start - $offset - $tsat}]]) / $tsat}] \
+        [expr {([::irteb::bounds::upper $td $tr $tc [expr {$end + $offset}]]
+            - [::irteb::bounds::upper $td $tr $tc [expr {$start + $offset - $tsat}]]) / $tsat}]
+}
+
+# Floored and outside samples among samples first to last against one band, given the
+# run's edge from block_edges. A run whose every sample lies below the lower bound by less
+# than the floor and inside the upper one (or the mirror of that) is decided from the
+# bounds at its two ends, because both bounds are nondecreasing. Otherwise a ramp bound is
+# held to a straight line from one end of the run (slopes). A sample on the right side of
+# that line is inside on that side. The lines are taken for the whole run in one lmap, and
+# only the samples that they leave are tested against the bound itself.
+proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low high edge} {
     variable shift
     variable floor
     variable rounding
     set count [expr {$last - $first + 1}]
     set start [lindex $times $first]
     set end [lindex $times $last]
-    lassign [run_ends $td $tr $tc $tsat $start $end $shift] lower_start lower_end upper_start upper_end lower_slope upper_slope
+    lassign $edge lower_end upper_start
+    set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $shift}]]
+    set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $shift}]]
+    if {[floored_run [list $lower_start $lower_end $upper_start $upper_end] $low $high]} {
+        return [list $count 0]
+    }
+    lassign [slopes $td $tr $tc $tsat $start $end $shift] lower_slope upper_slope
     set lower_inside [expr {$low >= $lower_end}]
     set upper_inside [expr {$high <= $upper_start}]
-    set below_floored [expr {$high < $lower_start && $low >= $lower_end - $floor}]
-    set above_floored [expr {$low > $upper_end && $high <= $upper_start + $floor}]
-    if {($below_floored && $upper_inside) || ($above_floored && $lower_inside)} {
-        return [list $count 0]
+
+    # SAMPLES LEFT BY THE LINES
+    if {$tsat > 0} {
+        set decided [lmap time [lrange $times $first $last] level [lrange $levels $first $last] {
+            expr {($lower_inside || $level >= $lower_start + $lower_slope * ($time - $start) + $rounding)
+                && ($upper_inside || $level <= $upper_end - $upper_slope * ($end - $time) - $rounding)}
+        }]
+        set left [lmap index [lsearch -all -exact $decided 0] {expr {$first + $index}}]
+    } else {
+        set left {}
+        for {set k $first} {$k <= $last} {incr k} {
+            lappend left $k
+        }
     }
 
     set floored 0
     set outside 0
-    for {set k $first} {$k <= $last} {incr k} {
+    foreach k $left {
         set time [lindex $times $k]
         set level [lindex $levels $k]
-        if {$tsat > 0 && ($lower_inside || $level >= $lower_start + $lower_slope * ($time - $start) + $rounding)
-                && ($upper_inside || $level <= $upper_end - $upper_slope * ($end - $time) - $rounding)} {
-            continue
-        }
         set lower [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$time - $shift}]]
         set upper [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $shift}]]
         if {$level < $lower || $level > $upper} {
@@ -384,14 +448,21 @@ proc ::irteb::enclosure::classify {td tr tc tsat times levels first last low hig
 }
 
 # Worst distance after the samples first to last are searched, given the worst found so
-# far. The run is passed over when no sample in it can lie farther from the band: with
-# the worst distance D, a sample cannot lie farther when the lower bound at its time less
-# D is below its level plus the floor and the upper bound at its time plus D is at or
-# above its level less the floor. That is tested for the whole run from its ends, then
-# for each sample against straight lines that a ramp bound cannot cross within the run
-# (as in classify), and only then against the bounds themselves. A sample that passes
-# none of these is inverted. BEST and the result are the worst distance and its sample's index.
-proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high best} {
+# far. The run is passed over when no sample in it can lie as far from the band as the
+# worst distance D: a sample cannot when the lower bound at its time less D is below its
+# level plus the floor and the upper bound at its time plus D is above its level less the
+# floor. That is tested for the whole run from its ends, then for each
+# sample against straight lines that a ramp bound cannot cross within the run (as in
+# classify), and only then against the bounds themselves. A sample that passes none of
+# these is inverted. BEST and the result are the worst distance and its sample's index.
+#
+# The lines are taken for the whole run in one lmap. The samples that they leave are
+# visited from the last to the first, because at the foot of an edge the distance grows
+# sample by sample and a visit in time order inverts every one of them. Every test passes
+# over a sample only when it lies strictly nearer than D, so a sample at D is always
+# inverted, and of equal distances the one that a visit of the seeds and then of every
+# sample in time order meets first is kept (earlier).
+proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high best stride} {
     variable floor
     lassign $best worst at
     if {$worst == Inf} {
@@ -399,34 +470,65 @@ proc ::irteb::enclosure::search {td tr tc tsat times levels first last low high 
     }
     set start [lindex $times $first]
     set end [lindex $times $last]
-    lassign [run_ends $td $tr $tc $tsat $start $end $worst] lower_start lower_end upper_start upper_end lower_slope upper_slope
-    if {($low + $floor >= 1.0 || $lower_end < $low + $floor) && ($high - $floor <= 0.0 || $upper_start >= $high - $floor)} {
+    if {($low + $floor >= 1.0
+            || [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$end - $worst}]] < $low + $floor)
+            && ($high - $floor <= 0.0
+            || [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$start + $worst}]] > $high - $floor)} {
         return $best
     }
-    for {set k $first} {$k <= $last} {incr k} {
+
+    # SAMPLES LEFT BY THE LINES
+    # A step has no lines, so every sample is left.
+    if {$tsat > 0} {
+        set lower_start [::irteb::bounds::response lower $td $tr $tc $tsat [expr {$start - $worst}]]
+        set upper_end [::irteb::bounds::response upper $td $tr $tc $tsat [expr {$end + $worst}]]
+        lassign [slopes $td $tr $tc $tsat $start $end $worst] lower_slope upper_slope
+        set decided [lmap time [lrange $times $first $last] level [lrange $levels $first $last] {
+            expr {($level + $floor >= 1.0 || $lower_start + $lower_slope * ($time - $start) < $level + $floor)
+                && ($level - $floor <= 0.0 || $upper_end - $upper_slope * ($end - $time) > $level - $floor)}
+        }]
+        set left [lmap index [lsearch -all -exact $decided 0] {expr {$first + $index}}]
+    } else {
+        set left {}
+        for {set k $first} {$k <= $last} {incr k} {
+            lappend left $k
+        }
+    }
+
+    foreach k [lreverse $left] {
         set time [lindex $times $k]
         set level [lindex $levels $k]
-        set low_side [expr {$level + $floor >= 1.0}]
-        set high_side [expr {$level - $floor <= 0.0}]
-        if {$tsat > 0} {
-            set low_side [expr {$low_side || $lower_start + $lower_slope * ($time - $start) < $level + $floor}]
-            set high_side [expr {$high_side || $upper_end - $upper_slope * ($end - $time) >= $level - $floor}]
-        }
-        if {!$low_side} {
+        if {$level + $floor >= 1.0} {
+            set low_side 1
+        } elseif {$tsat > 0 && $lower_start + $lower_slope * ($time - $start) < $level + $floor} {
+            set low_side 1
+        } else {
             set low_side [expr {[::irteb::bounds::response lower $td $tr $tc $tsat [expr {$time - $worst}]] < $level + $floor}]
         }
-        if {$low_side && !$high_side} {
-            set high_side [expr {[::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $worst}]] >= $level - $floor}]
-        }
-        if {!($low_side && $high_side)} {
-            set here [distance $td $tr $tc $time $level $tsat]
-            if {$here > $worst} {
-                set worst $here
-                set at $k
+        if {$low_side} {
+            if {$level - $floor <= 0.0} {
+                continue
+            } elseif {$tsat > 0 && $upper_end - $upper_slope * ($end - $time) > $level - $floor} {
+                continue
+            } elseif {[::irteb::bounds::response upper $td $tr $tc $tsat [expr {$time + $worst}]] > $level - $floor} {
+                continue
             }
+        }
+        set here [distance $td $tr $tc $time $level $tsat]
+        if {$here > $worst || ($here == $worst && [earlier $k $at $stride])} {
+            set worst $here
+            set at $k
         }
     }
     list $worst $at
+}
+
+# Whether sample k comes before sample at in the search's own order: the seeds (every
+# stride-th sample from the first) in turn, then every other sample in time order.
+proc ::irteb::enclosure::earlier {k at stride} {
+    set seed [expr {$k % $stride == 0}]
+    set other [expr {$at % $stride == 0}]
+    expr {$seed != $other ? $seed : $k < $at}
 }
 
 # Normalize one column: time after the input's origin and the share of the swing

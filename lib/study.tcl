@@ -63,8 +63,12 @@ proc ::irteb::study::check_files {files tech} {
 # from the product's netlists, then every linear tree against both bands, driven by an
 # ideal step and by a saturating ramp of each T_sat that its clock gate measured. With
 # WITH_REAL the real stage's decks run beside the linear decks and the judge, and its
-# figures come back as real.
-proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_real 0}} {
+# figures come back as real. With MEASURE area the step decks alone run, and the area above
+# each step response is held to T_D (::irteb::area::run) in place of the judge.
+proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_real 0} {measure judge}} {
+    if {$measure ni {judge area}} {
+        error "measure \"$measure\" is neither judge nor area"
+    }
     if {![llength $slews]} {
         set slews $::irteb::drive::default_slews
     }
@@ -104,7 +108,17 @@ proc ::irteb::study::enclosure {build corner files netlists {slews {}} {with_rea
         set context [::irteb::real::prepare $build $tech $loadcaps $files $slews $netlists [dict get $drive nets]]
         set handle [::irteb::spice::start $build [dict get $context jobs] "real stage"]
     }
-    set result [::irteb::enclosure::run_entries $build $entries]
+    if {$measure eq "area"} {
+        set steps {}
+        foreach entry $entries {
+            if {[dict get $entry input] eq "step"} {
+                lappend steps $entry
+            }
+        }
+        set result [::irteb::area::run $build $steps]
+    } else {
+        set result [::irteb::enclosure::run_entries $build $entries]
+    }
     if {$with_real} {
         dict set result real [::irteb::real::collect $context [::irteb::spice::finish $handle]]
     }

@@ -42,8 +42,17 @@ proc ::irteb::waves::read {path} {
     # Only digits, signs, points and exponents may pass, so that no hex, nan or inf is read
     # as a number. A row is converted as it stands unless a value in it has a leading zero,
     # which expr would take as octal, or a value does not convert; such a row is read again
-    # value by value.
+    # value by value. A clean file is read whole first, and anything that file-wide pass
+    # does not accept is read row by row, which names the line.
     set width [llength $names]
+    set whole [whole $width [lrange $lines $row end]]
+    if {[llength $whole]} {
+        set columns {}
+        foreach name $names column $whole {
+            dict set columns $name $column
+        }
+        return $columns
+    }
     set samples 0
     foreach line [lrange $lines $row end] {
         incr row
@@ -86,4 +95,53 @@ proc ::irteb::waves::read {path} {
         incr index
     }
     return $columns
+}
+
+# Columns of the rows after the header when every row holds width plain decimals, read
+# in one pass; an empty list for any other text. Each row is scanned as width decimals
+# that must take the whole row, and the file must hold width tokens a row, so that no
+# token was read as two numbers (1-2) or a number and a rest. scan reads decimals only, so
+# a leading zero is not octal here.
+proc ::irteb::waves::whole {width lines} {
+    variable lambdas
+    set text [join $lines \n]
+    if {[regexp {[^-0-9eE.+\s]} $text]} {
+        return {}
+    }
+
+    # One compiled loop a width
+    if {![info exists lambdas($width)]} {
+        set values {}
+        set appends {}
+        set columns {}
+        for {set index 0} {$index < $width} {incr index} {
+            lappend values value$index
+            append appends "lappend column$index \$value$index\n"
+            append columns " \$column$index"
+        }
+        set lambdas($width) [list lines [string map [list FORMAT [string repeat %g $width]%n VALUES $values \
+                APPENDS $appends COLUMNS $columns CONVERSIONS [expr {$width + 1}]] {
+            set rows 0
+            foreach line $lines {
+                set count [scan $line FORMAT VALUES end]
+                if {$count == -1} {
+                    continue
+                }
+                if {$count != CONVERSIONS || $end != [string length [string trimright $line]]} {
+                    return {}
+                }
+                APPENDS
+                incr rows
+            }
+            if {!$rows} {
+                return {}
+            }
+            list $rows COLUMNS
+        }] ::irteb::waves]
+    }
+    set columns [apply $lambdas($width) $lines]
+    if {![llength $columns] || [regexp -all {\S+} $text] != [lindex $columns 0] * $width} {
+        return {}
+    }
+    lrange $columns 1 end
 }

@@ -209,6 +209,22 @@ test enclosure-deck-3 {a tree larger than one deck fails} -body {
     set message
 } -match glob -result {*example21.net: 14 linear nodes do not fit one deck of 13}
 
+test enclosure-deck-5 {steps and ramps take decks of their own, and the step decks are those of the steps alone} -body {
+    set steps [list [hand_entry single_rc 1] [hand_entry example21 3]]
+    set ramps [list [hand_entry single_rc 2 30e-12 30e-12] [hand_entry example21 4 40e-12 50e-12]]
+    set alone [lmap job [::irteb::enclosure::decks $steps unit] {dict get $job deck}]
+    set result {}
+    foreach entries [list [concat $steps $ramps] [concat $ramps $steps] [list [lindex $ramps 0] [lindex $steps 0] [lindex $ramps 1] [lindex $steps 1]]] {
+        set jobs [::irteb::enclosure::decks $entries unit]
+        set step_decks [lmap job $jobs {expr {[string match unit_step_* [dict get $job name]] ? [dict get $job deck] : [continue]}}]
+        lappend result [lmap job $jobs {
+            set tsats [lsort -unique [lmap wave [dict get $job waves] {expr {[dict get $wave tsat] == 0}}]]
+            list [dict get $job name] $tsats
+        }] [expr {$step_decks eq $alone}]
+    }
+    set result
+} -result [lrepeat 3 {{unit_step_1 1} {unit_step_2 1} {unit_ramp_1 0} {unit_ramp_2 0}} 1]
+
 # SETTLING
 # A single RC of 10 ps reaches 1 - 1e-5 on its original lower bound at 10 ps * ln(1e5).
 
@@ -447,6 +463,88 @@ foreach {name tsat} {step 0 ramp 7e-12} {
             [expr {[dict get $blocks original] == [dict get $plain original]}] \
             [expr {[dict get $blocks tightened] == [dict get $plain tightened]}]
     } -result {1 1 1 1 1}
+}
+
+# SEARCH ORDER
+# The search inverts the samples of a block from the last to the first, and must still
+# keep the sample that a visit of the seeds and then of every sample in time order meets
+# first among equal distances.
+
+test enclosure-order-1 {a seed comes before any other sample, and samples of one kind in time order, in both orders} -body {
+    lmap pair {{8 3} {3 8} {16 8} {8 16} {3 5} {5 3}} {::irteb::enclosure::earlier {*}$pair 8}
+} -result {1 0 0 1 1 0}
+
+test enclosure-order-2 {of two equal samples the earlier is kept, and a seed before an earlier sample} -body {
+    # one pair late of the lower bound, one pair early of the upper bound
+    set result {}
+    foreach {times levels} {{0.0 20e-12 20e-12 30e-12} {0.0 0.1 0.1 0.9} {0.0 2e-12 2e-12 30e-12} {0.0 0.9 0.9 0.95}} {
+        foreach stride {100 2} {
+            lappend result [lindex [::irteb::enclosure::search $tau $tau $tau 0 $times $levels 0 3 0.0 1.0 {-Inf -1} $stride] 1]
+        }
+    }
+    set result
+} -result {1 2 1 2}
+
+# The worst distance of a waveform with a flat foot and its level, by a plain loop that
+# visits the seeds and then every sample in time order and keeps the first of equals.
+proc first_worst {values band times levels tsat} {
+    set count [llength $times]
+    set stride [expr {max(1, $count / $::irteb::enclosure::seeds)}]
+    set order [concat [lmap k [lsearch -all $times *] {expr {$k % $stride == 0 ? $k : [continue]}}] [lsearch -all $times *]]
+    set worst -Inf
+    set at -1
+    foreach k $order {
+        set here [::irteb::enclosure::distance [dict get $values td] [dict get $values tr] [dict get $values $band] \
+            [lindex $times $k] [lindex $levels $k] $tsat]
+        if {$here > $worst} {
+            set worst $here
+            set at $k
+        }
+    }
+    list $worst [lindex $levels $at]
+}
+
+foreach {name tsat} {step 0 ramp 7e-12} {
+    test enclosure-order-foot-$name "a flat foot and an edge give the worst distance and level of a loop in time order ($name)" -body {
+        set values [dict create td 2.5e-12 tr [expr {41.0 / 18 * 1e-12}] tp 3.5e-12 tpi [expr {59.0 / 18 * 1e-12}]]
+        set times {}
+        set levels {}
+        for {set k -200} {$k <= 600} {incr k} {
+            set t [expr {$k * 0.1e-12}]
+            lappend times $t
+            lappend levels [::irteb::bounds::response single 2.5e-12 0 0 $tsat [expr {$t - 0.8e-12}]]
+        }
+        set verdict [::irteb::enclosure::judge_samples $values $times $levels $tsat]
+        set result {}
+        foreach {band key} {original tp tightened tpi} {
+            lassign [first_worst $values $key $times $levels $tsat] worst level
+            lappend result [expr {[dict get $verdict $band] == $worst}] [expr {[dict get $verdict ${band}_level] == $level}]
+        }
+        set result
+    } -result {1 1 1 1}
+}
+
+# A whole block in the settled tail above the upper bound: within the floor it is counted
+# floored from its ends alone, and just past the floor every sample is outside. The tail
+# of the single RC moves by less than 1e-9 across the block, so the block's ends decide it.
+foreach {name excess floored outside} {inside_floor 0.99e-5 64 0 past_floor 1.01e-5 0 64} {
+    foreach {part tsat} {step 0 ramp 30e-12} {
+        test enclosure-block-floor-$name-$part "a settled block above the band by $excess of the swing equals a sample-by-sample loop ($part)" -body {
+            set times {}
+            set levels {}
+            for {set k 0} {$k < 32} {incr k} {
+                set t [expr {400e-12 + $k * 0.2e-12}]
+                lappend times $t
+                lappend levels [expr {[::irteb::bounds::response upper $tau $tau $tau $tsat [expr {$t + 0.5e-12}]] + $excess}]
+            }
+            set blocks [::irteb::enclosure::judge_samples $rc $times $levels $tsat]
+            set plain [every_sample $rc $times $levels $tsat]
+            list [dict get $blocks floored] [dict get $blocks outside] \
+                [expr {[dict get $blocks floored] == [dict get $plain floored]}] \
+                [expr {[dict get $blocks outside] == [dict get $plain outside]}] \
+                [expr {[dict get $blocks original] == [dict get $plain original]}]
+        } -result [list $floored $outside 1 1 1]
+    }
 }
 
 cleanupTests

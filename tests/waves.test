@@ -74,5 +74,49 @@ test waves-2.10 {a column named twice fails} -body {
     ::irteb::waves::read [scratch_file twice.txt " time v(a) v(a)\n 0 1 2\n"]
 } -returnCodes error -match glob -result {*twice.txt:1: column v(a) is named twice}
 
+# WHOLE-FILE PASS
+# A clean file is read in one pass and anything else row by row; both must give the
+# same numbers and the same messages.
+test waves-3.1 {every value of a clean file equals its own text read as a number} -body {
+    set path [case_path waves ramp_rc.txt]
+    set waves [::irteb::waves::read $path]
+    set channel [open $path]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set differ 0
+    set index 0
+    foreach row $rows {
+        foreach name {time v(in) v(out)} text $row {
+            if {[lindex [dict get $waves $name] $index] != double($text)} {
+                incr differ
+            }
+        }
+        incr index
+    }
+    list $index $differ
+} -result {23 0}
+
+test waves-3.2 {two numbers run together in one value fail with its line} -body {
+    ::irteb::waves::read [scratch_file joined.txt " time v(a)\n 0 1\n 1 1-2\n"]
+} -returnCodes error -match glob -result {*joined.txt:3: "1-2" in column v(a) is not a number}
+
+test waves-3.3 {a row of one value that reads as two numbers fails with its line} -body {
+    ::irteb::waves::read [scratch_file one.txt " time v(a)\n 0 1\n 1-2\n"]
+} -returnCodes error -match glob -result {*one.txt:3: 1 values where the header names 2}
+
+test waves-3.4 {a row with one value too many fails with its line} -body {
+    ::irteb::waves::read [scratch_file long.txt " time v(a)\n 0 1\n 1 2 3\n"]
+} -returnCodes error -match glob -result {*long.txt:3: 3 values where the header names 2}
+
+test waves-3.5 {a value with an exponent and no digits fails with its line} -body {
+    ::irteb::waves::read [scratch_file exponent.txt " time v(a)\n 0 1\n 1 2e\n"]
+} -returnCodes error -match glob -result {*exponent.txt:3: "2e" in column v(a) is not a number}
+
+test waves-3.6 {blank rows are passed over, and files of two widths read in turn keep their own columns} -body {
+    set two [::irteb::waves::read [scratch_file two.txt " time v(a)\n 0 1\n\n 1 2\n"]]
+    set three [::irteb::waves::read [scratch_file three.txt " time v(a) v(b)\n 0 1 2\n 1 3 4\n"]]
+    list [dict get $two v(a)] [dict get $three v(b)] [dict get [::irteb::waves::read [file join $scratch two.txt]] time]
+} -result {{1.0 2.0} {2.0 4.0} {0.0 1.0}}
+
 file delete -force $scratch
 cleanupTests
