@@ -78,15 +78,23 @@ proc study {arguments} {
     dict for {slew paths} [dict get $sdf files] {
         puts "sdf = [lindex $paths 0]"
     }
-    if {![dict get $sdf iopath]} {
-        puts "sdf: no IOPATH, because [dict get $sdf corner] is marked unlike the kit; the timed paths take the kit's gate delay plus our wire delay"
-    }
     set sdf_figures [dict get $sdf figures]
     if {[dict size $sdf_figures]} {
-        foreach name {sdf_error_ps sdf_file_error_ps path_error_pct path_outside_ps} {
+        foreach name {sdf_error_ps sdf_file_error_ps} {
             puts [format "%s = %.6f" $name [dict get $sdf_figures $name]]
         }
         puts "sdf_unannotated = [llength [dict get $sdf_figures unannotated]]"
+
+        # The study writes the delivered SDF only. The accuracy bench's gated path_error
+        # times its own SDF, which holds the measured IOPATH at every corner.
+        foreach name {path_error_pct path_outside_ps} {
+            puts [format "delivered_%s = %.6f" $name [dict get $sdf_figures $name]]
+        }
+    }
+    if {[dict get $sdf iopath]} {
+        puts "timed paths: the delivered SDF, with each clock gate's IOPATH measured on its own tree and our wire delay"
+    } else {
+        puts "timed paths: the delivered SDF, with no IOPATH because [dict get $sdf corner] is marked unlike the kit, so the kit's gate delay plus our wire delay"
     }
     dict for {net excess} [dict get $accuracy misses] {
         puts [format "miss = %s %.3f ps past the limit" $net [expr {$excess * 1e12}]]

@@ -121,12 +121,18 @@ if {[catch {
     }
 
     # REFERENCE
-    # The real stage includes the signoff netlist as it is. The drive stage's figures set
-    # only how long each edge is given to settle.
+    # The real stage includes the signoff netlist as it is, on every net of the sample.
+    # Its windows and steps come from a drive stage of its own on that netlist split a cell
+    # a file, never from the product's figures, so that a fault in what the product reads
+    # cannot move the reference. While the product reads the netlist well, this drive
+    # stage's decks equal the product's and simulate once under IRTEB_SHARED.
     if {![llength $accepted]} {
         error "the product refused every net of the sample"
     }
-    set real [::irteb::real::measure $env(SIGNOFF_DIR) $tech $loadcaps $accepted $slews $env(SIGNOFF_NETLIST) $drive]
+    set reference_drive [::irteb::drive::measure [file join $env(SIGNOFF_DIR) reference] $tech [dict get $models charge] \
+        $files $slews $extracted 1]
+    set real [::irteb::real::measure $env(SIGNOFF_DIR) $tech $loadcaps $files $slews $env(SIGNOFF_NETLIST) \
+        [dict get $reference_drive nets]]
 
     # COMPARISON
     foreach net $listed {
@@ -142,7 +148,7 @@ if {[catch {
         }
     }
     set figures [::irteb::real::figures $records $judged]
-    set drivers [::irteb::real::drivers $drive [dict get $real nets]]
+    set drivers [::irteb::real::drivers $drive [dict filter [dict get $real nets] script {net value} {dict exists $drive $net}]]
 
     # OPENSTA
     # OpenSTA's own wire delay on the sample's SPEF against the real stage, a figure only
@@ -159,7 +165,7 @@ if {[catch {
     ::irteb::real::report [file join $env(SIGNOFF_DIR) accuracy.md] $records $real $figures $listed \
         "tclsh bench/accuracy.tcl at [dict get $corner name]" $refused $drivers $sta_lines
 
-    set peak [expr {max($drive_peak, [dict get $real figures ngspice_peak_mb])}]
+    set peak [expr {max($drive_peak, [dict get $reference_drive figures ngspice_peak_mb], [dict get $real figures ngspice_peak_mb])}]
     foreach log [::irteb::loads::logs $env(SIGNOFF_DIR)] {
         set peak [expr {max($peak, [::irteb::spice::peak_mb $log])}]
     }

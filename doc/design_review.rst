@@ -214,3 +214,43 @@ The plan's fourth review round (Design review of the IRTEB plan, section Fourth 
      - medium
      - libs.tech/ngspice runs on one row of the grid only; each issue that adds a bench measures .ci/run on a fresh clone and under ``taskset -c 0,1``, inside 25 minutes and 5,000 CPU s.
      - bench/kit.tcl (the libs.tech/ngspice decks hold the middle row, 7 of 49 points); the CI times and CPU seconds in the closing note of the issue that landed the kit bench
+
+Fifth review
+------------
+
+The repair of the fifth review round (Design review of the IRTEB plan, section Fifth round) brought CI back under its CPU budget, ran a net larger than a batch in a deck of its own and added a planted fault for the mesh code with a row of its own. The numbers in the first column are those of that review. Rows 24 to 26 also bind the wide-fanout issue, whose comb is not built yet, so that part stands in signoff/pending as unbuilt:wide_fanouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - With every link dropped from G, each mesh is bounded as its spanning tree and T_D moves by 2.1 to 12.4% at the worst pin, but the exact step responses stay inside the spanning tree's original band by at least 0.28 ps between 10% and 90% of the swing at every corner, so no enclosure row fails. Only spef_res_error trips, by the order of the *RES lines.
+     - high
+     - A row td_area_excess sets T_D against the area above the normalized linear step response at every pin and edge of the enclosure set, beyond the larger of 0.5% of T_D and 0.005 ps, max 0, in a bench of its own (bench/td_area.tcl) that runs the step decks alone. The step decks are cut apart from the ramps, so that the bench shares them with the enclosure bench.
+     - spec row td_area_excess at tt, ss and ff with its [[fault]] tests/faults/mesh_links_open.patch; tests/area.test (area-rc-1 to 3, area-limit-1 to 3, area-settle-2, area-garbled-1 to 6, area-worst-1 and 2, area-planted-1 on the hand square); tests/enclosure.test (enclosure-deck-5)
+   * - 24
+     - The 3,000 CPU s target left out what the same repair added: the 64-pin comb judged twice in the enclosure bench and a fault copy of the enclosure bench with its judge, so the transistor decks would have had to run 2.8 to 4.6 times faster.
+     - high
+     - One target of 3,300 CPU s for the whole .ci/run with the mesh fault. No comb joins the enclosure set. The comb goes to the wide-fanout issue, in a bench of its own that no fault copy runs.
+     - the CI time and CPU table in the closing note of the repair; the wide-fanout issue (later issue, unbuilt:wide_fanouts)
+   * - 25
+     - At ss the rise T_sat of dlclkp_2 passes the loads stage's last probe ramp (3.2 ns) near 260 fF, below the clock gate's tt max_capacitance, so a heavy comb stops the enclosure bench at the pin-capacitance look-up.
+     - medium
+     - The probe ramps must reach the T_sat of each clock gate at its max_capacitance at every corner.
+     - later issue (wide fanouts, unbuilt:wide_fanouts), with a net at max_capacitance at ss
+   * - 26
+     - A comb written as seen_17, or drawn inside seed 1, breaks the tests that pin the generated set.
+     - low
+     - Combs get a seed and a name prefix of their own, as the meshes do.
+     - later issue (wide fanouts, unbuilt:wide_fanouts); the pinned tests of tests/cases.test stay as they are
+   * - 27
+     - "Never refused for its size" had no memory ceiling. Real-stage decks fit 32 MB plus 0.53 MB a transistor, so a net within a clock gate's max_capacitance can pass the 1.5 GB budget, and a 64-flop deck at ss takes about 11 minutes.
+     - low
+     - A net larger than a batch runs in a deck of its own in the real and drive stages. A net whose own real-stage deck would need more than 3,000 MB by the fit is refused before any deck, with one line naming it and its estimate. doc/method.md gives the fit, the ceiling and the one-net deck's time at tt and ss.
+     - tests/real.test (real-batch-3 and 5, a net over the transistor or node limit in a batch of its own in both orders; real-batch-6, 5,600 transistors inside and 5,601 refused by name); tests/drive.test (drive-batch-2); the hand comb tests/cases/wide/comb64.net (1,852 transistors) in one deck at tt and ss

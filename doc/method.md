@@ -66,19 +66,39 @@ All thresholds come from the header of the corner's kit Liberty. The derate is 1
 
 - Each net is placed twice in a deck, a rising copy with the rise pin capacitances and a falling copy with the fall ones. A deck holds at most 1,000 transistors of clock gates and 5,000 linear nodes, loads the models once and runs each input slew in turn with `alterparam` and `reset`. Only CLK and the driver pins are saved.
 - A pin's capacitance depends on the slew that reaches it, and that slew is what the stage measures. The first pass therefore runs the first input slew with every pin at its middle probe ramp, and the second pass runs every input slew with the pins at the T_sat that the first pass measured. The study prints how far the pins would still move at the second pass's own slews (pincap_residual_pct).
-- The gap after each CLK edge is long enough for the driver pin to settle within 1% of the rail, and the stage checks that it did before each edge and at the end. The first pass takes a 10 ps step, because it only picks the pin capacitances. A step of 2 ps moved delay and slew by under 0.05% against 1 ps in a trial on four nets at tt.
-- Later passes take a step (tstep and tmax) of 1/40 of the shortest output T_sat of the deck's nets that the pass before measured, both edges and every input slew, kept between 2 ps and 5 ps. The slow nets have the long transients, and their edges need no 2 ps step. The fast nets keep it, because a fixed 5 ps step moved the fastest fall slews (about 30 ps) by up to 0.9%.
+- The gap after each CLK edge is long enough for the driver pin to settle within 1% of the rail, and the stage checks that it did before each edge and at the end. Each input slew of a deck has its own gap and stop, set with `alterparam` (tclk and tfall) before its `reset`, so the 50 ps run does not wait out the 250 ps ramp. CLK rises 20 ps into the transient.
+- The first pass has no measured figure, so its gap is the input ramp plus 1 ns plus five time constants of the net's total capacitance behind 10 kohm. A later pass takes the input ramp plus 50 ps plus the largest sum, over the deck's nets, of the driver delay and 2.5 output T_sat that the pass before measured (each the larger of its two edges). The batches are still cut on the slowest input ramp with a 0.2 ns margin. In the runs below no driver pin was more than 1.2 mV from its rail at a check, against a limit of 16 to 19.5 mV.
+- The first pass only picks the pin capacitances for the second. It leaves the step to ngspice's truncation-error control, with tstep 10 ps, tmax 100 ps and chgtol lowered to 1e-18 C. The default chgtol of 1e-14 C is more than the whole charge of a load pin, and with it the steps followed tmax alone. The long first-pass gaps then cost a few dozen time points each.
+- Later passes hold tstep and tmax at 1/40 of the shortest output T_sat of the deck's nets that the pass before measured, both edges and every input slew, kept between 1 ps and 5 ps. The truncation-error control does not serve here, because `meas` reads each crossing off the straight line between two time points. On the heaviest tt deck of the former rules a 20 ps tmax left to the solver moved a fall slew by 10% against a fixed 0.5 ps step, and with chgtol at 1e-18 C and trtol at 0.1 a slew still moved by 0.18% on 1,314 points a run. The former fixed 2 ps step took 1,430 points a run there and moved the fastest fall slew (37.6 ps) by 0.109%, which is why the floor is now 1 ps.
 
-We ran the drive stage on the enclosure bench's 34 nets (seen, unseen and the fault cases) at both default input slews, once with the step fixed at 2 ps and once with the rule above, and compared the second pass's figures. The limit of a wire or stage delay is the larger of 5% and 2 ps, as in Accuracy below.
+We checked the rules on the heaviest deck of each pass at every corner, the one with the most nets times time points, against the same deck with tstep and tmax four times finer. For the first pass trtol was also cut from 7 to 0.4375, a sixteenth, which shortens the steps of the truncation-error control fourfold at second order. Every delay and slew of every net, edge and input slew was compared. The decks come from `signoff sim signoff/irteb.toml enclosure --corner CORNER` on the working tree of commit dc9be08 with these rules.
 
-| Corner | Driver delay | Driver slew | Single-pole wire delay | Typ stage delay | Largest move over the limit, wire and stage |
+| Corner | Deck | Nets | Step | Largest delay move | Largest slew move |
 |---|---|---|---|---|---|
-| tt | 0.037 ps | 0.060% | 0.005 ps | 0.037 ps | 0.13% and 0.23% |
-| ss | 0.053 ps | 0.073% | 0.010 ps | 0.053 ps | 0.19% and 0.30% |
-| ff | 0.021 ps | 0.058% | 0.0006 ps | 0.021 ps | 0.03% and 0.18% |
-| ff, fixed 5 ps step | 0.060 ps | 0.91% | 0.052 ps | 0.060 ps | 2.6% and 1.1% |
+| tt | drive_p2_1 | 11 | 1.57 ps | 0.015% (0.038 ps) | 0.079% (0.046 ps) |
+| ss | drive_p2_1 | 11 | 2.32 ps | 0.010% (0.022 ps) | 0.072% (0.039 ps) |
+| ff | drive_p2_2 | 12 | 1.79 ps | 0.028% (0.059 ps) | 0.082% (0.038 ps) |
+| ff | drive_p2_1, the finest step | 9 | 1.20 ps | 0.029% (0.058 ps) | 0.080% (0.041 ps) |
+| tt | drive_p1_1 | 7 | solver | 0.15% (0.24 ps) | 1.6% (0.94 ps) |
+| ss | drive_p1_1 | 7 | solver | 0.18% (0.44 ps) | 1.7% (1.37 ps) |
+| ff | drive_p1_1 | 7 | solver | 0.11% (0.13 ps) | 1.3% (0.63 ps) |
 
-Every figure that the rule feeds thus moved by well under 1% of its limit, while the fixed 5 ps step did not. The second pass took 201, 224 and 207 s of ngspice time at tt, ss and ff against 257, 433 and 307 s at 2 ps, from the job logs of runs that shared the machine with other work.
+The first pass moves about as much as the former fixed 10 ps step did (0.13% and 1.8% on the same tt deck against a 2.5 ps step), and its figures are not printed. What it feeds was checked by calling the drive stage of the same tree on the enclosure nets and pin capacitances with the first pass four times finer (first_step 2.5 ps, first_longest 25 ps, trtol 0.4375) and comparing the second pass. The driver delays moved by at most 0.013% (ss), the driver slews by 0.064% (ss, at most 0.056 ps) and the second pass's pin capacitances by 0.076% (ff). pincap_residual_pct was 0.060, 0.047 and 0.185 at tt, ss and ff with the finer first pass, and 0.077, 0.073 and 0.198 with the rule.
+
+Against the former rules the enclosure bench printed the same escape, looser and tightening figures at all three corners, except escape_ramp_ps at tt (-0.000759 to -0.000760 ps). The least and greatest driver slews moved by at most 0.063% (ff, dlclkp_2 fall, 28.616 to 28.598 ps), and pincap_residual_pct went from 0.0625, 0.0515 and 0.1888 to 0.0773, 0.0729 and 0.1977 at tt, ss and ff. The drive stage took these ngspice time points (accepted points of every transient, summed over the pass):
+
+| Corner | First pass, former | First pass, now | Second pass, former | Second pass, now |
+|---|---|---|---|---|
+| tt | 13,532 | 2,894 | 17,366 | 15,036 |
+| ss | 12,450 | 2,602 | 21,662 | 18,902 |
+| ff | 13,660 | 3,034 | 18,066 | 16,203 |
+
+Run again in pairs on the same cores, the decks took this CPU time (Newton iterations in parentheses). The finer step of the fastest ff deck (1.20 ps against 2 ps) cost 29% more there, and the windows saved it back over the pass.
+
+| Corner | First pass, former | First pass, now | Second pass, former | Second pass, now |
+|---|---|---|---|---|
+| tt | 50.9 s (31,125) | 26.8 s (8,687) | 161.2 s (39,439) | 139.5 s (34,939) |
+| ff | 44.3 s (32,252) | 24.8 s (9,266) | 175.2 s (40,807) | 161.9 s (37,657) |
 
 ## Enclosure
 
@@ -95,7 +115,51 @@ Every sample is judged against both bands:
 - `looser_ps` compares the two bands at the same times. Only where a tightened value lies outside the original one is it converted to a time. It is printed at 1e-6 ps.
 - A mesh has the original band alone (Meshes). Its waveforms count toward `escape_ps` and `escape_original_ps`, and `escape_tightened_ps`, `looser_ps` and `tightening_min` are taken over the trees. The bench prints how many mesh outputs and waveforms it judged (`mesh_outputs`, `mesh_waveforms`).
 
-Judging is exact but does not evaluate the bounds at every sample. Samples are taken in blocks of 32. Both bounds are nondecreasing in time, so a block whose levels lie between the lower bound at its last time and the upper bound at its first time (each shifted by 0.5 ps) is inside at every sample. Within a block a ramp bound cannot rise faster than its step bound's rise across the block over T_sat, which gives each sample a straight line that it may be held to. Only the samples that neither test settles are compared with the bounds themselves. The worst distance is found by branch and bound with the same tests: a sample is inverted only when it could lie farther out than the worst found so far. A step inverts by the closed forms of (50) to (54). A ramp inverts by Newton steps on a bracket that the step response and the step response delayed by T_sat give. tests/enclosure.test holds the block judge to a plain loop over every sample. Tightened and original values are compared at each block's shifted end times.
+Judging is exact but does not evaluate the bounds at every sample. Samples are taken in blocks of 32. Both bounds are nondecreasing in time, so a block whose levels lie between the lower bound at its last time and the upper bound at its first time (each shifted by 0.5 ps) is inside at every sample. Within a block a ramp bound cannot rise faster than its step bound's rise across the block over T_sat, which gives each sample a straight line that it may be held to. The lines of a block are evaluated for all of its samples in one list pass, and only the samples that they leave are compared with the bounds themselves. The worst distance is found by branch and bound with the same tests: a sample is inverted only when it could lie as far out as the worst found so far. A step inverts by the closed forms of (50) to (54). A ramp inverts by Newton steps on a bracket that the step response and the step response delayed by T_sat give. tests/enclosure.test holds the block judge to a plain loop over every sample. Tightened and original values are compared at each block's shifted end times.
+
+The samples that a block leaves to the search are inverted from its last to its first. At the foot of an edge the distance grows sample by sample, so a search in time order would find a new worst at every sample and invert hundreds of them on one waveform. Of equal distances the judge keeps the sample that the seeds and then a search in time order would meet first, so the order changes neither a distance nor the level reported with it.
+
+A wrdata file is read in one pass when every row scans as exactly as many decimals as the header names columns and the file holds that many values a row, so that no value can have been read as two numbers (1-2). Any other file is read again row by row, which names the line at fault.
+
+We timed the judge on the waveforms of one run of `signoff sim signoff/irteb.toml enclosure --corner C` at each corner, in a copy of commit 0e9d954 and in a copy with tests/faults/leaf_max_as_min.patch applied. Each set of waveforms was judged again in a Tcl process of its own with the judge of 0e9d954 and with the present one, side by side on the shared machine, and every verdict of every waveform came out equal to the last bit. CPU seconds of reading, normalizing and judging every waveform:
+
+| Waveforms | Before | After | Of which judging, before and after |
+|---|---|---|---|
+| tt | 86.8 s | 70.8 s | 56.5 s, 42.6 s |
+| ss | 100.3 s | 87.6 s | 61.8 s, 49.7 s |
+| ff | 83.8 s | 69.3 s | 56.8 s, 43.7 s |
+| tt, fault copy | 99.9 s | 74.3 s | 69.4 s, 46.1 s |
+| ss, fault copy | 109.6 s | 89.0 s | 72.0 s, 53.1 s |
+| ff, fault copy | 98.4 s | 71.7 s | 71.1 s, 46.2 s |
+
+Reading the files took 20 to 30 s of each and normalizing 5 to 9 s, most of the reading being Tcl's conversion of text to doubles. The bench's own `judge_s` is wall time and moves with the load on the machine. In the same copies it printed the following, with every other figure of the bench unchanged:
+
+| Corner | judge_s before | judge_s after | fault copy before | fault copy after |
+|---|---|---|---|---|
+| tt | 97.7 | 74.5 | 114.4 | 67.4 |
+| ss | 87.6 | 82.1 | 103.5 | 77.5 |
+| ff | 80.0 | 65.9 | 64.3 | 64.0 |
+
+
+### T_D against the step response
+
+T_D of a linear network is the area above its normalized step response, so ngspice gives a second value of every T_D that the bounds and the SDF use, on trees and meshes alike. The td_area bench runs the enclosure bench's nets, loads stage and drive stage, then the step decks alone. It takes the area above every step waveform by the trapezoidal rule, from the step's origin (the middle of the 1 fs edge, where the level is interpolated) to the last sample. A waveform whose last sample lies farther than the judge's floor (1e-5 of the swing) from the rail is refused, because its tail would be left out, and so is an empty or garbled one.
+
+| Row | Figure | Limit |
+|---|---|---|
+| td_area_excess | largest \|T_D - area\| less the larger of 0.5% of T_D and 0.005 ps, over every load pin and edge of every tree and mesh | 0 ps |
+
+Step entries and ramp entries are cut into decks apart, by the same rule, so that the step decks of the two benches are the same text and simulate once under IRTEB_SHARED. At tt the td_area bench took all four of its step decks from the enclosure bench's runs. The cut left every escape, looser, tightening, slew and pin capacitance figure of the enclosure bench at tt as it was, while its sample counts moved (samples from 5,157,878 to 5,220,748 and floor_samples from 164,707 to 210,291), because every waveform of a deck takes the deck's time steps.
+
+tests/faults/mesh_links_open.patch leaves every link out of G, so each mesh is bounded as its spanning tree while ngspice still simulates the mesh. The table gives `signoff sim signoff/irteb.toml td_area --corner C` on the working tree over commit dc9be08, with IRTEB_SHARED set, and the same in a copy with the patch applied. Each run measured 576 waveforms at 288 outputs of 40 nets.
+
+| Corner | td_area_excess_ps | Largest difference over T_D | Worst pin | ngspice time of the step decks | With the patch | Its worst pin |
+|---|---|---|---|---|---|---|
+| tt | -0.004791 | 0.103% | unseen_05 ff1/CLK, fall | 25.8 s | 0.681 ps | seen_mesh_01 lat8/GATE, rise |
+| ss | -0.004755 | 0.100% | seen_05 ff2/CLK, fall | 18.6 s | 0.801 ps | seen_mesh_01 lat8/GATE, rise |
+| ff | -0.004816 | 0.099% | seen_11 ff1/CLK, rise | 19.7 s | 0.576 ps | seen_mesh_01 lat8/GATE, rise |
+
+The worst pins of the product are short ones (T_D under 1 ps), where the 0.005 ps part of the limit holds and the area lies within 0.0003 ps of T_D. With the patch, T_D at seen_mesh_01 lat8/GATE lay above the area by 9.18% (tt), 7.37% (ss) and 11.40% (ff) of T_D. The enclosure bench in the patched copy at tt met every row, with escape_ps at 0.000410 as without the patch and no sample outside a band, so the enclosure bench does not see the fault. The ngspice time at tt is that of the enclosure bench's runs, which the td_area bench reused, and every run shared the machine with other work. tests/area.test holds the area of a single RC (1 kohm, 10 fF) to RC, from a sampled exponential within 1e-5 and from its own step deck within 1e-4 (7.9e-5 in our run), and shows the patch moving T_D of the hand square at d from 20 ps to 30 ps.
 
 ## Real stage
 
@@ -103,10 +167,42 @@ The real stage is the ngspice truth for the accuracy figures. Each net's clock g
 
 - The clock gate is tied as in the drive stage (GATE high, SCE low). Each load cell has the held inputs of the loads stage, and its open outputs float on nodes of their own. A held pair of levels (DE of edfxtp_1) keeps its first level through the rising CLK edge and switches to the second at the middle of the high phase.
 - CLK is held low, ramped up, left to settle and ramped down in one transient, for every input slew of the study. Rise figures come from the first edge and fall figures from the second.
-- A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`. tstep and tmax are both 2 ps. Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
+- A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`, each with a step of its own (below). Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
 - Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones. A deck of more than one net is also held to 1.0e-6 transistor seconds (transistors times the longest time that a net needs after an edge). Without that, a deck of three nets (900 transistors, about 1.6 ns after each edge) took 104 s at tt while the other three took 27 to 43 s, and it set the bench's time.
 
 The gap after each CLK edge is the driver delay plus the longer of two output ramps (T_sat) and the time at which the original lower bound of the slowest pin comes within 1e-5 of the rail, all 25% longer, plus 0.2 ns and the slowest input ramp. Delay and T_sat are the drive stage's. A clock gate on a long net is closer to an exponential than to a ramp, and reaches 99% about 1.7 T_sat after its 50% point. Without the drive stage's figures, 1 ns plus five time constants of the net's capacitance behind 10 kohm stands in for the delay and the ramps.
+
+Each run takes one step (tstep and tmax) for its whole transient. It is the T_sat of its CLK ramp over 10 or the shortest output T_sat of the deck's nets over 40, whichever is shorter, kept between 2 ps and 4 ps. The output T_sat are the drive stage's, over every net of the deck, both edges and every input slew. A deck that holds a net without the drive stage's figures runs at 2 ps.
+
+- The output ramp sets the driver slew. At 2 ps the fastest output ramp of the accuracy sample (unseen_01 falling at tt, T_sat 70 ps) has 35 steps, and its driver slew was 0.09% from a run at 0.5 ps.
+- The CLK ramp drives the clock gate's inner edges and so sets the driver delay. On unseen_07 at tt, one step of 16 ps over the run of the 50 ps input slew moved the falling driver delay by 0.12% from 2 ps, and one of 8 ps by 0.03%.
+- The 4 ps ceiling comes from the judged tails, not from the edges. `real_escape_ps` is read where a load pin is about 20 µV from the rail, so it follows the solver's path through the tail. With one step over the whole deck of unseen_07 at tt it was 3,323.63 ps at 0.5 ps, 3,323.65 ps at 2 ps, 3,323.62 ps at 4 ps, 3,324.33 ps at 8 ps and 3,325.18 ps at 16 ps, and 3,332.61 ps with a step of 8.3 ps on the 50 ps slew.
+- ngspice's own truncation-error control does not hold the edges. With tmax at 10 ps and the default tolerances, the heaviest deck at tt stayed at tmax through the edges and its fastest driver slew moved by 1.8% from 0.5 ps. With trtol 0.25, chgtol 1e-17 and tmax at 50 ps it took steps of 1 to 2 ps on the edges, and the same slew still moved by 0.2%, for 56% of the time points of a fixed 2 ps.
+
+We held the rule against the same decks with every step divided by 4, on the decks of the accuracy bench at each corner: the heaviest deck that the rule changes, the deck of unseen_07 (the longest net, at the ceiling) and, at tt, the heaviest deck of all, which stays at 2 ps. The decks were those of `signoff sim signoff/irteb.toml accuracy --corner X` in a copy of the working tree on commit 0e9d954 with this rule. They were run through `::irteb::real::prepare` and `::irteb::spice::run`, and the reference had time_step and longest_step divided by 4 and input_steps and output_steps multiplied by 4 (at tt on real_1, the same deck with its `tran` lines at 0.5 ps). Each figure is the largest difference over every pin, edge and input slew of the deck. The escapes are the deck's worst, as the bench takes them, and real_escape_ps is the bench's own figure on the decks of unseen_07.
+
+| Corner | Deck (nets) | Step (ps) | Driver delay | Driver slew | Wire delay (ps) | Stage delay | real_escape_ps (ps) | real_escape_edge_ps (ps) | real_delay_escape_ps (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | unseen_01, 02, 04 | 2.00 | 0.007% | 0.091% | 0.002 | 0.006% | -0.15 | 0.002 | 0.001 |
+| tt | unseen_03, 08 | 3.08 | 0.007% | 0.075% | 0.003 | 0.008% | -0.51 | 0.001 | 0.000 |
+| tt | unseen_07 | 4.00 | 0.006% | 0.003% | 0.008 | 0.005% | -0.015 | 0.002 | 0.000 |
+| ss | unseen_04, 03 | 4.00 | 0.014% | 0.054% | 0.005 | 0.013% | -0.057 | 0.001 | 0.002 |
+| ss | unseen_07 | 4.00 | 0.005% | 0.003% | 0.005 | 0.005% | 0.069 | -0.010 | 0.000 |
+| ff | unseen_04, 03, 08 | 2.36 | 0.007% | 0.073% | 0.003 | 0.007% | -0.10 | 0.002 | 0.000 |
+| ff | unseen_07 | 4.00 | 0.004% | 0.006% | 0.001 | 0.004% | 1.07 | 0.007 | 0.001 |
+
+Every driver delay, driver slew and stage delay moved by less than 0.1%. The wire delays run down to 0.43 ps, where 0.1% means nothing, so they were held to 0.05 ps instead, and none moved by more than 0.008 ps. The edge and delay escapes moved by 0.01 ps at most. The tail escape moved by 1.07 ps at ff (0.04% of 2.8 ns), and by 0.15 ps on the 2 ps deck at tt against 0.5 ps, so neither the old step nor the new one holds it to 0.05 ps.
+
+The whole accuracy bench was run at each corner in that copy, once at commit 0e9d954 and once with this rule (`signoff sim signoff/irteb.toml accuracy --corner X`). Apart from real_escape_ps, every printed figure moved by 0.011 at most in its own unit (ps, mV or percentage points), and no row changed. Time points are the ngspice rows of every run of the stage. The CPU time is the sum over the stage's decks, each run again on its own with /usr/bin/time, three at a time on a machine that other runs shared.
+
+| Corner | real_escape_ps | real_escape_edge_ps | typ_excess_ps | stage_excess_ps | path_error_pct | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 2 ps | 3,323.649 | 60.799 | -1.7266 | -8.1333 | 0.1295 | 27,676 | 229 |
+| tt, rule | 3,323.616 | 60.800 | -1.7264 | -8.1333 | 0.1295 | 16,236 | 169 |
+| ss, 2 ps | 4,535.369 | 82.849 | -1.6753 | -12.1588 | 0.2959 | 39,531 | 261 |
+| ss, rule | 4,535.448 | 82.843 | -1.6741 | -12.1617 | 0.2968 | 21,061 | 152 |
+| ff, 2 ps | 2,842.442 | 49.084 | -1.7851 | -5.8147 | 0.2525 | 24,853 | 213 |
+| ff, rule | 2,843.458 | 49.090 | -1.7850 | -5.8147 | 0.2484 | 15,836 | 159 |
 
 | Figure | Definition |
 |---|---|
@@ -455,8 +551,9 @@ At ss and ff, which the locked limits mark unlike the kit, the section says that
 
 bench/kit.tcl compares our own ngspice runs of the clock gates and the load pins with the corner's kit Liberty on the kit's own grid. It runs under signoff at every corner, on $SIGNOFF_NETLIST and $SIGNOFF_HEADER (libs.tech/combined).
 
-- Each clock gate is simulated CLK to GCLK with a lumped capacitor at every point of its 7 by 7 grid (index_1 the CLK slew, index_2 the load), in one ngspice session per clock gate and model set that loops over the points with `alterparam` and `reset` (decks/kit_grid.sp). GATE is high and SCE low, and CLK rises, settles and falls in one transient as in the drive stage. The input is a saturating ramp whose Liberty slew is the index_1 value, by the corner's thresholds.
-- Each point has its own window and step, sized from the kit's own figures at that point: after each CLK edge the gap is the input ramp, 1.5 times the larger delay, 5 output transitions and 0.1 ns. The step (tstep and tmax) is the shorter of the input T_sat and the output transition over 50, from 0.1 ps to 20 ps. GCLK must be within 1% of the rail before the falling edge and at the end, or the bench stops. In a trial at ff a step four times finer moved no delay or slew by more than 0.07%, on 50 points of the two clock gates.
+- Each clock gate is simulated CLK to GCLK with a lumped capacitor at every point of its 7 by 7 grid (index_1 the CLK slew, index_2 the load), in one ngspice session per clock gate and model set that loops over the points (decks/kit_grid.sp). Each point sets the load and the corners of a unit CLK ramp, which an ideal source scales by the supply, with `alter`, so the deck and its models are parsed once. GATE is high and SCE low, and CLK rises, settles and falls in one transient as in the drive stage. The input is a saturating ramp whose Liberty slew is the index_1 value, by the corner's thresholds.
+- Each point has its own window and step, sized from the kit's own figures at that point. After each CLK ramp the gap is 1.5 times the larger delay, 4 times the larger output transition and 0.1 ns. The delay counts from the middle of the ramp, so half a ramp is spare as well. GCLK must be within 1% of the rail before the falling edge and at the end, or the bench stops. In the runs of the table below GCLK came within 1% of the rail at most 1.95 transitions past 1.5 delays and 0.1 ns (dlclkp_2 at ff).
+- The step (tstep and tmax) is the shorter of the input T_sat over 8 and the quicker output transition over 50, from 0.1 ps to 20 ps. A transient has one tmax, so the step is held through the settling tail as well, and it is sized to the two edges that are measured. A coarse step at the CLK ramp moves the delay: at a fixed 4 ps step every falling delay of dlclkp_2 at tt and a 10 ps CLK slew came out about 0.17 ps off the 1 ps run, at every load. A coarse step at the output edge moves the slew.
 - No deck stopped on a time step too small with these steps, at any corner on libs.tech/combined or on the libs.tech/ngspice rows at ss and ff. The ramp therefore keeps its sharp corners and no rounded start is used. A deck that does stop fails the bench with its run folder, because the log check treats the message as an error.
 - Delay is measured from CLK at the input threshold to GCLK at the output threshold, and output slew between the slew thresholds, for both edges. Each error is taken against the table entry at the same point, in percent of the kit's figure.
 - The pin capacitances are those of the product's loads stage (build/netlists), rise and fall, at every probe ramp whose slew lies inside the load cell's clock-arc index range, against rise_capacitance and fall_capacitance. Both sets are compared: the delay-matched one that the trees read and the charge-matched one that the drive stage puts on the clock gate. At tt and ff the 3.2 ns probe ramp lies past the 1.5 ns index and is left out.
@@ -480,6 +577,25 @@ In the CI run of `signoff run signoff/irteb.toml` at commit b26327c (the same fi
 The worst delay point at every corner is sdlclkp_4 rising at the smallest load (0.5 fF) and the largest CLK slew, where the delay is short beside the input ramp: 7.4% at tt (304 ps against the kit's 283 ps), 32.3% at ss (801 ps against 1,184 ps) and 244% at ff (140 ps against 41 ps at a 1.5 ns slew). The worst slew point at tt is sdlclkp_4 falling (8.1%). The delay-matched capacitance is worst on dlxtp_1 GATE rising at the slowest probe ramp inside the index (52% at tt, 108% at ff), while the charge-matched capacitance stays within 11.6% at tt and 13.2% at ff at every point. Signed, our delay medians are 14.4% (dlclkp_2) and 19.1% (sdlclkp_4) short of the kit's at ss and 10.0% and 11.9% long at ff.
 
 The kit comparison does not bear on the drive stage's driver slew, which runs up to 18.4% short of the real stage's on the rising edge at ff (Pin model of the drive stage). Both of those are our own runs of the same clock gate on the same models, and they differ only in the load pins, linear in the drive stage and real in the real stage. The kit bench measures the models against the tables on a lumped load. At ff our rising output slew runs 13.3% longer than the kit's (median over both clock gates and the whole grid), so the shift between the models and the tables is of the other sign, and it would move both stages alike.
+
+We checked the step and the window on every deck of the bench at every corner, with the bench's own decks (::irteb::kit::grid_deck on the working tree over commit dc9be08, with the corner's signoff header, run by ngspice 45 with one thread from a trial driver outside the project). Each deck ran with the rule, with every step divided by 4, with the old window at the rule's step, and with the old rule. At the finer step no delay or slew moved by more than 0.1%, and against the old window (the input ramp and 5 transitions in each gap) no figure moved by more than 0.016% (0.09 ps). The bench's medians moved by at most 0.035 points (the slew median at tt, 3.378% with the rule and 3.343% at the finer step). In all, the decks took 1,036,347 time points and 297 s of ngspice CPU, where the old rule took 2,653,137 and 687 s, on a shared machine.
+
+| Corner | Deck | Time points, old rule | Rule | Step / 4 | CPU s, old rule | Rule | Largest move at step / 4, delay | Slew |
+|---|---|---|---|---|---|---|---|---|
+| tt | grid_dlclkp_2 | 325,932 | 143,171 | 569,653 | 76.1 | 35.1 | 0.034% | 0.078% |
+| tt | grid_sdlclkp_4 | 319,160 | 141,518 | 563,109 | 82.9 | 39.9 | 0.036% | 0.079% |
+| ss | grid_dlclkp_2 | 615,011 | 184,186 | 733,714 | 135.9 | 40.4 | 0.049% | 0.066% |
+| ss | grid_sdlclkp_4 | 606,571 | 185,867 | 740,507 | 158.1 | 48.9 | 0.040% | 0.096% |
+| ss | row_dlclkp_2 | 26,496 | 15,309 | 60,807 | 16.3 | 13.9 | 0.014% | 0.025% |
+| ss | row_sdlclkp_4 | 26,720 | 15,774 | 62,665 | 18.3 | 11.9 | 0.013% | 0.024% |
+| ff | grid_dlclkp_2 | 334,701 | 152,983 | 608,915 | 74.1 | 33.8 | 0.028% | 0.087% |
+| ff | grid_sdlclkp_4 | 347,323 | 162,901 | 648,484 | 96.2 | 44.7 | 0.025% | 0.078% |
+| ff | row_dlclkp_2 | 26,100 | 17,642 | 70,145 | 14.3 | 12.9 | 0.017% | 0.050% |
+| ff | row_sdlclkp_4 | 25,123 | 16,996 | 67,562 | 15.2 | 15.4 | 0.016% | 0.052% |
+
+Slews under about 50 ps scatter by a few hundredths of a ps in ngspice itself, whatever the step. The rising slew of dlclkp_2 at tt, 282 ps CLK slew and 1.45 fF, came out 34.216, 34.206, 34.177, 34.191 and 34.199 ps at fixed steps of 0.87, 0.52, 0.22, 0.1 and 0.05 ps. Where 0.1% of a figure is under 0.05 ps we therefore hold it to 0.05 ps, though with this rule no figure needed that reading. An output edge over 30 steps was tried first and dropped, because at the finer step it moved four rising slews of 49 to 119 ps at ss by 0.102% to 0.119% (0.05 to 0.13 ps).
+
+With `alter`, grid_dlclkp_2 at tt, grid_sdlclkp_4 at ss and row_dlclkp_2 at ss gave the same delays and slews to the last printed digit as with `alterparam` and `reset`, except one falling slew of grid_dlclkp_2 (54.3621 ps against 54.3623 ps). At a fixed 16 ps step, where the parsing weighs most, grid_dlclkp_2 at tt took 5.5 and 6.1 s of CPU with `alter` and 7.7 and 7.9 s with `reset`. A row deck spends 8 to 10.5 s of its time loading the libs.tech/ngspice section once, which neither change touches. `signoff sim signoff/irteb.toml kit --corner CORNER` on the same tree printed every median as before to the digits shown, except the delay median at ss (17.772% against 17.769%) and the slew median of the libs.tech/ngspice row at ss (9.6336% against 9.6337%).
 
 ## Runs
 
