@@ -140,7 +140,10 @@ if {[catch {
             error "signoff/pending lists $net at [dict get $corner name], which is not in the sample, so it can never be judged"
         }
     }
-    set records [::irteb::real::compare $typ [dict get $real nets]]
+    # A net that the product refused has real figures but no typ ones, and is judged by
+    # typ_refused alone.
+    set measured [dict filter [dict get $real nets] script {net value} {expr {![dict exists $refused $net]}}]
+    set records [::irteb::real::compare $typ $measured]
     set judged {}
     foreach net $listed {
         if {![dict exists $refused $net]} {
@@ -148,7 +151,7 @@ if {[catch {
         }
     }
     set figures [::irteb::real::figures $records $judged]
-    set drivers [::irteb::real::drivers $drive [dict filter [dict get $real nets] script {net value} {dict exists $drive $net}]]
+    set drivers [::irteb::real::drivers $drive $measured]
 
     # OPENSTA
     # OpenSTA's own wire delay on the sample's SPEF against the real stage, a figure only

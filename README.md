@@ -8,6 +8,10 @@ Each study also writes its nets as SPEF (build/CORNER/nets.spef) with a Verilog 
 
 Under `signoff run`, the kit bench (bench/kit.tcl) simulates both clock gates on the kit's own 7 by 7 grid of CLK slew and lumped load, and compares delay, output slew and the load pins' capacitances with the corner's kit Liberty. Each kind gets its own median error in each corner, held to 10%. At ss and ff delay and slew are printed and not judged.
 
+The td_area bench (bench/td_area.tcl) sets the Elmore delay T_D of every load pin and edge of the enclosure set, trees and meshes alike, against the area above its linear ngspice step response, within the larger of 0.5% and 0.005 ps. It runs the step decks alone and shares them with the enclosure bench, and it is the row that catches a fault in the mesh code's conductance matrix.
+
+A net larger than one ngspice batch (1,000 transistors or 5,000 nodes) runs in a deck of its own. A net whose real-stage deck would need more than 3,000 MB is refused before any deck runs, with one line naming it and the estimate (doc/method.md, Real stage).
+
 The method and its sources are in doc/method.md, the review of the plan in doc/design_review.rst.
 
 ## Set-up
@@ -28,7 +32,7 @@ Each of the two commands first runs `make deps`, which installs the Debian packa
 | Path | Holds |
 |---|---|
 | irteb.tcl | command line |
-| lib/ | technology, netlists, load pins, RC trees, bounds, ngspice runs, enclosure, SPEF, Verilog top, OpenSTA session, report, test cases |
+| lib/ | technology, netlists, load pins, RC trees, bounds, ngspice runs, enclosure, T_D against the step response, SPEF, Verilog top, OpenSTA session, report, test cases |
 | sta/ | the OpenSTA Tcl of a study's session |
 | decks/ | SPICE deck templates |
 | bench/ | sign-off bench commands |
