@@ -11,10 +11,8 @@
 @CIRCUITS@
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
 tran @TMAX@ @STOP@ 0 @TMAX@
+set filetype=binary
 @WRITES@
 rusage
 .endc

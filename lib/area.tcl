@@ -138,7 +138,7 @@ proc ::irteb::area::measure {job folder ids} {
     set columns {}
     foreach file [dict get $job outputs] {
         set path [file join $folder $file]
-        set waves [::irteb::waves::read $path]
+        set waves [::irteb::waves::read_raw $path]
         set times [dict get $waves time]
         dict for {name column} $waves {
             if {$name ne "time"} {

@@ -8,7 +8,7 @@ namespace eval ::irteb::enclosure {
     # A deck of 4,772 nodes over 6,600 steps took 52 s at tt, four times most others, so a
     # deck's nodes times its steps is held to batch_work as well.
     variable batch_work 8e6
-    variable columns 40             ;# vectors per wrdata file
+    variable columns 40             ;# vectors per rawfile
     variable settle 1e-5            ;# simulate until the slowest bound is this close to the rail
     variable block 32               ;# samples judged together against one pair of bound values
     variable seeds 8                ;# samples whose distance starts the search for the worst
@@ -160,9 +160,9 @@ proc ::irteb::enclosure::decks {entries tag} {
         set outputs {}
         set writes {}
         for {set first 0} {$first < [llength $vectors]} {incr first $columns} {
-            set file "waves[expr {$first / $columns}].txt"
+            set file "waves[expr {$first / $columns}].raw"
             lappend outputs $file
-            lappend writes "wrdata $file [join [lrange $vectors $first [expr {$first + $columns - 1}]]]"
+            lappend writes "write $file [join [lrange $vectors $first [expr {$first + $columns - 1}]]]"
         }
         set text [::irteb::spice::template linear [dict create \
             CIRCUITS [join $circuits \n] \
@@ -577,23 +577,31 @@ proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
         set folder [dict get $folders [dict get $job name]]
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
         set columns {}
+        set times {}
         foreach file [dict get $job outputs] {
-            set waves [::irteb::waves::read [file join $folder $file]]
-            set times [dict get $waves time]
+            set waves [::irteb::waves::read_raw [file join $folder $file]]
+            dict set times $file [dict get $waves time]
             dict for {name column} $waves {
                 if {$name ne "time"} {
-                    dict set columns [string tolower $name] [list $times $column]
+                    dict set columns [string tolower $name] [list $file $column]
                 }
             }
         }
+
+        # Waveforms of one file and input share their shifted times
+        set shifts {}
         foreach wave [dict get $job waves] {
             set vector [dict get $wave vector]
             if {![dict exists $columns $vector]} {
                 error "$folder: no column $vector in [join [dict get $job outputs] {, }]" {} {IRTEB SPICE RUN}
             }
-            lassign [dict get $columns $vector] times column
+            lassign [dict get $columns $vector] file column
             set tsat [dict get $wave tsat]
-            lassign [normalize $times $column [dict get $wave edge] $tsat] shifted levels
+            if {![dict exists $shifts $file $tsat]} {
+                dict set shifts $file $tsat [lindex [normalize [dict get $times $file] {} rise $tsat] 0]
+            }
+            set shifted [dict get $shifts $file $tsat]
+            set levels [lindex [normalize {} $column [dict get $wave edge] $tsat] 1]
             if {[catch {judge [dict get $wave values] $shifted $levels $tsat} verdict options]} {
                 return -code error -errorcode [dict get $options -errorcode] "$folder: $vector: $verdict"
             }

@@ -145,3 +145,147 @@ proc ::irteb::waves::whole {width lines} {
     }
     lrange $columns 1 end
 }
+
+# BINARY RAWFILE
+# ngspice's `write` with filetype=binary: a text header up to the line "Binary:", then
+# every point's values in variable order as little-endian doubles.
+proc ::irteb::waves::read_raw {path} {
+    variable raw_lambdas
+    if {![file isfile $path]} {
+        fail $path "no such rawfile"
+    }
+    if {![file size $path]} {
+        fail $path "empty rawfile"
+    }
+    set channel [open $path rb]
+    try {
+        lassign [raw_header $path $channel] fields names data
+    } finally {
+        close $channel
+    }
+    set count [llength $names]
+
+    # VALUES
+    lassign [dict get $fields {No. Points}] points_row points
+    set bytes [string length $data]
+    set needed [expr {8 * $count * $points}]
+    if {$bytes != $needed} {
+        fail $path:$points_row "$points points of $count variables need $needed bytes after Binary:, the file holds $bytes"
+    }
+    binary scan $data q* values
+
+    # NOT FINITE
+    # lsearch -real fails on a NaN and finds either infinity, so two passes in C check
+    # every value; the slow loop only runs to name the first value at fault.
+    if {[catch {lsearch -exact -real $values Inf} found] || $found >= 0 || [lsearch -exact -real $values -Inf] >= 0} {
+        set index 0
+        foreach value $values {
+            if {$value != $value || $value > 1.7976931348623157e308 || $value < -1.7976931348623157e308} {
+                fail $path "[lindex $names [expr {$index % $count}]] at point [expr {$index / $count}] is $value"
+            }
+            incr index
+        }
+    }
+
+    # One compiled loop a width
+    if {![info exists raw_lambdas($count)]} {
+        set variables {}
+        set appends {}
+        set columns {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend variables value$index
+            append appends "lappend column$index \$value$index\n"
+            append columns " \$column$index"
+        }
+        set raw_lambdas($count) [list values [string map [list VARIABLES $variables APPENDS $appends \
+                COLUMNS $columns] {
+            foreach {VARIABLES} $values {
+                APPENDS
+            }
+            list COLUMNS
+        }] ::irteb::waves]
+    }
+    set columns [apply $raw_lambdas($count) $values]
+    set waves {}
+    foreach name $names column $columns {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+# Fields, variable names and the bytes after Binary: of the rawfile open on CHANNEL.
+proc ::irteb::waves::raw_header {path channel} {
+    set fields {}
+    set names {}
+    set row 0
+    while {[gets $channel line] >= 0} {
+        incr row
+        if {[dict exists $fields Variables]} {
+            if {[llength $names] < $count} {
+                if {[catch {llength $line} size] || $size < 3 || [lindex $line 0] ne [llength $names]} {
+                    fail $path:$row "\"$line\" is not variable [llength $names] as index, name and type"
+                }
+                set name [lindex $line 1]
+                if {![llength $names] && $name ne "time"} {
+                    fail $path:$row "first variable is \"$name\", not time"
+                }
+                if {$name in $names} {
+                    fail $path:$row "variable $name is named twice"
+                }
+                lappend names $name
+                continue
+            }
+            if {$line ne "Binary:"} {
+                fail $path:$row "\"$line\" where Binary: should follow the $count variables"
+            }
+            return [list $fields $names [::read $channel]]
+        }
+        if {![regexp {^([A-Za-z. ]+):\s*(.*)$} $line -> key value]} {
+            fail $path:$row "\"$line\" is not a header field"
+        }
+        if {[dict exists $fields $key]} {
+            fail $path:$row "field $key is given twice"
+        }
+        dict set fields $key [list $row [string trim $value]]
+        switch -- $key {
+            Binary {
+                fail $path:$row "Binary: before Variables:"
+            }
+            Values {
+                fail $path:$row "ASCII values, not Binary:"
+            }
+            Flags {
+                if {[string trim $value] ne "real"} {
+                    fail $path:$row "flags \"[string trim $value]\", not real"
+                }
+            }
+            {No. Variables} {
+                if {![regexp {^[0-9]+$} [string trim $value]] || [scan $value %d] < 2} {
+                    fail $path:$row "No. Variables \"[string trim $value]\" is not time and at least one vector"
+                }
+            }
+            {No. Points} {
+                if {![regexp {^[0-9]+$} [string trim $value]] || [scan $value %d] < 1} {
+                    fail $path:$row "No. Points \"[string trim $value]\" is not a positive count"
+                }
+            }
+            Variables {
+                foreach needed {Title Date Plotname Flags {No. Variables} {No. Points}} {
+                    if {![dict exists $fields $needed]} {
+                        fail $path:$row "no $needed: field before Variables:"
+                    }
+                }
+                set count [lindex [dict get $fields {No. Variables}] 1]
+            }
+        }
+    }
+    foreach needed {Title Date Plotname Flags {No. Variables} {No. Points} Variables} {
+        if {![dict exists $fields $needed]} {
+            fail $path "no $needed: field"
+        }
+    }
+    if {[llength $names] < $count} {
+        fail $path "[llength $names] of $count variables before the end"
+    }
+    fail $path "no Binary: line"
+}

@@ -112,15 +112,25 @@ test area-garbled-6 {an infinite level fails} -body {
     ::irteb::area::above {0 1e-12 2e-12} {0 Inf 1.0}
 } -returnCodes error -result {sample 2 is garbled or out of order (time "1e-12", level "Inf")}
 
-# A run folder with a hand-written waveform file in place of ngspice's
+# A run folder with a hand-written rawfile in place of ngspice's, from the vector names
+# and rows of TEXT
 proc measure_file {text} {
     set tree [::irteb::rctree::read [case_path hand single_rc.net] {} {}]
     set entry [::irteb::enclosure::entry 1 single_rc.net $tree step 0 0]
     set job [lindex [::irteb::enclosure::decks [list $entry] unit] 0]
     set folder [file join [temporaryDirectory] measure_run]
     file mkdir $folder
-    set channel [open [file join $folder waves0.txt] w]
-    puts -nonewline $channel $text
+    set rows [lassign [split [string trim $text] \n] names]
+    set lines [list {Title: * hand} {Date: none} {Plotname: Transient Analysis} {Flags: real} \
+        "No. Variables: [llength $names]" "No. Points: [llength $rows]" Variables:]
+    set index 0
+    foreach name $names {
+        lappend lines "\t$index\t$name\tvoltage"
+        incr index
+    }
+    lappend lines Binary:
+    set channel [open [file join $folder waves0.raw] wb]
+    puts -nonewline $channel "[join $lines \n]\n[binary format q* [join $rows]]"
     close $channel
     ::irteb::area::measure $job $folder [dict create 1 $entry]
 }
@@ -129,19 +139,19 @@ test area-file-1 {an unsettled waveform in a run folder fails naming the file an
     measure_file "time v(t1r_1) v(t1f_1)\n0 0 1\n1.0005e-12 0 1\n2e-12 0.5 0.5\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] measure_run]
-} -returnCodes error -match glob -result {*measure_run/waves0.txt: v(t1r_1): the waveform stops 0.9995 ps after the step at 0.5 of the swing, not within 1e-05 of the rail}
+} -returnCodes error -match glob -result {*measure_run/waves0.raw: v(t1r_1): the waveform stops 0.9995 ps after the step at 0.5 of the swing, not within 1e-05 of the rail}
 
 test area-file-2 {a missing column fails naming the folder and vector} -body {
     measure_file "time v(t1r_1)\n0 0\n1.0005e-12 0\n200e-12 1\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] measure_run]
-} -returnCodes error -match glob -result {*measure_run: no column v(t1f_1) in waves0.txt}
+} -returnCodes error -match glob -result {*measure_run: no column v(t1f_1) in waves0.raw}
 
 test area-file-3 {a garbled waveform file fails} -body {
-    measure_file "time v(t1r_1) v(t1f_1)\n0 0 1\n1.0005e-12 0x1 1\n"
+    measure_file "time v(t1r_1) v(t1f_1)\n0 0 1\n1.0005e-12 NaN 1\n"
 } -cleanup {
     file delete -force [file join [temporaryDirectory] measure_run]
-} -returnCodes error -match glob -result {*measure_run/waves0.txt:3: "x" in a row of numbers}
+} -returnCodes error -match glob -result {*measure_run/waves0.raw: v(t1r_1) at point 1 is NaN}
 
 test area-file-4 {a settled hand waveform gives one record an edge with the pin named} -body {
     set rows {}

@@ -175,7 +175,7 @@ test enclosure-deck-1 {a single RC gives one resistor and one capacitor an edge 
     set deck [dict get $job deck]
     list [regexp -all -line {^rt1r_1 t1r_0 t1r_1 1\.000000000000e\+03$} $deck] [regexp -all -line {^ct1f_1 t1f_1 0 1\.000000000000e-14$} $deck] \
         [regexp -all -line {^vt1f t1f_0 0 pwl\(0 1 } $deck] [llength [dict get $job waves]] [dict get $job outputs]
-} -result {1 1 1 2 waves0.txt}
+} -result {1 1 1 2 waves0.raw}
 
 test enclosure-deck-2 {trees are cut into decks of at most 5000 linear nodes} -body {
     set saved $::irteb::enclosure::batch_nodes
