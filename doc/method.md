@@ -119,7 +119,9 @@ Judging is exact but does not evaluate the bounds at every sample. Samples are t
 
 The samples that a block leaves to the search are inverted from its last to its first. At the foot of an edge the distance grows sample by sample, so a search in time order would find a new worst at every sample and invert hundreds of them on one waveform. Of equal distances the judge keeps the sample that the seeds and then a search in time order would meet first, so the order changes neither a distance nor the level reported with it.
 
-A wrdata file is read in one pass when every row scans as exactly as many decimals as the header names columns and the file holds that many values a row, so that no value can have been read as two numbers (1-2). Any other file is read again row by row, which names the line at fault.
+The linear decks write each group of up to 40 vectors with ngspice's `write` as a binary rawfile (`set filetype=binary`), and the judge and the td_area bench read its header and its little-endian doubles with one `binary scan`. A file whose header lacks a field, whose data are complex, whose point count does not match its bytes, whose variables do not start with time or name one twice, or which holds a NaN or an infinity is refused with one line that names it.
+
+We ran `signoff sim signoff/irteb.toml enclosure --corner ss` and the same for td_area in two copies of the working tree over commit ea28642, one with wrdata text and one with rawfiles. IRTEB_SHARED named one folder for both, so the loads and drive decks ran once and only the linear decks, whose text differs, ran in each copy. Reading the 53 files of the 20 linear decks (6,540,756 values) in a Tcl process of its own took 22.1 to 24.9 s of CPU as text and 3.7 to 4.3 s as rawfiles, three reads each. With every deck reused, the enclosure bench took 65.7 and 75.0 s of CPU as text and 42.6 and 44.0 s with rawfiles. Its judge_s, which is wall time, ran from 52.5 to 70.1 in four runs as text and from 31.4 to 52.3 in four with rawfiles. The 20 decks, run again three at a time under /usr/bin/time, took 64.9 s of ngspice CPU with wrdata and 61.9 s with `write`. Every value in the rawfiles printed at 13 significant digits equals its wrdata text. Every printed figure of both benches stayed as it was except floor_samples, which rose from 274,842 to 612,114. The text held 13 significant digits, which moves a level by up to 5e-13 of the swing, and it gave 215,220 samples within that of 1 V as exactly 1. A sample that close outside a band near the rail was read as inside and is now decided by the floor. A copy whose reader rounded every value to 13 digits printed 274,842 and every other figure again.
 
 We timed the judge on the waveforms of one run of `signoff sim signoff/irteb.toml enclosure --corner C` at each corner, in a copy of commit 0e9d954 and in a copy with tests/faults/leaf_max_as_min.patch applied. Each set of waveforms was judged again in a Tcl process of its own with the judge of 0e9d954 and with the present one, side by side on the shared machine, and every verdict of every waveform came out equal to the last bit. CPU seconds of reading, normalizing and judging every waveform:
 
@@ -169,6 +171,18 @@ The real stage is the ngspice truth for the accuracy figures. Each net's clock g
 - CLK is held low, ramped up, left to settle and ramped down in one transient, for every input slew of the study. Rise figures come from the first edge and fall figures from the second.
 - A deck holds at most 1,000 transistors (clock gates and load cells), loads the models once and runs each input slew with `alterparam` and `reset`, each with a step of its own (below). Only CLK, the supply, the driver pins and the load pins are saved, and every deck prints its peak memory.
 - Nets are cut into decks in order of the time that they need to settle. The cut minimizes the sum over decks of transistors times the deck's gap, plus a fixed cost of 200 transistors for 1 ns a deck, so that a long net does not stretch the transient of many short ones. A deck of more than one net is also held to 1.0e-6 transistor seconds (transistors times the longest time that a net needs after an edge). Without that, a deck of three nets (900 transistors, about 1.6 ns after each edge) took 104 s at tt while the other three took 27 to 43 s, and it set the bench's time.
+- A net larger than a batch (1,000 transistors or 5,000 tree nodes) runs in a deck of its own, because a clock gate on a 32- or 64-bit register drives 40 to 64 flip-flops. The drive stage does the same with its own limits.
+
+The peak memory of a real-stage deck is about 32 MB plus 0.53 MB a transistor, a fit to the decks of a sign-off. A net whose own deck would need more than 3,000 MB by this fit (more than 5,600 transistors) is refused before any deck is written, with one line that names it and gives the estimate. The ceiling lies above the largest net that a clock gate's max_capacitance allows with its wire. sdlclkp_4 at ff may drive 0.706 pF, about 120 flip-flops on a comb (4,200 transistors and 2.3 GB by the fit).
+
+The hand comb tests/cases/wide/comb64.net puts sdlclkp_4 on a met2 spine of 64 teeth at an 8 um pitch, each a 10 um met1 stub to one load pin, the four kinds in turn (1,852 transistors, 326 tree nodes). `tclsh irteb.tcl study -corner tt -cases tests/cases/wide` and the same at ss, on the working tree of commit ea28642, ran its real stage as one deck at both default input slews:
+
+| Corner | Deck time | Peak memory | By the fit |
+|---|---|---|---|
+| tt | 198 s | 1,010.5 MB | 1,013.6 MB |
+| ss | 214 s | 1,026.7 MB | 1,013.6 MB |
+
+The two ran side by side, beside other work on the machine. With the former fixed 2 ps step the tt deck took 498 s, on a machine that ran about 14 jobs on eight cores.
 
 The gap after each CLK edge is the driver delay plus the longer of two output ramps (T_sat) and the time at which the original lower bound of the slowest pin comes within 1e-5 of the rail, all 25% longer, plus 0.2 ns and the slowest input ramp. Delay and T_sat are the drive stage's. A clock gate on a long net is closer to an exponential than to a ramp, and reaches 99% about 1.7 T_sat after its 50% point. Without the drive stage's figures, 1 ns plus five time constants of the net's capacitance behind 10 kohm stands in for the delay and the ramps.
 

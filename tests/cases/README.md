@@ -8,6 +8,7 @@ Every file here belongs to the project. A net file holds one clock-gate net in t
 | unseen | 16 generated trees (seed 2) and 3 generated meshes (seed 12) for the accuracy figures, which are only run |
 | hand | Example 2.1 of the Standley and Wyatt memo, a single RC, a star separable at the root, a met1 line loaded at its far end only, one load pin behind one resistor (T_D per edge by hand), two loads at the ends of resistor branches, a clock gate on two lumped branches for the drive stage's second simulation (drive_one), dlclkp_2 on two resistor branches with a real dfrtp_2 and dlxtp_1 for the real stage's (real_one), one met1 segment of 12 um to one load pin, whose SPEF and OpenSTA figures are worked by hand (one_segment), dlclkp_2 on 1.01 times its max_capacitance at tt, past the kit's tables (over_max_cap), and a square of four 1 kohm resistors fed at one corner with 10 fF at the other three, whose R, T_D and T_P are worked by hand, with bare outputs (square) and with a dfrtp_2 CLK pin at each loaded corner (square_loads). Every hand net but Example 2.1 is in physical units and runs in the outputs bench |
 | faults | nets that expose the max over leaves taken as a min |
+| wide | a hand comb of 64 load pins on sdlclkp_4 (comb64), larger than one real-stage batch, whose one-net deck sets the time and memory figures of doc/method.md (Real stage) |
 | bad | broken net files that the reader must refuse (island_loop holds a loop that does not reach the driver), and one net of exactly the node limit of half a linear deck (at_node_limit) that it must read |
 | clash | two nets that each read well alone but name the same net, which a study must refuse before any deck runs |
 | order | one tree with its branches listed in both orders |
