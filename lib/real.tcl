@@ -132,7 +132,7 @@ proc ::irteb::real::load_instance {cell prefix index node netlist} {
 
 # Every net's clock gate, tree and real load cells at each CLK input slew. NETLISTS is a
 # folder of CELL.spice files or one file that holds every cell. DRIVE, the nets of the
-# drive stage, sets only how long each edge is given to settle. Returns nets (NET ->
+# drive stage, sets only how long each edge is given to settle and the step. Returns nets (NET ->
 # driver, file, inputs {TSAT_IN -> {rise {delay slew tsat origin pins {LOAD {instance cell
 # pin node wire stage original tightened outside samples}}} fall {...}}}) and figures.
 proc ::irteb::real::measure {build tech loadcaps files slews netlists {drive {}}} {

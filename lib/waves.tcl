@@ -97,6 +97,20 @@ proc ::irteb::waves::read {path} {
     return $columns
 }
 
+# Pieces of a loop body that splits rows of WIDTH values into columns: the loop
+# variables, the appends and the column list
+proc ::irteb::waves::loop_parts {width} {
+    set variables {}
+    set appends {}
+    set columns {}
+    for {set index 0} {$index < $width} {incr index} {
+        lappend variables value$index
+        append appends "lappend column$index \$value$index\n"
+        append columns " \$column$index"
+    }
+    list $variables $appends $columns
+}
+
 # Columns of the rows after the header when every row holds width plain decimals, read
 # in one pass; an empty list for any other text. Each row is scanned as width decimals
 # that must take the whole row, and the file must hold width tokens a row, so that no
@@ -111,14 +125,7 @@ proc ::irteb::waves::whole {width lines} {
 
     # One compiled loop a width
     if {![info exists lambdas($width)]} {
-        set values {}
-        set appends {}
-        set columns {}
-        for {set index 0} {$index < $width} {incr index} {
-            lappend values value$index
-            append appends "lappend column$index \$value$index\n"
-            append columns " \$column$index"
-        }
+        lassign [loop_parts $width] values appends columns
         set lambdas($width) [list lines [string map [list FORMAT [string repeat %g $width]%n VALUES $values \
                 APPENDS $appends COLUMNS $columns CONVERSIONS [expr {$width + 1}]] {
             set rows 0
@@ -189,14 +196,7 @@ proc ::irteb::waves::read_raw {path} {
 
     # One compiled loop a width
     if {![info exists raw_lambdas($count)]} {
-        set variables {}
-        set appends {}
-        set columns {}
-        for {set index 0} {$index < $count} {incr index} {
-            lappend variables value$index
-            append appends "lappend column$index \$value$index\n"
-            append columns " \$column$index"
-        }
+        lassign [loop_parts $count] variables appends columns
         set raw_lambdas($count) [list values [string map [list VARIABLES $variables APPENDS $appends \
                 COLUMNS $columns] {
             foreach {VARIABLES} $values {

@@ -261,7 +261,7 @@ The typ column is the single-pole estimate, held to the specification's transist
 | real_escape | largest real-cell distance outside the tightened band | stretch |
 | real_escape_edge | the same over the samples between the slew thresholds | stretch |
 
-The accuracy bench reads the signoff netlist on two paths. The product splits it into one file a cell, passes each through lib/netlist.tcl into the bench's own folder, and runs the loads stage, the drive stage and the bounds on what that writes. The reference is the real stage with the signoff netlist included as it is. A fault in what the product reads therefore shows as a difference between the two. The drive stage's figures set only how long the reference waits after each edge.
+The accuracy bench reads the signoff netlist on two paths. The product splits it into one file a cell, passes each through lib/netlist.tcl into the bench's own folder, and runs the loads stage, the drive stage and the bounds on what that writes. The reference is the real stage with the signoff netlist included as it is. A fault in what the product reads therefore shows as a difference between the two. The reference runs every net of the sample, and a drive stage of its own on the split netlist, as signoff gives it, sets how long it waits after each edge and its step. No figure of the product's reaches it, so the planted PMOS fault leaves the reference decks as they are. While the product reads the netlist well, the two drive stages write the same decks, which simulate once under IRTEB_SHARED, and in the fault's copy the whole reference is taken from the sign-off's own run.
 
 - The CI sample is the first eight unseen trees (unseen_01 to unseen_08) and the unseen ring mesh unseen_mesh_01 (four loops, ten load pins), at both default input slews and every corner. They hold both clock gates, all four load pins and the long net unseen_07. The eight trees held 1,900 transistors in four real-stage decks. The bench refuses a sample with fewer nets, drivers or pins. At tt on one core the whole bench took 251 s, of which the loads stage took 42 s, the drive stage 39 s and the real stage 168 s.
 - The product may refuse a net, for example when its driver slew lies outside the probe ramps. The bench then runs the drive stage on each net alone, names the refused nets in `typ_refused` (max 0) and in its report, and judges the others as usual.
