@@ -135,17 +135,7 @@ proc ::irteb::area::run {build entries {tag lin}} {
 # Records of one deck's waveforms, read from its run FOLDER; IDS maps an entry's id to the
 # entry. A waveform that is missing or refused stops the bench with its file and vector.
 proc ::irteb::area::measure {job folder ids} {
-    set columns {}
-    foreach file [dict get $job outputs] {
-        set path [file join $folder $file]
-        set waves [::irteb::waves::read_raw $path]
-        set times [dict get $waves time]
-        dict for {name column} $waves {
-            if {$name ne "time"} {
-                dict set columns [string tolower $name] [list $path $times $column]
-            }
-        }
-    }
+    lassign [::irteb::enclosure::read_outputs $job $folder] times columns
 
     set records {}
     foreach wave [dict get $job waves] {
@@ -153,9 +143,10 @@ proc ::irteb::area::measure {job folder ids} {
         if {![dict exists $columns $vector]} {
             fail "$folder: no column $vector in [join [dict get $job outputs] {, }]"
         }
-        lassign [dict get $columns $vector] path times column
+        lassign [dict get $columns $vector] file column
+        set path [file join $folder $file]
         set edge [dict get $wave edge]
-        lassign [::irteb::enclosure::normalize $times $column $edge] shifted levels
+        lassign [::irteb::enclosure::normalize [dict get $times $file] $column $edge] shifted levels
         if {[catch {above $shifted $levels} area]} {
             fail "$path: $vector: $area"
         }

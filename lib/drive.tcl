@@ -113,28 +113,11 @@ proc ::irteb::drive::instance {cell prefix netlist} {
 
 # DECKS
 
-proc ::irteb::drive::gap {batch tsats} {
-    variable settle_ohms
-    variable settle_margin
-    set gap 0.0
-    foreach entry $batch {
-        dict for {tsat last} [dict get $entry previous] {
-            set need [expr {max([dict get $last rise delay], [dict get $last fall delay])
-                + 2.5 * max([dict get $last rise tsat], [dict get $last fall tsat]) + $settle_margin}]
-            set gap [expr {max($gap, $need)}]
-        }
-        if {![dict size [dict get $entry previous]]} {
-            set gap [expr {max($gap, 1e-9 + 5.0 * $settle_ohms * [dict get $entry total])}]
-        }
-    }
-    expr {$gap + [tcl::mathfunc::max {*}$tsats]}
-}
-
-# Gap after each CLK edge at every input ramp of TSATS, in their order
-proc ::irteb::drive::windows {batch tsats} {
+# Time after a CLK edge that the slowest net of BATCH needs, with MARGIN added to the
+# measured part
+proc ::irteb::drive::settle_time {batch margin} {
     variable settle_ohms
     variable settle_ramps
-    variable window_margin
     set need 0.0
     foreach entry $batch {
         set previous [dict get $entry previous]
@@ -144,9 +127,22 @@ proc ::irteb::drive::windows {batch tsats} {
         }
         dict for {tsat last} $previous {
             set need [expr {max($need, max([dict get $last rise delay], [dict get $last fall delay])
-                + $settle_ramps * max([dict get $last rise tsat], [dict get $last fall tsat]) + $window_margin)}]
+                + $settle_ramps * max([dict get $last rise tsat], [dict get $last fall tsat]) + $margin)}]
         }
     }
+    return $need
+}
+
+# Gap of the slowest input ramp, on which the batches are cut
+proc ::irteb::drive::gap {batch tsats} {
+    variable settle_margin
+    expr {[settle_time $batch $settle_margin] + [tcl::mathfunc::max {*}$tsats]}
+}
+
+# Gap after each CLK edge at every input ramp of TSATS, in their order
+proc ::irteb::drive::windows {batch tsats} {
+    variable window_margin
+    set need [settle_time $batch $window_margin]
     lmap tsat $tsats {expr {$tsat + $need}}
 }
 

@@ -563,6 +563,23 @@ proc ::irteb::enclosure::run {build tech pincaps files {tag lin}} {
     run_entries $build $entries $tag
 }
 
+# The rawfiles of a linear deck's JOB in its run FOLDER: the times of each file, FILE ->
+# times, and each vector in lower case, VECTOR -> {FILE column}
+proc ::irteb::enclosure::read_outputs {job folder} {
+    set times {}
+    set columns {}
+    foreach file [dict get $job outputs] {
+        set waves [::irteb::waves::read_raw [file join $folder $file]]
+        dict set times $file [dict get $waves time]
+        dict for {name column} $waves {
+            if {$name ne "time"} {
+                dict set columns [string tolower $name] [list $file $column]
+            }
+        }
+    }
+    list $times $columns
+}
+
 # Simulate every entry and judge every waveform. Returns a dict with one record a
 # waveform and the figures.
 proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
@@ -576,17 +593,7 @@ proc ::irteb::enclosure::run_entries {build entries {tag lin}} {
     foreach job $jobs {
         set folder [dict get $folders [dict get $job name]]
         set peak [expr {max($peak, [::irteb::spice::peak_mb [file join $folder run.log]])}]
-        set columns {}
-        set times {}
-        foreach file [dict get $job outputs] {
-            set waves [::irteb::waves::read_raw [file join $folder $file]]
-            dict set times $file [dict get $waves time]
-            dict for {name column} $waves {
-                if {$name ne "time"} {
-                    dict set columns [string tolower $name] [list $file $column]
-                }
-            }
-        }
+        lassign [read_outputs $job $folder] times columns
 
         # Waveforms of one file and input share their shifted times
         set shifts {}
