@@ -62,7 +62,7 @@ Each net is driven by its own clock gate, sky130_fd_sc_hd__dlclkp_2 or __sdlclkp
 | driver slew | time between the slew thresholds (20% and 80%) at the driver pin, divided by slew_derate_from_library |
 | T_sat | the saturating ramp with the same threshold crossings: the time between the slew thresholds over their share of the swing |
 
-All thresholds come from the header of the corner's kit Liberty. The derate is 1.0 in all three corners. The CLK input slews are given in the same Liberty sense. The default is 50 ps and 250 ps (20% to 80%), a sharp clock-tree edge and a slow one, so that both ends of the driver's input range are run.
+All thresholds come from the header of the corner's kit Liberty. The derate is 1.0 in all three corners. The CLK input slews are given in the same Liberty sense. The default is 50 ps and 250 ps (20% to 80%), a sharp clock-tree edge and a slow one. Each SDF holds the figures of its own slew only, so a clock with another slew needs a study run at that slew (`-slews`).
 
 - Each net is placed twice in a deck, a rising copy with the rise pin capacitances and a falling copy with the fall ones. A deck holds at most 1,000 transistors of clock gates and 5,000 linear nodes, loads the models once and runs each input slew in turn with `alterparam` and `reset`. Only CLK and the driver pins are saved.
 - A pin's capacitance depends on the slew that reaches it, and that slew is what the stage measures. The first pass therefore runs the first input slew with every pin at its middle probe ramp, and the second pass runs every input slew with the pins at the T_sat that the first pass measured. The study prints how far the pins would still move at the second pass's own slews (pincap_residual_pct).
